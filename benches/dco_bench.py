@@ -1,0 +1,367 @@
+#!/usr/bin/env python3
+"""DCO bench: both fine-word ends of every band, loaded by the real clock loads."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BANDS = 16
+FINE_BITS = 9
+FTW_MAX = 2**FINE_BITS - 1
+NETLIST_CELLS = ("dco", "outbuf", "divider", "counter", "retime_cell")
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
+KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# rough tt periods and corner speeds, used only to size each transient
+TT_PERIOD_TOP_NS = 0.915
+TT_PERIOD_BAND_NS = 0.177
+TT_PERIOD_FINE_NS = 0.27
+PROCESS_SPEED = {"tt": 1.0, "ss": 0.92, "ff": 1.07}
+SPEED_PER_VOLT = 1.6
+SPEED_MARGIN = 1.15
+UNKNOWN_MARGIN = 1.6
+
+POINTS_PER_CYCLE = 50
+SKIP_EDGES = 0
+MIN_CYCLES = 2
+SUPPLY_RAMP = 0.1e-9
+ENABLE_DELAY = 0.35e-9
+START_DELAY = 0.6e-9
+FIRST_EDGE_CYCLES = 1.2
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# waveform arithmetic
+
+def rising_crossings(time, volt, level):
+    time = np.asarray(time, dtype=float)
+    volt = np.asarray(volt, dtype=float)
+    if time.ndim != 1 or time.shape != volt.shape or time.size < 2:
+        raise MeasureError("waveform must be two equal 1-d arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volt))):
+        raise MeasureError("waveform holds non-finite samples")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    below = volt[:-1] < level
+    above = volt[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - volt[index]) / (volt[index + 1] - volt[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def measured_edges(time, volt, vdd, after=0.0, skip=SKIP_EDGES):
+    """Rising mid-supply crossings later than `after`, less the first `skip`."""
+    if not vdd > 0:
+        raise MeasureError("supply must be positive")
+    edges = rising_crossings(time, volt, 0.5 * vdd)
+    return edges[edges > after][skip:]
+
+
+def frequency_from_waveform(time, volt, vdd, after=0.0, skip=SKIP_EDGES, min_cycles=MIN_CYCLES,
+                            min_points=POINTS_PER_CYCLE):
+    """Mean frequency in Hz over the rising edges that follow start-up."""
+    edges = measured_edges(time, volt, vdd, after, skip)
+    if edges.size < min_cycles + 1:
+        raise MeasureError(f"only {edges.size} rising edges after start-up")
+    span = edges[-1] - edges[0]
+    cycles = edges.size - 1
+    swing = np.ptp(np.asarray(volt)[np.asarray(time) >= edges[0]])
+    if swing < 0.8 * vdd:
+        raise MeasureError(f"swing {swing:.3f} V is not rail to rail")
+    time = np.asarray(time)
+    points = np.count_nonzero((time >= edges[0]) & (time <= edges[-1]))
+    if points < min_points * cycles:
+        raise MeasureError(f"{points / cycles:.0f} time points a cycle, {min_points} needed")
+    return cycles / span
+
+
+def fine_ranges(fmin, fmax):
+    fmin = np.asarray(fmin, dtype=float)
+    fmax = np.asarray(fmax, dtype=float)
+    if fmin.shape != fmax.shape or fmin.ndim != 1 or fmin.size < 2:
+        raise MeasureError("need both fine-word ends of two or more bands")
+    if not (np.all(np.isfinite(fmin)) and np.all(np.isfinite(fmax))):
+        raise MeasureError("band frequencies hold non-finite values")
+    span = fmax - fmin
+    if np.any(span <= 0):
+        bad = np.nonzero(span <= 0)[0].tolist()
+        raise MeasureError(f"fine word does not raise the frequency in bands {bad}")
+    return span
+
+
+def band_overlaps_pct(fmin, fmax):
+    """Overlap of bands b and b+1 as a percentage of the smaller fine range."""
+    span = fine_ranges(fmin, fmax)
+    fmin = np.asarray(fmin, dtype=float)
+    fmax = np.asarray(fmax, dtype=float)
+    smaller = np.minimum(span[:-1], span[1:])
+    return 100.0 * (fmax[:-1] - fmin[1:]) / smaller
+
+
+def overlap_min_pct(fmin, fmax):
+    return float(np.min(band_overlaps_pct(fmin, fmax)))
+
+
+def read_waveform(path):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] < 4:
+        raise MeasureError(f"{path} has no usable waveform")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+# deck
+
+def estimated_mhz(band, ftw):
+    """Rough tt frequency, with the period linear in band and fine word."""
+    period = (TT_PERIOD_TOP_NS + (BANDS - 1 - band) * TT_PERIOD_BAND_NS
+              + (1 - ftw / FTW_MAX) * TT_PERIOD_FINE_NS)
+    return 1e3 / period
+
+
+def corner_speed(header_text):
+    """Return (speed, margin): the expected frequency against tt and its uncertainty."""
+    process = re.search(r"parameters_fet_(\w\w)\.spice", header_text)
+    temp = re.search(r"^\s*\.temp\s+([0-9.eE+-]+)", header_text, re.M | re.I)
+    if not process or not temp or process.group(1) not in PROCESS_SPEED:
+        return 1.0, UNKNOWN_MARGIN
+    vdd = header_vdd(header_text)
+    per_kelvin = -0.0002 - 0.0006 * (vdd - 1.71) / 0.18
+    speed = (PROCESS_SPEED[process.group(1)] * (1 + SPEED_PER_VOLT * (vdd - 1.8))
+             * (1 + per_kelvin * (float(temp.group(1)) - 27)))
+    return speed, SPEED_MARGIN
+
+
+def transient_window(band, ftw, speed=(1.0, UNKNOWN_MARGIN)):
+    """Return (tmax, tstop) in seconds for one code."""
+    factor, margin = speed
+    period = 1 / (estimated_mhz(band, ftw) * 1e6 * factor)
+    tmax = period / (POINTS_PER_CYCLE * margin)
+    cycles = FIRST_EDGE_CYCLES + SKIP_EDGES + MIN_CYCLES
+    tstop = ENABLE_DELAY + margin * (START_DELAY / factor + cycles * period)
+    return tmax, tstop
+
+
+def subckt_names(text):
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def kit_cells(netlist_text):
+    """Copy the kit buffers that the netlist does not define already."""
+    missing = [cell for cell in KIT_CELLS if cell not in subckt_names(netlist_text)]
+    if not missing:
+        return ""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MeasureError("PDK_ROOT is not set")
+    library = Path(root) / KIT_LIBRARY
+    text = library.read_text()
+    blocks = []
+    for cell in missing:
+        match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S | re.I)
+        if not match:
+            raise MeasureError(f"{cell} not found in the standard-cell library")
+        blocks.append(match.group(0))
+    return "\n".join(blocks) + "\n"
+
+
+def header_vdd(header_text):
+    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header_text, re.M | re.I)
+    if not match:
+        raise MeasureError("header sets no vdd")
+    return float(match.group(1))
+
+
+def code_bits(band, ftw):
+    if not (0 <= band < BANDS and 0 <= ftw <= FTW_MAX):
+        raise MeasureError(f"code ({band}, {ftw}) out of range")
+    bits = {f"band{i}": (band >> i) & 1 for i in range(4)}
+    bits.update({f"ftw{i}": (ftw >> i) & 1 for i in range(FINE_BITS)})
+    return bits
+
+
+def write_deck(header, netlist, workdir, codes):
+    header_text = Path(header).read_text()
+    netlist_text = Path(netlist).read_text()
+    missing = [cell for cell in NETLIST_CELLS if cell not in subckt_names(netlist_text)]
+    if missing:
+        raise MeasureError(f"netlist lacks subckt {', '.join(missing)}")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "kit_cells.spice").write_text(kit_cells(netlist_text))
+    bit_names = list(code_bits(0, 0))
+
+    vdd = header_vdd(header_text)
+    lines = [
+        "* dco bench",
+        f'.include "{Path(header).resolve()}"',
+        f'.include "{Path(netlist).resolve()}"',
+        '.include "kit_cells.spice"',
+        ".options method=trap",
+        "",
+        "* Every code starts from zero with uic and a supply ramp, because the operating",
+        "* point of the dynamic divider and counter needs slow gmin stepping.",
+        f"vsupd vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})",
+        f"vsupa vdda 0 pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})",
+        "",
+        "* enable edge through a source resistance and a kit buffer",
+        f"ven en_source 0 pulse(0 {{vdd}} {ENABLE_DELAY:g} 100p 100p 1 2)",
+        "rven en_source en_in 100",
+        "xbuf_en en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
+        "",
+        "* control bits",
+    ]
+    for name in bit_names:
+        lines.append(f"v{name} {name}_source 0 dc 0")
+        lines.append(f"xbuf_{name} {name}_source 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+    lines += [
+        "",
+        "* the bias block is not in this bench and the ring leaves vbn and vbp unused",
+        "xdco en vbn vbp " + " ".join(bit_names) + " out out_b vdda 0 dco",
+        "rvbn vbn 0 1meg",
+        "rvbp vbp vdd 1meg",
+        "",
+        "* clock loads, held static as in the loop run",
+        "xoutbuf out clk_out vdd 0 outbuf",
+        "cclk_out clk_out 0 0.5p",
+        "xdivider out 0 0 0 0 0 vdd 0 0 div_out vdd 0 divider",
+        "xcounter out 0 0 " + " ".join(f"cnt{i}" for i in range(12)) + " vdd 0 counter",
+        "xretime 0 0 0 out_b 0 fb din vdd 0 retime_cell",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale=false",
+    ]
+    speed = corner_speed(header_text)
+    for index, (band, ftw) in enumerate(codes):
+        bits = code_bits(band, ftw)
+        tmax, tstop = transient_window(band, ftw, speed)
+        lines.append(f"* code {index}: band {band} ftw {ftw}")
+        lines += [f"alter v{name} dc={vdd * value:g}" for name, value in bits.items()]
+        lines.append(f"tran {tmax / 4:.4g} {tstop:.4g} 0 {tmax:.4g} uic")
+        lines.append(f"wrdata point{index}.txt v(out) i(vsupa)")
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
+    deck = workdir / "dco_bench.sp"
+    deck.write_text("\n".join(lines))
+    return deck, vdd
+
+
+def run_ngspice(deck):
+    for old in deck.parent.glob("point*.txt"):
+        old.unlink()
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                            capture_output=True, text=True)
+    (deck.parent / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode}, see ngspice.log")
+
+
+def measure(header, netlist, workdir, codes):
+    """Return a list of (frequency_mhz, dco_power_mw) for (band, ftw) codes."""
+    codes = [(int(band), int(ftw)) for band, ftw in codes]
+    if not codes:
+        raise MeasureError("no codes to measure")
+    deck, vdd = write_deck(header, netlist, workdir, codes)
+    run_ngspice(deck)
+    results = []
+    for index, code in enumerate(codes):
+        time, volt, current = read_waveform(deck.parent / f"point{index}.txt")
+        try:
+            frequency = frequency_from_waveform(time, volt, vdd, after=ENABLE_DELAY)
+        except MeasureError as error:
+            raise MeasureError(f"code {code}: {error}") from error
+        edges = measured_edges(time, volt, vdd, after=ENABLE_DELAY)
+        window = (time >= edges[0]) & (time <= edges[-1])
+        charge = np.trapezoid(-current[window], time[window])
+        power = vdd * charge / (edges[-1] - edges[0])
+        results.append((frequency / 1e6, power * 1e3))
+    return results
+
+
+def measure_frequencies(header, netlist, workdir, codes):
+    """DCO frequency in MHz for each (band, ftw) code, with the bench loading."""
+    return [frequency for frequency, _ in measure(header, netlist, workdir, codes)]
+
+
+def band_end_codes():
+    return [(band, ftw) for band in range(BANDS) for ftw in (0, FTW_MAX)]
+
+
+def signoff_figures(frequencies):
+    fmin = np.array(frequencies[0::2])
+    fmax = np.array(frequencies[1::2])
+    return {
+        "fmin_mhz": float(fmin[0]),
+        "fmax_mhz": float(fmax[-1]),
+        "overlap_min_pct": overlap_min_pct(fmin, fmax),
+    }
+
+
+def plot_tuning(header, netlist, workdir, image, fine_band=14):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fine_codes = [(fine_band, ftw) for ftw in range(0, FTW_MAX + 1, 32)] + [(fine_band, FTW_MAX)]
+    results = measure(header, netlist, workdir, band_end_codes() + fine_codes)
+    frequencies = [frequency for frequency, _ in results]
+    ends = np.array(frequencies[:2 * BANDS]).reshape(BANDS, 2)
+    fine = frequencies[2 * BANDS:]
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
+    for band in range(BANDS):
+        left.plot([band, band], ends[band], color="tab:blue", linewidth=5, solid_capstyle="butt")
+    for target in (400, 800):
+        left.axhline(target, color="grey", linewidth=0.8, linestyle="--")
+    left.set_xlabel("band")
+    left.set_ylabel("frequency (MHz)")
+    left.set_title("fine range of each band")
+    left.grid(alpha=0.3)
+    right.plot([ftw for _, ftw in fine_codes], fine, marker=".")
+    right.set_xlabel("fine word")
+    right.set_ylabel("frequency (MHz)")
+    right.set_title(f"band {fine_band}")
+    right.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(image)
+    return list(zip(band_end_codes() + fine_codes, results))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", metavar="PNG", help="plot the tuning curves instead")
+    arguments = parser.parse_args()
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+    except KeyError as error:
+        print(f"dco bench: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    try:
+        if arguments.plot:
+            for (band, ftw), (frequency, power) in plot_tuning(header, netlist, workdir, arguments.plot):
+                print(f"band {band:2d} ftw {ftw:3d}: {frequency:8.2f} MHz {power:5.2f} mW")
+            return 0
+        figures = signoff_figures(measure_frequencies(header, netlist, workdir, band_end_codes()))
+    except (MeasureError, OSError) as error:
+        print(f"dco bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

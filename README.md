@@ -1,0 +1,60 @@
+# metsync
+
+metsync is an all-digital integer-N PLL for the compute tiles of a SKY130 1.8 V accelerator. It
+multiplies a 50 MHz reference by N = 8 to 16 to give 400 to 800 MHz. A ring DCO with 16 bands and a
+9-bit fine word is locked by a 16-stage flash TDC and a PI filter in SystemVerilog.
+
+The divided edge is retimed by the DCO before it reaches the TDC, and that retiming is regulated.
+A 32-tap DTC delays the divider output, and a calibration places the delayed edge half a DCO
+period from the retiming flop's sampling edge. The divider's delay moves with N, corner and
+temperature, and the calibration keeps the divided edge clear of the flop's metastability window
+in every case.
+
+```
+ ref_clk ──────────────────────────────┬───────────► TDC start
+ (50 MHz)                              │
+        ┌──────────── logic (ref_clk) ─────────────┐      therm[15:0]
+        │ sequencer  band search  retime cal       │◄─────── TDC
+        │ PI filter  lock detect  registers        │◄─ din, cnt[11:0]
+        └──┬──────────┬─────────┬──────────┬───────┘
+      band,ftw     dtc_code   div_n,slip  cnt_win
+           ▼          │         │          │
+   bias ─► DCO ──► clock buffers ─┬──────► output buffer ──► clk_out
+                                  ├──────► counter
+                                  └──────► divider ─► DTC ─► retime cell ─► fb ─► TDC stop
+                                   (falling edge to the retime cell)
+```
+
+## Results
+
+RESULTS_TABLE
+
+Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending` with
+their reasons. CI prints that list on every run.
+
+## Use
+
+Two commands do all the set-up on a fresh machine. Each one makes a Python environment under
+`build/` and installs the packages in `requirements.txt` first.
+
+| Command | What it does |
+|---|---|
+| `make loop` | Runs the closed transistor loop at the typical corner and copies its lock transient to `doc/lock_transient.png` |
+| `make test` | Runs pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs) |
+
+The machine needs ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog, Yosys, GNU make, Python
+3.11 and the SKY130 PDK under `$PDK_ROOT`. The project's sign-off command, `signoff`, must be on the
+path. Only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that every
+failing item is on the pending list.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | One block a file, hand-written subcircuits with the reasons for their sizes |
+| `rtl/` | Loop filter, lock detector and the loop-run top in SystemVerilog |
+| `benches/` | Bench scripts, the loop deck writer and the measurement code |
+| `model/` | Python reference of the filter and the calibration rule |
+| `tests/` | pytest, cocotb benches, `cases/`, `fixtures/` and `faults/` |
+| `signoff/` | Locked limits copy, configuration and pending list |
+| `doc/` | Datasheet, design review, logic description, design notes and plots |
