@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from measure import average_power, read_waveforms
+from simulate import bench_main, control_header, copy_kit_cells, run_ngspice, signoff_paths, supply_voltage
 
-KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
 
 RAMP = 20e-6
@@ -18,55 +15,6 @@ EN_HIGH = 3e-6
 START_LIMIT = 1e-6
 STARTED_UA = 40.0
 OFF_UA = 1.0
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RuntimeError("missing " + ", ".join(missing))
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    return header, netlist, folder
-
-
-def supply_voltage(header):
-    text = Path(header).read_text()
-    found = re.findall(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", text, re.MULTILINE | re.IGNORECASE)
-    if not found:
-        raise RuntimeError(f"{header}: no vdd parameter")
-    vdd = float(found[-1])
-    given = os.environ.get("SIGNOFF_VDD")
-    if given and abs(float(given) - vdd) > 1e-3:
-        raise RuntimeError(f"SIGNOFF_VDD {given} V differs from the header's {vdd} V")
-    return vdd
-
-
-def copy_kit_cells(names, destination):
-    library = Path(os.environ["PDK_ROOT"]) / KIT_LIBRARY
-    text = library.read_text()
-    blocks = []
-    for name in names:
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
-        if not match:
-            raise RuntimeError(f"{name} not in the kit library")
-        blocks.append(match.group(0))
-    path = Path(destination) / "kit_cells.spice"
-    path.write_text("\n\n".join(blocks) + "\n")
-    return path
-
-
-def run_deck(folder, name, text):
-    deck = Path(folder) / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    failed = re.search(r"error|timestep too small|simulation interrupted|aborted", log, re.IGNORECASE)
-    if result.returncode != 0 or failed:
-        raise RuntimeError(f"{name}: ngspice failed, see {name}.log")
 
 
 def window_mean(t, y, t0, t1):
@@ -117,12 +65,7 @@ vnref drain_n 0 {{vdd/2}}
 xpload vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnload 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
+{control_header()}
 """
 
 
@@ -138,7 +81,7 @@ wrdata ramp.txt i(vpref) i(vnref) i(vbias) v(vdd)
 .endc
 .end
 """
-    run_deck(folder, "ramp", text)
+    run_ngspice(folder, "ramp", text)
     waves = read_waveforms(Path(folder) / "ramp.txt", ["i(vpref)", "i(vnref)", "i(vbias)"])
     t = waves["time"]
     end = t[-1]
@@ -161,7 +104,7 @@ wrdata enable.txt i(vpref) i(vnref) i(vbias) v(vbp) v(vbn) v(en)
 .endc
 .end
 """
-    run_deck(folder, "enable", text)
+    run_ngspice(folder, "enable", text)
     waves = read_waveforms(Path(folder) / "enable.txt", ["i(vpref)", "i(vnref)", "i(vbias)", "v(vbp)", "v(vbn)"])
     t = waves["time"]
     off = (EN_LOW - 0.5e-6, EN_LOW - 0.1e-6)
@@ -181,8 +124,8 @@ wrdata enable.txt i(vpref) i(vnref) i(vbias) v(vbp) v(vbn) v(en)
     return result
 
 
-def main():
-    header, netlist, folder = environment()
+def figures():
+    header, netlist, folder = signoff_paths()
     vdd = supply_voltage(header)
     copy_kit_cells(KIT_CELLS, folder)
 
@@ -200,16 +143,14 @@ def main():
         f"off: {enable['off_ua']:.3f} uA, vbp {enable['off_vbp']:.3f} V, vbn {enable['off_vbn']:.3f} V",
         file=sys.stderr,
     )
-    print(f"bias_current_ua = {enable['p_ua']:.2f}")
-    print(f"bias_current_n_ua = {enable['n_ua']:.2f}")
-    print(f"bias_started = {started}")
-    print(f"bias_power_mw = {enable['power_mw']:.4f}")
-    print(f"bias_off_current_ua = {enable['off_ua']:.4f}")
+    return {
+        "bias_current_ua": f"{enable['p_ua']:.2f}",
+        "bias_current_n_ua": f"{enable['n_ua']:.2f}",
+        "bias_started": started,
+        "bias_power_mw": f"{enable['power_mw']:.4f}",
+        "bias_off_current_ua": f"{enable['off_ua']:.4f}",
+    }
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError, OSError) as error:
-        print(f"bias bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(bench_main("bias", figures))

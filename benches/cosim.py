@@ -3,6 +3,12 @@
 import subprocess
 from pathlib import Path
 
+# loop_bench imports this module from its own folder, the tests from the package
+try:
+    from simulate import kit_cells  # noqa: F401
+except ImportError:
+    from .simulate import kit_cells  # noqa: F401
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ["loop_filter.sv", "lock_detect.sv", "loop_ctrl.sv"]
 TOP = "loop_ctrl"
@@ -85,22 +91,3 @@ def deck_lines(image, inputs, outputs, prefix="logic"):
     ]
     return lines
 
-
-def kit_cells(names, library):
-    """Subcircuit text of the named kit standard cells."""
-    wanted = set(names)
-    found = {}
-    current = None
-    for line in Path(library).read_text().splitlines():
-        words = line.split()
-        if current is None and len(words) > 1 and words[0].lower() == ".subckt" and words[1] in wanted:
-            current = [line]
-            found[words[1]] = current
-        elif current is not None:
-            current.append(line)
-            if words and words[0].lower() == ".ends":
-                current = None
-    missing = wanted - set(found)
-    if missing:
-        raise ValueError(f"cells not in the library: {sorted(missing)}")
-    return "\n".join("\n".join(found[name]) for name in names) + "\n"

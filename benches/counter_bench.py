@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bias_bench import copy_kit_cells, environment, run_deck, supply_voltage
 from measure import edge_times, read_waveforms
+from simulate import bench_main, control_header, copy_kit_cells, run_ngspice, signoff_paths, supply_voltage
 
 KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_1"]
 BITS = 12
@@ -140,19 +140,14 @@ xcounter in win clr {bits} vdd 0 counter
 {loads}
 {conditions}
 
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
+{control_header(12)}
 tran {10 * step:.4g} {stop_ns}n 0 {step:.4g}
 wrdata {name}.txt v(in) v(win) {" ".join(f"v(cnt{k})" for k in range(BITS))}
 .endc
 .end
 """
-    run_deck(folder, name, text)
-    if "non-existent node" in (Path(folder) / f"{name}.log").read_text():
+    log = run_ngspice(folder, name, text)
+    if "non-existent node" in log:
         raise RuntimeError(f"{name}: a preset names a node the counter does not have")
     columns = ["v(in)", "v(win)"] + [f"v(cnt{k})" for k in range(BITS)]
     waves = read_waveforms(Path(folder) / f"{name}.txt", columns)
@@ -184,7 +179,7 @@ def count_error(read, expected):
     return min(difference, (1 << BITS) - difference)
 
 
-def main():
+def figures():
     parser = argparse.ArgumentParser()
     parser.add_argument("--high-ghz", type=float, help="highest DCO frequency, overriding the corner's")
     parser.add_argument("--high-cycles", type=int, default=150)
@@ -192,7 +187,7 @@ def main():
     parser.add_argument("--hold-us", type=float, default=3.0)
     options = parser.parse_args()
 
-    header, netlist, folder = environment()
+    header, netlist, folder = signoff_paths()
     vdd = supply_voltage(header)
     copy_kit_cells(KIT_CELLS, folder)
     high = highest_frequency(options.high_ghz)
@@ -217,12 +212,8 @@ def main():
         errors += [count_error(read, expected) for read in reads]
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"simulation cpu {used.ru_utime + used.ru_stime:.0f} s", file=sys.stderr)
-    print(f"count_error = {max(errors)}")
+    return {"count_error": max(errors)}
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError, OSError) as error:
-        print(f"counter bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(bench_main("counter", figures))

@@ -2,7 +2,6 @@
 """DCO bench: both fine-word ends of every band, loaded by the real clock loads."""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -10,12 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
+import simulate
+from measure import edge_times
+
 BANDS = 16
 FINE_BITS = 9
 FTW_MAX = 2**FINE_BITS - 1
 NETLIST_CELLS = ("dco", "outbuf", "divider", "counter", "retime_cell")
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
-KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # rough tt periods and corner speeds, used only to size each transient
 TT_PERIOD_TOP_NS = 0.915
@@ -50,11 +51,11 @@ def rising_crossings(time, volt, level):
         raise MeasureError("waveform holds non-finite samples")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time is not increasing")
-    below = volt[:-1] < level
-    above = volt[1:] >= level
-    index = np.nonzero(below & above)[0]
-    fraction = (level - volt[index]) / (volt[index + 1] - volt[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    # a wave with no edge is left to the callers, which know how many they need
+    try:
+        return edge_times(time, volt, level)
+    except ValueError:
+        return np.empty(0)
 
 
 def measured_edges(time, volt, vdd, after=0.0, skip=SKIP_EDGES):
@@ -161,18 +162,10 @@ def kit_cells(netlist_text):
     missing = [cell for cell in KIT_CELLS if cell not in subckt_names(netlist_text)]
     if not missing:
         return ""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MeasureError("PDK_ROOT is not set")
-    library = Path(root) / KIT_LIBRARY
-    text = library.read_text()
-    blocks = []
-    for cell in missing:
-        match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S | re.I)
-        if not match:
-            raise MeasureError(f"{cell} not found in the standard-cell library")
-        blocks.append(match.group(0))
-    return "\n".join(blocks) + "\n"
+    try:
+        return simulate.kit_cells(missing, simulate.kit_library())
+    except (RuntimeError, ValueError) as error:
+        raise MeasureError(str(error)) from None
 
 
 def header_vdd(header_text):
@@ -324,6 +317,7 @@ def plot_tuning(header, netlist, workdir, image, fine_band=14):
         left.plot([band, band], ends[band], color="tab:blue", linewidth=5, solid_capstyle="butt")
     for target in (400, 800):
         left.axhline(target, color="grey", linewidth=0.8, linestyle="--")
+    left.set_xticks(range(0, BANDS, 3))
     left.set_xlabel("band")
     left.set_ylabel("frequency (MHz)")
     left.set_title("fine range of each band")
@@ -338,28 +332,25 @@ def plot_tuning(header, netlist, workdir, image, fine_band=14):
     return list(zip(band_end_codes() + fine_codes, results))
 
 
+def figures():
+    header, netlist, workdir = simulate.signoff_paths()
+    frequencies = measure_frequencies(header, netlist, workdir, band_end_codes())
+    return {name: f"{value:.2f}" for name, value in signoff_figures(frequencies).items()}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", metavar="PNG", help="plot the tuning curves instead")
     arguments = parser.parse_args()
+    if not arguments.plot:
+        return simulate.bench_main("dco", figures)
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as error:
-        print(f"dco bench: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    try:
-        if arguments.plot:
-            for (band, ftw), (frequency, power) in plot_tuning(header, netlist, workdir, arguments.plot):
-                print(f"band {band:2d} ftw {ftw:3d}: {frequency:8.2f} MHz {power:5.2f} mW")
-            return 0
-        figures = signoff_figures(measure_frequencies(header, netlist, workdir, band_end_codes()))
-    except (MeasureError, OSError) as error:
+        header, netlist, workdir = simulate.signoff_paths()
+        for (band, ftw), (frequency, power) in plot_tuning(header, netlist, workdir, arguments.plot):
+            print(f"band {band:2d} ftw {ftw:3d}: {frequency:8.2f} MHz {power:5.2f} mW")
+    except (RuntimeError, OSError) as error:
         print(f"dco bench: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.2f}")
     return 0
 
 

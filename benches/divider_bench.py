@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure import read_waveforms
+from measure import edge_times, read_waveforms
+from simulate import bench_main, control_header, copy_kit_cells, run_ngspice, signoff_paths
 
-KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2"]
 
 MODULI = range(7, 18)
@@ -39,19 +38,6 @@ TOGGLES = [
 SLIP_DELAY_CYCLES = 3
 TAIL_CYCLES = 3
 LATEST_SLIP_CYCLES = 4
-
-
-def edge_times(t, v, threshold, rising=True):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
-        raise ValueError("time and voltage must be matching vectors")
-    before, after = v[:-1], v[1:]
-    if rising:
-        k = np.nonzero((before < threshold) & (after >= threshold))[0]
-    else:
-        k = np.nonzero((before > threshold) & (after <= threshold))[0]
-    return t[k] + (threshold - before[k]) / (after[k] - before[k]) * (t[k + 1] - t[k])
 
 
 def _increasing(name, values, least):
@@ -147,16 +133,6 @@ def slips_ok(counts, out_edges, toggles, modulus, latest_cycles=LATEST_SLIP_CYCL
     return True
 
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RuntimeError("missing " + ", ".join(missing))
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    return Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(), folder
-
-
 def supply_voltage(header):
     if os.environ.get("SIGNOFF_VDD"):
         return float(os.environ["SIGNOFF_VDD"])
@@ -164,17 +140,6 @@ def supply_voltage(header):
     if not found:
         raise RuntimeError(f"{header}: no vdd parameter")
     return float(found[-1])
-
-
-def copy_kit_cells(folder):
-    text = (Path(os.environ["PDK_ROOT"]) / KIT_LIBRARY).read_text()
-    blocks = []
-    for name in KIT_CELLS:
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
-        if not match:
-            raise RuntimeError(f"{name} not in the kit library")
-        blocks.append(match.group(0))
-    (folder / "kit_cells.spice").write_text("\n\n".join(blocks) + "\n")
 
 
 class Plan:
@@ -276,12 +241,7 @@ xdivider clk rst n0 n1 n2 n3 n4 slip slip_dir out vdd 0 divider
 * the dtc input
 xload out 0 0 vdd vdd dtc_in sky130_fd_sc_hd__inv_2
 
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
+{control_header()}
 tran 20p {stop * 1e9:.3f}n 0 20p
 wrdata divider.txt v(clk) v(out) v(rst) v(slip)
 .endc
@@ -289,28 +249,18 @@ wrdata divider.txt v(clk) v(out) v(rst) v(slip)
 """
 
 
-def run_deck(folder, text):
-    path = folder / "divider.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "divider.log").write_text(log)
-    if result.returncode != 0 or re.search(r"error|timestep too small|simulation interrupted|aborted", log, re.IGNORECASE):
-        raise RuntimeError("ngspice failed, see divider.log")
-
-
 def inside(edges, start, stop):
     return edges[(edges > start) & (edges < stop)]
 
 
-def main():
-    header, netlist, folder = environment()
+def figures():
+    header, netlist, folder = signoff_paths()
     vdd = supply_voltage(header)
-    copy_kit_cells(folder)
+    copy_kit_cells(KIT_CELLS, folder)
     plan = Plan()
     plan.fast_section()
     plan.slip_section()
-    run_deck(folder, deck(header, netlist, vdd, plan))
+    run_ngspice(folder, "divider", deck(header, netlist, vdd, plan))
 
     waves = read_waveforms(folder / "divider.txt", ["v(clk)", "v(out)", "v(rst)", "v(slip)"])
     t = waves["time"]
@@ -364,15 +314,13 @@ def main():
     moduli = moduli_ok(counts_by_modulus) and held_quiet and known_start
     slips = slips_ok(counts, edges, toggles, SLIP_MODULUS)
 
-    print(f"moduli_ok = {int(moduli)}")
-    print(f"slips_ok = {int(slips)}")
-    print(f"pulse_min_ns = {pulse_min:.3f}")
-    print(f"clk_to_out_ns = {clock_to_out:.3f}")
+    return {
+        "moduli_ok": int(moduli),
+        "slips_ok": int(slips),
+        "pulse_min_ns": f"{pulse_min:.3f}",
+        "clk_to_out_ns": f"{clock_to_out:.3f}",
+    }
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError, OSError, KeyError, IndexError) as error:
-        print(f"divider bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(bench_main("divider", figures))

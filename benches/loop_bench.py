@@ -16,7 +16,9 @@ sys.path[:0] = [str(HERE), str(ROOT)]
 import cosim  # noqa: E402
 import dco_bench  # noqa: E402
 import measure  # noqa: E402
+import plot_lock  # noqa: E402
 import retime_bench  # noqa: E402
+import simulate  # noqa: E402
 import tdc_bench  # noqa: E402
 from model import calibration  # noqa: E402
 
@@ -25,7 +27,6 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 F_TARGET = N * F_REF
 CELLS = ("bias", "dco", "outbuf", "divider", "counter", "dtc", "retime_cell", "tdc")
-KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1",)
 
 # run plan, in reference cycles
@@ -36,6 +37,8 @@ LOCK_CYCLES = 20
 PRE_RUN_CYCLES = 4
 RESET_RELEASE = 25e-9
 PHASE_STEP_STEPS = 4
+PRE_REF_DELAY = 1e-9
+DIN_WINDOW = 0.4
 TMAX = 25e-12
 
 # loop shape: normalised proportional gain for about 2 MHz, damping near one
@@ -245,8 +248,7 @@ def ic_lines(vdd):
 
 def closed_run(workdir, header, netlist, params, dtc_code, ref_delay, stop, vdd, models=None):
     workdir.mkdir(parents=True, exist_ok=True)
-    cells = cosim.kit_cells(KIT_CELLS, Path(os.environ["PDK_ROOT"]) / KIT_LIBRARY)
-    (workdir / "kit_cells.spice").write_text(cells)
+    simulate.copy_kit_cells(KIT_CELLS, workdir)
     image = cosim.build_logic(workdir, dict(params, DTC_CODE=dtc_code))
     deck = loop_deck(workdir, header, netlist, image, ref_delay, stop, ic_lines(vdd), PROBES, models)
     return run_ngspice(deck)
@@ -274,22 +276,23 @@ def main():
         note(f"plant {plant:.3f} steps/LSB, KP {kp}, KI {ki}")
         params = {"BAND": band, "FTW_INIT": word, "N_DIV": N, "KP": kp, "KI": ki, "SAT": SAT_STEPS}
 
-        # open loop, to place the DTC code and the reference
+        # open loop: the DCO and divider edges place the DTC code, then fb at that code
+        # places the reference
         pre_stop = RESET_RELEASE + PRE_RUN_CYCLES * T_REF
-        pre = closed_run(workdir / "pre", header, netlist, dict(params, KP=0, KI=0), 0, 1e-9, pre_stop, vdd)
+        open_loop = dict(params, KP=0, KI=0)
+        pre = closed_run(workdir / "pre", header, netlist, open_loop, 0, PRE_REF_DELAY, pre_stop, vdd)
         divided = edges(pre, "v(div_out)", vdd)
         sampling = edges(pre, "v(dco_out_b)", vdd)
         period = float(np.median(np.diff(sampling)))
         divdel = divided[1] + dtc_delays
-        din = calibration.din_readings(divdel, sampling, 0.4 * period)
+        din = calibration.din_readings(divdel, sampling, DIN_WINDOW * period)
         code, failed = calibration.calibrated_code(din)
         if failed:
             raise LoopError(f"no crossing in the DTC sweep: {din}")
-        fb_pre = edges(pre, "v(fb)", vdd)
-        clock_to_fb = fb_pre[1] - sampling[np.searchsorted(sampling, divided[1] + dtc_delays[0])]
-        fb_edge = sampling[np.searchsorted(sampling, divdel[code])] + clock_to_fb
-        buffer_delay = edges(pre, "v(ref)", vdd)[0] - (1e-9 + 50e-12)
-        ref_delay = reference_delay(fb_edge, offset, step, buffer_delay)
+        placed = closed_run(workdir / "pre_code", header, netlist, open_loop, code, PRE_REF_DELAY,
+                            pre_stop, vdd)
+        buffer_delay = edges(placed, "v(ref)", vdd)[0] - (PRE_REF_DELAY + 50e-12)
+        ref_delay = reference_delay(edges(placed, "v(fb)", vdd)[1], offset, step, buffer_delay)
         note(f"dtc code {code} from readings {''.join(map(str, din))}, reference delay {ref_delay * 1e9:.3f} ns")
 
         stop = RESET_RELEASE + (START_CYCLES + SETTLE_CYCLES + MEASURE_CYCLES) * T_REF + ref_delay
@@ -307,6 +310,11 @@ def main():
         power = measure.average_power(waves["time"], [waves["i(vboard_vdda)"], waves["i(vboard_vddd)"]],
                                       [vdd, vdd], t0, t1)
         spur = measure.reference_spur(dco, F_REF, t0, t1)
+        corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
+        plot_lock.main([str(workdir / "run" / "waves.txt"), str(workdir / "lock_transient.png"),
+                        "--title", f"loop run at {corner}, N = {N}, transistors",
+                        f"--tdc-step={step!r}", f"--tdc-offset={offset!r}", f"--vdd={vdd!r}",
+                        "--dco", "v(dco_out)"])
     except (LoopError, RuntimeError, ValueError, OSError, KeyError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bias_bench import copy_kit_cells, environment, run_deck, supply_voltage
-from measure import average_power, read_waveforms
+from measure import average_power, edge_times, read_waveforms
+from simulate import bench_main, control_header, copy_kit_cells, run_ngspice, signoff_paths, supply_voltage
 
 KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_4"]
 
@@ -22,8 +22,8 @@ def transition_times(t, v, low, high, rising=True):
     if t.ndim != 1 or t.shape != v.shape or len(t) < 2 or not low < high:
         raise ValueError("transition needs matching vectors and low < high")
     start_level, end_level = (low, high) if rising else (high, low)
-    starts = _crossings(t, v, start_level, rising)
-    ends = _crossings(t, v, end_level, rising)
+    starts = edge_times(t, v, start_level, rising)
+    ends = edge_times(t, v, end_level, rising)
     durations = []
     for start in starts:
         later = ends[ends > start]
@@ -39,15 +39,6 @@ def transition_times(t, v, low, high, rising=True):
     return np.array(durations)
 
 
-def _crossings(t, v, level, rising):
-    before, after = v[:-1], v[1:]
-    if rising:
-        k = np.nonzero((before < level) & (after >= level))[0]
-    else:
-        k = np.nonzero((before > level) & (after <= level))[0]
-    return t[k] + (level - before[k]) / (after[k] - before[k]) * (t[k + 1] - t[k])
-
-
 def edge_figures(t, v, vdd, margin=0.1):
     """Slowest 10-90% rise and fall in seconds of a wave that swings rail to rail."""
     t = np.asarray(t, dtype=float)
@@ -59,8 +50,8 @@ def edge_figures(t, v, vdd, margin=0.1):
     return float(rise.max()), float(fall.max()), len(rise), len(fall)
 
 
-def main():
-    header, netlist, folder = environment()
+def figures():
+    header, netlist, folder = signoff_paths()
     vdd = supply_voltage(header)
     copy_kit_cells(KIT_CELLS, folder)
     period = 1 / FREQUENCY
@@ -83,18 +74,13 @@ xdriver clk_a 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 xbuffer clk out vddb 0 outbuf
 cload out 0 {LOAD}
 
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
+{control_header()}
 tran 1p {t1 + 0.1 * period} 0 {period / 100}
 wrdata outbuf.txt v(out) i(vbuf) v(clk)
 .endc
 .end
 """
-    run_deck(folder, "outbuf", text)
+    run_ngspice(folder, "outbuf", text)
     waves = read_waveforms(Path(folder) / "outbuf.txt", ["v(out)", "i(vbuf)"])
     t, out = waves["time"], waves["v(out)"]
     inside = (t >= t0) & (t <= t1)
@@ -103,14 +89,12 @@ wrdata outbuf.txt v(out) i(vbuf) v(clk)
         raise ValueError(f"{rises} rising and {falls} falling edges in {MEASURE_CYCLES} cycles")
     power = average_power(t, -waves["i(vbuf)"], vdd, t0, t1)
 
-    print(f"outbuf_rise_ps = {rise * 1e12:.1f}")
-    print(f"outbuf_fall_ps = {fall * 1e12:.1f}")
-    print(f"outbuf_power_mw = {power:.3f}")
+    return {
+        "outbuf_rise_ps": f"{rise * 1e12:.1f}",
+        "outbuf_fall_ps": f"{fall * 1e12:.1f}",
+        "outbuf_power_mw": f"{power:.3f}",
+    }
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError, OSError) as error:
-        print(f"outbuf bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(bench_main("outbuf", figures))

@@ -5,7 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-KIT_LIBRARY = 'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'
+import simulate
+
+KIT_LIBRARY = simulate.KIT_LIBRARY
 KIT_CELLS = ('sky130_fd_sc_hd__buf_1', 'sky130_fd_sc_hd__buf_2', 'sky130_fd_sc_hd__inv_1')
 SPICEINIT = ('set ngbehavior=hsa', 'set ng_nomodcheck')
 
@@ -17,7 +19,7 @@ BISECTIONS = 5
 SOURCE_OHMS = 100
 
 
-class BenchError(Exception):
+class BenchError(RuntimeError):
     pass
 
 
@@ -171,14 +173,10 @@ def parse_shift(text):
 # run set-up
 
 def kit_cells(names, pdk_root):
-    text = (Path(pdk_root) / KIT_LIBRARY).read_text()
-    blocks = []
-    for name in names:
-        match = re.search(rf'^\.subckt {name} .*?^\.ends', text, re.M | re.S)
-        if not match:
-            raise BenchError(f'{name} not found in the kit library')
-        blocks.append(match.group(0))
-    return '\n\n'.join(blocks) + '\n'
+    try:
+        return simulate.kit_cells(names, Path(pdk_root) / KIT_LIBRARY)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def prepare(workdir):
@@ -489,31 +487,26 @@ def measure_window(header, netlist, workdir, period_ps=DCO_PERIOD_PS):
     return width, fall_offset, offset, parse_shift(text)
 
 
+def figures():
+    header, netlist, workdir = simulate.signoff_paths()
+    delays = measure_dtc(header, netlist, workdir)
+    step_min, step_max = step_extremes(delays)
+    width, fall_offset, offset, shift = measure_window(header, netlist, workdir)
+    # din must fall where divdel crosses the sampling edge, within one step of it
+    if abs(fall_offset) > step_max:
+        raise BenchError(f'din falls {fall_offset:.0f} ps from the sampling edge')
+    return {
+        'dtc_step_min_ps': f'{step_min:.1f}',
+        'dtc_step_max_ps': f'{step_max:.1f}',
+        'dtc_delay_max_ns': f'{max(delays) / 1000:.3f}',
+        'din_window_ps': f'{width:.1f}',
+        'h1_offset_ps': f'{offset:.1f}',
+        'helper_shift_ps': f'{shift:.2f}',
+    }
+
+
 def main():
-    try:
-        header = os.environ['SIGNOFF_HEADER']
-        netlist = os.environ['SIGNOFF_NETLIST']
-        workdir = os.environ['SIGNOFF_DIR']
-    except KeyError as missing:
-        print(f'retime bench: {missing} is not set', file=sys.stderr)
-        return 2
-    try:
-        delays = measure_dtc(header, netlist, workdir)
-        step_min, step_max = step_extremes(delays)
-        width, fall_offset, offset, shift = measure_window(header, netlist, workdir)
-        # din must fall where divdel crosses the sampling edge, within one step of it
-        if abs(fall_offset) > step_max:
-            raise BenchError(f'din falls {fall_offset:.0f} ps from the sampling edge')
-    except BenchError as error:
-        print(f'retime bench: {error}', file=sys.stderr)
-        return 1
-    print(f'dtc_step_min_ps = {step_min:.1f}')
-    print(f'dtc_step_max_ps = {step_max:.1f}')
-    print(f'dtc_delay_max_ns = {max(delays) / 1000:.3f}')
-    print(f'din_window_ps = {width:.1f}')
-    print(f'h1_offset_ps = {offset:.1f}')
-    print(f'helper_shift_ps = {shift:.2f}')
-    return 0
+    return simulate.bench_main('retime', figures)
 
 
 if __name__ == '__main__':

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+import simulate
 
 PERIOD = 20e-9
 READ_DELAY = 9.8e-9
@@ -69,18 +69,6 @@ def analyse_sweep(delays_ps, codes):
     }
 
 
-def kit_subckts(names, library):
-    text = Path(library).read_text().splitlines()
-    found = {}
-    for name in names:
-        start = next((k for k, line in enumerate(text) if line.split()[:2] == [".subckt", name]), None)
-        if start is None:
-            raise ValueError(f"{name} not found in {library}")
-        end = next(k for k in range(start, len(text)) if text[k].split()[:1] == [".ends"])
-        found[name] = "\n".join(text[start:end + 1])
-    return "\n".join(found[name] for name in names) + "\n"
-
-
 def stop_source(delays_ps):
     points = []
     for cycle, delay in enumerate(delays_ps):
@@ -137,15 +125,12 @@ quit
 
 
 def run_ngspice(deck):
-    workdir = deck.parent
-    table = workdir / "tdc_sweep.txt"
+    table = deck.parent / "tdc_sweep.txt"
     if table.exists():
         table.unlink()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
-    (workdir / "tdc_sweep.log").write_text(result.stdout + result.stderr)
-    failed = result.returncode != 0 or "simulation interrupted" in result.stdout.lower()
-    if failed or not table.exists():
-        raise RuntimeError(f"ngspice failed on {deck}, see tdc_sweep.log")
+    simulate.run_ngspice(deck.parent, deck.stem)
+    if not table.exists():
+        raise RuntimeError(f"ngspice wrote no {table.name}, see {deck.stem}.log")
     return read_table(table)
 
 
@@ -188,8 +173,7 @@ def supply_power(table, t0, t1):
 def measure_tdc(header, netlist, workdir, with_power=False):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    (workdir / "kit_cells.spice").write_text(kit_subckts(KIT_CELLS, library))
+    simulate.copy_kit_cells(KIT_CELLS, workdir)
 
     sweep = sweep_delays()
     delays = np.concatenate((sweep[:WARMUP_CYCLES], sweep))
@@ -203,24 +187,19 @@ def measure_tdc(header, netlist, workdir, with_power=False):
     return result
 
 
-def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        print(f"tdc_bench: {missing.args[0]} is not set", file=sys.stderr)
-        return 2
-    try:
-        result = measure_tdc(header, netlist, workdir, with_power=True)
-    except (RuntimeError, ValueError) as error:
-        print(f"tdc_bench: {error}", file=sys.stderr)
-        return 1
+def figures():
+    header, netlist, workdir = simulate.signoff_paths()
+    result = measure_tdc(header, netlist, workdir, with_power=True)
     print(f"tdc supply power {result['power_mw']:.3f} mW over the sweep", file=sys.stderr)
-    for name in ("tdc_step_ps", "tdc_offset_ps"):
-        print(f"{name} = {result[name]:.2f}")
-    print(f"tdc_monotonic = {result['tdc_monotonic']}")
-    return 0
+    return {
+        "tdc_step_ps": f"{result['tdc_step_ps']:.2f}",
+        "tdc_offset_ps": f"{result['tdc_offset_ps']:.2f}",
+        "tdc_monotonic": result["tdc_monotonic"],
+    }
+
+
+def main():
+    return simulate.bench_main("tdc", figures)
 
 
 if __name__ == "__main__":

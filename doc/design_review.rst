@@ -97,3 +97,55 @@ covers it. A run named as future is not built yet and stands on the pending list
      - 1.5 us to settle and 0.5 us for the spur, and the two-run form where a corner exceeds 30
        minutes.
      - CPU time recorded with each loop run
+
+A second reading of the plan against the specification found five more cases, again by arithmetic
+alone. Each held for the plan as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 38 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - Breaks lock in service
+     - A target near the middle of a band overlap lies about 1% from the band's end. Locked at
+       -40 C, a warming die or a supply step moves the ring by more than that, the fine word pins and
+       the TDC saturates. Recalibrating with the current band cannot reach the target, and since
+       lock is never declared again nothing retries until N is written.
+     - Loss of lock counts the frequency and chooses band and fine word afresh before calibrating,
+       and a relock timeout takes the same path.
+     - model relock cases with temperature and supply drift (future)
+   * - C2
+     - Breaks the retime row and relock
+     - A band table made at cold start is trusted at an N step after a 2% drift. The count of 502
+       instead of 512 lies inside the band and is accepted, so calibration centres the edge at
+       784 MHz and the pull to 800 MHz moves it 140 ps, leaving 215 ps against 312 ps. At 4% the
+       phase walk loses ground.
+     - The table is rescaled from the last locked fine word before the band is chosen, and the fine
+       word is corrected from the verification count before calibration.
+     - model relock cases with a table made at another temperature and supply (future)
+   * - C3
+     - Hides a bandwidth error
+     - A model at 2 MHz against transistors at 4 MHz differs by only 14% of the step in RMS over
+       40 cycles, so the 20% agreement row passes while the loop breaks its 3.5 MHz limit.
+     - The RMS difference is divided by the RMS of the transistor response over the same cycles,
+       and a test with the loop gain doubled must fail.
+     - step_agreement row and its test (future)
+   * - C4
+     - Breaks bandwidth and peaking
+     - At cold start the TDC step is measured before retiming is calibrated. With the reset DTC code
+       on the sampling edge, ``fb`` jumps by a DCO period at random, the ramp's slope is wrong and
+       every later relock uses the wrong gain.
+     - Retiming is calibrated before the TDC step is measured.
+     - model cold-start case with the reset code on the sampling edge (future)
+   * - C5
+     - Hides the largest spur term
+     - The loop run fed ``vdda`` and ``vddd`` from ideal sources, so supply coupling, the largest
+       budgeted spur term, could not appear in the spur figure.
+     - The loop run has a stated supply network: 1 nH and 0.5 Ohm for each supply, a shared return
+       of 0.5 nH and 0.1 Ohm, 51 pF and 97 pF of MIM decoupling with 0.2 Ohm in series.
+     - loop bench, ref_spur row

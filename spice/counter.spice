@@ -2,12 +2,13 @@
 
 * synchroniser, two falling-edge tspc flops on in
 * each flop inverts, so s1 is win inverted and en is win
+* a slow precharge of y keeps the rising edge of in from pulling en up through p4 and p5
 xp1_s1 x_s1 win vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min, hvt against leakage
 xn2_s1 x_s1 in a_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min
 xn1_s1 a_s1 win vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min
 xp3_s1 b_s1 in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 ; 2x for the pmos stack
 xp2_s1 y_s1 x_s1 b_s1 vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 ; 2x for the pmos stack
-xn3_s1 y_s1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min
+xn3_s1 y_s1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; long, so y falls after p5 is off
 xp4_s1 e_s1 y_s1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 ; 2x for the pmos stack
 xp5_s1 s1 in e_s1 vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 ; 2x for the pmos stack
 xn4_s1 s1 y_s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min
@@ -18,7 +19,7 @@ xn2_s2 x_s2 in a_s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 
 xn1_s2 a_s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xp3_s2 b_s2 in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xp2_s2 y_s2 x_s2 b_s2 vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xn3_s2 y_s2 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xn3_s2 y_s2 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xp4_s2 e_s2 y_s2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xp5_s2 en in e_s2 vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xn4_s2 en y_s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42

@@ -94,8 +94,8 @@ xl0_pd up0 tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.
 xl0_pc hold0 sample_b up0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; clocked, wider for the slower pmos write
 xl0_nc hold0 sample dn0 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; lvt, clocked, fast write at ss_hot
 xl0_nd dn0 tap1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; lvt, input, fast write at ss_hot
-xl0_invn therm0 hold0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; drives the logic input and wire
-xl0_invp therm0 hold0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86 ; drives the logic input and wire
+xl0_invn therm0 hold0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; fast on the output load, which the feedback sees
+xl0_invp therm0 hold0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; fast on the output load
 xl0_fp fu0 therm0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; feedback, minimum
 xl0_fpc hold0 sample fu0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off while sampling
 xl0_fnc hold0 sample_b fd0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off while sampling
@@ -118,8 +118,8 @@ xl2_pd up2 tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.
 xl2_pc hold2 sample_b up2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; clocked, wider for the slower pmos write
 xl2_nc hold2 sample dn2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; lvt, clocked, fast write at ss_hot
 xl2_nd dn2 tap3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; lvt, input, fast write at ss_hot
-xl2_invn therm2 hold2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; drives the logic input and wire
-xl2_invp therm2 hold2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86 ; drives the logic input and wire
+xl2_invn therm2 hold2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; fast on the output load, which the feedback sees
+xl2_invp therm2 hold2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; fast on the output load
 xl2_fp fu2 therm2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; feedback, minimum
 xl2_fpc hold2 sample fu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off while sampling
 xl2_fnc hold2 sample_b fd2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off while sampling
@@ -142,8 +142,8 @@ xl4_pd up4 tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.
 xl4_pc hold4 sample_b up4 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; clocked, wider for the slower pmos write
 xl4_nc hold4 sample dn4 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; lvt, clocked, fast write at ss_hot
 xl4_nd dn4 tap5 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; lvt, input, fast write at ss_hot
-xl4_invn therm4 hold4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; drives the logic input and wire
-xl4_invp therm4 hold4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86 ; drives the logic input and wire
+xl4_invn therm4 hold4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; fast on the output load, which the feedback sees
+xl4_invp therm4 hold4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; fast on the output load
 xl4_fp fu4 therm4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; feedback, minimum
 xl4_fpc hold4 sample fu4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off while sampling
 xl4_fnc hold4 sample_b fd4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off while sampling
@@ -166,8 +166,8 @@ xl6_pd up6 tap7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.
 xl6_pc hold6 sample_b up6 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; clocked, wider for the slower pmos write
 xl6_nc hold6 sample dn6 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; lvt, clocked, fast write at ss_hot
 xl6_nd dn6 tap7 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; lvt, input, fast write at ss_hot
-xl6_invn therm6 hold6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; drives the logic input and wire
-xl6_invp therm6 hold6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86 ; drives the logic input and wire
+xl6_invn therm6 hold6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; fast on the output load, which the feedback sees
+xl6_invp therm6 hold6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; fast on the output load
 xl6_fp fu6 therm6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; feedback, minimum
 xl6_fpc hold6 sample fu6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off while sampling
 xl6_fnc hold6 sample_b fd6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off while sampling
@@ -190,8 +190,8 @@ xl8_pd up8 tap9 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.
 xl8_pc hold8 sample_b up8 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; clocked, wider for the slower pmos write
 xl8_nc hold8 sample dn8 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; lvt, clocked, fast write at ss_hot
 xl8_nd dn8 tap9 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; lvt, input, fast write at ss_hot
-xl8_invn therm8 hold8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; drives the logic input and wire
-xl8_invp therm8 hold8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86 ; drives the logic input and wire
+xl8_invn therm8 hold8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; fast on the output load, which the feedback sees
+xl8_invp therm8 hold8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; fast on the output load
 xl8_fp fu8 therm8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; feedback, minimum
 xl8_fpc hold8 sample fu8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off while sampling
 xl8_fnc hold8 sample_b fd8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off while sampling
@@ -214,8 +214,8 @@ xl10_pd up10 tap11 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps
 xl10_pc hold10 sample_b up10 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; clocked, wider for the slower pmos write
 xl10_nc hold10 sample dn10 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; lvt, clocked, fast write at ss_hot
 xl10_nd dn10 tap11 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; lvt, input, fast write at ss_hot
-xl10_invn therm10 hold10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; drives the logic input and wire
-xl10_invp therm10 hold10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86 ; drives the logic input and wire
+xl10_invn therm10 hold10 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; fast on the output load, which the feedback sees
+xl10_invp therm10 hold10 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; fast on the output load
 xl10_fp fu10 therm10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; feedback, minimum
 xl10_fpc hold10 sample fu10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off while sampling
 xl10_fnc hold10 sample_b fd10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off while sampling
@@ -238,8 +238,8 @@ xl12_pd up12 tap13 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps
 xl12_pc hold12 sample_b up12 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; clocked, wider for the slower pmos write
 xl12_nc hold12 sample dn12 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; lvt, clocked, fast write at ss_hot
 xl12_nd dn12 tap13 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; lvt, input, fast write at ss_hot
-xl12_invn therm12 hold12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; drives the logic input and wire
-xl12_invp therm12 hold12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86 ; drives the logic input and wire
+xl12_invn therm12 hold12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; fast on the output load, which the feedback sees
+xl12_invp therm12 hold12 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; fast on the output load
 xl12_fp fu12 therm12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; feedback, minimum
 xl12_fpc hold12 sample fu12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off while sampling
 xl12_fnc hold12 sample_b fd12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off while sampling
@@ -262,8 +262,8 @@ xl14_pd up14 tap15 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps
 xl14_pc hold14 sample_b up14 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; clocked, wider for the slower pmos write
 xl14_nc hold14 sample dn14 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; lvt, clocked, fast write at ss_hot
 xl14_nd dn14 tap15 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; lvt, input, fast write at ss_hot
-xl14_invn therm14 hold14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; drives the logic input and wire
-xl14_invp therm14 hold14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86 ; drives the logic input and wire
+xl14_invn therm14 hold14 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; fast on the output load, which the feedback sees
+xl14_invp therm14 hold14 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 ; fast on the output load
 xl14_fp fu14 therm14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; feedback, minimum
 xl14_fpc hold14 sample fu14 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off while sampling
 xl14_fnc hold14 sample_b fd14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; off while sampling

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import bias_bench
 import counter_bench
 import outbuf_bench
+import simulate
 
 VDD = 1.8
 
@@ -27,18 +28,18 @@ def test_supply_voltage_reads_the_header(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     header = tmp_path / "header.spice"
     header.write_text("* ss\n.param vddx=3\n.temp 125\n.param vdd=1.71\n")
-    assert bias_bench.supply_voltage(header) == pytest.approx(1.71)
+    assert simulate.supply_voltage(header) == pytest.approx(1.71)
 
 
 def test_supply_voltage_missing_or_disagreeing_fails(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")
     with pytest.raises(RuntimeError):
-        bias_bench.supply_voltage(header)
+        simulate.supply_voltage(header)
     header.write_text(".param vdd=1.8\n")
     monkeypatch.setenv("SIGNOFF_VDD", "1.71")
     with pytest.raises(RuntimeError):
-        bias_bench.supply_voltage(header)
+        simulate.supply_voltage(header)
 
 
 def test_window_mean_of_a_ramp():
@@ -188,18 +189,18 @@ def test_highest_frequency_by_corner(monkeypatch):
 
 
 def test_copy_kit_cells_takes_only_the_named_cells(tmp_path, monkeypatch):
-    library = tmp_path / "pdk" / bias_bench.KIT_LIBRARY
+    library = tmp_path / "pdk" / simulate.KIT_LIBRARY
     library.parent.mkdir(parents=True)
     library.write_text(
         ".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\nX0 a b c d e\n.ends\n\n"
         ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\nX1 a b c d e\n.ends\n"
     )
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    text = bias_bench.copy_kit_cells(["sky130_fd_sc_hd__buf_2"], tmp_path).read_text()
+    text = simulate.copy_kit_cells(["sky130_fd_sc_hd__buf_2"], tmp_path).read_text()
     assert "buf_2" in text and "X1" in text
     assert "buf_1" not in text
     with pytest.raises(RuntimeError):
-        bias_bench.copy_kit_cells(["sky130_fd_sc_hd__buf_4"], tmp_path)
+        simulate.copy_kit_cells(["sky130_fd_sc_hd__buf_4"], tmp_path)
 
 
 def test_clock_points_give_whole_pulses_that_stop_low():

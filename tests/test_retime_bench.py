@@ -1,10 +1,12 @@
 import importlib.util
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 BENCH = Path(__file__).resolve().parents[1] / 'benches' / 'retime_bench.py'
+sys.path.insert(0, str(BENCH.parent))
 spec = importlib.util.spec_from_file_location('retime_bench', BENCH)
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)

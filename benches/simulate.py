@@ -1,0 +1,118 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+FAILURE = re.compile(r"error|timestep too small|simulation interrupted|aborted", re.IGNORECASE)
+
+
+def signoff_paths():
+    """Header, netlist and run folder from the sign-off environment, the folder created."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError("missing " + ", ".join(missing))
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    return header, netlist, folder
+
+
+def supply_voltage(header):
+    """The header's vdd, which SIGNOFF_VDD must agree with when it is set."""
+    text = Path(header).read_text()
+    found = re.findall(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise RuntimeError(f"{header}: no vdd parameter")
+    vdd = float(found[-1])
+    given = os.environ.get("SIGNOFF_VDD")
+    if given and abs(float(given) - vdd) > 1e-3:
+        raise RuntimeError(f"SIGNOFF_VDD {given} V differs from the header's {vdd} V")
+    return vdd
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    return Path(root) / KIT_LIBRARY
+
+
+def kit_cells(names, library):
+    """Subcircuit text of the named kit standard cells."""
+    wanted = set(names)
+    found = {}
+    current = None
+    for line in Path(library).read_text().splitlines():
+        words = line.split()
+        if current is None and len(words) > 1 and words[0].lower() == ".subckt" and words[1] in wanted:
+            current = [line]
+            found[words[1]] = current
+        elif current is not None:
+            current.append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+    missing = wanted - set(found)
+    if missing:
+        raise ValueError(f"cells not in the library: {sorted(missing)}")
+    return "\n".join("\n".join(found[name]) for name in names) + "\n"
+
+
+def copy_kit_cells(names, folder):
+    """Write the named kit cells to kit_cells.spice in the run folder and return its path."""
+    try:
+        text = kit_cells(names, kit_library())
+    except ValueError as error:
+        raise RuntimeError(str(error)) from None
+    path = Path(folder) / "kit_cells.spice"
+    path.write_text(text)
+    return path
+
+
+def control_header(digits=7):
+    """Deck lines that open the control block, on one thread with one time column in wrdata."""
+    lines = [
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"option numdgt={digits}",
+    ]
+    return "\n".join(lines)
+
+
+def run_ngspice(folder, name, text=None):
+    """Run name.sp in batch mode in the folder, keep name.log and return the log.
+
+    A deck given as text is written first. A run that exits non-zero or logs an error,
+    a step failure or an interruption raises."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    if text is not None:
+        deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or FAILURE.search(log):
+        raise RuntimeError(f"{name}: ngspice failed, see {name}.log in {folder}")
+    return log
+
+
+def bench_main(bench, figures):
+    """Print the figures that figures() returns as name = value lines, or return 1.
+
+    Nothing is printed on stdout when the run or a measure fails, so a partial
+    result never reaches the sign-off table."""
+    try:
+        values = figures()
+    except (RuntimeError, ValueError, OSError, KeyError, IndexError) as error:
+        print(f"{bench} bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value}")
+    return 0
+
