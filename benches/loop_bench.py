@@ -39,6 +39,7 @@ RESET_RELEASE = 25e-9
 PHASE_STEP_STEPS = 4
 PRE_REF_DELAY = 1e-9
 DIN_WINDOW = 0.4
+PLACEMENT_RUNS = 2
 TMAX = 25e-12
 
 # loop shape: normalised proportional gain for about 2 MHz, damping near one
@@ -289,10 +290,14 @@ def main():
         code, failed = calibration.calibrated_code(din)
         if failed:
             raise LoopError(f"no crossing in the DTC sweep: {din}")
-        placed = closed_run(workdir / "pre_code", header, netlist, open_loop, code, PRE_REF_DELAY,
-                            pre_stop, vdd)
-        buffer_delay = edges(placed, "v(ref)", vdd)[0] - (PRE_REF_DELAY + 50e-12)
-        ref_delay = reference_delay(edges(placed, "v(fb)", vdd)[1], offset, step, buffer_delay)
+        # The reference edges couple into the DCO through the supplies, so the placement is
+        # repeated once with the reference near its final phase.
+        ref_delay = PRE_REF_DELAY
+        for attempt in range(PLACEMENT_RUNS):
+            placed = closed_run(workdir / f"pre_code{attempt}", header, netlist, open_loop, code,
+                                ref_delay, pre_stop, vdd)
+            buffer_delay = edges(placed, "v(ref)", vdd)[0] - (ref_delay + 50e-12)
+            ref_delay = reference_delay(edges(placed, "v(fb)", vdd)[0], offset, step, buffer_delay)
         note(f"dtc code {code} from readings {''.join(map(str, din))}, reference delay {ref_delay * 1e9:.3f} ns")
 
         stop = RESET_RELEASE + (START_CYCLES + SETTLE_CYCLES + MEASURE_CYCLES) * T_REF + ref_delay
