@@ -231,6 +231,13 @@ def edges(waves, name, vdd, rising=True):
     return measure.edge_times(waves["time"], waves[name] - waves["v(vss_chip)"], vdd / 2, rising)
 
 
+def after_reset(times):
+    times = times[times > RESET_RELEASE]
+    if len(times) < 2:
+        raise LoopError(f"fewer than two edges after the reset release at {RESET_RELEASE * 1e9:.0f} ns")
+    return times
+
+
 def dco_presets(header, netlist, workdir):
     ends = dco_bench.measure_frequencies(header, netlist, workdir / "dco_ends",
                                          [(band, ftw) for band in range(16) for ftw in (0, 511)])
@@ -282,7 +289,8 @@ def main():
         pre_stop = RESET_RELEASE + PRE_RUN_CYCLES * T_REF
         open_loop = dict(params, KP=0, KI=0)
         pre = closed_run(workdir / "pre", header, netlist, open_loop, 0, PRE_REF_DELAY, pre_stop, vdd)
-        divided = edges(pre, "v(div_out)", vdd)
+        # edges before the divider leaves reset are start-up artefacts, never divided edges
+        divided = after_reset(edges(pre, "v(div_out)", vdd))
         sampling = edges(pre, "v(dco_out_b)", vdd)
         period = float(np.median(np.diff(sampling)))
         divdel = divided[1] + dtc_delays
@@ -297,7 +305,8 @@ def main():
             placed = closed_run(workdir / f"pre_code{attempt}", header, netlist, open_loop, code,
                                 ref_delay, pre_stop, vdd)
             buffer_delay = edges(placed, "v(ref)", vdd)[0] - (ref_delay + 50e-12)
-            ref_delay = reference_delay(edges(placed, "v(fb)", vdd)[0], offset, step, buffer_delay)
+            first_fb = after_reset(edges(placed, "v(fb)", vdd))[0]
+            ref_delay = reference_delay(first_fb, offset, step, buffer_delay)
         note(f"dtc code {code} from readings {''.join(map(str, din))}, reference delay {ref_delay * 1e9:.3f} ns")
 
         stop = RESET_RELEASE + (START_CYCLES + SETTLE_CYCLES + MEASURE_CYCLES) * T_REF + ref_delay
@@ -315,14 +324,19 @@ def main():
         power = measure.average_power(waves["time"], [waves["i(vboard_vdda)"], waves["i(vboard_vddd)"]],
                                       [vdd, vdd], t0, t1)
         spur = measure.reference_spur(dco, F_REF, t0, t1)
-        corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
-        plot_lock.main([str(workdir / "run" / "waves.txt"), str(workdir / "lock_transient.png"),
-                        "--title", f"loop run at {corner}, N = {N}, transistors",
-                        f"--tdc-step={step!r}", f"--tdc-offset={offset!r}", f"--vdd={vdd!r}",
-                        "--dco", "v(dco_out)"])
     except (LoopError, RuntimeError, ValueError, OSError, KeyError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
+
+    # the plot is for reading only, so a failure to draw it costs no figure
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
+    try:
+        plot_lock.main([str(workdir / "run" / "waves.txt"), str(workdir / "lock_transient.png"),
+                        "--title", f"loop run at {corner}, N = {N}, transistors",
+                        f"--tdc-step={step!r}", f"--tdc-offset={offset!r}", f"--vdd={vdd!r}",
+                        f"--start={RESET_RELEASE + T_REF!r}", "--dco", "v(dco_out)"])
+    except (RuntimeError, ValueError, OSError) as error:
+        note(f"lock plot not written: {error}")
 
     print(f"locked = {locked}")
     print(f"power_mw = {power:.3f}")

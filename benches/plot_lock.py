@@ -24,6 +24,8 @@ def main(argv=None):
     parser.add_argument("--ref", default="v(ref)")
     parser.add_argument("--fb", default="v(fb)")
     parser.add_argument("--dco", default="v(dco)")
+    parser.add_argument("--start", type=float, default=None,
+                        help="start of the plotted window in s (default: the first fb edge)")
     args = parser.parse_args(argv)
 
     waves = read_waveforms(args.waves, (args.ref, args.fb, args.dco))
@@ -33,7 +35,8 @@ def main(argv=None):
     dco_edges = edge_times(t, waves[args.dco], args.vdd / 2)
 
     phase_times, phase = phase_error_sequence(
-        ref_edges, fb_edges, args.tdc_step, args.tdc_offset, fb_edges[0], t[-1]
+        ref_edges, fb_edges, args.tdc_step, args.tdc_offset,
+        fb_edges[0] if args.start is None else args.start, t[-1]
     )
     cycle_times, frequency = dco_frequency_per_cycle(dco_edges, ref_edges)
 

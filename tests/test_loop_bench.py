@@ -122,3 +122,11 @@ def test_din_is_high_only_just_before_a_sampling_edge():
     assert calibration.din_readings(times, edges, 0.4 * period) == [1, 0, 0]
     with pytest.raises(ValueError):
         calibration.din_readings([20e-9], edges, 0.4 * period)
+
+
+def test_edges_before_reset_release_are_dropped():
+    import numpy as np
+    times = np.array([0.4e-9, 2.8e-9, 47.3e-9, 67.3e-9])
+    assert list(loop_bench.after_reset(times)) == [47.3e-9, 67.3e-9]
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.after_reset(np.array([0.4e-9, 47.3e-9]))

@@ -27,7 +27,30 @@ in every case.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one run of `signoff run signoff/metsync.toml` on schematics with estimated
+wire loads (no block is drawn yet). Each names the bench that made it. The loop figures come from
+the closed transistor loop at N = 16 (800 MHz).
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| Lowest DCO frequency, `dco_range_low` | 400 MHz or less | 354.5 MHz | ff, -40 C, 1.89 V | dco bench, 12 points |
+| Highest DCO frequency, `dco_range_high` | 800 MHz or more | 873.6 MHz | ss, 125 C, 1.71 V | dco bench, 12 points |
+| Band overlap, `dco_band_overlap` | 10% or more | 18.4% | ss, -40 C, 1.71 V | dco bench, 12 points |
+| Smallest DTC step, `dtc_step` | 94 ps or more | 109.0 ps | ff_cold | retime bench |
+| Lock at tt, `lock_typical` | locked | LOCK_TT | tt | loop bench |
+| Lock at every corner, `lock_corners` | locked | LOCK_CORNERS | tt, ss_hot, ff_cold | loop bench |
+| Power, `power` | 22 mW or less | POWER_TT | tt | loop bench |
+| Reference spur, `ref_spur` | -35 dBc or less | SPUR_WORST | SPUR_WHERE | loop bench |
+
+The retiming margin, relock time, bandwidth, peaking, jitter, model agreement, logic bench and
+flow rows wait for the calibration logic, the model and the flow, and stand on the pending list.
+
+![Lock transient at tt](doc/lock_transient.png)
+
+The lock transient above comes from the tt loop run of the same sign-off run (`make loop` makes it
+again). The DCO tuning curves below come from `benches/dco_bench.py --plot` at tt.
+
+![DCO tuning curves at tt](doc/dco_tuning.png)
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending` with
 their reasons. CI prints that list on every run.
