@@ -293,7 +293,7 @@ def main():
         divided = after_reset(edges(pre, "v(div_out)", vdd))
         sampling = edges(pre, "v(dco_out_b)", vdd)
         period = float(np.median(np.diff(sampling)))
-        divdel = divided[1] + dtc_delays
+        divdel = divided[0] + dtc_delays
         din = calibration.din_readings(divdel, sampling, DIN_WINDOW * period)
         code, failed = calibration.calibrated_code(din)
         if failed:
