@@ -75,7 +75,125 @@ bias block draws about 0.2 mW that serves no load yet.
 Results
 -------
 
-RESULTS_TABLE
+The figures come from one ``signoff run`` of ``signoff/metsync.toml`` on schematics with estimated
+wire loads. The loop figures are from the closed transistor loop at N = 16 (800 MHz), each at its own
+corner. A row marked pending is not met yet, and its reason stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Corners
+     - Figure
+     - Source
+   * - dco_range_low
+     - 400 MHz or less
+     - 12 points: tt, ss_hot, ff_cold at -40 and 125 C, 1.71 and 1.89 V
+     - 354.5 MHz worst (ff, -40 C, 1.89 V)
+     - dco bench, schematic
+   * - dco_range_high
+     - 800 MHz or more
+     - the same 12 points
+     - 873.6 MHz worst (ss, 125 C, 1.71 V)
+     - dco bench, schematic
+   * - dco_band_overlap
+     - 10% or more of the smaller fine range
+     - the same 12 points
+     - 18.4% worst (ss, -40 C, 1.71 V)
+     - dco bench, schematic
+   * - dtc_step
+     - 94 ps or more
+     - ff_cold
+     - 109.0 ps
+     - retime bench, schematic
+   * - retime_margin
+     - 0.25 DCO period or more
+     - tt, ss_hot, ff_cold
+     - pending
+     - retime bench with the calibration logic
+   * - retime_margin_mismatch
+     - 0.25 DCO period or more
+     - tt, six mismatch samples
+     - pending
+     - retime bench with the calibration logic
+   * - relock
+     - 5 us or less
+     - tt, ss_hot, ff_cold
+     - pending
+     - model
+   * - bandwidth_low, bandwidth_high
+     - 1.2 to 3.5 MHz
+     - tt, ss_hot, ff_cold
+     - pending
+     - model
+   * - peaking
+     - 2 dB or less
+     - tt, ss_hot, ff_cold
+     - pending
+     - model
+   * - jitter
+     - 15 ps rms or less (10 ps stretch)
+     - ss_hot
+     - pending
+     - model, from simulated sensitivities and device noise
+   * - lock_typical
+     - locked
+     - tt
+     - locked, worst phase error 1.02 steps over the last 20 cycles
+     - loop bench, schematic
+   * - lock_corners
+     - locked
+     - tt, ss_hot, ff_cold
+     - LOCK_CORNERS_FIGURE
+     - loop bench, schematic
+   * - ref_spur
+     - -35 dBc or less
+     - tt, ss_hot, ff_cold
+     - SPUR_FIGURE
+     - loop bench, schematic
+   * - power
+     - 22 mW or less
+     - tt
+     - 7.45 mW
+     - loop bench, schematic
+   * - step_agreement
+     - 20% or less
+     - tt, ss_hot, ff_cold
+     - pending
+     - loop bench against the model
+   * - logic_bench, logic_cases, logic_reset
+     - no failure, 6 cases or more, no unknown output
+     - tt
+     - pending
+     - cocotb logic bench
+   * - flow_setup, flow_hold, flow_route
+     - no negative slack, no violation
+     - tt (the flow's own slow and fast corners)
+     - pending
+     - OpenROAD flow
+
+.. list-table:: Block figures at tt, from the block benches
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - DCO range, band 0 to band 15
+     - 260.7 to 1088.9 MHz
+   * - DCO fine step at 800 MHz (band 14)
+     - 0.32 MHz (budget 0.25 MHz)
+   * - DCO gain used by the loop at 800 MHz
+     - 314 kHz per LSB
+   * - TDC step and offset
+     - 31.7 ps, -0.1 ps (41.0 ps at ss_hot, 25.4 ps at ff_cold)
+   * - DTC step
+     - 145.9 to 158.2 ps (187.3 to 200.9 ps at ss_hot)
+   * - Helper window and power-down shift
+     - 381 ps, 3.8 ps
+   * - Divider output pulse and clock-to-output delay
+     - 2.57 ns, 0.14 ns
+   * - Output buffer rise and fall into 0.5 pF
+     - 96 ps, 86 ps
 
 Every figure above comes from schematic simulation with estimated wire loads. No block has been
 drawn, so no figure comes from an extracted layout yet. ngspice devices are silent in transient, so

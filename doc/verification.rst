@@ -51,6 +51,10 @@ the reference is delayed so that this edge lags by four TDC steps. The placement
 with the reference near its final phase, because the reference edges couple into the DCO through
 the supplies.
 
+``benches/behavioural.spice`` holds behavioural stand-ins with the blocks' own ports, built on
+XSPICE digital models. The loop was first closed on them, and the loop deck takes any of them in
+place of its block for the two-run form at a corner whose transistor run would be too long.
+
 The closed run lasts 25 ns of reset, two cycles before the filter closes, 1.5 us to settle and
 0.5 us to measure. The reference enters through 100 Ohm and a kit buffer, ``clk_out`` drives
 0.5 pF, and every logic output reaches its block through a kit ``buf_1``. The logic runs in Icarus
