@@ -144,3 +144,17 @@ Fine word undefined before the first reference edge
    depended on the reference phase, and the open-loop run no longer predicted the closed run: the
    first reading was 30 steps early instead of 4 steps late. The loop-run top now drives the preset
    fine word while ``rst_n`` is low.
+
+Start-up edges taken as divided edges
+   At ss_hot the divider and the retime flop give an edge in the first 3 ns, before the reset from
+   the logic takes hold. The open-loop run took that edge as the first ``fb`` edge, so the closed
+   run started 150 TDC steps late instead of four. It still locked, but the lock plot's edge
+   pairing failed and the bench exited without figures. Edges before the reset release are now
+   ignored, and a failure to draw the plot no longer costs a figure.
+
+Loop run time
+   The closed run of 2.07 us takes 119,000 time points and 503,000 iterations, about 40 CPU minutes
+   at a corner, twice the 20-minute budget. The KLU solver gave 1.6 times and looser tolerances
+   (``reltol=5e-3``, ``abstol=1e-10``, ``vntol=1e-5``) 1.3 times. Device bypass, gear integration,
+   ``trtol`` and ``itl4`` gave nothing. The step sits at the 25 ps limit of 50 points a DCO cycle,
+   and the XSPICE bridges and ``d_cosim`` add about 38% more time points. This is still open.
