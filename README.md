@@ -27,9 +27,11 @@ in every case.
 
 ## Results
 
-All figures come from one run of `signoff run signoff/metsync.toml` on schematics with estimated
-wire loads (no block is drawn yet). Each names the bench that made it. The loop figures come from
-the closed transistor loop at N = 16 (800 MHz).
+All figures come from `signoff run signoff/metsync.toml` on schematics with estimated wire loads
+(no block is drawn yet), except the ss_hot loop figures, which come from `signoff sim` of the loop
+bench at ss_hot after the bench stopped taking a start-up edge as the first divided edge. Each
+figure names the bench that made it. The loop figures come from the closed transistor loop at
+N = 16 (800 MHz), which takes about 45 CPU minutes a corner.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -63,10 +65,10 @@ Two commands do all the set-up on a fresh machine. Each one makes a Python envir
 | Command | What it does |
 |---|---|
 | `make loop` | Runs the closed transistor loop at the typical corner and copies its lock transient to `doc/lock_transient.png` |
-| `make test` | Runs pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs) |
+| `make test` | Runs pytest, the divider run with slips at tt, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs) |
 
-The machine needs ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog, Yosys, GNU make, Python
-3.11 and the SKY130 PDK under `$PDK_ROOT`. The project's sign-off command, `signoff`, must be on the
+The machine needs ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog, GNU make, Python 3.11 and
+the SKY130 PDK under `$PDK_ROOT`. The project's sign-off command, `signoff`, must be on the
 path. Only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that every
 failing item is on the pending list.
 
