@@ -145,12 +145,12 @@ corner. A row marked pending is not met yet, and its reason stands in ``signoff/
    * - lock_corners
      - locked
      - tt, ss_hot, ff_cold
-     - LOCK_CORNERS_FIGURE
+     - locked at all three (worst phase error 1.02 steps at tt, 0.68 at ss_hot, 0.95 at ff_cold)
      - loop bench, schematic
    * - ref_spur
      - -35 dBc or less
      - tt, ss_hot, ff_cold
-     - SPUR_FIGURE
+     - -59.3 dBc at tt, -59.9 dBc at ss_hot, -55.9 dBc at ff_cold
      - loop bench, schematic
    * - power
      - 22 mW or less

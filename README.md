@@ -40,9 +40,9 @@ N = 16 (800 MHz), which takes about 45 CPU minutes a corner.
 | Band overlap, `dco_band_overlap` | 10% or more | 18.4% | ss, -40 C, 1.71 V | dco bench, 12 points |
 | Smallest DTC step, `dtc_step` | 94 ps or more | 109.0 ps | ff_cold | retime bench |
 | Lock at tt, `lock_typical` | locked | locked, worst phase error 1.02 steps | tt | loop bench |
-| Lock at every corner, `lock_corners` | locked | LOCK_CORNERS | tt, ss_hot, ff_cold | loop bench |
+| Lock at every corner, `lock_corners` | locked | locked at all three, worst phase error 1.02 steps | tt, ss_hot, ff_cold | loop bench |
 | Power, `power` | 22 mW or less | 7.45 mW | tt | loop bench |
-| Reference spur, `ref_spur` | -35 dBc or less | SPUR_WORST | SPUR_WHERE | loop bench |
+| Reference spur, `ref_spur` | -35 dBc or less | -55.9 dBc (-59.3 at tt, -59.9 at ss_hot) | ff_cold | loop bench |
 
 The retiming margin, relock time, bandwidth, peaking, jitter, model agreement, logic bench and
 flow rows wait for the calibration logic, the model and the flow, and stand on the pending list.
