@@ -3,12 +3,6 @@
 import subprocess
 from pathlib import Path
 
-# loop_bench imports this module from its own folder, the tests from the package
-try:
-    from simulate import kit_cells  # noqa: F401
-except ImportError:
-    from .simulate import kit_cells  # noqa: F401
-
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ["loop_filter.sv", "lock_detect.sv", "loop_ctrl.sv"]
 TOP = "loop_ctrl"

@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import cosim  # noqa: E402
+from benches import cosim, simulate  # noqa: E402
 from model.loop_filter import LoopFilter  # noqa: E402
 
 PERIOD = 20e-9
@@ -101,7 +101,7 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
 
     library = Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    (workdir / "cells.spice").write_text(cosim.kit_cells(CELLS, library))
+    (workdir / "cells.spice").write_text(simulate.kit_cells(CELLS, library))
     image = cosim.build_logic(workdir, PRESETS)
     deck = write_deck(workdir, header, image)
 

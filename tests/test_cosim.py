@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import cosim  # noqa: E402
+from benches import cosim, simulate  # noqa: E402
 
 INPUTS = {name: f"node_{name}" for name in cosim.INPUTS}
 
@@ -75,7 +75,7 @@ def test_kit_cells(tmp_path):
         ".subckt cell_a A Y\nm1 Y A 0 0 n\n.ends\n"
         ".subckt cell_b A Y\nm1 Y A 0 0 n\n.ends\n"
     )
-    text = cosim.kit_cells(["cell_b"], library)
+    text = simulate.kit_cells(["cell_b"], library)
     assert text.startswith(".subckt cell_b") and "cell_a" not in text
     with pytest.raises(ValueError):
-        cosim.kit_cells(["cell_c"], library)
+        simulate.kit_cells(["cell_c"], library)
