@@ -19,6 +19,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import cosim, simulate  # noqa: E402
 from model.loop_filter import LoopFilter  # noqa: E402
 
+START_CYCLES = 2
+
 PERIOD = 20e-9
 FIRST_EDGE = 2e-9
 RESET_RELEASE = 51e-9
@@ -144,7 +146,8 @@ def main():
     trajectory = []
     for cycle, edge in enumerate(edges):
         when = edge + PERIOD / 2
-        expected = filt.update(therm)
+        # the filter closes START_CYCLES edges after reset, holding the preset until then
+        expected = PRESETS["FTW_INIT"] if cycle < START_CYCLES else filt.update(therm)
         got = word("ftw", 9, when)
         trajectory.append(got)
         if got != expected:
@@ -162,8 +165,9 @@ def main():
         failures += [f"cycle {cycle}: {name} {got} not {want}"
                      for name, (got, want) in static.items() if got != want]
 
-    # a reading of +3 steps must raise the word, by 6 LSB on the first edge
-    if trajectory[0] - PRESETS["FTW_INIT"] != 6 or trajectory[-1] <= trajectory[0]:
+    # a reading of +3 steps must raise the word, by 6 LSB on the first edge after the filter closes
+    first = trajectory[START_CYCLES]
+    if first - PRESETS["FTW_INIT"] != 6 or trajectory[-1] <= first:
         failures.append(f"wrong response to +3 steps: {trajectory}")
 
     print(f"ftw trajectory: {trajectory}", file=sys.stderr)
