@@ -1,11 +1,10 @@
-"""Logic inside ngspice: Icarus build and the d_cosim deck lines for loop_ctrl."""
+"""Logic inside ngspice: Icarus builds and the d_cosim deck lines."""
 
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ["loop_filter.sv", "lock_detect.sv", "loop_ctrl.sv"]
-TOP = "loop_ctrl"
+HERE = Path(__file__).resolve().parent
 
 # bit order of the packed vectors, bit 0 first
 INPUTS = ["ref_clk", "rst_n"] + [f"therm{i}" for i in range(16)]
@@ -19,59 +18,109 @@ OUTPUTS = (
 )
 PARAMETERS = ("BAND", "FTW_INIT", "DTC_CODE", "N_DIV", "KP", "KI", "SAT")
 
+# loop_top carries the whole logic and the behavioural divider of the settling run, and reads
+# its register writes from a file in the run folder
+LOGIC_INPUTS = (INPUTS + ["din"] + [f"cnt{i}" for i in range(12)]
+                + ["divider_in", "divider_rst"] + [f"divider_n{i}" for i in range(5)]
+                + ["divider_slip", "divider_slip_dir"])
+LOGIC_OUTPUTS = OUTPUTS + ["divider_out"]
+WRITES_FILE = "register_writes.hex"
+
 # bridge timing
 CLOCK_TO_OUT = "350p"
 OUTPUT_EDGE = "150p"
 INPUT_DELAY = "20p"
 
 
-def build_logic(workdir, params):
-    """Compile loop_ctrl with the given presets and return the vvp image path."""
+def compile_top(workdir, top, sources, params=None):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    unknown = set(params) - set(PARAMETERS)
-    if unknown:
-        raise ValueError(f"unknown loop_ctrl parameters: {sorted(unknown)}")
-
-    image = workdir / f"{TOP}.vvp"
-    command = ["iverilog", "-g2012", "-s", TOP, "-o", str(image)]
-    for name, value in sorted(params.items()):
-        command += ["-P", f"{TOP}.{name}={int(value)}"]
-    command += [str(ROOT / "rtl" / name) for name in RTL]
+    image = workdir / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(image)]
+    for name, value in sorted((params or {}).items()):
+        command += ["-P", f"{top}.{name}={int(value)}"]
+    command += [str(source) for source in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not image.exists():
         raise RuntimeError("iverilog failed:\n" + result.stdout + result.stderr)
     return image
 
 
-def deck_lines(image, inputs, outputs, prefix="logic"):
-    """XSPICE lines joining analog nodes to loop_ctrl.
+def build_logic(workdir, params):
+    """Compile loop_ctrl with the given presets and return the vvp image path."""
+    unknown = set(params) - set(PARAMETERS)
+    if unknown:
+        raise ValueError(f"unknown loop_ctrl parameters: {sorted(unknown)}")
+    sources = [ROOT / "rtl" / name for name in ("loop_filter.sv", "lock_detect.sv", "loop_ctrl.sv")]
+    return compile_top(workdir, "loop_ctrl", sources, params)
 
-    inputs maps every name of INPUTS to an analog node, and outputs maps
-    names of OUTPUTS to analog nodes. Each output node is driven by a
-    dac_bridge, which must feed a kit buffer and nothing else. Unlisted
-    outputs are left on digital nodes. The deck must define the parameter
-    vdd.
+
+def build_whole_logic(workdir, writes):
+    """Compile loop_top around metsync_logic and write its register writes.
+
+    writes is a list of (address, data), applied one a reference cycle from the first
+    rising edge after reset.
     """
-    missing = [name for name in INPUTS if name not in inputs]
+    lines = []
+    for address, data in writes:
+        if not (0 <= address < 32 and 0 <= data < 1 << 16):
+            raise ValueError(f"register write {address}, {data} out of range")
+        lines.append(f"{1 << 21 | address << 16 | data:06x}")
+    if not lines:
+        raise ValueError("no register writes")
+    if not (ROOT / "rtl" / "metsync_logic.sv").exists():
+        raise RuntimeError("rtl/metsync_logic.sv is missing")
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    (Path(workdir) / WRITES_FILE).write_text("\n".join(lines) + "\n")
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [HERE / "loop_top.sv"]
+    return compile_top(workdir, "loop_top", sources)
+
+
+def deck_lines(image, inputs, outputs, prefix="logic", input_names=INPUTS, output_names=OUTPUTS,
+               delay=CLOCK_TO_OUT, input_delays=None, output_edges=None):
+    """XSPICE lines joining analog nodes to a packed co-simulation top.
+
+    inputs maps every input name to an analog node, and outputs maps
+    output names to analog nodes. Each output node is driven by a
+    dac_bridge, which must feed a kit buffer and nothing else. Unlisted
+    outputs are left on digital nodes. input_delays and output_edges give
+    some inputs another bridge delay and some outputs another edge, in
+    seconds. The deck must define the parameter vdd.
+    """
+    missing = [name for name in input_names if name not in inputs]
     if missing:
         raise ValueError(f"unconnected logic inputs: {missing}")
-    unknown = [name for name in outputs if name not in OUTPUTS]
+    unknown = [name for name in outputs if name not in output_names]
     if unknown:
         raise ValueError(f"unknown logic outputs: {unknown}")
 
     # d_cosim lists a vector port MSB first
-    digital_in = [f"{prefix}_d_{name}" for name in reversed(INPUTS)]
-    digital_out = [f"{prefix}_d_{name}" for name in reversed(OUTPUTS)]
-    analog_in = [f"%v({inputs[name]})" for name in reversed(INPUTS)]
+    digital_in = [f"{prefix}_d_{name}" for name in reversed(input_names)]
+    digital_out = [f"{prefix}_d_{name}" for name in reversed(output_names)]
+    input_delays = dict(input_delays or {})
+    output_edges = dict(output_edges or {})
 
-    lines = [
-        f"a{prefix}_in [{' '.join(analog_in)}] [{' '.join(digital_in)}] {prefix}_adc",
-        f"a{prefix} [{' '.join(digital_in)}] [{' '.join(digital_out)}] {prefix}_core",
-    ]
-    for name in OUTPUTS:
+    lines = []
+    groups = {}
+    for name in reversed(input_names):
+        groups.setdefault(input_delays.get(name), []).append(name)
+    for number, (special, names) in enumerate(groups.items()):
+        model = f"{prefix}_adc" if special is None else f"{prefix}_adc{number}"
+        analog = " ".join(f"%v({inputs[name]})" for name in names)
+        digital = " ".join(f"{prefix}_d_{name}" for name in names)
+        suffix = "" if special is None else str(number)
+        lines.append(f"a{prefix}_in{suffix} [{analog}] [{digital}] {model}")
+        if special is not None:
+            lines.append(f".model {model} adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}"
+                         f" rise_delay={special:.4g} fall_delay={special:.4g}")
+    lines.append(f"a{prefix} [{' '.join(digital_in)}] [{' '.join(digital_out)}] {prefix}_core")
+    for name in output_names:
         if name in outputs:
-            lines.append(f"a{prefix}_out_{name} [{prefix}_d_{name}] [{outputs[name]}] {prefix}_dac")
+            model = f"{prefix}_dac_{name}" if name in output_edges else f"{prefix}_dac"
+            lines.append(f"a{prefix}_out_{name} [{prefix}_d_{name}] [{outputs[name]}] {model}")
+            if name in output_edges:
+                lines.append(f".model {model} dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}}"
+                             f" t_rise={output_edges[name]:.4g} t_fall={output_edges[name]:.4g}")
 
     # A single threshold avoids an unknown state on slow edges, which Icarus
     # would take as an extra clock edge.
@@ -79,9 +128,8 @@ def deck_lines(image, inputs, outputs, prefix="logic"):
         f".model {prefix}_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}"
         f" rise_delay={INPUT_DELAY} fall_delay={INPUT_DELAY}",
         f'.model {prefix}_core d_cosim simulation="ivlng" sim_args=["{image}"]'
-        f" delay={CLOCK_TO_OUT}",
+        f" delay={delay}",
         f".model {prefix}_dac dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}}"
         f" t_rise={OUTPUT_EDGE} t_fall={OUTPUT_EDGE}",
     ]
     return lines
-

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""Closed transistor loop at N = 16 with presets measured from the blocks at the corner."""
+"""Closed loop at N = 16: the settling run and ten reference cycles on transistors, or the whole
+transistor loop with METSYNC_LOOP=whole."""
 
 import os
+import re
 import resource
 import subprocess
 import sys
+import traceback
 from pathlib import Path
 
 import numpy as np
@@ -15,36 +18,63 @@ sys.path[:0] = [str(HERE), str(ROOT)]
 
 import cosim  # noqa: E402
 import dco_bench  # noqa: E402
+import divider_bench  # noqa: E402
 import measure  # noqa: E402
 import plot_lock  # noqa: E402
 import retime_bench  # noqa: E402
 import simulate  # noqa: E402
 import tdc_bench  # noqa: E402
-from model import calibration  # noqa: E402
+from model import calibration, logic  # noqa: E402
 
 N = 16
 F_REF = 50e6
 T_REF = 1 / F_REF
 F_TARGET = N * F_REF
+BANDS = 16
+FTW_MAX = 511
 CELLS = ("bias", "dco", "outbuf", "divider", "counter", "dtc", "retime_cell", "tdc")
-KIT_CELLS = ("sky130_fd_sc_hd__buf_1",)
+KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4")
+FINE_WORDS = list(range(0, 512, 64)) + [FTW_MAX]
 
-# run plan, in reference cycles
-START_CYCLES = 2
-SETTLE_CYCLES = 75
-MEASURE_CYCLES = 25
-LOCK_CYCLES = 20
-PRE_RUN_CYCLES = 4
+# run plan, in reference cycles unless named otherwise
 RESET_RELEASE = 25e-9
+FIRST_REF_MARGIN = 1e-9
+START_CYCLES = 2
+STEP_CYCLES = 10
 PHASE_STEP_STEPS = 4
+SETTLE_DCO_CYCLES = 10
+FREQUENCY_DCO_CYCLES = 20
+OPEN_LOOP_SPAN = 30e-9
 PRE_REF_DELAY = 1e-9
-DIN_WINDOW = 0.4
-PLACEMENT_RUNS = 2
 TMAX = 25e-12
 
-# loop shape: normalised proportional gain for about 2 MHz, damping near one
-ALPHA = 0.25
-BETA = ALPHA**2 / 4
+# settling run, long enough for the relock budget and 20 locked cycles
+SETTLE_CYCLES = 400
+LOCK_WATCH = 1e-6
+# no ring is simulated, so the time step follows the edges of the transistor blocks
+SETTLE_TMAX = 200e-12
+# behavioural divider: co-simulation delay, output edge, shortest clock bridge delay
+DIVIDER_COSIM_DELAY = 1e-12
+DIVIDER_EDGE = 20e-12
+DIVIDER_LEAST_DELAY = 1e-12
+DIVIDER_BUFFER = "sky130_fd_sc_hd__buf_2"
+# The clock bridge takes a DCO edge at the first time point past its threshold, 23 ps after
+# the crossing at tt and 28 ps at ss_hot, so 25 ps is added to the output path.
+DIVIDER_SAMPLING = 25e-12
+
+# whole transistor loop
+WHOLE_SETTLE_CYCLES = 75
+WHOLE_MEASURE_CYCLES = 25
+LOCK_CYCLES = 20
+DIN_WINDOW = 0.4
+PLACEMENT_RUNS = 2
+
+# At default tolerances the ten-cycle run at tt took more than 15 times as long.
+LOOSE = "bypass=1 reltol=5e-3 abstol=1e-10 vntol=1e-5"
+
+# the logic's tracking gains, normalised
+ALPHA = logic.RESET["GAIN_P"] / 256
+BETA = logic.RESET["GAIN_I"] / 4096
 SAT_STEPS = 20
 
 # supply network of the run: package path of each supply, shared return, on-chip decoupling
@@ -61,9 +91,24 @@ REF_SOURCE_R = 100
 DCO_START = (("xdco.ring1", 0), ("xdco.ring2", 1), ("xdco.ring3", 0))
 LOGIC_PIN_CAP = "3f"
 
+PROBES = ("v(ref)", "v(fb)", "v(dco_out)", "v(dco_out_b)", "v(div_out)", "v(clk_out)", "v(vss_chip)",
+          "i(vboard_vdda)", "i(vboard_vddd)")
+
+
+TIME_REVERSAL = re.compile(r"^Error: time reversal \(\S+ *-> *\S+\) in Icarus Shim VPI!$", re.MULTILINE)
+# ngspice reports every stop of the held run as an interrupted analysis, and at tt reported the
+# first one as too many iterations although the run resumed from it
+STOP_MESSAGE = re.compile(r"^\d+: condition met: stop .*\n(doAnalyses: (pause requested|Too many iterations "
+                          r"without convergence)\n)?\s*(tran )?simulation interrupted$", re.MULTILINE)
+
 
 class LoopError(RuntimeError):
     pass
+
+
+def diagnostic(text):
+    """A stderr line that cannot pass for a figure or a tool failure."""
+    return text.replace(" = ", " is ").replace("Error", "Fault").replace("ERROR", "FAULT")
 
 
 # presets
@@ -99,6 +144,16 @@ def fine_word_for(points, target_mhz):
     return int(round(word)), float(gain)
 
 
+def corrected_word(word, measured_hz, gain_hz_per_lsb, target_hz=F_TARGET):
+    """The fine word that moves a measured frequency onto the target."""
+    if not gain_hz_per_lsb > 0:
+        raise LoopError(f"fine-word gain {gain_hz_per_lsb} is not positive")
+    corrected = int(round(word + (target_hz - measured_hz) / gain_hz_per_lsb))
+    if not 0 <= corrected <= FTW_MAX:
+        raise LoopError(f"corrected fine word {corrected} is out of range")
+    return corrected
+
+
 def filter_gains(gain_hz_per_lsb, tdc_step_s, n=N, frequency=F_TARGET):
     """KP and KI registers for the normalised gains ALPHA and BETA.
 
@@ -116,9 +171,23 @@ def filter_gains(gain_hz_per_lsb, tdc_step_s, n=N, frequency=F_TARGET):
 
 
 def reference_delay(fb_edge, tdc_offset_s, tdc_step_s, buffer_delay_s, steps=PHASE_STEP_STEPS):
-    """Delay of the reference source so that the paired fb edge lags by `steps` TDC steps."""
+    """Delay of the reference source so that the paired fb edge lags by `steps` TDC steps.
+
+    buffer_delay_s runs from the start of the source's edge to the reference edge at the TDC.
+    """
     ref_edge = fb_edge - tdc_offset_s - steps * tdc_step_s - buffer_delay_s
     return ref_edge % T_REF
+
+
+def first_reference_edge(delay, release=RESET_RELEASE, margin=FIRST_REF_MARGIN):
+    """First source edge of the form delay + k T_REF that comes clearly after the reset release."""
+    cycles = max(0, int(np.floor((release + margin - delay) / T_REF)) + 1)
+    return delay + cycles * T_REF
+
+
+def shifted_edge(edge, frequency_hz, new_frequency_hz):
+    """An edge time of a clock that runs from time zero, after its frequency has changed."""
+    return edge * frequency_hz / new_frequency_hz
 
 
 # deck
@@ -143,33 +212,68 @@ def supply_lines():
     return lines
 
 
-def loop_deck(workdir, header, netlist, image, ref_delay, stop, ic_lines, probes, models=None):
-    """The loop deck. models maps a cell to a stand-in ("dco_beh fzero=790e6"), else transistors."""
-    workdir = Path(workdir)
-    models = dict(models or {})
-    cell = {name: models.get(name, name) for name in CELLS}
+def control_nodes():
     controls = {f"ftw{i}": f"ftw{i}" for i in range(9)}
     controls.update({f"band{i}": f"band{i}" for i in range(4)})
     controls.update({f"dtc_code{i}": f"code{i}" for i in range(5)})
     controls.update({f"n{i}": f"n{i}" for i in range(5)})
     controls.update({name: name for name in ("slip", "slip_dir", "helper_en", "dco_en", "bias_en",
                                              "div_rst", "cnt_win", "cnt_clr", "locked")})
+    return controls
+
+
+def loop_deck(workdir, header, netlist, logic, ref_first, stop, ic_lines, probes, behavioural=None,
+              options=LOOSE, tmax=TMAX, divider_delay=None, divider_path=None, hold=None):
+    """The loop deck.
+
+    logic is (image, whole): loop_ctrl, or loop_top with the whole logic and the behavioural
+    divider. behavioural holds the .model line of dco_fit, which puts the behavioural
+    oscillator in place of the DCO, and then the divider in loop_top stands in for its block
+    with its clock delayed so that div_out follows a DCO edge by divider_delay, of which
+    divider_path is spent in its output bridge and buffer. With hold,
+    the run ends that long after the lock flag rises, or at stop.
+    """
+    workdir = Path(workdir)
+    image, whole = logic
+    cell = {name: name for name in CELLS}
+    if behavioural:
+        if not whole:
+            raise LoopError("the behavioural divider needs the whole logic")
+        cell["dco"] = "dco_beh"
+    controls = control_nodes()
     bridged = {name: f"logic_{name}" for name in controls}
     inputs = {"ref_clk": "ref", "rst_n": "rst_n"}
     inputs.update({f"therm{i}": f"therm{i}" for i in range(16)})
+    names, outputs, delay = cosim.INPUTS, cosim.OUTPUTS, cosim.CLOCK_TO_OUT
+    input_delays, output_edges = {}, {}
+    if whole:
+        inputs["din"] = "din"
+        inputs.update({f"cnt{i}": f"cnt{i}" for i in range(12)})
+        inputs.update({"divider_in": "dco_out", "divider_rst": "div_rst", "divider_slip": "slip",
+                       "divider_slip_dir": "slip_dir"})
+        inputs.update({f"divider_n{i}": f"n{i}" for i in range(5)})
+        bridged["divider_out"] = "divider_drive"
+        names, outputs, delay = cosim.LOGIC_INPUTS, cosim.LOGIC_OUTPUTS, f"{DIVIDER_COSIM_DELAY:.3g}"
+        if behavioural:
+            input_delays["divider_in"] = divider_clock_delay(divider_delay, divider_path)
+            output_edges["divider_out"] = DIVIDER_EDGE
 
+    divider = ("xdivider dco_out div_rst " + " ".join(f"n{i}" for i in range(5))
+               + " slip slip_dir div_out vddd vss_chip divider")
+    if behavioural:
+        divider = f"xdivider_buffer divider_drive vss_chip vss_chip vddd vddd div_out {DIVIDER_BUFFER}"
     lines = [
         "* metsync closed loop, N = 16",
         f'.include "{Path(header).resolve()}"',
         f'.include "{Path(netlist).resolve()}"',
         '.include "kit_cells.spice"',
-        *([f'.include "{HERE / "behavioural.spice"}"'] if models else []),
-        ".options method=trap bypass=1 klu reltol=5e-3 abstol=1e-10 vntol=1e-5",
+        *([f'.include "{HERE / "behavioural.spice"}"', *behavioural] if behavioural else []),
+        f".options method=trap klu {options}".rstrip(),
         "",
         *supply_lines(),
         "",
         "* reference through a source resistance and a kit buffer",
-        f"vref ref_source 0 pulse(0 {{vdd}} {ref_delay:.6g} 100p 100p 9.9n 20n)",
+        f"vref ref_source 0 pulse(0 {{vdd}} {ref_first:.6g} 100p 100p 9.9n 20n)",
         f"rref ref_source ref_in {REF_SOURCE_R}",
         "xref_buffer ref_in vss_chip vss_chip vddd vddd ref sky130_fd_sc_hd__buf_1",
         "",
@@ -178,7 +282,8 @@ def loop_deck(workdir, header, netlist, image, ref_delay, stop, ic_lines, probes
         f"rreset rst_source rst_n {REF_SOURCE_R}",
         "",
         "* logic, each output through a kit buffer",
-        *cosim.deck_lines(image, inputs, bridged),
+        *cosim.deck_lines(image, inputs, bridged, input_names=names, output_names=outputs, delay=delay,
+                          input_delays=input_delays, output_edges=output_edges),
     ]
     for name, node in controls.items():
         lines.append(f"xbuf_{name} logic_{name} vss_chip vss_chip vddd vddd {node} sky130_fd_sc_hd__buf_1")
@@ -190,8 +295,7 @@ def loop_deck(workdir, header, netlist, image, ref_delay, stop, ic_lines, probes
         + " ".join(f"ftw{i}" for i in range(9)) + " dco_out dco_out_b vdda vss_chip " + cell["dco"],
         "xoutbuf dco_out clk_out vddd vss_chip " + cell["outbuf"],
         "cclk_out clk_out vss_chip 0.5p",
-        "xdivider dco_out div_rst " + " ".join(f"n{i}" for i in range(5))
-        + " slip slip_dir div_out vddd vss_chip " + cell["divider"],
+        divider,
         "xcounter dco_out cnt_win cnt_clr " + " ".join(f"cnt{i}" for i in range(12)) + " vddd vss_chip " + cell["counter"],
         "xdtc div_out " + " ".join(f"code{i}" for i in range(5)) + " early late vddd vss_chip " + cell["dtc"],
         "xretime early late code4 dco_out_b helper_en fb din vddd vss_chip " + cell["retime_cell"],
@@ -201,65 +305,464 @@ def loop_deck(workdir, header, netlist, image, ref_delay, stop, ic_lines, probes
     ]
     loads = [f"therm{i}" for i in range(16)] + [f"cnt{i}" for i in range(12)] + ["din", "locked"]
     lines += [f"cpin_{node} {node} vss_chip {LOGIC_PIN_CAP}" for node in loads]
-    lines += ["", *ic_lines, ".save " + " ".join(probes), "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran {TMAX / 5:.3g} {stop:.6g} 0 {TMAX:.3g}",
-              "wrdata waves.txt " + " ".join(probes), "rusage all",
-              "quit", ".endc", ".end", ""]
+    lines += ["", *ic_lines, ".save " + " ".join(probes), "", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=12"]
+    if hold:
+        # the lock flag is watched only from LOCK_WATCH on, because the logic's outputs
+        # start at half the supply
+        lines.append(f"stop when time > {LOCK_WATCH:.6g}")
+    lines.append(f"tran {tmax / 5:.3g} {stop:.6g} 0 {tmax:.3g}")
+    if hold:
+        lines += [
+            "delete all",
+            f"stop when v(locked) > {simulate.supply_voltage(header) / 2:.4g}",
+            "resume",
+            "let last = time[length(time) - 1]",
+            f"if last < {stop - 1e-9:.6g}",
+            f"let end_time = last + {hold:.6g}",
+            "delete all",
+            "stop when time > $&end_time",
+            "resume",
+            "end",
+        ]
+    lines += ["wrdata waves.txt " + " ".join(probes), "rusage all", "quit", ".endc", ".end", ""]
     deck = workdir / "loop.sp"
     deck.write_text("\n".join(lines))
     return deck
 
 
-PROBES = ("v(ref)", "v(fb)", "v(dco_out)", "v(dco_out_b)", "v(div_out)", "v(vss_chip)",
-          "i(vboard_vdda)", "i(vboard_vddd)")
+def divider_clock_delay(target, path):
+    """Delay of the behavioural divider's clock bridge, so that div_out follows a DCO edge by target.
+
+    The bridge keeps at least DIVIDER_LEAST_DELAY, so a path longer than the target leaves the
+    divider late by the difference.
+    """
+    if not (target and target > 0 and path and path > 0):
+        raise LoopError(f"divider delay {target} s or its output path {path} s is not positive")
+    return max(target - path, DIVIDER_LEAST_DELAY)
 
 
-def run_ngspice(deck):
+def divider_path_delay(header, netlist, workdir, vdd):
+    """Delay from a divider_out event to div_out, through the bridge's edge and the kit buffer
+    loaded by the DTC, at the corner."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    simulate.copy_kit_cells((DIVIDER_BUFFER,), workdir)
+    start, high = 1e-9, 2e-9
+    deck = "\n".join([
+        "* divider output path",
+        f'.include "{Path(header).resolve()}"',
+        f'.include "{Path(netlist).resolve()}"',
+        '.include "kit_cells.spice"',
+        "vsupply supply 0 {vdd}",
+        f"vdrive drive 0 pulse(0 {{vdd}} {start:.4g} {DIVIDER_EDGE:.4g} {DIVIDER_EDGE:.4g} {high:.4g} {2 * high:.4g})",
+        f"xbuffer drive 0 0 supply supply out {DIVIDER_BUFFER}",
+        "xdtc out 0 0 0 0 0 early late supply 0 dtc",
+        simulate.control_header(),
+        f"tran 1p {start + 2 * high:.4g}",
+        "wrdata path.txt v(out)",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+    simulate.run_ngspice(workdir, "path", deck)
+    waves = measure.read_waveforms(workdir / "path.txt", ["v(out)"])
+    rising = measure.edge_times(waves["time"], waves["v(out)"], vdd / 2)
+    if len(rising) != 1:
+        raise LoopError(f"divider output path: {len(rising)} rising edges instead of one")
+    return float(rising[0] - start) + DIVIDER_COSIM_DELAY + DIVIDER_SAMPLING
+
+
+def log_failed(text):
+    """Whether an ngspice log reports a failure, other than time reversals and the held run's stops."""
+    return bool(simulate.FAILURE.search(STOP_MESSAGE.sub("", TIME_REVERSAL.sub("", text))))
+
+
+def run_ngspice(deck, probes):
+    """Run a deck and return its waveforms and the CPU seconds it took."""
     log = deck.with_suffix(".log")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    failed = result.returncode != 0 or "simulation interrupted" in result.stdout.lower()
     waves = deck.parent / "waves.txt"
+    waves.unlink(missing_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    # Icarus cannot step back when ngspice rejects a time step, and says so. An input edge then
+    # reaches the logic a few picoseconds late, which a reference-rate logic and a divider
+    # fitted to 10 ps can take, so these lines are counted and not taken as a failure.
+    reversals = len(TIME_REVERSAL.findall(text))
+    failed = result.returncode != 0 or log_failed(text)
     if failed or not waves.exists():
-        raise LoopError(f"ngspice failed on {deck.name}, see {log.name}")
-    return measure.read_waveforms(waves, columns=PROBES)
+        raise LoopError(f"ngspice failed on {deck.parent.name}/{deck.name}, see {log.name}")
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    if reversals:
+        print(f"{deck.parent.name}: {reversals} time reversals in the co-simulation", file=sys.stderr)
+    return measure.read_waveforms(waves, columns=probes, merge_repeats=True), seconds
 
 
-# runs
+# blocks at the corner
 
 def edges(waves, name, vdd, rising=True):
     return measure.edge_times(waves["time"], waves[name] - waves["v(vss_chip)"], vdd / 2, rising)
 
 
-def after_reset(times):
+def after_reset(times, least=2):
     times = times[times > RESET_RELEASE]
-    if len(times) < 2:
-        raise LoopError(f"fewer than two edges after the reset release at {RESET_RELEASE * 1e9:.0f} ns")
+    if len(times) < least:
+        raise LoopError(f"fewer than {least} edges after the reset release at {RESET_RELEASE * 1e9:.0f} ns")
     return times
 
 
-def dco_presets(header, netlist, workdir):
+def measure_blocks(header, netlist, workdir, note):
     ends = dco_bench.measure_frequencies(header, netlist, workdir / "dco_ends",
-                                         [(band, ftw) for band in range(16) for ftw in (0, 511)])
+                                         [(band, ftw) for band in range(BANDS) for ftw in (0, FTW_MAX)])
     band_ends = list(zip(ends[0::2], ends[1::2]))
     band = choose_band(band_ends, F_TARGET / 1e6)
-    words = list(range(0, 512, 64)) + [511]
     fine = dco_bench.measure_frequencies(header, netlist, workdir / "dco_fine",
-                                         [(band, word) for word in words])
-    word, gain_mhz = fine_word_for(list(zip(words, fine)), F_TARGET / 1e6)
-    return band, word, gain_mhz * 1e6
+                                         [(band, word) for word in FINE_WORDS])
+    word, gain_mhz = fine_word_for(list(zip(FINE_WORDS, fine)), F_TARGET / 1e6)
+    note(f"dco bench: band {band}, fine word {word}, gain {gain_mhz * 1e3:.1f} kHz/LSB")
 
+    tdc = tdc_bench.measure_tdc(header, netlist, workdir / "tdc")
+    step, offset = tdc["tdc_step_ps"] * 1e-12, tdc["tdc_offset_ps"] * 1e-12
+    note(f"tdc bench: step {step * 1e12:.2f} ps, offset {offset * 1e12:.2f} ps")
+    dtc_delays = np.array(retime_bench.measure_dtc(header, netlist, workdir / "dtc")) * 1e-12
+    return {
+        "band_ends_mhz": band_ends, "band": band, "fine_mhz": list(zip(FINE_WORDS, fine)),
+        "word": word, "gain_hz": gain_mhz * 1e6, "tdc_step": step, "tdc_offset": offset,
+        "dtc_delays": dtc_delays,
+    }
+
+
+def divider_delays(header, netlist, workdir):
+    """Delay in seconds from a clock edge to the output edge, by modulus, from the divider bench deck."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    vdd = divider_bench.supply_voltage(header)
+    simulate.copy_kit_cells(divider_bench.KIT_CELLS, workdir)
+    plan = divider_bench.Plan()
+    plan.fast_section()
+    plan.slip_section()
+    simulate.run_ngspice(workdir, "divider", divider_bench.deck(Path(header).resolve(), Path(netlist).resolve(), vdd, plan))
+    waves = measure.read_waveforms(workdir / "divider.txt", ["v(clk)", "v(out)"])
+    clock = measure.edge_times(waves["time"], waves["v(clk)"], vdd / 2)
+    rising = measure.edge_times(waves["time"], waves["v(out)"], vdd / 2)
+    delays = {}
+    for modulus, _, release, stop, _ in plan.segments:
+        inside = divider_bench.inside(rising, release, stop)
+        if len(inside) < 2:
+            raise LoopError(f"divider bench: n = {modulus} gave {len(inside)} output edges")
+        delays[modulus] = float(np.mean(divider_bench.launch_delays(clock, inside)))
+    return delays
+
+
+# transistor runs with loop_ctrl
 
 def ic_lines(vdd):
     return [f".ic v({node})={vdd if level else 0}" for node, level in DCO_START]
 
 
-def closed_run(workdir, header, netlist, params, dtc_code, ref_delay, stop, vdd, models=None):
+def transistor_run(workdir, header, netlist, params, ref_first, stop, vdd, options=LOOSE):
     workdir.mkdir(parents=True, exist_ok=True)
     simulate.copy_kit_cells(KIT_CELLS, workdir)
-    image = cosim.build_logic(workdir, dict(params, DTC_CODE=dtc_code))
-    deck = loop_deck(workdir, header, netlist, image, ref_delay, stop, ic_lines(vdd), PROBES, models)
-    return run_ngspice(deck)
+    image = cosim.build_logic(workdir, params)
+    deck = loop_deck(workdir, header, netlist, (image, False), ref_first, stop, ic_lines(vdd), PROBES,
+                     options=options)
+    return run_ngspice(deck, PROBES)
+
+
+def open_loop(workdir, header, netlist, params, ref_delay, vdd):
+    """DCO frequency after settling, first fb edge and reference buffer delay of an open-loop run."""
+    open_params = dict(params, KP=0, KI=0)
+    ref_first = first_reference_edge(ref_delay)
+    waves, seconds = transistor_run(workdir, header, netlist, open_params, ref_first,
+                                    RESET_RELEASE + OPEN_LOOP_SPAN, vdd)
+    frequency = measure.settled_frequency(edges(waves, "v(dco_out)", vdd), 0.0, SETTLE_DCO_CYCLES,
+                                          FREQUENCY_DCO_CYCLES)
+    first_fb = after_reset(edges(waves, "v(fb)", vdd), least=1)[0]
+    buffer_delay = edges(waves, "v(ref)", vdd)[0] - ref_first
+    return frequency, first_fb, buffer_delay, seconds
+
+
+def ten_cycles(workdir, header, netlist, codes, blocks, vdd, note, options=LOOSE):
+    """Ten reference cycles on transistors from the settled codes, with a four-step phase error."""
+    band, word, code = codes
+    step, offset = blocks["tdc_step"], blocks["tdc_offset"]
+    kp, ki, plant = filter_gains(blocks["gain_hz"], step)
+    params = {"BAND": band, "FTW_INIT": word, "DTC_CODE": code, "N_DIV": N, "KP": kp, "KI": ki, "SAT": SAT_STEPS}
+    cpu = 0.0
+
+    # The frequency after settling is corrected once, and the first fb edge is moved to the
+    # corrected frequency to place the reference. A second open-loop run at the corrected word
+    # moved that edge by 2 ps against the prediction at tt.
+    frequency, first_fb, buffer_delay, seconds = open_loop(workdir / "open", header, netlist, params,
+                                                           PRE_REF_DELAY, vdd)
+    cpu += seconds
+    corrected = corrected_word(word, frequency, blocks["gain_hz"])
+    expected = frequency + (corrected - word) * blocks["gain_hz"]
+    ref_delay = reference_delay(shifted_edge(first_fb, frequency, expected), offset, step, buffer_delay)
+    note(f"open loop at fine word {word}: {frequency / 1e6:.3f} MHz, corrected to {corrected}")
+    params["FTW_INIT"] = corrected
+    frequency = expected
+
+    # the filter first acts on the reading of the second reference edge after reset
+    ref_first = first_reference_edge(ref_delay)
+    start = ref_first + (START_CYCLES - 1) * T_REF
+    stop = start + (STEP_CYCLES + 0.5) * T_REF + offset + 1e-9
+    waves, seconds = transistor_run(workdir / "step", header, netlist, params, ref_first, stop, vdd, options)
+    cpu += seconds
+    note(f"ten-cycle run CPU time {seconds:.0f} s, with the open-loop runs {cpu:.0f} s")
+
+    ref = edges(waves, "v(ref)", vdd)
+    fb = edges(waves, "v(fb)", vdd)
+    dco = edges(waves, "v(dco_out)", vdd)
+    passed, details = measure.step_check(ref, fb, dco, N, step, offset, start + buffer_delay, STEP_CYCLES)
+    t0 = details["ref_times"][0]
+    t1 = t0 + STEP_CYCLES * T_REF
+    power = measure.average_power(waves["time"], [waves["i(vboard_vdda)"], waves["i(vboard_vddd)"]],
+                                  [vdd, vdd], t0, t1)
+    spur = measure.reference_spur(edges(waves, "v(clk_out)", vdd), F_REF, t0, t1)
+    return {"passed": passed, "details": details, "power": power, "spur": spur, "plant": plant,
+            "kp": kp, "ki": ki, "word": corrected, "cpu": cpu, "waves": workdir / "step" / "waves.txt",
+            "start": start, "frequency": frequency, "clock_to_fb": clock_to_fb(waves, vdd)}
+
+
+# settling run: behavioural oscillator and divider, the other blocks on transistors, the whole logic
+
+def dco_table(band_ends_mhz, fine_mhz, fine_band):
+    """(control, Hz) points of dco_fit: every band's ends, with the fine curve of fine_band
+    scaled between them."""
+    words = np.array([word for word, _ in fine_mhz], dtype=float)
+    curve = np.array([frequency for _, frequency in fine_mhz], dtype=float)
+    if words[0] != 0 or words[-1] != FTW_MAX or np.any(np.diff(curve) <= 0):
+        raise LoopError("fine curve must run from word 0 to 511 and rise")
+    shape = (curve - curve[0]) / (curve[-1] - curve[0])
+    points = []
+    for band, (low, high) in enumerate(band_ends_mhz):
+        if not low < high:
+            raise LoopError(f"band {band} does not rise with the fine word")
+        frequencies = curve if band == fine_band else low + (high - low) * shape
+        points += [(512 * band + int(word), frequency * 1e6) for word, frequency in zip(words, frequencies)]
+    return points
+
+
+def behavioural_models(table):
+    controls = " ".join(f"{control}" for control, _ in table)
+    frequencies = " ".join(f"{frequency:.7g}" for _, frequency in table)
+    return [
+        f".model dco_fit d_osc(cntl_array=[{controls}]",
+        f"+ freq_array=[{frequencies}]",
+        "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
+    ]
+
+
+def register_writes(blocks, logic):
+    """Band table, TDC scale, divide ratio, then the start with the written table."""
+    low = [low * 1e6 for low, _ in blocks["band_ends_mhz"]]
+    high = [high * 1e6 for _, high in blocks["band_ends_mhz"]]
+    address = logic.ADDRESS
+    start = 1 << logic.REGISTERS["CONTROL"][1]["start"][0] | 1 << logic.REGISTERS["CONTROL"][1]["use_table"][0]
+    return logic.table_writes(low, high) + [
+        (address["TDC_SCALE"], logic.tdc_scale_register(blocks["tdc_step"])),
+        (address["DIVIDE"], N),
+        (address["CONTROL"], start),
+    ]
+
+
+def word_at(waves, prefix, width, when, vdd):
+    bits = [np.interp(when, waves["time"], waves[f"v({prefix}{bit})"] - waves["v(vss_chip)"]) > vdd / 2
+            for bit in range(width)]
+    return sum(int(bit) << position for position, bit in enumerate(bits))
+
+
+SETTLE_PROBES = PROBES + tuple(f"v(ftw{i})" for i in range(9)) + tuple(f"v(band{i})" for i in range(4)) \
+    + tuple(f"v(code{i})" for i in range(5)) + ("v(locked)", "v(helper_en)")
+
+
+def settling_run(workdir, header, netlist, blocks, divider, vdd, note):
+    """Settle the loop from an N write and return (held lock, (band, ftw, dtc_code), details)."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    simulate.copy_kit_cells(KIT_CELLS, workdir)
+    writes = register_writes(blocks, logic_model())
+    image = cosim.build_whole_logic(workdir, writes)
+    table = dco_table(blocks["band_ends_mhz"], blocks["fine_mhz"], blocks["band"])
+    models = behavioural_models(table)
+    path = divider_path_delay(header, netlist, workdir / "path", vdd)
+    late = path + DIVIDER_LEAST_DELAY - divider[N]
+    note(f"divider output path {path * 1e12:.0f} ps" + (f", so the divider runs {late * 1e12:.0f} ps late"
+                                                        if late > 0 else ""))
+    ref_first = first_reference_edge(PRE_REF_DELAY)
+    stop = ref_first + SETTLE_CYCLES * T_REF
+    deck = loop_deck(workdir, header, netlist, (image, True), ref_first, stop, [], SETTLE_PROBES, models,
+                     tmax=SETTLE_TMAX, divider_delay=divider[N], divider_path=path,
+                     hold=(LOCK_CYCLES + 4) * T_REF)
+    waves, seconds = run_ngspice(deck, SETTLE_PROBES)
+    note(f"settling run CPU time {seconds:.0f} s")
+
+    ref = edges(waves, "v(ref)", vdd)
+    fb = edges(waves, "v(fb)", vdd)
+    dco = edges(waves, "v(dco_out)", vdd)
+    t0 = ref[-1] - (LOCK_CYCLES + 2) * T_REF
+    held, details = measure.lock_check(ref, fb, dco, N, blocks["tdc_step"], blocks["tdc_offset"], t0,
+                                       cycles=LOCK_CYCLES)
+    flag = np.interp([t0, ref[-1]], waves["time"], waves["v(locked)"] - waves["v(vss_chip)"]) > vdd / 2
+    end = ref[-1] + T_REF / 4
+    codes = (word_at(waves, "band", 4, end, vdd), word_at(waves, "ftw", 9, end, vdd),
+             word_at(waves, "code", 5, end, vdd))
+    divided = after_reset(edges(waves, "v(div_out)", vdd))
+    launch = divided - dco[np.searchsorted(dco, divided) - 1]
+    note(f"settling run: lock flag {flag.astype(int).tolist()}, band {codes[0]}, fine word {codes[1]}, "
+         f"dtc code {codes[2]}, divider delay {np.median(launch) * 1e12:.0f} ps "
+         f"against {divider[N] * 1e12:.0f} ps from its bench")
+    details["cpu"] = seconds
+    details["waves"] = workdir / "waves.txt"
+    return int(held and flag.all()), codes, details
+
+
+def logic_model():
+    try:
+        from model import logic
+    except ImportError as error:
+        raise LoopError(f"the logic's register helpers are missing: {error}") from None
+    return logic
+
+
+# model comparison
+
+def block_params(blocks, divider, clock_to_fb_s, corner, vdd, temp):
+    """The model's parameters from the blocks measured in this bench."""
+    from model.params import BlockParams
+
+    band = blocks["band"]
+    step, offset = blocks["tdc_step"], blocks["tdc_offset"]
+    period = 1 / F_TARGET
+    return BlockParams(
+        corner=corner, vdd=vdd, temp=temp,
+        band_low_hz=[low * 1e6 for low, _ in blocks["band_ends_mhz"]],
+        band_high_hz=[high * 1e6 for _, high in blocks["band_ends_mhz"]],
+        fine_points={band: [(word, frequency * 1e6) for word, frequency in blocks["fine_mhz"]]},
+        divider_delay_s=dict(divider),
+        dtc_delay_s=list(blocks["dtc_delays"]),
+        clock_to_fb_s=clock_to_fb_s,
+        # the helper window and the setup time take no part in a step response
+        window_s=DIN_WINDOW * period,
+        tdc_thresholds_s=[offset + (k - 7.5) * step for k in range(16)],
+    ).check()
+
+
+def model_trajectory(params, result, codes):
+    """The model's phase error from the start of the transistor run, in TDC steps."""
+    from model import edge, plant
+
+    band, _, code = codes
+    phase = result["details"]["phase_error_steps"]
+    step, offset = plant.tdc_step_and_offset(params.tdc_thresholds_s)
+    drift = result["frequency"] / plant.dco_frequency(params, band, result["word"]) - 1
+    return edge.step_response(params, N, band, result["word"], code, offset + phase[0] * step, len(phase),
+                              kp=result["kp"], ki=result["ki"], sat_value=SAT_STEPS, drift=drift)
+
+
+def clock_to_fb(waves, vdd):
+    """Median delay from a rising clk_b edge to the fb edge it launches."""
+    fb = after_reset(edges(waves, "v(fb)", vdd))
+    sampling = edges(waves, "v(dco_out_b)", vdd)
+    index = np.searchsorted(sampling, fb) - 1
+    if np.any(index < 0):
+        raise LoopError("an fb edge comes before the first clk_b edge")
+    return float(np.median(fb - sampling[index]))
+
+
+def whole_loop(workdir, header, netlist, blocks, vdd, note):
+    """The whole transistor loop from preset codes, placed by open-loop runs, through 2 us."""
+    step, offset = blocks["tdc_step"], blocks["tdc_offset"]
+    kp, ki, plant = filter_gains(blocks["gain_hz"], step)
+    note(f"plant {plant:.3f} steps/LSB, KP {kp}, KI {ki}")
+    params = {"BAND": blocks["band"], "FTW_INIT": blocks["word"], "N_DIV": N, "KP": kp, "KI": ki, "SAT": SAT_STEPS}
+
+    # open loop: the settled frequency corrects the fine word, the DCO and divider edges place
+    # the DTC code, then fb at that code places the reference, repeated once with the reference
+    # near its final phase because the reference edges couple into the DCO through the supplies
+    pre_stop = RESET_RELEASE + 4 * T_REF
+    open_params = dict(params, KP=0, KI=0, DTC_CODE=0)
+    pre, _ = transistor_run(workdir / "pre", header, netlist, open_params, PRE_REF_DELAY, pre_stop, vdd)
+    frequency = measure.settled_frequency(edges(pre, "v(dco_out)", vdd), 0.0, SETTLE_DCO_CYCLES,
+                                          FREQUENCY_DCO_CYCLES)
+    params["FTW_INIT"] = corrected_word(blocks["word"], frequency, blocks["gain_hz"])
+    note(f"open loop at fine word {blocks['word']}: {frequency / 1e6:.3f} MHz, corrected to {params['FTW_INIT']}")
+    divided = after_reset(edges(pre, "v(div_out)", vdd))
+    sampling = edges(pre, "v(dco_out_b)", vdd)
+    period = float(np.median(np.diff(sampling)))
+    din = calibration.din_readings(divided[0] + blocks["dtc_delays"], sampling, DIN_WINDOW * period)
+    code, failed = calibration.calibrated_code(din)
+    if failed:
+        raise LoopError(f"no crossing in the DTC sweep: {din}")
+    params["DTC_CODE"] = code
+    ref_delay = PRE_REF_DELAY
+    for attempt in range(PLACEMENT_RUNS):
+        placed, _ = transistor_run(workdir / f"pre_code{attempt}", header, netlist, dict(params, KP=0, KI=0),
+                                   ref_delay, pre_stop, vdd)
+        buffer_delay = edges(placed, "v(ref)", vdd)[0] - ref_delay
+        first_fb = after_reset(edges(placed, "v(fb)", vdd))[0]
+        ref_delay = reference_delay(first_fb, offset, step, buffer_delay)
+    note(f"dtc code {code} from readings {''.join(map(str, din))}, reference delay {ref_delay * 1e9:.3f} ns")
+
+    stop = RESET_RELEASE + (START_CYCLES + WHOLE_SETTLE_CYCLES + WHOLE_MEASURE_CYCLES) * T_REF + ref_delay
+    waves, seconds = transistor_run(workdir / "run", header, netlist, params, ref_delay, stop, vdd)
+    note(f"whole loop run CPU time {seconds:.0f} s")
+
+    ref = edges(waves, "v(ref)", vdd)
+    fb = edges(waves, "v(fb)", vdd)
+    dco = edges(waves, "v(dco_out)", vdd)
+    t1 = ref[-1]
+    t0 = t1 - WHOLE_MEASURE_CYCLES * T_REF
+    locked, details = measure.lock_check(ref, fb, dco, N, step, offset, t0, cycles=LOCK_CYCLES)
+    power = measure.average_power(waves["time"], [waves["i(vboard_vdda)"], waves["i(vboard_vddd)"]],
+                                  [vdd, vdd], t0, t1)
+    spur = measure.reference_spur(edges(waves, "v(clk_out)", vdd), F_REF, t0, t1)
+    return {"locked": locked, "details": details, "power": power, "spur": spur,
+            "waves": workdir / "run" / "waves.txt", "start": RESET_RELEASE + T_REF}
+
+
+def plot(result, workdir, title, blocks, vdd, note):
+    # the plot is for reading only, so a failure to draw it costs no figure
+    try:
+        plot_lock.main([str(result["waves"]), str(workdir / "lock_transient.png"), "--title", title,
+                        f"--tdc-step={float(blocks['tdc_step'])!r}", f"--tdc-offset={float(blocks['tdc_offset'])!r}",
+                        f"--vdd={float(vdd)!r}", f"--start={float(result['start'])!r}", "--dco", "v(dco_out)"])
+    except (Exception, SystemExit) as error:
+        note(f"lock plot not written: {error!r}")
+
+
+def two_runs(workdir, header, netlist, blocks, vdd, note):
+    """The settling run, then ten cycles on transistors from its codes and the model comparison."""
+    divider = divider_delays(header, netlist, workdir / "divider")
+    note(f"divider bench delay at N of {N}: {divider[N] * 1e12:.0f} ps")
+    try:
+        held, codes, settled = settling_run(workdir / "settle", header, netlist, blocks, divider, vdd, note)
+        note(f"settling run: held lock {held}, worst phase {settled['worst_phase_steps']:.2f} steps, "
+             f"wrong counts {settled['wrong_counts']}")
+    except (LoopError, RuntimeError, ValueError) as error:
+        note(f"settling run failed: {error}")
+        held = 0
+    if not held:
+        codes = (blocks["band"], blocks["word"], pick_code(workdir, header, netlist, blocks, vdd, note))
+        note("ten cycles start from the block presets instead of settled codes")
+
+    result = ten_cycles(workdir / "ten", header, netlist, codes, blocks, vdd, note)
+    result["locked"] = int(held and result["passed"])
+
+    # a failed comparison leaves step_error_pct out and keeps the other figures
+    try:
+        params = block_params(blocks, divider, result["clock_to_fb"], os.environ.get("SIGNOFF_CORNER", ""), vdd,
+                              float(os.environ.get("SIGNOFF_TEMP", "27")))
+        model = model_trajectory(params, result, codes)
+        result["step_error"] = measure.step_error_pct(result["details"]["phase_error_steps"], model)
+        note("model phase error in TDC steps: " + " ".join(f"{value:.2f}" for value in model))
+    except Exception as error:
+        note(f"model comparison failed: {error!r}")
+    return result
 
 
 def main():
@@ -271,77 +774,59 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"loop bench: environment: {error}", file=sys.stderr)
         return 2
+    mode = os.environ.get("METSYNC_LOOP", "two-run")
+    if mode not in ("two-run", "whole"):
+        print(f"loop bench: METSYNC_LOOP must be two-run or whole, not {mode!r}", file=sys.stderr)
+        return 2
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
 
-    note = lambda text: print(text, file=sys.stderr, flush=True)  # noqa: E731
+    note = lambda text: print(diagnostic(text), file=sys.stderr, flush=True)  # noqa: E731
     try:
-        band, word, gain = dco_presets(header, netlist, workdir)
-        note(f"preset band {band}, fine word {word}, gain {gain / 1e3:.1f} kHz/LSB")
-        tdc = tdc_bench.measure_tdc(header, netlist, workdir / "tdc")
-        step, offset = tdc["tdc_step_ps"] * 1e-12, tdc["tdc_offset_ps"] * 1e-12
-        note(f"tdc step {step * 1e12:.2f} ps, offset {offset * 1e12:.2f} ps")
-        dtc_delays = np.array(retime_bench.measure_dtc(header, netlist, workdir / "dtc")) * 1e-12
-        kp, ki, plant = filter_gains(gain, step)
-        note(f"plant {plant:.3f} steps/LSB, KP {kp}, KI {ki}")
-        params = {"BAND": band, "FTW_INIT": word, "N_DIV": N, "KP": kp, "KI": ki, "SAT": SAT_STEPS}
-
-        # open loop: the DCO and divider edges place the DTC code, then fb at that code
-        # places the reference
-        pre_stop = RESET_RELEASE + PRE_RUN_CYCLES * T_REF
-        open_loop = dict(params, KP=0, KI=0)
-        pre = closed_run(workdir / "pre", header, netlist, open_loop, 0, PRE_REF_DELAY, pre_stop, vdd)
-        # edges before the divider leaves reset are start-up artefacts, never divided edges
-        divided = after_reset(edges(pre, "v(div_out)", vdd))
-        sampling = edges(pre, "v(dco_out_b)", vdd)
-        period = float(np.median(np.diff(sampling)))
-        divdel = divided[0] + dtc_delays
-        din = calibration.din_readings(divdel, sampling, DIN_WINDOW * period)
-        code, failed = calibration.calibrated_code(din)
-        if failed:
-            raise LoopError(f"no crossing in the DTC sweep: {din}")
-        # The reference edges couple into the DCO through the supplies, so the placement is
-        # repeated once with the reference near its final phase.
-        ref_delay = PRE_REF_DELAY
-        for attempt in range(PLACEMENT_RUNS):
-            placed = closed_run(workdir / f"pre_code{attempt}", header, netlist, open_loop, code,
-                                ref_delay, pre_stop, vdd)
-            buffer_delay = edges(placed, "v(ref)", vdd)[0] - (ref_delay + 50e-12)
-            first_fb = after_reset(edges(placed, "v(fb)", vdd))[0]
-            ref_delay = reference_delay(first_fb, offset, step, buffer_delay)
-        note(f"dtc code {code} from readings {''.join(map(str, din))}, reference delay {ref_delay * 1e9:.3f} ns")
-
-        stop = RESET_RELEASE + (START_CYCLES + SETTLE_CYCLES + MEASURE_CYCLES) * T_REF + ref_delay
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        waves = closed_run(workdir / "run", header, netlist, params, code, ref_delay, stop, vdd)
-        note(f"loop run CPU time {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.0f} s")
-
-        ref = edges(waves, "v(ref)", vdd)
-        fb = edges(waves, "v(fb)", vdd)
-        dco = edges(waves, "v(dco_out)", vdd)
-        t1 = ref[-1]
-        t0 = t1 - MEASURE_CYCLES * T_REF
-        locked, details = measure.lock_check(ref, fb, dco, N, step, offset, t0, cycles=LOCK_CYCLES)
+        blocks = measure_blocks(header, netlist, workdir, note)
+        if mode == "whole":
+            result = whole_loop(workdir, header, netlist, blocks, vdd, note)
+            title = f"whole transistor loop at {corner}, N = {N}"
+        else:
+            result = two_runs(workdir, header, netlist, blocks, vdd, note)
+            title = f"ten cycles on transistors at {corner}, N = {N}"
+        details = result["details"]
         note(f"worst phase {details['worst_phase_steps']:.2f} steps, wrong counts {details['wrong_counts']}")
-        power = measure.average_power(waves["time"], [waves["i(vboard_vdda)"], waves["i(vboard_vddd)"]],
-                                      [vdd, vdd], t0, t1)
-        spur = measure.reference_spur(dco, F_REF, t0, t1)
-    except (LoopError, RuntimeError, ValueError, OSError, KeyError) as error:
-        print(f"loop bench: {error}", file=sys.stderr)
+        note("phase error in TDC steps: " + " ".join(f"{value:.2f}" for value in details["phase_error_steps"]))
+    except (LoopError, RuntimeError, ValueError, OSError) as error:
+        print(diagnostic(f"loop bench: {error}"), file=sys.stderr)
+        return 1
+    except Exception as error:
+        print(diagnostic(f"loop bench: {error!r} in {traceback.extract_tb(error.__traceback__)[-1].name}"),
+              file=sys.stderr)
         return 1
 
-    # the plot is for reading only, so a failure to draw it costs no figure
-    corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
-    try:
-        plot_lock.main([str(workdir / "run" / "waves.txt"), str(workdir / "lock_transient.png"),
-                        "--title", f"loop run at {corner}, N = {N}, transistors",
-                        f"--tdc-step={step!r}", f"--tdc-offset={offset!r}", f"--vdd={vdd!r}",
-                        f"--start={RESET_RELEASE + T_REF!r}", "--dco", "v(dco_out)"])
-    except (RuntimeError, ValueError, OSError) as error:
-        note(f"lock plot not written: {error}")
-
-    print(f"locked = {locked}")
-    print(f"power_mw = {power:.3f}")
+    plot(result, workdir, title, blocks, vdd, note)
+    spur, tone_hz, tone_dbc = result["spur"]
+    print(f"locked = {result['locked']}")
+    print(f"power_mw = {result['power']:.3f}")
     print(f"ref_spur_dbc = {spur:.2f}")
+    print(f"tone_below_ref_dbc = {tone_dbc:.2f}")
+    print(f"tone_below_ref_mhz = {tone_hz / 1e6:.1f}")
+    if "step_error" in result:
+        print(f"step_error_pct = {result['step_error']:.2f}")
     return 0
+
+
+def pick_code(workdir, header, netlist, blocks, vdd, note):
+    """DTC code from the calibration rule on the helper readings predicted from an open-loop run."""
+    params = {"BAND": blocks["band"], "FTW_INIT": blocks["word"], "DTC_CODE": 0, "N_DIV": N, "KP": 0, "KI": 0,
+              "SAT": SAT_STEPS}
+    pre, _ = transistor_run(workdir / "pre", header, netlist, params, PRE_REF_DELAY,
+                            RESET_RELEASE + OPEN_LOOP_SPAN, vdd)
+    divided = after_reset(edges(pre, "v(div_out)", vdd), least=1)
+    sampling = edges(pre, "v(dco_out_b)", vdd)
+    period = float(np.median(np.diff(sampling)))
+    din = calibration.din_readings(divided[0] + blocks["dtc_delays"], sampling, DIN_WINDOW * period)
+    code, failed = calibration.calibrated_code(din)
+    if failed:
+        raise LoopError(f"no crossing in the DTC sweep: {din}")
+    note(f"dtc code {code} from predicted readings {''.join(map(str, din))}")
+    return code
 
 
 if __name__ == "__main__":

@@ -3,7 +3,12 @@ import math
 import numpy as np
 
 
-def read_waveforms(path, columns=()):
+def read_waveforms(path, columns=(), merge_repeats=False):
+    """Columns of a wrdata file by name.
+
+    With merge_repeats, two time points closer than the printed digits read as one, and the
+    later row is kept.
+    """
     with open(path) as file:
         lines = [line.split() for line in file if line.strip()]
     if not lines:
@@ -30,8 +35,13 @@ def read_waveforms(path, columns=()):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite value")
-    if np.any(np.diff(data[:, names.index("time")]) <= 0):
+
+    time = data[:, names.index("time")]
+    if np.any(np.diff(time) < 0) or (not merge_repeats and np.any(np.diff(time) == 0)):
         raise ValueError(f"{path}: time does not increase")
+    data = data[np.append(np.diff(time) > 0, True)]
+    if len(data) < 2:
+        raise ValueError(f"{path}: fewer than two times")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
@@ -61,12 +71,6 @@ def edge_times(t, v, threshold, rising=True):
 
     fraction = (threshold - before[k]) / (after[k] - before[k])
     return t[k] + fraction * (t[k + 1] - t[k])
-
-
-def cycle_counts(dco_edges, div_edges):
-    dco_edges = _increasing("dco edges", dco_edges)
-    div_edges = _increasing("divided edges", div_edges, least=2)
-    return np.diff(np.searchsorted(dco_edges, div_edges))
 
 
 def _paired_edges(ref_edges, fb_edges, tdc_offset_s, t_start, t_end):
@@ -100,7 +104,33 @@ def phase_error_sequence(ref_edges, fb_edges, tdc_step_s, tdc_offset_s, t_start,
     return ref, (fb - ref - tdc_offset_s) / tdc_step_s
 
 
+def reference_counts(ref_edges, dco_edges):
+    """DCO cycles in each reference period.
+
+    The reference edges are moved by one fixed delay that places them midway between DCO
+    edges on average, so that a DCO edge lying close to a reference edge is never booked in
+    the period before it on one cycle and after it on the next.
+    """
+    ref_edges = _increasing("reference edges", ref_edges, least=2)
+    dco_edges = _increasing("dco edges", dco_edges, least=2)
+    period = np.median(np.diff(dco_edges))
+    before = np.searchsorted(dco_edges, ref_edges) - 1
+    if before[0] < 0 or before[-1] + 2 >= len(dco_edges):
+        raise ValueError("DCO edges do not cover the reference edges")
+    angle = 2 * np.pi * (ref_edges - dco_edges[before]) / period
+    place = np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) * period
+    moved = ref_edges + (period / 2 - place) % period
+    if moved[-1] > dco_edges[-1]:
+        raise ValueError("DCO edges end before the last reference period")
+    return np.diff(np.searchsorted(dco_edges, moved))
+
+
 def lock_check(ref_edges, fb_edges, dco_edges, n, tdc_step_s, tdc_offset_s, window_start, cycles=20):
+    """(locked, details) over the last `cycles` reference periods of the record.
+
+    Locked needs exactly n DCO cycles in every reference period and a phase error within
+    two TDC steps at every judged edge.
+    """
     if tdc_step_s <= 0:
         raise ValueError("TDC step must be positive")
     dco_edges = _increasing("dco edges", dco_edges)
@@ -110,7 +140,7 @@ def lock_check(ref_edges, fb_edges, dco_edges, n, tdc_step_s, tdc_offset_s, wind
         raise ValueError(f"{max(len(ref) - 1, 0)} reference cycles in the window, {cycles} needed")
     ref, fb = ref[-(cycles + 1):], fb[-(cycles + 1):]
 
-    counts = cycle_counts(dco_edges, fb)
+    counts = reference_counts(ref, dco_edges)
     phase = (fb[1:] - ref[1:] - tdc_offset_s) / tdc_step_s
     worst = phase[np.argmax(np.abs(phase))]
     locked = int(np.all(counts == n) and np.all(np.abs(phase) <= 2))
@@ -122,6 +152,68 @@ def lock_check(ref_edges, fb_edges, dco_edges, n, tdc_step_s, tdc_offset_s, wind
         "wrong_counts": int(np.sum(counts != n)),
     }
     return locked, details
+
+
+def step_check(ref_edges, fb_edges, dco_edges, n, tdc_step_s, tdc_offset_s, first_edge, cycles=10):
+    """(passed, details) for a run started in lock with a phase error.
+
+    From the reference edge nearest first_edge on, every one of `cycles` reference periods must
+    hold exactly n DCO cycles, and the phase error must end nearer zero than it started by at
+    least one TDC step, having moved towards zero.
+    """
+    if tdc_step_s <= 0:
+        raise ValueError("TDC step must be positive")
+    ref_edges = _increasing("reference edges", ref_edges, least=2)
+    dco_edges = _increasing("dco edges", dco_edges)
+    start = ref_edges[np.argmin(np.abs(ref_edges - first_edge))]
+    half_period = np.median(np.diff(ref_edges)) / 2
+    if abs(start - first_edge) > half_period / 2:
+        raise ValueError(f"no reference edge near {first_edge * 1e9:.3f} ns")
+    ref, fb = _paired_edges(ref_edges, fb_edges, tdc_offset_s, start - half_period / 2, dco_edges[-1])
+    if len(ref) < cycles + 1:
+        raise ValueError(f"{max(len(ref) - 1, 0)} reference cycles after the start, {cycles} needed")
+    ref, fb = ref[:cycles + 1], fb[:cycles + 1]
+
+    counts = reference_counts(ref, dco_edges)
+    phase = (fb - ref - tdc_offset_s) / tdc_step_s
+    initial, final = phase[0], phase[-1]
+    if abs(initial) < 1:
+        raise ValueError(f"start phase {initial:.2f} steps is too small to show a correction")
+    towards = np.sign(initial) * (initial - final) >= 1 and abs(final) <= abs(initial) - 1
+    passed = int(np.all(counts == n) and towards)
+    details = {
+        "ref_times": ref,
+        "counts": counts,
+        "phase_error_steps": phase,
+        "worst_phase_steps": float(phase[np.argmax(np.abs(phase))]),
+        "wrong_counts": int(np.sum(counts != n)),
+        "correction_ok": int(towards),
+    }
+    return passed, details
+
+
+def settled_frequency(edges, start, settle_cycles=10, least_cycles=20):
+    """Mean frequency over the rising edges that follow settle_cycles cycles after start."""
+    edges = _increasing("edges", edges, least=2)
+    edges = edges[edges >= start][settle_cycles:]
+    if len(edges) < least_cycles + 1:
+        raise ValueError(f"{max(len(edges) - 1, 0)} settled cycles, {least_cycles} needed")
+    k = np.arange(len(edges))
+    return 1 / np.polyfit(k, edges, 1)[0]
+
+
+def step_error_pct(transistor, model):
+    """RMS of the difference of two phase trajectories over the RMS of the first, in percent."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.ndim != 1 or transistor.shape != model.shape or len(transistor) < 2:
+        raise ValueError("trajectories must be matching vectors of two or more cycles")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise ValueError("trajectory holds non-finite values")
+    scale = np.sqrt(np.mean(transistor**2))
+    if scale == 0:
+        raise ValueError("transistor trajectory is zero throughout")
+    return 100 * np.sqrt(np.mean((transistor - model) ** 2)) / scale
 
 
 def _window_integral(t, y, t0, t1):
@@ -155,26 +247,48 @@ def average_power(t, i_supply, vdd, t0, t1):
     return total * 1e3
 
 
-def reference_spur(dco_edges, f_ref, t0, t1):
-    dco_edges = _increasing("dco edges", dco_edges)
-    periods = math.floor((t1 - t0) * f_ref)
-    if periods < 2:
-        raise ValueError("spur window holds fewer than two reference periods")
+def edge_spectrum(edges, t0, t1, f_ref):
+    """Sideband level in dBc of each tone k / T below and at f_ref, for k >= 2.
 
-    # whole reference periods only, so the tone at f_ref falls exactly on a bin
-    t_stop = t0 + periods / f_ref
-    edges = dco_edges[(dco_edges >= t0) & (dco_edges < t_stop)]
-    if dco_edges[0] > t0 or dco_edges[-1] < t_stop or len(edges) < 4 * periods:
-        raise ValueError("DCO edges do not cover the spur window")
+    T is the largest whole number of reference periods in t0..t1. The edge-time error against
+    the best-fit edge line is weighted by a Hann window, and each tone is read as narrow-band
+    phase modulation. Returns (frequencies in Hz, levels in dBc).
+    """
+    edges = _increasing("clock edges", edges)
+    periods = math.floor((t1 - t0) * f_ref + 1e-3)
+    if periods < 4:
+        raise ValueError("spectrum window holds fewer than four reference periods")
+    span = periods / f_ref
+    inside = edges[(edges >= t0) & (edges < t0 + span)]
+    if edges[0] > t0 or edges[-1] < t0 + span or len(inside) < 4 * periods:
+        raise ValueError("clock edges do not cover the spectrum window")
 
-    # time error against the best-fit edge line
-    k = np.arange(len(edges)) - (len(edges) - 1) / 2
-    period = np.sum(k * (edges - edges.mean())) / np.sum(k * k)
-    error = edges - edges.mean() - period * k
+    k = np.arange(len(inside)) - (len(inside) - 1) / 2
+    period = np.sum(k * (inside - inside.mean())) / np.sum(k * k)
+    error = inside - inside.mean() - period * k
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * (inside - t0) / span)
 
-    amplitude = abs(2 / len(edges) * np.sum(error * np.exp(-2j * np.pi * f_ref * (edges - t0))))
+    frequencies = np.arange(2, periods + 1) / span
+    phasors = np.exp(-2j * np.pi * np.outer(frequencies, inside - t0))
+    amplitude = 2 * np.abs(phasors @ (window * error)) / np.sum(window)
     beta = 2 * np.pi / period * amplitude
-    return 20 * math.log10(beta / 2)
+    with np.errstate(divide="ignore"):
+        levels = 20 * np.log10(beta / 2)
+    return frequencies, levels
+
+
+def reference_spur(edges, f_ref, t0, t1):
+    """(spur at f_ref, frequency and level of the largest tone below f_ref), levels in dBc.
+
+    The tone next to f_ref is left out, because the window spreads the spur into it.
+    """
+    frequencies, levels = edge_spectrum(edges, t0, t1, f_ref)
+    spur = levels[-1]
+    below = levels[:-2]
+    if len(below) == 0:
+        raise ValueError("spectrum window too short for tones below the reference")
+    loudest = int(np.argmax(below))
+    return float(spur), float(frequencies[loudest]), float(below[loudest])
 
 
 def dco_frequency_per_cycle(dco_edges, ref_edges):

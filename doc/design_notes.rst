@@ -35,6 +35,49 @@ Floating helper rails
    With ``helper_en`` low the rails behind the header transistors floated near 1 V and 0.4 V, and
    each operating point needed gmin stepping. An NMOS now grounds each idle rail.
 
+Retiming flop and H1 held a level between the rails
+   The first retiming flop and H1 were C2MOS master-slave flops with no keepers. A ``divdel`` edge on
+   the sampling point left the master between the rails and the slave passed that level on, so
+   ``fb`` stayed between the rails for up to half a period. Both are now static master-slave flops
+   whose latches close through clocked feedback inverters, so the ``fb`` delay grows only with the
+   logarithm of the distance from the sampling point. H1 is an exact copy, and ``h1q`` carries dummy
+   gates and a MIM capacitor equal to the ``fb`` load. H2 is static too, because it holds ``din`` for a
+   whole reference cycle.
+
+Regeneration too slow at ss_hot
+   The first static master had a regular-threshold latch with the PMOS twice the NMOS and the clock
+   devices at the latch nodes. The ``fb`` delay grew by 30 to 39 ps for each factor e closer to the
+   sampling point at ss_hot, against a budget of 30 ps, because at mid rail the PMOS adds more
+   capacitance than gain and the stacked feedback has half the gain of an inverter. The latch now
+   uses low-threshold NMOS, PMOS of the NMOS width, and wide clock devices at the rail side of the
+   feedback stacks, which leaves only the data devices on the latch nodes. The time constant is
+   25.2 ps at ss_hot.
+
+Time constant read too close to the sampling point
+   The time constant was first taken from the ``fb`` delay 0.01 ps and 1 ps from the sampling point
+   at 800 MHz. The master opens again when ``clk_b`` falls half a period later, and at default
+   tolerance the simulator's timing noise is about 0.02 ps, so both flatten the curve and the
+   estimate read low. The helper deck runs the clock at 400 MHz with ``reltol=1e-4`` and fits the
+   slope of the delay against the logarithm of the distance from 0.1 to 3 ps.
+
+Helper power-down moved fb
+   With the static flops, switching the helpers off moved ``fb`` by 11.5 ps at ss_hot against a
+   budget of 10 ps, and the ``din`` window was 202 ps against 1.2 steps (241 ps). H1 and the first
+   fixed-delay stage loaded ``clk_b``, the shared ``clk_n`` and ``divdel`` with gates whose capacitance
+   changes when their rail is grounded. Each flop now has its own clock inverters on the always-on
+   supply and the first fixed-delay stage is always on, so the load is the same whatever
+   ``helper_en`` is. The fixed-delay stages went from l = 0.5 to 0.6 um. The window is now 339, 389
+   and 266 ps at tt, ss_hot and ff_cold, and the shift 0.1 ps or less.
+
+Calibration bench run time
+   The retime bench holds each code for one divided cycle of 20 ns with the divider, DTC and retime
+   cell on transistors. Every device is evaluated at every time point, and the idle DTC costs more
+   per point than the divider, so a code costs 6 to 9 s of CPU time. The sweep stops one code after
+   the predicted second falling crossing, falls back to all 32 codes where the readings show no
+   second crossing, uses KLU and bypass (checked against default options at tt and ss_hot: edges
+   moved under 1 ps and ``din`` was unchanged), and limits the step to a thirtieth of the DCO period.
+   One corner or sample still takes 23 to 30 CPU minutes, against a budget of 3. This is open.
+
 Divider
 -------
 
@@ -48,10 +91,13 @@ Slip request sampled on the wrong edge
    (tt) to 0.7 ns (ss_hot) before the down slip acts, which left no margin. Its last two stages now
    sample at the end of the output pulse, so the request is steady across both slip instants.
 
-Slip synchroniser at power-up
-   The synchroniser is not reset, because its reset value would have to equal ``slip``. At ss_hot
-   the first cycle after the first release came out one short. Keepers hold the synchroniser through
-   every later reset, and the logic must not rely on the first divided cycles after power-up.
+Slip synchroniser without a reset
+   The synchroniser (q1 to q3) is clocked by m1 and by the end of the output pulse, and neither
+   toggles in reset. It left reset in whatever state it powered up in, so q2 and q3 could differ at
+   release and add a slip in the first output cycle (one short cycle was seen at ss_hot). Its clocks
+   now come through a mux that selects the divider input while ``rst`` is high, so the three flops
+   run at the clock rate in reset, q2 and q3 both take the level of ``slip``, and no slip acts at
+   release.
 
 TDC
 ---
@@ -158,3 +204,23 @@ Loop run time
    (``reltol=5e-3``, ``abstol=1e-10``, ``vntol=1e-5``) 1.3 times. Device bypass, gear integration,
    ``trtol`` and ``itl4`` gave nothing. The step sits at the 25 ps limit of 50 points a DCO cycle,
    and the XSPICE bridges and ``d_cosim`` add about 38% more time points. This is still open.
+
+Time reversal in the co-simulation
+   Icarus under ``d_cosim`` cannot step back when ngspice rejects a time step, and logs a time
+   reversal each time. An input then reaches the logic up to about 15 ps late. The settling run
+   logs about a dozen such lines and the bench first booked that as a failed run. The bench now counts
+   them and accepts them, because every logic input is sampled far from its edges. Delays inside the
+   Icarus image (``#`` delays) made the reversals frequent, so every delay now sits in the bridges.
+
+Wide ports under d_cosim
+   Icarus under ``d_cosim`` stalled at the first output change when a port was wider than 32 bits,
+   and two Icarus images in one ngspice run failed. The settling-run top has two input and two
+   output ports of at most 32 bits, and holds the behavioural divider in the same image as the
+   logic.
+
+Settling run time
+   The settling run (behavioural DCO and divider, every other block on transistors, the logic through
+   ``d_cosim``) took about 45 CPU minutes for 5.78 us at tt, 222,000 time points. The transistor
+   blocks that remain are clocked at 800 MHz, so the time points per nanosecond hardly fall, and the
+   device count falls by only about a fifth. The two-run form therefore takes about an hour a corner
+   against the budget of 15 minutes. This is open.

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by working concrete cases through it at the
 worst corner with real loads and cycle-level loop arithmetic. No circuit was simulated in the review.
 Each fault below was fixed in the plan without easing a limit, and each names the test or run that
-covers it. A run named as future is not built yet and stands on the pending list.
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -23,15 +23,13 @@ covers it. A run named as future is not built yet and stands on the pending list
      - The integrator never holds. A saturated reading enters both paths as a fixed value of about
        20 steps, and only the proportional gain is doubled for 16 cycles.
      - ``tests/test_rtl.py`` (filter against its reference on saturated readings); model relock row
-       (future)
    * - R2
      - Breaks the retime row
      - At ff_cold and N = 8 the sweep spans more than one period, so it can see one falling crossing
        of each kind. Parking at code 16 leaves about 4 ps to the sampling edge.
      - With a single falling crossing b the code is b - 10 or b + 10, which keeps 0.34 period on each
        side for steps of 94 to 240 ps.
-     - retime bench at ff_cold with the calibration logic (future); logic bench single-crossing case
-       (future)
+     - retime_margin row at ff_cold; logic bench case ``single_crossing``
    * - R3
      - Breaks the DCO range rows
      - A typical range of 300 to 1050 MHz absorbs a corner spread of only 1.75, while ring delay
@@ -45,34 +43,34 @@ covers it. A run named as future is not built yet and stands on the pending list
        ``din`` is read a cycle late and a crossing is booked two codes late.
      - Each code is held two reference cycles and ``din`` is read in the second through two
        synchronising flops.
-     - retime bench with the calibration logic at several divider phases (future)
+     - logic bench case ``late_divided_edge``; retime_margin row
    * - R5
      - Breaks the retime row
      - The margin sum lost the helper power-down term and rounded the midpoint up, leaving 0.15
        period.
      - The rounding rule is (b1 + b2 - 1)/2 rounded down on the lowest pair, the DTC step is at most
        240 ps at ss_hot and the delay at most 7 ns, giving 341 ps against 312 ps.
-     - retime_margin and retime_margin_mismatch rows (future)
+     - retime_margin and retime_margin_mismatch rows
    * - R6
      - Breaks bandwidth and peaking
      - Counts 14 apart at N = 8 give the DCO gain to 14%, which moves the bandwidth to 1.18 MHz with
        2.03 dB of peaking at ss_hot.
      - Every band's gain is counted over 64 cycles at cold start and the TDC step is measured, and
        the filter scales to both.
-     - model bandwidth and peaking rows with a gain read one count off (future)
+     - model bandwidth and peaking rows with a gain read one count off
    * - R7
      - Breaks lock at some conditions
      - With 4-cycle counts a target just outside band k and one just inside band k+1 give the same
        counts, so the fine word can pin at an end.
      - 64-cycle band table, the band with the target nearest its middle, a 32-cycle verification
        with a neighbour recount, and an overlap of 15% of the fine range and 1.6% of frequency.
-     - dco_band_overlap row; logic bench band-boundary case (future)
+     - dco_band_overlap row; logic bench case ``band_boundary``
    * - R8
      - Breaks lock in service
      - A supply droop moves ``divdel`` by up to 320 ps. A retiming slip saturates only one reading,
        so four successive saturated readings never occur.
      - Loss of lock is also declared on two saturated readings within 64 cycles.
-     - ``tests/test_rtl.py`` (lock detector cases); logic bench with injected slips (future)
+     - ``tests/test_rtl.py`` (lock detector cases); logic bench case ``slips``
    * - R9
      - Costs relock time
      - Changing the modulus from 16 to 15 flips five bits across clock domains, and a half-written
@@ -84,7 +82,7 @@ covers it. A run named as future is not built yet and stands on the pending list
      - Loses the stretch jitter row
      - A 0.45 MHz fine step and a -95 dBc/Hz DCO give 11.6 ps, leaving little room under 15 ps.
      - 9-bit fine word with a step of 0.25 MHz or less and a DCO budget of -98 dBc/Hz at 1 MHz.
-     - jitter and jitter_stretch rows (future)
+     - jitter and jitter_stretch rows
    * - R11
      - Breaks lock at the fast corner
      - A 300 ps phase step is five saturated readings at ff_cold and trips loss of lock.
@@ -118,7 +116,7 @@ alone. Each held for the plan as it stood.
        lock is never declared again nothing retries until N is written.
      - Loss of lock counts the frequency and chooses band and fine word afresh before calibrating,
        and a relock timeout takes the same path.
-     - model relock cases with temperature and supply drift (future)
+     - logic bench case ``drift_timeout``; model relock row
    * - C2
      - Breaks the retime row and relock
      - A band table made at cold start is trusted at an N step after a 2% drift. The count of 502
@@ -127,21 +125,22 @@ alone. Each held for the plan as it stood.
        phase walk loses ground.
      - The table is rescaled from the last locked fine word before the band is chosen, and the fine
        word is corrected from the verification count before calibration.
-     - model relock cases with a table made at another temperature and supply (future)
+     - logic bench case ``stale_table``; model relock row with a table made at another temperature
+       and supply
    * - C3
      - Hides a bandwidth error
      - A model at 2 MHz against transistors at 4 MHz differs by only 14% of the step in RMS over
        40 cycles, so the 20% agreement row passes while the loop breaks its 3.5 MHz limit.
      - The RMS difference is divided by the RMS of the transistor response over the same cycles,
        and a test with the loop gain doubled must fail.
-     - step_agreement row and its test (future)
+     - step_agreement row; ``tests/test_measure.py`` (a model with twice the loop gain fails)
    * - C4
      - Breaks bandwidth and peaking
      - At cold start the TDC step is measured before retiming is calibrated. With the reset DTC code
        on the sampling edge, ``fb`` jumps by a DCO period at random, the ramp's slope is wrong and
        every later relock uses the wrong gain.
      - Retiming is calibrated before the TDC step is measured.
-     - model cold-start case with the reset code on the sampling edge (future)
+     - logic bench case ``reset_code_on_edge``
    * - C5
      - Hides the largest spur term
      - The loop run fed ``vdda`` and ``vddd`` from ideal sources, so supply coupling, the largest
@@ -149,3 +148,51 @@ alone. Each held for the plan as it stood.
      - The loop run has a stated supply network: 1 nH and 0.5 Ohm for each supply, a shared return
        of 0.5 nH and 0.1 Ohm, 51 pF and 97 pF of MIM decoupling with 0.2 Ohm in series.
      - loop bench, ref_spur row
+
+The first closed loop was reviewed from its netlists, benches and waveforms, with short
+single-block runs at tt. The whole loop was not rerun for that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 38 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - The technique is unverified
+     - The loop's DTC code came from a rule in the bench's Python, fed with ideal edge times and an
+       assumed window of 0.4 period, while ``helper_en`` was tied low and ``din`` reached no logic.
+       A slip in H1, H2, the fixed delay or the synchronisers changed no signed-off figure.
+     - The calibration chooses the code from ``din`` as the transistor helpers give it, in the retime
+       bench at N = 8 to 16 at every corner and under mismatch, and in the loop's settling run.
+     - retime_margin and retime_margin_mismatch rows (retime bench on transistors at every corner and six mismatch samples); loop settling run, which calibrates through the transistor helpers; logic bench fault ``logic_din_first_cycle``
+   * - D2
+     - Breaks the retime row in service
+     - The retiming flop and H1 were dynamic C2MOS flops. At tt ``fb`` sat between the rails for
+       ``divdel`` offsets of 37.0 to 37.6 ps, and a 150 to 320 ps drift brings the edge that close.
+     - Static master-slave flops with regenerating latches, H1 still an exact copy.
+     - ``benches/retime_helper.sp`` (time constant 25.2 ps at ss_hot, H1 offset under 0.1 ps); the h1_offset row of the drawn cell, which waits for the layout
+   * - D3
+     - Loses lock on an ordinary supply step
+     - The unstarved ring moves 1.03 GHz/V at 800 MHz, so a 10 mV step on ``vdda`` saturates the TDC
+       for about 25 cycles, and 1 mV of 50 MHz ripple uses the whole supply share of the spur budget.
+     - The model gives the largest ``vdda`` step that holds lock and the ripple that keeps the spur
+       row, and the datasheet states both.
+     - model bench figures ``vdda_step_mv`` and ``vdda_ripple_mv``; datasheet supply requirement
+   * - D4
+     - Voids the step comparison
+     - The DCO bench read two cycles 1.2 cycles after a ``uic`` start, 0.17% low, so the loop run
+       started about 3 MHz high and its first cycles were a frequency error, not a phase step.
+     - Presets come from at least 20 settled cycles, corrected from an open-loop run of the same deck.
+     - loop bench presets from an open-loop run read over 20 settled cycles; step_agreement row
+   * - D5
+     - Lets a faulty loop pass
+     - The lock check counted DCO cycles per ``fb`` period, which is N at any frequency, and the spur
+       was one bin at 50 MHz on ``dco_out``, which misses a 25 MHz limit cycle and never sees
+       ``clk_out``.
+     - DCO cycles are counted per reference period, and the spur is read on ``clk_out`` from a
+       windowed spectrum with the largest tone below 50 MHz printed beside it.
+     - ``tests/test_measure.py`` (a loop at the wrong frequency, a 25 MHz tone on the edge times); loop bench figures ``ref_spur_dbc`` and ``tone_below_ref_dbc`` on ``clk_out``

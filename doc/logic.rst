@@ -2,9 +2,169 @@ Logic
 =====
 
 The logic runs at the reference rate (50 MHz) and is synthesisable SystemVerilog under ``rtl/``.
-The loop filter and the lock detector are built. The register block, the start-up sequencer, band
-search and the retiming calibration are specified below and are not built yet, so they stand on the
-pending list.
+The top, ``metsync_logic``, joins the register block (``regs``), the sequencer, band search, the
+retiming calibration (``retime_cal``), the loop filter and the lock detector. ``model/logic.py`` is a
+bit-exact copy in Python, one call a reference cycle, and the logic testbench compares the two on
+every output bit in every cycle.
+
+.. list-table:: Ports of ``metsync_logic``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - ``ref_clk``, ``rst_n``
+     - in
+     - Reference clock, reset (asserted low, asynchronous)
+   * - ``reg_write``, ``reg_addr[4:0]``, ``reg_wdata[15:0]``, ``reg_rdata[15:0]``
+     - in, out
+     - Register port, synchronous to ``ref_clk``; ``reg_rdata`` is registered
+   * - ``therm[15:0]``
+     - in
+     - TDC code, sampled on the falling edge of ``ref_clk``
+   * - ``din``
+     - in
+     - Helper reading, through two synchronising flops
+   * - ``cnt[11:0]``
+     - in
+     - DCO cycle count, read after ``cnt_win`` has closed
+   * - ``band[3:0]``, ``ftw[8:0]``
+     - out
+     - DCO band and fine word
+   * - ``dtc_code[4:0]``
+     - out
+     - DTC code, bit 4 selecting the late half in the retime cell
+   * - ``div_n[4:0]``, ``div_rst``, ``slip``, ``slip_dir``
+     - out
+     - Divider modulus, reset and phase-walk requests (``slip`` is a toggle)
+   * - ``helper_en``, ``dco_en``, ``bias_en``
+     - out
+     - Power controls
+   * - ``cnt_win``, ``cnt_clr``
+     - out
+     - Counter window and clear
+   * - ``locked``
+     - out
+     - Lock status
+
+Registers
+---------
+
+A write that is out of range, or to a read-only or unused address, is refused. The register keeps its
+value, ``STATUS.refused`` is set, and the loop runs on as it was. The next accepted write clears the
+flag. Unused addresses read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Access
+     - Use
+   * - 0
+     - CONTROL
+     - [0] start, [1] use_table, [2] manual
+     - 0
+     - R/W
+     - ``start`` begins the cold start, ``use_table`` skips band search and the TDC ramp and uses
+       the written table and TDC_SCALE, ``manual`` closes the filter at once on the MANUAL codes.
+       Writing 0 stops the loop.
+   * - 1
+     - DIVIDE
+     - [4:0]
+     - 16
+     - R/W
+     - N, 8 to 16. A write while running starts a relock.
+   * - 2
+     - GAIN_P
+     - [7:0]
+     - 40
+     - R/W
+     - Normalised proportional gain in tracking, in 1/256, 1 to 255
+   * - 3
+     - GAIN_I
+     - [7:0]
+     - 24
+     - R/W
+     - Normalised integral gain in tracking, in 1/4096, 1 to 255
+   * - 4
+     - TDC_SCALE
+     - [15:0]
+     - 625
+     - R/W
+     - Reference period in TDC steps, not zero. Written by the cold-start ramp.
+   * - 5
+     - TABLE_INDEX
+     - [3:0] band, [4] end
+     - 0
+     - R/W
+     - Table entry for TABLE_DATA (end 0 is fine word 0, end 1 is 511). Steps on after each
+       TABLE_DATA write, from end 0 to end 1 of a band and then to end 0 of the next band.
+   * - 6
+     - TABLE_DATA
+     - [11:0]
+     - 0
+     - R/W
+     - DCO cycles in 64 reference cycles at that band end
+   * - 7
+     - MANUAL
+     - [3:0] band, [8:4] DTC code
+     - 0x108
+     - R/W
+     - Codes driven in idle and in manual mode
+   * - 8
+     - MANUAL_FTW
+     - [8:0]
+     - 256
+     - R/W
+     - Fine word in idle, and the filter preset in manual mode
+   * - 9
+     - KP
+     - [11:0]
+     - 256
+     - R/W
+     - Proportional gain in tracking, in 1/256 LSB per TDC step, 1 to 4095. Set at each
+       acquisition.
+   * - 10
+     - KI
+     - [11:0]
+     - 154
+     - R/W
+     - Integral gain in tracking, in 1/4096 LSB per TDC step, 1 to 4095. Set at each acquisition.
+   * - 16
+     - STATUS
+     - [0] locked, [1] cal_failed, [2] refused, [3] scale_failed, [11:8] state
+     - 0
+     - R
+     - State: 0 idle, 1 bias, 2 search, 3 recount, 4 select, 5 calibration, 6 walk, 7 acquire,
+       8 track, 9 ramp, 10 manual
+   * - 17
+     - CODES
+     - [3:0] band, [8:4] DTC code
+     - 0x108
+     - R
+     - Codes being driven
+   * - 18
+     - FTW
+     - [8:0]
+     - 256
+     - R
+     - Fine word being driven
+   * - 19
+     - EVENTS
+     - [7:0] recounts, [15:8] locks
+     - 0
+     - R
+     - Saturating event counts
+   * - 20
+     - DIVIDE_ACTIVE
+     - [4:0]
+     - 16
+     - R
+     - N on ``div_n``
+
 
 Loop filter
 -----------
@@ -44,8 +204,16 @@ steps with the sign of the saturation. The integrator never holds.
 The integrator carries 12 fractional bits and saturates at the ends of the fine range. The fine
 word is the integrator plus the proportional term, rounded and clamped to 0 to 511. Both gains are
 set so that the normalised loop gains are held whatever the DCO gain and TDC step. With a plant of
-``g`` TDC steps per LSB per reference cycle, ``kp = 0.25/g`` and ``ki = 0.0156/g``. ``g`` is
-``N * Kdco / f**2`` divided by the TDC step.
+``g`` TDC steps per LSB per reference cycle, ``kp = GAIN_P/(256 g)`` and ``ki = GAIN_I/(4096 g)`` in
+LSB per TDC step. ``g`` is ``N * Kdco / f**2`` divided by the TDC step.
+
+The filter runs in two gears. Until lock is declared it uses 3/2 of KP and twice KI (each limited to
+4095), which keeps the relock short. From lock on it uses KP and KI, which set the bandwidth and
+peaking. The gains reach the filter through a register, one cycle after they change. With the
+default GAIN_P of 40 and GAIN_I of 24 the tracking loop has a closed-loop bandwidth of 1.9 to
+2.8 MHz over corners and N, and the acquisition gear is close to normalised gains of 0.23 and 0.012.
+The normalised gains of 0.25 and 1/64 first planned gave 3.4 to 5.5 MHz with one cycle of latency,
+because 2 MHz was their open-loop crossover, not the closed-loop bandwidth.
 
 Lock detector
 -------------
@@ -55,29 +223,67 @@ lock is declared, and is declared on four successive saturated readings or on tw
 within 64 cycles, because a single retiming slip moves ``fb`` by a whole DCO period but saturates one
 reading.
 
-Sequencer, band search and calibration
---------------------------------------
+Sequencer
+---------
 
-These rules bind the blocks that are not built yet.
+After reset the logic is idle, with the MANUAL codes driven and the divider running. A write of
+``start`` begins the cold start. The bias settles for 50 reference cycles (1 us) and the DCO is
+enabled. Band search counts both fine-word ends of every band over 64-cycle windows into the table.
+The band is chosen by where the target lies as a share of its fine range, and the one nearest the
+middle is taken. Bands that do not hold the target rank after, by their distance from it. The
+distance and width are shifted right until the width fits 7 bits, so shares are resolved to 1/64 or
+better, and four lanes of four bands are compared over three cycles and merged in two, the lower band
+kept on a tie. The fine word is interpolated, and the retiming is calibrated before the TDC step is measured, because with the reset
+code ``fb`` may jump between DCO edges and break the ramp. The loop then locks a first time at the
+reset TDC_SCALE.
 
-* At cold start the bias settles for 1 us. Band search counts both fine-word ends of every band over
-  64-cycle windows and stores each band's frequency and fine-word gain.
-* The retiming calibration runs next, before the TDC step is measured, so that ``fb`` crosses the
-  retiming flop clear of its sampling edge. The TDC step is then read from the slope of the TDC ramp
-  for a known fine-word offset. A model case places the reset DTC code on the sampling edge.
-* On an N write the divider is held in reset while ``n`` changes. The band table is first rescaled
-  by the ratio of the last locked fine word's frequency to its table value, so that drift since cold
-  start does not bias the choice. The band with the target nearest the middle of its fine range is
-  taken and the fine word is interpolated. One 32-cycle count verifies the frequency, and the fine
-  word is corrected from that count before calibration. A count outside the band's range recounts
-  the neighbouring band. Relock cases use a table made at another temperature and supply.
-* The calibration holds each code for two reference cycles and reads ``din`` through two
-  synchronising flops in the second. With two falling crossings b1 and b2 the code is
-  (b1 + b2 - 1)/2 rounded down on the lowest pair. With one crossing b the code is b - 10 for
-  b >= 16 and b + 10 otherwise. With none the sweep is repeated once, then the code is parked at 16
-  and a status bit is set. The helpers and the fixed delay are then powered down.
-* The phase walk toggles ``slip`` every second reference cycle, with ``slip_dir`` set while the TDC
-  reads early, until the reading changes sign. The PI filter then closes.
-* Loss of lock does not trust the current band. The frequency is counted, and band and fine word
-  are chosen afresh from the rescaled table before calibration. A relock timeout of 5 us takes the
-  same path, so a loop that drifted out of its band with lock never declared still recovers.
+The TDC step is read from two ramps. The fine word is offset by +4 and then -4 LSB from the locked
+word, and each ramp is timed across the whole TDC span. Combining the two cancels the residual
+frequency error. The gains are then computed and the loop locks again:
+
+``kp = GAIN_P * 64 * 511 * N / (kc * TDC_SCALE)``, and ``ki`` the same with GAIN_I,
+
+where ``kc`` is the band's 64-cycle count difference. Both are rounded and limited to 1 to 4095,
+one multiply a cycle, during calibration. Lock is not declared in acquisition while this is under
+way, so the lock that follows the ramp, and every relock, is qualified with the gains from the
+measured TDC_SCALE.
+
+On an N write the divider is held in reset while ``n`` changes. The target is moved into the
+table's frame by the ratio of the table count at the last locked fine word to the last N, which
+rescales the table for drift since cold start. The band is chosen, the fine word interpolated, and one
+32-cycle count verifies the frequency. The fine word is corrected from that count, and a count error
+of one is taken as noise. The neighbouring band is recounted once if the corrected word would leave
+0 to 511. Calibration, the phase walk and acquisition follow.
+
+Loss of lock does not trust the current band. The frequency is counted, and band and fine word are
+chosen afresh from the rescaled table before calibration. A relock timeout of 250 reference cycles
+(5 us), counted from the band choice, takes the same path, so a loop that drifted out of its band
+before lock was declared still recovers.
+
+Calibration
+-----------
+
+The calibration runs with the fine word frozen and the helpers on. It holds each code for two
+reference cycles and reads ``din`` through two synchronising flops in the second. A crossing is
+recorded at the first code that reads 0 after a 1. With two falling crossings b1 and b2 the code is
+(b1 + b2 - 1)/2 rounded down, on the lowest pair. With one crossing b the code is b - 10 for
+b >= 16 and b + 10 otherwise. With none the sweep is repeated once, then the code is parked at 16
+and ``STATUS.cal_failed`` is set. The helpers and the fixed delay are then powered down.
+
+Phase walk
+----------
+
+The walk toggles ``slip`` every second reference cycle, with ``slip_dir`` set while the TDC reads
+early, until the reading changes sign. The sequencer sees a reading one rising edge after the filter,
+so a slip shows five cycles after its toggle. At the sign change the toggles still on their way are
+let through, ``slip_dir`` is flipped, and as many toggles are sent back. A saturated reading that
+changes sign before any toggle has arrived is taken as ``fb`` drifting across half a reference
+period, not as the zero crossing, and the walk goes on in its direction. The PI filter then closes
+in the acquisition gear, with the proportional gain doubled for its first 16 cycles.
+
+Manual mode
+-----------
+
+``CONTROL.manual`` closes the filter at once on the MANUAL band, DTC code and fine word with the KP
+and KI registers, and never relocks on loss of lock. The transistor loop bench uses it to start its
+ten-cycle run in lock.

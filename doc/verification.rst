@@ -20,17 +20,37 @@ a measure finds nothing.
      - ``fmin_mhz``, ``fmax_mhz``, ``overlap_min_pct``
    * - retime
      - ``benches/retime_bench.py``
-     - DTC tap delays through the last mux, the helper window at 800 MHz and the helper power-down
-       shift
-     - ``dtc_step_min_ps`` and diagnostics
+     - Divider, DTC and retime cell with the helpers on. At N = 8 to 16 each code is held for one
+       divided cycle, ``din`` is read from the waveform and the calibration rule picks the code.
+       The margin is taken from the edge times against the retiming flop's measured sampling point.
+     - ``margin_ui``, ``dtc_step_min_ps`` and diagnostics
+   * - model
+     - ``benches/model_bench.py``
+     - DCO, TDC, DTC, divider, retime cell and noise measurements at the corner, then the
+       edge-by-edge and linear models
+     - ``relock_us``, ``bw_min_mhz``, ``bw_max_mhz``, ``peaking_db``, ``jitter_ps`` and the jitter by
+       source, ``vdda_step_mv``, ``vdda_ripple_mv``
+   * - logic
+     - ``benches/logic_bench.py``
+     - cocotb on Icarus, the logic closed around the edge-by-edge plant, and the reset test
+     - ``failures``, ``cases``, ``reset_unknown_outputs``
    * - divider
      - ``benches/divider_bench.py``
      - Every modulus 7 to 17 at 1 GHz and slips in both directions at N = 16
      - ``moduli_ok``, ``slips_ok``, ``pulse_min_ns``
    * - loop
      - ``benches/loop_bench.py``
-     - Block measurements at the corner, then the closed transistor loop at N = 16
-     - ``locked``, ``power_mw``, ``ref_spur_dbc``
+     - Block measurements at the corner, the settling run and ten reference cycles on transistors at
+       N = 16, and the model comparison
+     - ``locked``, ``power_mw``, ``ref_spur_dbc``, ``step_error_pct``
+
+``benches/retime_helper.sp`` holds the retime cell alone and sweeps ``divdel`` across the sampling
+edge in 1 ps steps. It prints the ``fb`` delay against the offset, the regeneration time constant
+``tau_ps``, the sampling point and clock-to-output delay, and ``h1_offset_ps``, the distance between
+the sampling points of H1 and the retiming flop. ``benches/noise_bench.py`` gives the DCO impulse
+sensitivity from charge kicks in one transient, the device noise from ``.noise`` at bias points over
+the cycle, the retiming flop and TDC thermal jitter and the DCO supply sensitivity. The model bench
+calls it.
 
 The TDC, counter, bias and output buffer have benches of their own (``tdc_bench.py``,
 ``counter_bench.py``, ``bias_bench.py``, ``outbuf_bench.py``) that are run while designing and are
@@ -40,53 +60,49 @@ Loop run
 --------
 
 The loop bench first measures the blocks at the corner. The DCO is run at both ends of every band
-and at nine fine words of the band whose range holds 800 MHz nearest its middle, which gives the
-preset band, the preset fine word and the DCO gain. The TDC bench gives the step and the offset, and
-the retime bench the 32 DTC delays. The filter gains follow from these.
+and at nine fine words of the band whose range holds 800 MHz nearest its middle, the TDC bench gives
+the step and the offset, the retime bench the 32 DTC delays and the divider bench deck the delay
+from a clock edge to the divided edge at every modulus. The filter gains follow from these.
 
-Two short open-loop runs of the whole deck then place the DTC code and the reference. The first
-gives the divider and falling DCO edges, from which the helper reading of every code is predicted
-and the calibration rule picks the code. The second, at that code, gives the first ``fb`` edge, and
-the reference is delayed so that this edge lags by four TDC steps. The placement is repeated once
-with the reference near its final phase, because the reference edges couple into the DCO through
-the supplies.
+The whole transistor loop takes 37 to 49 CPU minutes a corner, so sign-off uses the two runs at every
+corner. ``METSYNC_LOOP=whole`` selects the whole transistor loop instead, which ``make loop`` and
+``make loop-corners`` run.
 
-``benches/behavioural.spice`` holds behavioural stand-ins with the blocks' own ports, built on
-XSPICE digital models. The loop was first closed on them, and the loop deck takes any of them in
-place of its block for the two-run form at a corner whose transistor run would be too long.
+The settling run holds a behavioural oscillator and divider fitted to the blocks at the corner,
+and every other block on transistors. The oscillator is an XSPICE ``d_osc`` whose control is 512
+times the band plus the fine word, with every band's ends and the measured fine curve scaled
+between them, and it drives the loads through kit clock buffers. The divider is a Verilog model that
+shares the logic's co-simulation, because Icarus serves one co-simulation in an ngspice process,
+and its clock bridge is delayed so that ``div_out`` follows a DCO edge by the divider bench's
+delay. The whole logic (``benches/loop_top.sv`` around ``metsync_logic``) loads the band table and
+``TDC_SCALE`` from the bench figures by register writes, is started with the written table, and
+goes through band choice, the verification count, the calibration sweep on the transistor helpers,
+the phase walk and lock. The run ends 24 reference cycles after the lock flag rises. It holds lock
+when the flag stays set and the last 20 reference periods each hold 16 DCO cycles with the phase
+error within two TDC steps.
 
-The closed run lasts 25 ns of reset, two cycles before the filter closes, 1.5 us to settle and
-0.5 us to measure. The reference enters through 100 Ohm and a kit buffer, ``clk_out`` drives
-0.5 pF, and every logic output reaches its block through a kit ``buf_1``. The logic runs in Icarus
-through ``d_cosim``.
+The ten-cycle run has every block on transistors and starts from the settled band, fine word and
+DTC code. An open-loop run of the same deck gives the DCO frequency over the cycles that follow the
+first ten after start, and the fine word is corrected from it. The reference is then placed so
+that the first ``fb`` edge lags by four TDC steps at the corrected frequency. The filter first
+acts on the second reference edge after reset, and the ten reference periods from that edge are
+judged. ``locked`` is 1 when the settling run held lock and each of the ten periods holds exactly
+16 DCO cycles, counted between reference edges moved to midway between DCO edges, with the phase
+error ending at least one TDC step nearer zero than it started.
 
-.. list-table:: Supply network of the loop run
-   :header-rows: 1
-
-   * - Element
-     - Value
-   * - Package path of ``vdda`` and of ``vddd``
-     - 1 nH with 20 Ohm across it, in series with 0.5 Ohm
-   * - Shared return
-     - 0.5 nH with 20 Ohm across it, in series with 0.1 Ohm
-   * - Decoupling of ``vdda``
-     - 51 pF MIM with 0.2 Ohm in series
-   * - Decoupling of ``vddd``
-     - 97 pF MIM with 0.2 Ohm in series
-
-``locked`` is 1 when, over the last 20 reference cycles, every divided cycle holds exactly 16 DCO
-cycles and the phase error stays within two TDC steps. The phase error is taken from the edge times
-of ``ref`` and ``fb`` less the TDC offset, in units of the measured TDC step. ``power_mw`` is the
-power drawn from both board supplies over the last 25 reference cycles with the helpers off.
-``ref_spur_dbc`` is the 50 MHz component of the DCO edge-time error over the same window, taken as
-narrow-band phase modulation.
+``power_mw`` is the power drawn from both board supplies over the ten periods. ``ref_spur_dbc`` is
+the 50 MHz sideband of the ``clk_out`` edge-time error over the same periods, from a Hann-windowed
+spectrum read as narrow-band phase modulation. The largest tone below 50 MHz is printed beside it
+(``tone_below_ref_dbc`` at ``tone_below_ref_mhz``), leaving out the lowest tone and the one next to
+50 MHz. Over ten periods the tones lie 5 MHz apart, and the decaying phase step itself fills the
+lowest of them.
 
 Step agreement
 --------------
 
-``step_error_pct`` will compare the phase-error trajectories of the transistor loop and the model
-over the first 40 reference cycles after the step. The RMS difference is divided by the RMS of the
-transistor trajectory over the same cycles, not by the step, because the response decays within a
-few cycles and a fixed divisor would pass a model with twice the loop gain. A test in which the
-model's loop gain is doubled must fail. The figure waits for the model and stands on the pending
-list.
+``step_error_pct`` compares the phase error of the ten-cycle run with the edge-by-edge model from
+the same start: the same band, fine word, DTC code, filter registers and first phase error, and the
+model's DCO moved to the frequency of the open-loop run. The model's parameters come from the
+blocks measured in the same bench. The RMS difference is divided by the RMS of the transistor
+trajectory over the same eleven readings, not by the step, because the response decays within a
+few cycles and a fixed divisor would pass a model with twice the loop gain.

@@ -20,8 +20,14 @@ module lock_detect (
   // loss of lock is armed only while locked. A retiming slip saturates a
   // single reading, so a second saturated reading within 64 cycles also
   // counts as a loss.
-  always_ff @(posedge ref_clk) begin
-    if (!rst_n || !enable) begin
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      locked <= 1'b0;
+      lock_lost <= 1'b0;
+      good_run <= '0;
+      sat_run <= '0;
+      sat_window <= '0;
+    end else if (!enable) begin
       locked <= 1'b0;
       lock_lost <= 1'b0;
       good_run <= '0;

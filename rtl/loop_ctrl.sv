@@ -38,7 +38,7 @@ module loop_ctrl #(
   assign div_rst = !rst_n;
   assign closed = start_count == 4'(START_CYCLES);
 
-  always_ff @(posedge ref_clk) begin
+  always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) start_count <= '0;
     else if (!closed) start_count <= start_count + 4'd1;
   end
@@ -68,9 +68,9 @@ module loop_ctrl #(
   );
 
   // output packing
-  // the fine word is the preset from time zero, so the DCO runs at its preset
-  // frequency before the first reference edge
-  assign ctrl_out[8:0] = rst_n ? ftw : 9'(FTW_INIT);
+  // the fine word is the preset until the filter closes, so the DCO runs at its
+  // preset frequency from time zero whatever the filter holds in reset
+  assign ctrl_out[8:0] = closed ? ftw : 9'(FTW_INIT);
   assign ctrl_out[12:9] = 4'(BAND);
   assign ctrl_out[17:13] = 5'(DTC_CODE);
   assign ctrl_out[22:18] = 5'(N_DIV);

@@ -10,6 +10,7 @@ module loop_filter (
     input  logic [4:0]        sat_value,
     input  logic [8:0]        ftw_init,
     output logic [8:0]        ftw,
+    output logic [8:0]        word,
     output logic signed [5:0] error,
     output logic              saturated
 );
@@ -21,9 +22,7 @@ module loop_filter (
   localparam logic signed [WIDTH-1:0] INTEGRATOR_MAX = (WIDTH'(512) << FRACTION) - 1;
   localparam logic signed [WIDTH-1:0] HALF = WIDTH'(1) << (FRACTION - 1);
 
-  logic [15:0]             sample;
-  logic [3:0]              ones_low;
-  logic [3:0]              ones_high;
+  logic [4:0]              therm_ones;
   logic [4:0]              ones;
   logic [4:0]              boost_count;
   logic                    boost;
@@ -36,44 +35,41 @@ module loop_filter (
   logic signed [WIDTH-1:0] offset_down[9];
   logic signed [WIDTH-1:0] offset_sat_up;
   logic signed [WIDTH-1:0] offset_sat_down;
-  logic signed [17:0]      increment_for[17];
-  logic signed [17:0]      increment;
   logic signed [WIDTH-1:0] integrator;
-  logic signed [WIDTH-1:0] integrator_sum;
-  logic signed [WIDTH-1:0] integrator_now;
+  logic signed [WIDTH-1:0] integrator_for[17];
   logic signed [WIDTH-1:0] preset;
   logic [8:0]              candidate[17];
-  logic [8:0]              candidate_row[9];
 
   function automatic logic [8:0] rounded_word(logic signed [WIDTH-1:0] integrator_value,
                                               logic signed [WIDTH-1:0] offset);
     logic signed [WIDTH-1:0] sum;
-    logic signed [WORD_WIDTH-1:0] word;
+    logic signed [WORD_WIDTH-1:0] whole;
     sum = integrator_value + offset;
-    word = WORD_WIDTH'(sum >>> FRACTION);
-    if (word < 0) rounded_word = 9'd0;
-    else if (word > 511) rounded_word = 9'd511;
-    else rounded_word = 9'(word);
+    whole = WORD_WIDTH'(sum >>> FRACTION);
+    if (whole < 0) rounded_word = 9'd0;
+    else if (whole > 511) rounded_word = 9'd511;
+    else rounded_word = 9'(whole);
   endfunction
 
-  // the TDC code settles after the reference and fb edges, so it is read
-  // on the falling edge
-  always_ff @(negedge ref_clk) begin
-    if (!rst_n) sample <= 16'h00ff;  // zero error
-    else sample <= therm;
-  end
-
-  // ones count, by halves for a shallower select of the word
+  // The TDC code settles after the reference and fb edges, so it is read on
+  // the falling edge. Its ones are counted ahead of the flops, which leaves
+  // the half cycle that follows to the selects of the word and integrator.
   always_comb begin
-    ones_low = '0;
-    ones_high = '0;
+    logic [3:0] count_low;
+    logic [3:0] count_high;
+    count_low = '0;
+    count_high = '0;
     for (int i = 0; i < 8; i++) begin
-      ones_low = ones_low + 4'(sample[i]);
-      ones_high = ones_high + 4'(sample[i+8]);
+      count_low = count_low + 4'(therm[i]);
+      count_high = count_high + 4'(therm[i+8]);
     end
+    therm_ones = 5'(count_low) + 5'(count_high);
   end
 
-  assign ones = 5'(ones_low) + 5'(ones_high);
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) ones <= 5'd8;  // zero error
+    else ones <= therm_ones;
+  end
 
   assign error = $signed({1'b0, ones}) - 6'sd8;
   assign saturated = (ones == 5'd0) || (ones == 5'd16);
@@ -104,52 +100,54 @@ module loop_filter (
   assign offset_sat_up = HALF + $signed({2'b0, kp_multiple_sat, 4'b0});
   assign offset_sat_down = HALF - $signed({2'b0, kp_multiple_sat, 4'b0});
 
-  // The integral step of a sample is added in the cycle after it, which
-  // keeps the adder out of the half cycle. The integrator saturates at the
-  // ends of the fine range to avoid windup.
+  // The integrator saturates at the ends of the fine range to avoid windup.
+  // Its next value is formed for every ones count, like the word below, and
+  // a late reading subtracts rather than adding a negated step.
   always_comb begin
-    increment_for[0] = -$signed({1'b0, ki_multiple_sat});
-    increment_for[16] = $signed({1'b0, ki_multiple_sat});
-    for (int count = 1; count < 16; count++) begin
-      if (count < 8) increment_for[count] = -$signed({1'b0, ki_multiple[8-count]});
-      else increment_for[count] = $signed({1'b0, ki_multiple[count-8]});
+    logic signed [WIDTH-1:0] sum;
+    for (int count = 0; count < 17; count++) begin
+      if (count == 0) sum = integrator - WIDTH'({1'b0, ki_multiple_sat});
+      else if (count == 16) sum = integrator + WIDTH'({1'b0, ki_multiple_sat});
+      else if (count < 8) sum = integrator - WIDTH'({1'b0, ki_multiple[8-count]});
+      else sum = integrator + WIDTH'({1'b0, ki_multiple[count-8]});
+      if (sum < 0) integrator_for[count] = '0;
+      else if (sum > INTEGRATOR_MAX) integrator_for[count] = INTEGRATOR_MAX;
+      else integrator_for[count] = sum;
     end
   end
 
   assign preset = $signed({3'b0, ftw_init, {FRACTION{1'b0}}});
-  assign integrator_sum = integrator + WIDTH'(increment);
-
-  always_comb begin
-    if (integrator_sum < 0) integrator_now = '0;
-    else if (integrator_sum > INTEGRATOR_MAX) integrator_now = INTEGRATOR_MAX;
-    else integrator_now = integrator_sum;
-  end
 
   // Only half a cycle separates the sample from the word, so the word is
   // formed for every possible ones count and the sample selects one.
   always_comb begin
-    candidate[0] = rounded_word(integrator_now, offset_sat_down);
-    candidate[16] = rounded_word(integrator_now, offset_sat_up);
+    candidate[0] = rounded_word(integrator, offset_sat_down);
+    candidate[16] = rounded_word(integrator, offset_sat_up);
     for (int count = 1; count < 16; count++) begin
-      if (count < 8) candidate[count] = rounded_word(integrator_now, offset_down[8-count]);
-      else candidate[count] = rounded_word(integrator_now, offset_up[count-8]);
+      if (count < 8) candidate[count] = rounded_word(integrator, offset_down[8-count]);
+      else candidate[count] = rounded_word(integrator, offset_up[count-8]);
     end
   end
 
+  // integrator rounded to a word, for the sequencer
   always_comb begin
-    for (int low = 0; low < 9; low++) candidate_row[low] = candidate[5'(low)+5'(ones_high)];
+    logic signed [WIDTH-1:0] rounded;
+    rounded = (integrator + HALF) >>> FRACTION;
+    word = rounded > 511 ? 9'd511 : 9'(rounded);
   end
 
-  always_ff @(posedge ref_clk) begin
-    if (!rst_n || !enable) begin
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      integrator <= WIDTH'(256) << FRACTION;
+      ftw <= 9'd256;
+      boost_count <= '0;
+    end else if (!enable) begin
       integrator <= preset;
-      increment <= '0;
       ftw <= ftw_init;
       boost_count <= '0;
     end else begin
-      integrator <= integrator_now;
-      increment <= increment_for[ones];
-      ftw <= candidate_row[ones_low];
+      integrator <= integrator_for[ones];
+      ftw <= candidate[ones];
       if (boost) boost_count <= boost_count + 5'd1;
     end
   end

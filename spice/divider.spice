@@ -152,39 +152,62 @@ xo1n5 o1z o1y vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=
 xoin out outb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; dtc input, wire and s0
 xoip out outb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; rising edge into about 15 fF
 
+* synchroniser clocks. in reset the three flops run on in, so q2 and q3
+* both take the level of slip and act is low at release, whatever slip is.
+xsync1p1 sync1_p m1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 ; aoi, stack of 2
+xsync1p2 sync1_p rstb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 ; aoi, stack of 2
+xsync1p3 sync1_clk_b in sync1_p vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 ; aoi, stack of 2
+xsync1p4 sync1_clk_b rst sync1_p vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 ; aoi, stack of 2
+xsync1n1 sync1_clk_b m1 sync1_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min, stack of 2
+xsync1n2 sync1_a rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min, stack of 2
+xsync1n3 sync1_clk_b in sync1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min, stack of 2
+xsync1n4 sync1_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min, stack of 2
+xsync1in sync1_clk sync1_clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; four flop gates
+xsync1ip sync1_clk sync1_clk_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.28 l=0.15 as=0.371 ad=0.371 ps=3.14 pd=3.14 ; 2x for pmos
+xsync2p1 sync2_p outb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 ; aoi, stack of 2
+xsync2p2 sync2_p rstb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 ; aoi, stack of 2
+xsync2p3 sync2_clk_b in sync2_p vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 ; aoi, stack of 2
+xsync2p4 sync2_clk_b rst sync2_p vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 ; aoi, stack of 2
+xsync2n1 sync2_clk_b outb sync2_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min, stack of 2
+xsync2n2 sync2_a rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min, stack of 2
+xsync2n3 sync2_clk_b in sync2_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min, stack of 2
+xsync2n4 sync2_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min, stack of 2
+xsync2in sync2_clk sync2_clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; eight flop gates
+xsync2ip sync2_clk sync2_clk_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.28 l=0.15 as=0.371 ad=0.371 ps=3.14 pd=3.14 ; 2x for pmos
+
 * slip synchroniser. q1 samples slip as m1 rises, q2 and q3 sample as the
 * output pulse ends, two or three cycles later. act then holds for exactly
 * one output cycle and is steady at both slip instants.
 xq1p1 q1p slip vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; output rate
-xq1p2 q1x m1 q1p vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; output rate
+xq1p2 q1x sync1_clk q1p vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; output rate
 xq1n1 q1x slip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min
-xq1p3 q1y m1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; precharge
+xq1p3 q1y sync1_clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; precharge
 xq1n2 q1y q1x q1m vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; fast fall limits the output dip
-xq1n3 q1m m1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; fast fall limits the output dip
+xq1n3 q1m sync1_clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; fast fall limits the output dip
 xq1p4 q1b q1y vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; one gate load
-xq1n4 q1b m1 q1z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min
+xq1n4 q1b sync1_clk q1z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min
 xq1n5 q1z q1y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min
 
-* q2 and q3 hold their stage 2 node through a long clock-high phase (outb
-* stays high in reset), so a weak pmos keeps it high while the output is low
+* q2 and q3 hold their stage 2 node through a long clock-high phase, so a
+* weak pmos keeps it high while the output is low
 xq2p1 q2p q1b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; output rate
-xq2p2 q2x outb q2p vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; output rate
+xq2p2 q2x sync2_clk q2p vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; output rate
 xq2n1 q2x q1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min
-xq2p3 q2y outb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; precharge
+xq2p3 q2y sync2_clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; precharge
 xq2n2 q2y q2x q2m vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; beats the keeper
-xq2n3 q2m outb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; beats the keeper
+xq2n3 q2m sync2_clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; beats the keeper
 xq2p4 q2 q2y vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; two gate loads
-xq2n4 q2 outb q2z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min
+xq2n4 q2 sync2_clk q2z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min
 xq2n5 q2z q2y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min
 xq2k q2y q2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; weak keeper, long channel
 xq3p1 q3p q2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; output rate
-xq3p2 q3x outb q3p vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; output rate
+xq3p2 q3x sync2_clk q3p vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; output rate
 xq3n1 q3x q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min
-xq3p3 q3y outb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; precharge
+xq3p3 q3y sync2_clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; precharge
 xq3n2 q3y q3x q3m vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; beats the keeper
-xq3n3 q3m outb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; beats the keeper
+xq3n3 q3m sync2_clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; beats the keeper
 xq3p4 q3b q3y vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86 ; one gate load
-xq3n4 q3b outb q3z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min
+xq3n4 q3b sync2_clk q3z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min
 xq3n5 q3z q3y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; min
 xq3k q3y q3b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; weak keeper, long channel
 

@@ -72,6 +72,20 @@ def test_read_waveforms_rejects_garbled(tmp_path, text):
         measure.read_waveforms(path, ("v(ref)",))
 
 
+def test_read_waveforms_merges_repeated_times_when_asked(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(ref)\n 0 0\n 2e-12 1\n 2e-12 1.8\n 3e-12 1.7\n")
+    waves = measure.read_waveforms(path, ("v(ref)",), merge_repeats=True)
+    assert list(waves["time"]) == [0, 2e-12, 3e-12]
+    assert list(waves["v(ref)"]) == [0, 1.8, 1.7]
+    path.write_text(" time v(ref)\n 0 0\n 2e-12 1\n 1e-12 1.8\n")
+    with pytest.raises(ValueError):
+        measure.read_waveforms(path, ("v(ref)",), merge_repeats=True)
+    path.write_text(" time v(ref)\n 2e-12 1\n 2e-12 1.8\n")
+    with pytest.raises(ValueError):
+        measure.read_waveforms(path, ("v(ref)",), merge_repeats=True)
+
+
 def test_read_waveforms_missing_column_or_file(tmp_path):
     path = tmp_path / "run.txt"
     write_waves(path, {"time": [0.0, 1e-12], "v(ref)": [0.0, 1.8]})
@@ -118,13 +132,28 @@ def loop_edges(phase_steps, cycles=40, drop_dco_in_cycle=None):
     return ref, fb, dco
 
 
-def test_cycle_counts_divided_clock():
+def test_reference_counts_known_answer():
     ref, fb, dco = loop_edges(np.zeros(40))
-    assert np.all(measure.cycle_counts(dco, fb) == N)
+    assert np.all(measure.reference_counts(ref, dco) == N)
     ref, fb, dco = loop_edges(np.zeros(40), drop_dco_in_cycle=30)
-    counts = measure.cycle_counts(dco, fb)
-    assert counts[30] == N - 1
+    counts = measure.reference_counts(ref, dco)
     assert np.sum(counts != N) == 1
+    assert counts[np.argmax(counts != N)] == N - 1
+
+
+def test_reference_counts_dco_edge_at_the_reference_edge():
+    # a DCO edge 1 ps after every reference edge, with the reference moving by 3 ps
+    ref = 3e-9 + np.arange(30) / F_REF + np.resize([3e-12, -3e-12], 30)
+    dco = 3e-9 + 1e-12 + np.arange(int(30 * F_DCO / F_REF) + 20) / F_DCO
+    assert np.all(measure.reference_counts(ref, dco) == N)
+
+
+def test_reference_counts_missing_edges_fail():
+    ref, fb, dco = loop_edges(np.zeros(40))
+    with pytest.raises(ValueError):
+        measure.reference_counts(ref, dco[dco < ref[-1] - 5e-9])
+    with pytest.raises(ValueError):
+        measure.reference_counts(ref[:1], dco)
 
 
 def test_lock_check_counts():
@@ -164,6 +193,27 @@ def test_lock_check_phase_error(first, second, expect_locked, worst):
     assert details["phase_error_steps"][judged] == pytest.approx(second, abs=1e-6)
 
 
+def test_lock_check_wrong_frequency():
+    # fb keeps step with the reference, as a divide by 17 would, while the DCO runs 1/16 fast
+    ref, fb, dco = loop_edges(np.full(40, 0.5))
+    fast = 0.2e-9 + np.arange(int((ref[-1] + 5e-9) * F_DCO * 17 / 16)) / (F_DCO * 17 / 16)
+    locked, details = measure.lock_check(ref, fb, fast, N, TDC_STEP, TDC_OFFSET, 0.2e-6)
+    assert locked == 0
+    assert details["wrong_counts"] == 20
+    assert np.all(details["counts"] == N + 1)
+
+
+def test_lock_check_small_frequency_error():
+    # fb is every 16th edge of a DCO 0.1% fast, so it walks 0.67 steps a cycle
+    ref = 3e-9 + np.arange(40) / F_REF
+    dco = 0.2e-9 + np.arange(int((ref[-1] + 5e-9) * F_DCO)) / (F_DCO * 1.001)
+    start = np.searchsorted(dco, ref[0] + TDC_OFFSET)
+    fb = dco[start::N][:40]
+    locked, details = measure.lock_check(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, 0.2e-6)
+    assert locked == 0
+    assert abs(details["worst_phase_steps"]) > 2
+
+
 def test_lock_check_cannot_judge():
     ref, fb, dco = loop_edges(np.zeros(40))
     with pytest.raises(ValueError):
@@ -180,6 +230,105 @@ def test_phase_error_sequence():
     assert np.allclose(steps, phase[:-1], rtol=0, atol=1e-5)
     with pytest.raises(ValueError):
         measure.phase_error_sequence(ref, fb, TDC_STEP, TDC_OFFSET, dco[-1], dco[-1])
+
+
+# ten cycles from a phase step
+
+def test_step_check_decaying_step():
+    ref, fb, dco = loop_edges(4 * 0.6 ** np.arange(40))
+    passed, details = measure.step_check(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[2], cycles=10)
+    assert passed == 1
+    assert details["correction_ok"] == 1
+    assert details["phase_error_steps"][0] == pytest.approx(4 * 0.6**2, abs=1e-6)
+    assert len(details["counts"]) == 10 and len(details["phase_error_steps"]) == 11
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_check_growing_error_fails(sign):
+    ref, fb, dco = loop_edges(sign * (3 + 0.3 * np.arange(40)))
+    passed, details = measure.step_check(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[0], cycles=10)
+    assert passed == 0
+    assert details["correction_ok"] == 0
+    assert details["worst_phase_steps"] == pytest.approx(sign * 6.0, abs=1e-6)
+
+
+def test_step_check_negative_step_corrects_upwards():
+    ref, fb, dco = loop_edges(-4 * 0.6 ** np.arange(40))
+    assert measure.step_check(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[0], cycles=10)[0] == 1
+    # the same trajectory read with the wrong sign of the TDC offset no longer starts near -4
+    moved = measure.step_check(ref, fb, dco, N, TDC_STEP, -TDC_OFFSET, ref[0], cycles=10)[1]
+    assert moved["phase_error_steps"][0] > 0
+
+
+def test_step_check_wrong_count_fails():
+    ref, fb, dco = loop_edges(4 * 0.6 ** np.arange(40), drop_dco_in_cycle=5)
+    passed, details = measure.step_check(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[0], cycles=10)
+    assert passed == 0
+    assert details["wrong_counts"] == 1
+
+
+def test_step_check_cannot_judge():
+    ref, fb, dco = loop_edges(4 * 0.6 ** np.arange(40))
+    with pytest.raises(ValueError):
+        measure.step_check(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[-3], cycles=10)
+    with pytest.raises(ValueError):
+        measure.step_check(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[0] + 7e-9, cycles=10)
+    ref, fb, dco = loop_edges(np.full(40, 0.3))
+    with pytest.raises(ValueError):
+        measure.step_check(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[0], cycles=10)
+
+
+# settled frequency
+
+def test_settled_frequency_skips_the_start():
+    # the first ten periods run 1% long, as a ring does after a uic start
+    periods = np.where(np.arange(40) < 10, 1.01, 1.0) / F_DCO
+    edges = 1e-9 + np.concatenate(([0.0], np.cumsum(periods)))
+    assert measure.settled_frequency(edges, 0.0) == pytest.approx(F_DCO, rel=1e-9)
+    assert measure.settled_frequency(edges, 0.0, settle_cycles=0) < F_DCO * 0.999
+    with pytest.raises(ValueError):
+        measure.settled_frequency(edges[:25], 0.0)
+    with pytest.raises(ValueError):
+        measure.settled_frequency(edges[::-1], 0.0)
+
+
+# step comparison
+
+def pi_loop(start, gain, cycles=10):
+    """Phase error of a PI loop with one cycle of latency, in steps."""
+    alpha, beta = 0.25 * gain, 0.25**2 / 4 * gain
+    phase, frequency, integral, readings = [start], 0.0, 0.0, [0.0]
+    for _ in range(cycles):
+        integral += beta * readings[-1]
+        frequency = alpha * readings[-1] + integral
+        readings.append(phase[-1])
+        phase.append(phase[-1] - frequency)
+    return np.array(phase)
+
+
+def test_step_error_known_answer():
+    transistor = np.array([4.0, 2.0, -2.0, 0.0])
+    model = np.array([4.0, 2.0, -1.0, 1.0])
+    assert measure.step_error_pct(transistor, transistor) == 0
+    assert measure.step_error_pct(transistor, model) == pytest.approx(100 * np.sqrt(2 / 4) / np.sqrt(24 / 4))
+
+
+def test_step_error_catches_twice_the_loop_gain():
+    transistor = pi_loop(4.0, 1.0)
+    assert measure.step_error_pct(transistor, pi_loop(4.0, 1.05)) < 20
+    assert measure.step_error_pct(transistor, pi_loop(4.0, 2.0)) > 20
+    assert measure.step_error_pct(transistor, -pi_loop(4.0, 1.0)) > 100
+
+
+def test_step_error_garbled_input_fails():
+    with pytest.raises(ValueError):
+        measure.step_error_pct([4.0, 2.0], [4.0, 2.0, 1.0])
+    with pytest.raises(ValueError):
+        measure.step_error_pct([4.0, np.nan], [4.0, 2.0])
+    with pytest.raises(ValueError):
+        measure.step_error_pct([0.0, 0.0], [4.0, 2.0])
+    with pytest.raises(ValueError):
+        measure.step_error_pct([4.0], [4.0])
 
 
 # power
@@ -223,21 +372,51 @@ def modulated_edges(beta, f_mod=F_REF, t_stop=2e-6):
 
 def test_reference_spur_known_beta():
     beta = 0.02
-    spur = measure.reference_spur(modulated_edges(beta), F_REF, 1.5e-6, 1.99e-6)
+    spur, _, _ = measure.reference_spur(modulated_edges(beta), F_REF, 1.5e-6, 1.99e-6)
     assert spur == pytest.approx(20 * math.log10(beta / 2), abs=0.5)
-    doubled = measure.reference_spur(modulated_edges(2 * beta), F_REF, 1.5e-6, 1.99e-6)
+    doubled, _, _ = measure.reference_spur(modulated_edges(2 * beta), F_REF, 1.5e-6, 1.99e-6)
     assert doubled - spur == pytest.approx(6.02, abs=0.1)
 
 
+def test_reference_spur_over_ten_cycles():
+    spur, _, tone = measure.reference_spur(modulated_edges(0.02), F_REF, 1.5e-6, 1.7e-6)
+    assert spur == pytest.approx(-40.0, abs=0.5)
+    assert tone < -70
+
+
+def test_tone_at_half_the_reference_shows():
+    spur, frequency, tone = measure.reference_spur(modulated_edges(0.02, f_mod=F_REF / 2), F_REF, 1.5e-6, 1.7e-6)
+    assert frequency == pytest.approx(25e6)
+    assert tone == pytest.approx(-40.0, abs=0.5)
+    assert spur < -80
+
+
+def test_loudest_tone_is_picked_in_either_order():
+    base = modulated_edges(0.0)
+    for first, second in ((0.02, 0.01), (0.01, 0.02)):
+        edges = base + (first * np.sin(2 * np.pi * 20e6 * base) + second * np.sin(2 * np.pi * 35e6 * base)) / (2 * np.pi * F_DCO)
+        _, frequency, tone = measure.reference_spur(edges, F_REF, 1.5e-6, 1.7e-6)
+        assert frequency == pytest.approx(20e6 if first > second else 35e6)
+        assert tone == pytest.approx(20 * math.log10(max(first, second) / 2), abs=0.5)
+
+
+def test_reference_spur_ignores_a_decaying_step():
+    # a 100 ps phase step decaying over a few cycles, as in the ten-cycle run
+    edges = modulated_edges(0.02)
+    step = 100e-12 * np.exp(-np.clip(edges - 1.5e-6, 0, None) / 60e-9)
+    spur, _, _ = measure.reference_spur(edges + step, F_REF, 1.5e-6, 1.7e-6)
+    assert spur == pytest.approx(-40.0, abs=1.0)
+
+
 def test_reference_spur_clean_and_off_frequency():
-    assert measure.reference_spur(modulated_edges(0.0), F_REF, 1.5e-6, 1.99e-6) < -150
-    assert measure.reference_spur(modulated_edges(0.02, f_mod=2 * F_REF), F_REF, 1.5e-6, 1.99e-6) < -80
+    assert measure.reference_spur(modulated_edges(0.0), F_REF, 1.5e-6, 1.99e-6)[0] < -150
+    assert measure.reference_spur(modulated_edges(0.02, f_mod=2 * F_REF), F_REF, 1.5e-6, 1.99e-6)[0] < -80
 
 
 def test_reference_spur_short_window_raises():
     edges = modulated_edges(0.02)
     with pytest.raises(ValueError):
-        measure.reference_spur(edges, F_REF, 1.5e-6, 1.53e-6)
+        measure.reference_spur(edges, F_REF, 1.5e-6, 1.55e-6)
     with pytest.raises(ValueError):
         measure.reference_spur(edges[:1000], F_REF, 1.0e-6, 1.5e-6)
 
@@ -274,3 +453,8 @@ def test_plot_lock_writes_png(tmp_path):
     with pytest.raises(ValueError):
         plot_lock.main(args)
     assert not png.exists()
+
+
+def test_spectrum_window_tolerates_a_slightly_short_span():
+    frequencies, _ = measure.edge_spectrum(modulated_edges(0.02), 1.5e-6, 1.7e-6 - 1e-15, F_REF)
+    assert frequencies[0] == pytest.approx(10e6) and frequencies[-1] == pytest.approx(F_REF)

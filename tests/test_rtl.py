@@ -17,10 +17,15 @@ RTL = ROOT / "rtl"
 LOOP_CTRL_PRESETS = {"BAND": 11, "FTW_INIT": 201, "DTC_CODE": 19, "N_DIV": 16,
                      "KP": 700, "KI": 900, "SAT": 22}
 
+LOGIC_SOURCES = ["serial_divide.sv", "regs.sv", "band_search.sv", "retime_cal.sv", "sequencer.sv",
+                 "loop_filter.sv", "lock_detect.sv", "metsync_logic.sv"]
+
 BENCHES = {
     "loop_filter": (["loop_filter.sv"], {}),
     "lock_detect": (["lock_detect.sv"], {}),
     "loop_ctrl": (["loop_filter.sv", "lock_detect.sv", "loop_ctrl.sv"], LOOP_CTRL_PRESETS),
+    "metsync_logic": (LOGIC_SOURCES, {}),
+    "serial_divide": (["serial_divide.sv"], {}),
 }
 
 # the simulator's Python imports the model and the cocotb modules

@@ -114,7 +114,7 @@ async def saturated_runs(dut):
 
 @cocotb.test()
 async def reset_mid_run(dut):
-    """A synchronous reset restores the preset and restarts the gain boost."""
+    """Reset gives the mid-range word, and the preset and gain boost restart after it."""
     await start(dut)
     filt = LoopFilter(kp=1000, ki=800, sat_value=20, ftw_init=300)
     await section(dut, filt, [thermometer(12)] * 10)
@@ -122,7 +122,7 @@ async def reset_mid_run(dut):
     dut.rst_n.value = 0
     await RisingEdge(dut.ref_clk)
     await ReadOnly()
-    assert dut.ftw.value.to_unsigned() == 300
+    assert dut.ftw.value.to_unsigned() == 256
     await Timer(1, unit="ns")
     dut.rst_n.value = 1
     await section(dut, filt, [thermometer(4)] * 20)

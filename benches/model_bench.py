@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+"""Block simulations at one corner, handed to the loop model."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path[:0] = [str(HERE), str(ROOT)]
+
+import dco_bench  # noqa: E402
+import divider_bench  # noqa: E402
+import measure  # noqa: E402
+import noise_bench  # noqa: E402
+import retime_bench  # noqa: E402
+import simulate  # noqa: E402
+import tdc_bench  # noqa: E402
+from model import edge, jitter, linear, plant, supply  # noqa: E402
+from model.params import BANDS, F_REF, FTW_MAX, N_RANGE, BlockParams  # noqa: E402
+
+TDC_POINTS = 80
+TDC_HALF_SPAN_PS = 400.0
+TDC_SWEEPS = 2
+TDC_MISREAD_LIMIT = 2
+DIVIDER_TAIL_CYCLES = 3
+WINDOW_PERIOD_PS = 1250.0
+PLOT_CORNER = "ss_hot"
+
+
+class ModelBenchError(RuntimeError):
+    pass
+
+
+# dco
+
+def band_ends(header, netlist, folder):
+    codes = [(band, ftw) for band in range(BANDS) for ftw in (0, FTW_MAX)]
+    frequencies = dco_bench.measure_frequencies(header, netlist, folder / "dco_ends", codes)
+    return [f * 1e6 for f in frequencies[0::2]], [f * 1e6 for f in frequencies[1::2]]
+
+
+# tdc
+
+def thresholds_from_sweep(delays_ps, codes):
+    """Phase in seconds at which the ones count passes 0 to 15.
+
+    Each threshold lies at the cut between sorted delays that misreads the fewest
+    points. Thresholds that share a cut, around a code that no delay read, are spread
+    evenly over the gap between the two delays.
+    """
+    delays = np.asarray(delays_ps, dtype=float)
+    codes = np.asarray(codes)
+    if delays.ndim != 1 or delays.shape != codes.shape or len(delays) < 2 * tdc_bench.BITS:
+        raise ModelBenchError("need matching delay and code vectors, two a code or more")
+    if not np.all(np.isfinite(delays)) or np.any((codes < 0) | (codes > tdc_bench.BITS)):
+        raise ModelBenchError("garbled TDC sweep")
+    order = np.argsort(delays)
+    delays, codes = delays[order], codes[order]
+    if codes[0] != 0 or codes[-1] != tdc_bench.BITS:
+        raise ModelBenchError("the sweep does not span codes 0 to 16")
+    cuts = []
+    for count in range(tdc_bench.BITS):
+        above = codes > count
+        # misreads for a cut before index k: points above the count before it, at or below after
+        misreads = np.concatenate(([0], np.cumsum(above))) + np.concatenate((np.cumsum((~above)[::-1])[::-1], [0]))
+        cut = int(np.argmin(misreads))
+        if misreads[cut] > TDC_MISREAD_LIMIT or cut in (0, len(delays)):
+            raise ModelBenchError(f"count {count} has no clean threshold in the sweep")
+        cuts.append(cut)
+    if np.any(np.diff(cuts) < 0):
+        raise ModelBenchError("TDC thresholds do not increase")
+    thresholds = []
+    for count, cut in enumerate(cuts):
+        shared = cuts.count(cut)
+        place = count - cuts.index(cut) + 1
+        low, high = delays[cut - 1], delays[cut]
+        thresholds.append((low + (high - low) * place / (shared + 1)) * 1e-12)
+    return thresholds
+
+
+def next_sweep(delays_ps, codes, half_span_ps):
+    """Centre and half span of a sweep that reaches both saturated codes.
+
+    The line through the readings inside the span gives the zero-error delay and the
+    step, and the new sweep covers ten steps either side. Without such readings the
+    span is doubled.
+    """
+    delays = np.asarray(delays_ps, dtype=float)
+    codes = np.asarray(codes)
+    inside = (codes > 0) & (codes < tdc_bench.BITS)
+    if np.count_nonzero(inside) >= 4 and len(np.unique(codes[inside])) >= 3:
+        slope, intercept = np.polyfit(delays[inside], codes[inside], 1)
+        if slope > 0:
+            return (tdc_bench.BITS / 2 - intercept) / slope, 10 / slope
+    return 0.0, 2 * half_span_ps
+
+
+def tdc_thresholds(header, netlist, folder):
+    """Thresholds from a sweep of the fb delay, moved and widened once when it misses a saturated code."""
+    workdir = folder / "tdc"
+    workdir.mkdir(parents=True, exist_ok=True)
+    simulate.copy_kit_cells(tdc_bench.KIT_CELLS, workdir)
+    centre, half_span = 0.0, TDC_HALF_SPAN_PS
+    for attempt in range(TDC_SWEEPS):
+        sweep = centre + tdc_bench.sweep_delays(half_span, TDC_POINTS)
+        delays = np.concatenate((sweep[:tdc_bench.WARMUP_CYCLES], sweep))
+        deck = tdc_bench.write_deck(header, netlist, workdir, delays)
+        table = tdc_bench.run_ngspice(deck)
+        codes = tdc_bench.read_codes(table, delays)[tdc_bench.WARMUP_CYCLES:]
+        if codes.min() == 0 and codes.max() == tdc_bench.BITS:
+            return thresholds_from_sweep(sweep, codes)
+        centre, half_span = next_sweep(sweep, codes, half_span)
+    raise ModelBenchError("the TDC sweep does not reach codes 0 and 16")
+
+
+# divider
+
+def delays_by_modulus(segments, clock, rising):
+    """Median delay from the launching clock edge to div_out, for each modulus."""
+    result = {}
+    for modulus, released, stop in segments:
+        edges = rising[(rising > released) & (rising < stop)]
+        if len(edges) < 1:
+            raise ModelBenchError(f"N = {modulus}: {len(edges)} output edges")
+        result[modulus] = float(np.median(divider_bench.launch_delays(clock, edges)))
+    return result
+
+
+def divider_delays(header, netlist, folder, vdd):
+    workdir = folder / "divider"
+    workdir.mkdir(parents=True, exist_ok=True)
+    simulate.copy_kit_cells(divider_bench.KIT_CELLS, workdir)
+    # the first output edges of each modulus at the fast rate, after the priming run
+    plan = divider_bench.Plan()
+    period = divider_bench.FAST_PERIOD
+    plan.reset_to(divider_bench.PRIMING_MODULUS, period)
+    plan.run_clock(period, 2 * divider_bench.PRIMING_MODULUS + 1)
+    for n in N_RANGE:
+        reset, release = plan.reset_to(n, period)
+        plan.run_clock(period, n + DIVIDER_TAIL_CYCLES)
+        plan.segments.append((n, reset, release, plan.t, period))
+    plan.slip_stop = plan.t
+    simulate.run_ngspice(workdir, "divider", divider_bench.deck(header, netlist, vdd, plan))
+    waves = measure.read_waveforms(workdir / "divider.txt", ["v(clk)", "v(out)", "v(rst)"])
+    time = waves["time"]
+    clock = measure.edge_times(time, waves["v(clk)"], vdd / 2)
+    rising = measure.edge_times(time, waves["v(out)"], vdd / 2)
+    releases = measure.edge_times(time, waves["v(rst)"], vdd / 2, rising=False)[1:]
+    if len(releases) < len(plan.segments):
+        raise ModelBenchError("the divider reset did not switch as planned")
+    segments = [(modulus, released, stop)
+                for (modulus, _, _, stop, _), released in zip(plan.segments, releases)]
+    delays = delays_by_modulus(segments, clock, rising)
+    return {n: delays[n] for n in N_RANGE}
+
+
+# retime cell
+
+def retime_timing(header, netlist, folder, period_ps=WINDOW_PERIOD_PS):
+    """setup, clock to fb, din window and H1 offset in seconds, against the rising clk_b edge."""
+    workdir = retime_bench.prepare(folder / "retime")
+    text = retime_bench.run_ngspice(workdir, "window", retime_bench.window_deck(header, netlist, period_ps))
+    offsets, din_bits, retime_offsets, retime_bits = retime_bench.parse_window(text, period_ps)
+    width, fall_offset, _ = retime_bench.window_from_samples(offsets, din_bits, period_ps)
+    setup, _ = retime_bench.setup_point(retime_offsets, retime_bits)
+    clock_edge = retime_bench.numbers(text, "bench_clock", 2)[0][0] * 1e12
+    fb = {int(state): rise * 1e12 for state, rise, _ in retime_bench.numbers(text, "bench_fb", 3)}
+    if 0 not in fb:
+        raise ModelBenchError("fb edge with the helpers off not measured")
+    # the bench places divdel half a period before the third sampling edge
+    clock_to_fb = fb[0] - (clock_edge + 3 * period_ps)
+    if not 0 < clock_to_fb < period_ps:
+        raise ModelBenchError(f"clock to fb of {clock_to_fb:.0f} ps")
+    return {"setup_s": setup * 1e-12, "clock_to_fb_s": clock_to_fb * 1e-12,
+            "window_s": width * 1e-12, "h1_offset_s": (fall_offset - setup) * 1e-12}
+
+
+# model
+
+def model_figures(params, folder, corner):
+    step, _ = plant.tdc_step_and_offset(params.tdc_thresholds_s)
+    loops = edge.relocked_loops(params)
+    rows = linear.budget_rows(loops.values())
+    sources = jitter.jitter_by_source(params, loops[max(N_RANGE), 0])
+    cases = edge.relock_cases(params)
+    relock = edge.worst_relock(cases)
+    print(f"slowest of {len(cases)} relocks: {relock}", file=sys.stderr)
+    # a case that never locks is given as the cycle limit, a lower bound that fails the row
+    cycles = edge.RELOCK_LIMIT if relock["cycles"] is None else relock["cycles"]
+    if relock["cycles"] is None:
+        print(f"no relock within {edge.RELOCK_LIMIT} cycles, relock_us is a lower bound", file=sys.stderr)
+    figures = {
+        "relock_us": f"{cycles / F_REF * 1e6:.3f}",
+        "bw_min_mhz": f"{rows['bw_min_mhz']:.3f}",
+        "bw_max_mhz": f"{rows['bw_max_mhz']:.3f}",
+        "peaking_db": f"{rows['peaking_db']:.3f}",
+        "jitter_ps": f"{sources['total'] * 1e12:.3f}",
+    }
+    for name, value in sources.items():
+        if name != "total":
+            figures[f"jitter_{name}_ps"] = f"{value * 1e12:.3f}"
+    figures["relock_margin_min_ui"] = f"{min(case['margin_ui'] for case in cases):.3f}"
+    figures["vdda_step_mv"] = f"{supply.largest_step_v(params) * 1e3:.2f}"
+    figures["vdda_ripple_mv"] = f"{supply.ripple_limit_v(params) * 1e3:.3f}"
+    figures["tdc_step_ps"] = f"{step * 1e12:.2f}"
+    if corner == PLOT_CORNER:
+        jitter.plot_phase_noise(params, folder / "phase_noise.png",
+                                f"phase noise at 800 MHz, {corner}, model from block simulations (estimate)")
+    return figures
+
+
+def cpu_seconds():
+    return sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
+def timed(name, function, *arguments):
+    start = cpu_seconds()
+    result = function(*arguments)
+    print(f"{name}: {cpu_seconds() - start:.0f} s CPU", file=sys.stderr)
+    return result
+
+
+def measure_blocks(header, netlist, folder, corner, vdd, temp):
+    # no fine points are run, because two-cycle readings are 0.2% off and too coarse for a
+    # local slope. the model takes the period as linear in the word between the band ends.
+    low, high = timed("band ends", band_ends, header, netlist, folder)
+    probe = BlockParams(corner=corner, vdd=vdd, temp=temp, band_low_hz=low, band_high_hz=high)
+    top = linear.logic_band(probe, max(N_RANGE))
+    top_word = plant.fine_word(probe, top, max(N_RANGE) * F_REF)
+    noise = timed("noise", noise_bench.measure, header, netlist, folder / "noise", top, top_word)
+    params = BlockParams(
+        corner=corner, vdd=vdd, temp=temp, band_low_hz=low, band_high_hz=high,
+        supply_hz_per_v=noise["supply_hz_per_v"], noise=noise,
+        divider_delay_s=timed("divider", divider_delays, header, netlist, folder, vdd),
+        dtc_delay_s=[delay * 1e-12 for delay in timed("dtc", retime_bench.measure_dtc, header, netlist, folder / "dtc")],
+        tdc_thresholds_s=timed("tdc", tdc_thresholds, header, netlist, folder),
+        **timed("retime", retime_timing, header, netlist, folder),
+    )
+    return params.check()
+
+
+def figures():
+    header, netlist, folder = simulate.signoff_paths()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    vdd = simulate.supply_voltage(header)
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    params = measure_blocks(header, netlist, folder, corner, vdd, temp)
+    params.save(folder / "block_params.json")
+    values = timed("model", model_figures, params, folder, corner)
+    print(f"model bench CPU time {cpu_seconds():.0f} s", file=sys.stderr)
+    return values
+
+
+if __name__ == "__main__":
+    sys.exit(simulate.bench_main("model", figures))

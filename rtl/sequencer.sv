@@ -1,0 +1,511 @@
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic [2:0]  control,
+    input  logic        control_pulse,
+    input  logic        n_pulse,
+    input  logic        gains_pulse,
+    input  logic [4:0]  n,
+    input  logic [7:0]  gain_p,
+    input  logic [7:0]  gain_i,
+    input  logic [15:0] tdc_scale,
+    input  logic        bs_done,
+    input  logic        bs_target_ready,
+    input  logic [8:0]  bs_word,
+    input  logic [11:0] kc,
+    input  logic        cal_done,
+    input  logic        locked,
+    input  logic        lock_lost,
+    input  logic [4:0]  ones,
+    input  logic [8:0]  ftw,
+    input  logic [3:0]  band,
+    input  logic [8:0]  filter_word,
+    output logic [3:0]  state,
+    output logic        div_rst,
+    output logic        bias_en,
+    output logic        dco_en,
+    output logic        slip,
+    output logic        slip_dir,
+    output logic [4:0]  n_active,
+    output logic [8:0]  seq_word,
+    output logic        bs_start,
+    output logic [1:0]  bs_mode,
+    output logic        rescale,
+    output logic        cal_start,
+    output logic        filter_en,
+    output logic        bs_drive,
+    output logic [3:0]  last_band,
+    output logic [8:0]  last_word,
+    output logic [4:0]  last_n,
+    output logic [7:0]  recounts,
+    output logic [7:0]  locks,
+    output logic        scale_failed,
+    output logic        scale_we,
+    output logic [15:0] scale_value,
+    output logic        gains_we,
+    output logic [11:0] kp_value,
+    output logic [11:0] ki_value,
+    output logic        gains_busy
+);
+
+  localparam logic [3:0] IDLE = 4'd0, BIAS = 4'd1, SEARCH = 4'd2, RECOUNT = 4'd3, SELECT = 4'd4,
+                         CAL = 4'd5, WALK = 4'd6, ACQUIRE = 4'd7, TRACK = 4'd8, RAMP = 4'd9,
+                         MANUAL = 4'd10;
+  localparam logic [2:0] G_IDLE = 3'd0, G_SCALE_A = 3'd1, G_SCALE_B = 3'd2, G_SCALE_C = 3'd3,
+                         G_SCALE_WAIT = 3'd4, G_GAIN_A = 3'd5, G_GAIN_B = 3'd6, G_GAIN_WAIT = 3'd7;
+  localparam int BIAS_CYCLES = 50;
+  localparam int DCO_START_CYCLES = 4;
+  localparam int RELOCK_TIMEOUT = 250;
+  localparam int WALK_LIMIT = 24;
+  localparam int RAMP_OFFSET = 4;
+  localparam int RAMP_LIMIT = 255;
+  // kp is GAIN_P * GAIN_SCALE * n / (kc * tdc_scale), and RAMP_SCALE is 7.5 * 64 * 511 / RAMP_OFFSET
+  localparam logic [31:0] GAIN_SCALE = 32'd32704;
+  localparam logic [31:0] RAMP_SCALE = 32'd61320;
+
+  logic [7:0]  timer;
+  logic [7:0]  relock_timer;
+  logic        measured;
+  logic        have_lock;
+  logic [3:0]  walk_step;
+  logic        walk_late;
+  logic [4:0]  walk_toggles;
+  logic [3:0]  walk_recent;
+  logic [2:0]  walk_back;
+  logic [1:0]  ramp_phase;
+  logic [7:0]  ramp_timer;
+  logic [7:0]  ramp_mark;
+  logic        ramp_seen;
+  logic [7:0]  ramp_up;
+  logic [7:0]  ramp_down;
+  logic [8:0]  ramp_word;
+
+  logic [2:0]  g_state;
+  logic        g_pending_gains;
+  logic        g_pending_scale;
+  logic        g_div_start;
+  logic        g_second;
+  logic [15:0] q_use;
+  logic [29:0] g_product;
+  logic [13:0] g_factor;
+  logic [31:0] numerator;
+  logic [31:0] denominator;
+  logic [15:0] quotient;
+  logic        div_done;
+
+  logic        saturated;
+  logic        late;
+  logic        walking;
+  logic [8:0]  word_up;
+  logic [8:0]  word_down;
+  logic [4:0]  in_flight;
+
+  assign saturated = ones == 5'd0 || ones == 5'd16;
+  assign late = ones > 5'd8;
+  assign walking = state == SELECT || state == CAL || state == WALK || state == ACQUIRE;
+  assign word_up = ramp_word > 9'(511 - RAMP_OFFSET) ? 9'd511 : ramp_word + 9'(RAMP_OFFSET);
+  assign word_down = ramp_word < 9'(RAMP_OFFSET) ? 9'd0 : ramp_word - 9'(RAMP_OFFSET);
+  assign in_flight = 5'(walk_recent[0]) + 5'(walk_recent[1]) + 5'(walk_recent[2]) + 5'(walk_recent[3]);
+
+  // lock is qualified in acquisition only with the new gains in use
+  assign gains_busy = state == ACQUIRE && (g_state != G_IDLE || g_pending_gains || g_pending_scale);
+
+  // every numerator here stays below 2**30
+  serial_divide #(
+      .WIDTH(30)
+  ) divider (
+      .ref_clk(ref_clk),
+      .rst_n(rst_n),
+      .start(g_div_start),
+      .numerator(numerator),
+      .denominator(denominator),
+      .quotient(quotient),
+      .done(div_done)
+  );
+
+  function automatic logic [11:0] gain_limit(logic [15:0] value);
+    if (value == 16'd0) gain_limit = 12'd1;
+    else if (value > 16'd4095) gain_limit = 12'd4095;
+    else gain_limit = value[11:0];
+  endfunction
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= IDLE;
+      timer <= '0;
+      relock_timer <= '0;
+      div_rst <= 1'b0;
+      bias_en <= 1'b0;
+      dco_en <= 1'b0;
+      slip <= 1'b0;
+      slip_dir <= 1'b0;
+      n_active <= 5'd16;
+      seq_word <= 9'd256;
+      bs_start <= 1'b0;
+      bs_mode <= '0;
+      rescale <= 1'b0;
+      cal_start <= 1'b0;
+      filter_en <= 1'b0;
+      bs_drive <= 1'b0;
+      measured <= 1'b0;
+      have_lock <= 1'b0;
+      last_band <= '0;
+      last_word <= '0;
+      last_n <= 5'd16;
+      walk_step <= '0;
+      walk_late <= 1'b0;
+      walk_toggles <= '0;
+      walk_recent <= '0;
+      walk_back <= '0;
+      ramp_phase <= '0;
+      ramp_timer <= '0;
+      ramp_mark <= '0;
+      ramp_seen <= 1'b0;
+      ramp_up <= '0;
+      ramp_down <= '0;
+      ramp_word <= '0;
+      recounts <= '0;
+      locks <= '0;
+      scale_failed <= 1'b0;
+      g_state <= G_IDLE;
+      g_pending_gains <= 1'b0;
+      g_pending_scale <= 1'b0;
+      g_div_start <= 1'b0;
+      g_second <= 1'b0;
+      q_use <= '0;
+      g_product <= '0;
+      g_factor <= '0;
+      numerator <= '0;
+      denominator <= '0;
+      scale_we <= 1'b0;
+      scale_value <= '0;
+      gains_we <= 1'b0;
+      kp_value <= '0;
+      ki_value <= '0;
+    end else begin
+      // gain engine, one multiply a cycle
+      g_div_start <= 1'b0;
+      scale_we <= 1'b0;
+      gains_we <= 1'b0;
+      case (g_state)
+        G_IDLE: begin
+          if (g_pending_scale) begin
+            g_state <= G_SCALE_A;
+            g_pending_scale <= 1'b0;
+            g_pending_gains <= 1'b0;
+          end else if (g_pending_gains) begin
+            g_state <= G_GAIN_A;
+            g_second <= 1'b0;
+            q_use <= tdc_scale;
+            g_pending_gains <= 1'b0;
+          end
+        end
+        G_SCALE_A: begin
+          g_product <= 30'(ramp_up) * 30'(ramp_down);
+          g_factor <= (14'(ramp_up) + 14'(ramp_down)) * 14'(n_active);
+          g_state <= G_SCALE_B;
+        end
+        G_SCALE_B: begin
+          denominator <= 32'(g_product) * 32'(kc);
+          g_product <= 30'(g_factor) * 30'(RAMP_SCALE);
+          g_state <= G_SCALE_C;
+        end
+        G_SCALE_C: begin
+          numerator <= 32'(g_product) + (denominator >> 1);
+          g_div_start <= 1'b1;
+          g_state <= G_SCALE_WAIT;
+        end
+        G_SCALE_WAIT: begin
+          if (div_done) begin
+            q_use <= quotient == 16'd0 ? 16'd1 : quotient;
+            scale_we <= 1'b1;
+            scale_value <= quotient == 16'd0 ? 16'd1 : quotient;
+            g_second <= 1'b0;
+            g_state <= G_GAIN_A;
+          end
+        end
+        G_GAIN_A: begin
+          denominator <= 32'(kc) * 32'(q_use);
+          g_factor <= 14'(g_second ? gain_i : gain_p) * 14'(n_active);
+          g_state <= G_GAIN_B;
+        end
+        G_GAIN_B: begin
+          numerator <= 32'(g_factor) * GAIN_SCALE + (denominator >> 1);
+          g_div_start <= 1'b1;
+          g_state <= G_GAIN_WAIT;
+        end
+        default: begin
+          if (div_done) begin
+            if (!g_second) begin
+              kp_value <= gain_limit(quotient);
+              g_second <= 1'b1;
+              g_state <= G_GAIN_A;
+            end else begin
+              ki_value <= gain_limit(quotient);
+              gains_we <= 1'b1;
+              g_state <= G_IDLE;
+            end
+          end
+        end
+      endcase
+      if (gains_pulse && (state == ACQUIRE || state == TRACK)) g_pending_gains <= 1'b1;
+
+      // sequence
+      bs_drive <= state == SEARCH || state == RECOUNT || state == SELECT;
+      bs_start <= 1'b0;
+      cal_start <= 1'b0;
+
+      if (control_pulse) begin
+        if (control[2]) begin
+          state <= MANUAL;
+          filter_en <= 1'b1;
+          bias_en <= 1'b1;
+          dco_en <= 1'b1;
+          div_rst <= 1'b0;
+          n_active <= n;
+        end else if (control[0]) begin
+          state <= BIAS;
+          timer <= '0;
+          bias_en <= 1'b1;
+          dco_en <= 1'b0;
+          div_rst <= 1'b1;
+          filter_en <= 1'b0;
+          measured <= 1'b0;
+          have_lock <= 1'b0;
+          scale_failed <= 1'b0;
+        end else begin
+          state <= IDLE;
+          bias_en <= 1'b0;
+          dco_en <= 1'b0;
+          div_rst <= 1'b0;
+          filter_en <= 1'b0;
+        end
+      end else if (n_pulse && (walking || state == RECOUNT || state == TRACK || state == RAMP)) begin
+        go_select(have_lock);
+      end else begin
+        case (state)
+          BIAS: begin
+            timer <= timer + 8'd1;
+            if (timer + 8'd1 == 8'(BIAS_CYCLES)) dco_en <= 1'b1;
+            if (timer + 8'd1 == 8'(BIAS_CYCLES + DCO_START_CYCLES)) begin
+              if (control[1]) begin
+                go_select(1'b0);
+              end else begin
+                state <= SEARCH;
+                bs_start <= 1'b1;
+                bs_mode <= 2'd0;
+              end
+            end
+          end
+          SEARCH: if (bs_done) go_select(1'b0);
+          RECOUNT: begin
+            if (bs_target_ready) begin
+              state <= SELECT;
+              relock_timer <= '0;
+            end
+          end
+          SELECT: begin
+            n_active <= n;
+            if (bs_done) begin
+              seq_word <= bs_word;
+              state <= CAL;
+              cal_start <= 1'b1;
+              div_rst <= 1'b0;
+              g_pending_gains <= 1'b1;
+            end else begin
+              relock_tick();
+            end
+          end
+          CAL: begin
+            if (cal_done) begin
+              state <= WALK;
+              walk_step <= '0;
+              walk_toggles <= '0;
+              walk_recent <= '0;
+            end else begin
+              relock_tick();
+            end
+          end
+          WALK: walk_cycle();
+          ACQUIRE: begin
+            if (locked) begin
+              if (!measured && !control[1]) begin
+                state <= RAMP;
+                ramp_word <= filter_word;
+                seq_word <= filter_word > 9'(511 - RAMP_OFFSET) ? 9'd511 : filter_word + 9'(RAMP_OFFSET);
+                filter_en <= 1'b0;
+                ramp_phase <= '0;
+                ramp_timer <= '0;
+              end else begin
+                state <= TRACK;
+                have_lock <= 1'b1;
+                if (locks != 8'd255) locks <= locks + 8'd1;
+              end
+            end else begin
+              relock_tick();
+            end
+          end
+          TRACK: begin
+            last_band <= band;
+            last_word <= filter_word;
+            last_n <= n_active;
+            if (lock_lost) go_recount();
+          end
+          RAMP: ramp_cycle();
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  task automatic go_select(input logic with_rescale);
+    state <= SELECT;
+    bs_start <= 1'b1;
+    bs_mode <= 2'd1;
+    rescale <= with_rescale;
+    div_rst <= 1'b1;
+    filter_en <= 1'b0;
+    relock_timer <= '0;
+    seq_word <= ftw;
+  endtask
+
+  task automatic go_recount();
+    state <= RECOUNT;
+    bs_start <= 1'b1;
+    bs_mode <= 2'd2;
+    div_rst <= 1'b1;
+    filter_en <= 1'b0;
+    seq_word <= ftw;
+    if (recounts != 8'd255) recounts <= recounts + 8'd1;
+  endtask
+
+  // the relock timeout counts every cycle spent in a step, and takes the recount path
+  task automatic relock_tick();
+    relock_timer <= relock_timer + 8'd1;
+    if (relock_timer + 8'd1 == 8'(RELOCK_TIMEOUT)) go_recount();
+  endtask
+
+  task automatic acquire();
+    state <= ACQUIRE;
+    filter_en <= 1'b1;
+  endtask
+
+  // A toggle shows in the reading five cycles later, so the toggles of the last
+  // four cycles are still on their way when the sign changes. They are let
+  // through, slip_dir is turned, and as many toggles go the other way.
+  // A saturated reading that flips before any toggle has arrived is fb drifting
+  // across half a reference period, not the walk crossing zero, so the walk goes on.
+  task automatic walk_cycle();
+    logic toggled;
+    toggled = 1'b0;
+    walk_step <= walk_step + 4'd1;
+    case (walk_step)
+      4'd2: begin
+        if (!saturated) begin
+          acquire();
+        end else begin
+          walk_late <= late;
+          slip_dir <= !late;
+          relock_tick();
+        end
+      end
+      4'd3: begin
+        toggled = 1'b1;
+        relock_tick();
+      end
+      4'd5: begin
+        if (saturated && (late == walk_late || walk_toggles == in_flight)) begin
+          if (walk_toggles >= 5'(WALK_LIMIT)) begin
+            acquire();
+          end else begin
+            toggled = 1'b1;
+            walk_step <= 4'd4;
+            relock_tick();
+          end
+        end else if (walk_recent == 4'd0) begin
+          acquire();
+        end else begin
+          walk_back <= 3'(walk_recent[0]) + 3'(walk_recent[1]) + 3'(walk_recent[2]) + 3'(walk_recent[3]);
+          relock_tick();
+        end
+      end
+      4'd7: begin
+        slip_dir <= !slip_dir;
+        relock_tick();
+      end
+      4'd8: begin
+        toggled = 1'b1;
+        walk_back <= walk_back - 3'd1;
+        if (walk_back == 3'd1) walk_step <= 4'd10;
+        relock_tick();
+      end
+      4'd9: begin
+        walk_step <= 4'd8;
+        relock_tick();
+      end
+      4'd12: acquire();
+      default: relock_tick();
+    endcase
+    if (toggled) begin
+      slip <= !slip;
+      walk_toggles <= walk_toggles + 5'd1;
+    end
+    walk_recent <= {walk_recent[2:0], toggled};
+  endtask
+
+  // TDC ramps up with the word lowered and down with it raised, each timed
+  // across the whole span, so that the residual frequency error cancels
+  task automatic ramp_cycle();
+    ramp_timer <= ramp_timer + 8'd1;
+    if (ramp_phase == 2'd3) begin
+      acquire();
+      relock_timer <= '0;
+      measured <= 1'b1;
+      if (ramp_up != 8'd0 && ramp_down != 8'd0) g_pending_scale <= 1'b1;
+      else scale_failed <= 1'b1;
+    end else if (ramp_timer == 8'(RAMP_LIMIT)) begin
+      scale_failed <= 1'b1;
+      ramp_up <= '0;
+      seq_word <= ramp_word;
+      ramp_phase <= 2'd3;
+    end else begin
+      case (ramp_phase)
+        2'd0: begin
+          if (ones == 5'd0) begin
+            seq_word <= word_down;
+            ramp_phase <= 2'd1;
+            ramp_timer <= '0;
+            ramp_seen <= 1'b0;
+          end
+        end
+        2'd1: begin
+          if (!ramp_seen && ones >= 5'd1) begin
+            ramp_mark <= ramp_timer;
+            ramp_seen <= 1'b1;
+          end
+          if (ramp_seen && ones == 5'd16) begin
+            ramp_up <= ramp_timer - ramp_mark;
+            seq_word <= word_up;
+            ramp_phase <= 2'd2;
+            ramp_timer <= '0;
+            ramp_seen <= 1'b0;
+          end
+        end
+        default: begin
+          if (!ramp_seen && ones <= 5'd15) begin
+            ramp_mark <= ramp_timer;
+            ramp_seen <= 1'b1;
+          end
+          if (ramp_seen && ones == 5'd0) begin
+            ramp_down <= ramp_timer - ramp_mark;
+            seq_word <= ramp_word;
+            ramp_phase <= 2'd3;
+          end
+        end
+      endcase
+    end
+  endtask
+
+endmodule

@@ -1,0 +1,209 @@
+import random
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import calibration  # noqa: E402
+from model import logic  # noqa: E402
+
+
+def sweep(pattern):
+    """Run the calibration on din readings that follow the applied code; (code, failed, cycles)."""
+    cal = logic.RetimeCal()
+    signals = dict(din=0, cal_active=1, cal_start=1)
+    cal.step(signals)
+    signals["cal_start"] = 0
+    for cycles in range(1, 400):
+        signals["din"] = pattern[cal.code]
+        cal.step(signals)
+        if cal.done:
+            return cal.code, cal.failed, cycles
+    raise AssertionError("calibration never finished")
+
+
+def crossing_pattern(first, second=None):
+    """din of 1 in the window before each falling crossing, as the helpers give it."""
+    pattern = [0] * 32
+    for crossing in (first, second):
+        if crossing is not None:
+            for code in range(max(0, crossing - 4), crossing):
+                pattern[code] = 1
+    return pattern
+
+
+def test_two_crossings_known_answer():
+    assert sweep(crossing_pattern(5, 20))[:2] == (12, 0)
+    assert sweep(crossing_pattern(6, 20))[:2] == (12, 0)
+    assert sweep(crossing_pattern(3, 12))[:2] == (7, 0)
+
+
+def test_single_crossing_moves_ten_codes_inward():
+    assert sweep(crossing_pattern(22))[:2] == (12, 0)
+    assert sweep(crossing_pattern(9))[:2] == (19, 0)
+
+
+def test_no_crossing_parks_after_two_sweeps():
+    code, failed, cycles = sweep([0] * 32)
+    assert (code, failed) == (16, 1)
+    assert cycles >= 2 * 66
+    assert sweep([1] * 32)[:2] == (16, 1)
+
+
+def test_matches_calibration_rule_on_random_readings():
+    rng = random.Random(3)
+    for _ in range(300):
+        pattern = [rng.getrandbits(1) for _ in range(32)]
+        expected = calibration.calibrated_code(pattern)
+        code, failed, _ = sweep(pattern)
+        assert (code, bool(failed)) == expected, pattern
+
+
+def test_tdc_scale_register():
+    assert logic.tdc_scale_register(32e-12) == 625
+    assert logic.tdc_scale_register(45e-12) == 444
+    assert logic.tdc_scale_register(22.5e-12) == 889
+    for bad in (0.0, -1e-12, 1e-15):
+        with pytest.raises(ValueError):
+            logic.tdc_scale_register(bad)
+
+
+def test_gain_registers_known_answer():
+    # 64 / 256 over a plant gain of 150 * 625 / (64 * 511 * 16) steps a LSB
+    assert logic.gain_registers(64, 64, 150, 625, 16) == (357, 357)
+    kp_wide, _ = logic.gain_registers(64, 64, 300, 625, 16)
+    assert kp_wide in (178, 179)
+    kp_eight, _ = logic.gain_registers(64, 64, 150, 625, 8)
+    assert kp_eight in (178, 179)
+    assert logic.gain_registers(255, 1, 1, 1, 16)[0] == 4095
+    assert logic.gain_registers(1, 1, 4095, 65535, 8) == (1, 1)
+
+
+def test_divide_saturates():
+    assert logic.divide(100, 7) == 14
+    assert logic.divide(7, 100) == 0
+    assert logic.divide(65535 * 3, 3) == 65535
+    assert logic.divide(65536 * 3, 3) == 0xFFFF
+    assert logic.divide(5, 0) == 0xFFFF
+
+
+def test_nearest_band():
+    table = [0] * 32
+    for band in range(16):
+        table[2 * band] = 100 + 50 * band
+        table[2 * band + 1] = 200 + 50 * band
+    # 340 lies in bands 3 to 5 (250-350, 300-400, 350-450 miss it), nearest the middle of band 4
+    assert logic.nearest_band(table, 340) == 4
+    assert logic.nearest_band(table, 325) == 3
+    assert logic.nearest_band(table, 90) == 0
+    assert logic.nearest_band(table, 1000) == 15
+    reversed_table = table[:]
+    reversed_table[8], reversed_table[9] = 390, 290
+    assert logic.nearest_band(reversed_table, 340) != 4
+
+
+def test_nearest_band_by_share_of_range():
+    # 620 lies 20 counts from the middle of an 80-count band, at 0.75 of its range, and 80 counts
+    # from the middle of a 400-count band, at 0.30 of its range: the wide band is taken
+    table = [4000, 4001] * 16
+    table[10:14] = [560, 640, 500, 900]
+    assert logic.nearest_band(table, 620) == 6
+    table[10:14] = [500, 900, 560, 640]
+    assert logic.nearest_band(table, 620) == 5
+    # equal shares keep the lower band, in either order
+    table[10:14] = [500, 700, 550, 650]
+    assert logic.nearest_band(table, 600) == 5
+    table[10:14] = [550, 650, 500, 700]
+    assert logic.nearest_band(table, 600) == 5
+
+
+def test_nearest_band_scans_every_lane():
+    table = [4000, 4001] * 16
+    for band in range(16):
+        table[2 * band:2 * band + 2] = [100 * band, 100 * band + 150]
+        assert logic.nearest_band(table, 100 * band + 75) == band
+        table[2 * band:2 * band + 2] = [4000, 4001]
+
+
+def test_table_index_fields():
+    # band in [3:0], end in bit 4, and the table held as 2 band + end
+    assert logic.table_address(3) == 6
+    assert logic.table_address(16 | 3) == 7
+    assert logic.table_address(31) == 31
+    assert [logic.table_index(address) for address in (0, 1, 2, 31)] == [0, 16, 1, 31]
+    model = logic.Logic()
+    for address, value in [(logic.ADDRESS["TABLE_INDEX"], 16 | 5), (logic.ADDRESS["TABLE_DATA"], 777),
+                           (logic.ADDRESS["TABLE_DATA"], 888)]:
+        model.write(address, value)
+        run(model, 1)
+    assert model.search.table[11] == 777
+    assert model.search.table[12] == 888
+    assert model.read(logic.ADDRESS["TABLE_INDEX"]) == 6 | 16
+    model.write(logic.ADDRESS["TABLE_INDEX"], 16 | 5)
+    run(model, 1)
+    assert model.read(logic.ADDRESS["TABLE_DATA"]) == 777
+
+
+def test_acquisition_gains():
+    assert logic.acquisition_gains(282, 179) == (423, 358)
+    assert logic.acquisition_gains(3000, 2100) == (4095, 4095)
+    assert logic.acquisition_gains(1, 1) == (1, 2)
+
+
+def test_interpolate_ends():
+    reciprocal = logic.divide((511 << 12) + 50, 100)
+    assert logic.interpolate(300, 300, 100, reciprocal) == 0
+    assert logic.interpolate(400, 300, 100, reciprocal) == 511
+    assert logic.interpolate(350, 300, 100, reciprocal) in (255, 256)
+    assert logic.interpolate(325, 300, 100, reciprocal) in (127, 128)
+    assert logic.interpolate(200, 300, 100, reciprocal) == 0
+    assert logic.interpolate(500, 300, 100, reciprocal) == 511
+
+
+def test_table_writes():
+    writes = logic.table_writes([400e6] * 16, [480e6] * 16)
+    assert writes[0] == (logic.ADDRESS["TABLE_INDEX"], 0)
+    assert len(writes) == 33
+    assert writes[1] == (logic.ADDRESS["TABLE_DATA"], 512)
+    assert writes[2] == (logic.ADDRESS["TABLE_DATA"], 614)
+
+
+def run(model, cycles):
+    for _ in range(cycles):
+        model.cycle(0x00FF, 0, 0)
+
+
+@pytest.mark.parametrize("name, value", [("DIVIDE", 7), ("DIVIDE", 17), ("GAIN_P", 0), ("GAIN_I", 0),
+                                         ("GAIN_P", 256), ("TDC_SCALE", 0), ("KP", 0), ("CONTROL", 8),
+                                         ("FTW", 3)])
+def test_refused_write_is_flagged_and_changes_nothing(name, value):
+    model = logic.Logic()
+    address = logic.ADDRESS[name]
+    before = model.read(address)
+    model.write(address, value)
+    run(model, 2)
+    assert logic.field("STATUS", model.read(logic.ADDRESS["STATUS"]), "refused") == 1
+    assert model.read(address) == before
+    model.write(logic.ADDRESS["DIVIDE"], 12)
+    run(model, 2)
+    assert logic.field("STATUS", model.read(logic.ADDRESS["STATUS"]), "refused") == 0
+    assert model.read(logic.ADDRESS["DIVIDE"]) == 12
+
+
+def test_every_writable_address_is_documented():
+    addresses = {address for address, _ in logic.REGISTERS.values()}
+    for address in range(32):
+        if any(logic.Registers.accepted(address, value) for value in (1, 8, 12)):
+            assert address in addresses
+
+
+def test_register_read_follows_the_address():
+    model = logic.Logic()
+    model.read_address = logic.ADDRESS["DIVIDE"]
+    outputs = model.cycle(0x00FF, 0, 0)
+    assert outputs["reg_rdata"] == 16
+    model.read_address = logic.ADDRESS["GAIN_P"]
+    assert model.cycle(0x00FF, 0, 0)["reg_rdata"] == 40

@@ -1,0 +1,95 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]
+
+import model_bench  # noqa: E402
+import tdc_bench  # noqa: E402
+
+
+def ideal_codes(delays_ps, thresholds_ps):
+    return np.searchsorted(np.asarray(thresholds_ps), np.asarray(delays_ps), side="right")
+
+
+def uneven_thresholds():
+    widths = [21.0 if k % 2 else 56.0 for k in range(15)]
+    return np.concatenate(([0.0], np.cumsum(widths))) - 300.0
+
+
+@pytest.mark.parametrize("thresholds", [np.arange(16) * 30.0 - 225.0, uneven_thresholds()])
+def test_thresholds_come_back_within_the_sweep_spacing(thresholds):
+    delays = tdc_bench.sweep_delays(model_bench.TDC_HALF_SPAN_PS, model_bench.TDC_POINTS)
+    found = np.array(model_bench.thresholds_from_sweep(delays, ideal_codes(delays, thresholds))) * 1e12
+    spacing = 2 * model_bench.TDC_HALF_SPAN_PS / model_bench.TDC_POINTS
+    assert np.max(np.abs(found - thresholds)) < spacing
+
+
+def test_thresholds_ignore_the_order_and_a_stray_reading():
+    thresholds = np.arange(16) * 30.0 - 225.0
+    delays = tdc_bench.sweep_delays(model_bench.TDC_HALF_SPAN_PS, model_bench.TDC_POINTS)
+    codes = ideal_codes(delays, thresholds)
+    order = np.argsort(delays)
+    assert model_bench.thresholds_from_sweep(delays[order], codes[order]) == model_bench.thresholds_from_sweep(delays, codes)
+    stray = codes.copy()
+    stray[np.argmin(np.abs(delays - 10.0))] += 1
+    found = np.array(model_bench.thresholds_from_sweep(delays, stray)) * 1e12
+    spacing = 2 * model_bench.TDC_HALF_SPAN_PS / model_bench.TDC_POINTS
+    assert np.max(np.abs(found - thresholds)) < 2 * spacing
+
+
+@pytest.mark.parametrize("change", ["reversed", "short", "narrow", "garbled"])
+def test_bad_sweeps_fail(change):
+    thresholds = np.arange(16) * 30.0 - 225.0
+    delays = tdc_bench.sweep_delays(model_bench.TDC_HALF_SPAN_PS, model_bench.TDC_POINTS)
+    codes = ideal_codes(delays, thresholds)
+    if change == "reversed":
+        codes = 16 - codes
+    elif change == "short":
+        delays, codes = delays[:20], codes[:20]
+    elif change == "narrow":
+        codes = ideal_codes(delays, thresholds * 3)
+    else:
+        codes = codes.copy()
+        codes[3] = 17
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.thresholds_from_sweep(delays, codes)
+
+
+def test_divider_delay_is_taken_per_modulus():
+    clock = np.arange(400) * 1e-9
+    rising = []
+    segments = []
+    for index, (modulus, delay) in enumerate([(8, 150e-12), (9, 170e-12)]):
+        start = index * 200
+        rising += [clock[start + k * modulus] + delay for k in range(1, 5)]
+        segments.append((modulus, clock[start] - 0.5e-9, clock[start + 199]))
+    delays = model_bench.delays_by_modulus(segments, clock, np.array(rising))
+    assert delays[8] == pytest.approx(150e-12)
+    assert delays[9] == pytest.approx(170e-12)
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.delays_by_modulus([(10, 500e-9, 600e-9)], clock, np.array(rising))
+
+
+def test_next_sweep_centres_on_the_zero_error_delay():
+    thresholds = np.arange(16) * 86.0 - 7.5 * 86.0 + 344.0
+    delays = tdc_bench.sweep_delays(400.0, 96)
+    centre, half_span = model_bench.next_sweep(delays, ideal_codes(delays, thresholds), 400.0)
+    assert centre == pytest.approx(344.0, abs=30)
+    assert half_span == pytest.approx(860.0, rel=0.1)
+    assert model_bench.next_sweep(delays, np.full(96, 16), 400.0) == (0.0, 800.0)
+
+
+def test_a_code_no_delay_read_is_placed_inside_its_gap():
+    thresholds = np.arange(16) * 30.0 - 225.0
+    thresholds[8] = thresholds[7] + 2.0
+    delays = tdc_bench.sweep_delays(model_bench.TDC_HALF_SPAN_PS, model_bench.TDC_POINTS)
+    codes = ideal_codes(delays, thresholds)
+    assert not np.any(codes == 8)
+    found = np.array(model_bench.thresholds_from_sweep(delays, codes)) * 1e12
+    assert np.all(np.diff(found) > 0)
+    spacing = 2 * model_bench.TDC_HALF_SPAN_PS / model_bench.TDC_POINTS
+    assert np.max(np.abs(found - thresholds)) < 1.5 * spacing
