@@ -42,8 +42,12 @@ divider: setup
 	grep -q "moduli_ok=1" build/divider.txt
 	grep -q "slips_ok=1" build/divider.txt
 
+# Sign-off starts its runs in the order of the rows, so the loop runs would wait behind the retime
+# runs. Twice as many jobs as cores starts them at once.
+SIGNOFF_JOBS := $(shell echo $$(( 2 * $$(nproc) )))
+
 signoff: setup
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: pytest divider signoff

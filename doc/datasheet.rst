@@ -72,12 +72,133 @@ The DCO runs unstarved, because a shared starving device would add its flicker n
 and cost top-band speed at ss_hot. Its ``vbn`` and ``vbp`` inputs are not used in this cut, so the
 bias block draws about 0.2 mW that serves no load yet.
 
+Registers
+---------
+
+A write that is out of range, or to a read-only or unused address, is refused. The register keeps its
+value, ``STATUS.refused`` is set, and the loop runs on as it was. The next accepted write clears the
+flag. Unused addresses read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Access
+     - Use
+   * - 0
+     - CONTROL
+     - [0] start, [1] use_table, [2] manual
+     - 0
+     - R/W
+     - ``start`` begins the cold start, ``use_table`` skips band search and the TDC ramp and uses
+       the written table and TDC_SCALE, ``manual`` closes the filter at once on the MANUAL codes.
+       Writing 0 stops the loop.
+   * - 1
+     - DIVIDE
+     - [4:0]
+     - 16
+     - R/W
+     - N, 8 to 16. A write while running starts a relock.
+   * - 2
+     - GAIN_P
+     - [7:0]
+     - 40
+     - R/W
+     - Normalised proportional gain in tracking, in 1/256, 1 to 255
+   * - 3
+     - GAIN_I
+     - [7:0]
+     - 24
+     - R/W
+     - Normalised integral gain in tracking, in 1/4096, 1 to 255
+   * - 4
+     - TDC_SCALE
+     - [15:0]
+     - 625
+     - R/W
+     - Reference period in TDC steps, not zero. Written by the cold-start ramp.
+   * - 5
+     - TABLE_INDEX
+     - [3:0] band, [4] end
+     - 0
+     - R/W
+     - Table entry for TABLE_DATA (end 0 is fine word 0, end 1 is 511). Steps on after each
+       TABLE_DATA write, from end 0 to end 1 of a band and then to end 0 of the next band.
+   * - 6
+     - TABLE_DATA
+     - [11:0]
+     - 0
+     - R/W
+     - DCO cycles in 64 reference cycles at that band end
+   * - 7
+     - MANUAL
+     - [3:0] band, [8:4] DTC code
+     - 0x108
+     - R/W
+     - Codes driven in idle and in manual mode
+   * - 8
+     - MANUAL_FTW
+     - [8:0]
+     - 256
+     - R/W
+     - Fine word in idle, and the filter preset in manual mode
+   * - 9
+     - KP
+     - [11:0]
+     - 256
+     - R/W
+     - Proportional gain in tracking, in 1/256 LSB per TDC step, 1 to 4095. Set at each
+       acquisition.
+   * - 10
+     - KI
+     - [11:0]
+     - 154
+     - R/W
+     - Integral gain in tracking, in 1/4096 LSB per TDC step, 1 to 4095. Set at each acquisition.
+   * - 16
+     - STATUS
+     - [0] locked, [1] cal_failed, [2] refused, [3] scale_failed, [11:8] state
+     - 0
+     - R
+     - State: 0 idle, 1 bias, 2 search, 3 recount, 4 select, 5 calibration, 6 walk, 7 acquire,
+       8 track, 9 ramp, 10 manual
+   * - 17
+     - CODES
+     - [3:0] band, [8:4] DTC code
+     - 0x108
+     - R
+     - Codes being driven
+   * - 18
+     - FTW
+     - [8:0]
+     - 256
+     - R
+     - Fine word being driven
+   * - 19
+     - EVENTS
+     - [7:0] recounts, [15:8] locks
+     - 0
+     - R
+     - Saturating event counts
+   * - 20
+     - DIVIDE_ACTIVE
+     - [4:0]
+     - 16
+     - R
+     - N on ``div_n``
+
+
 Results
 -------
 
-The figures come from one ``signoff run`` of ``signoff/metsync.toml`` on schematics with estimated
-wire loads. The loop figures are from the closed transistor loop at N = 16 (800 MHz), each at its own
-corner. A row marked pending is not met yet, and its reason stands in ``signoff/pending``.
+Every figure comes from schematic simulation with estimated wire loads, at the corner named. No
+block has been drawn yet, so no figure comes from an extracted layout. The model figures are
+estimates from the edge-by-edge and linear models, whose parameters come from block simulations made
+by the same bench at the same corner. A row marked pending is not met yet, and its reason stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -86,92 +207,147 @@ corner. A row marked pending is not met yet, and its reason stands in ``signoff/
      - Limit
      - Corners
      - Figure
-     - Source
+     - Margin
+     - Source and run
    * - dco_range_low
      - 400 MHz or less
      - 12 points: tt, ss_hot, ff_cold at -40 and 125 C, 1.71 and 1.89 V
      - 354.5 MHz worst (ff, -40 C, 1.89 V)
-     - dco bench, schematic
+     - 45.5 MHz
+     - dco bench, schematic; previous sign-off run, before the retime cell and divider changes
    * - dco_range_high
      - 800 MHz or more
      - the same 12 points
      - 873.6 MHz worst (ss, 125 C, 1.71 V)
-     - dco bench, schematic
+     - 73.6 MHz
+     - the same
    * - dco_band_overlap
      - 10% or more of the smaller fine range
      - the same 12 points
      - 18.4% worst (ss, -40 C, 1.71 V)
-     - dco bench, schematic
+     - 8.4 points
+     - the same
+   * - retime_margin
+     - 0.25 DCO period or more, N = 8 to 16
+     - tt, ss_hot, ff_cold
+     - 0.418 (tt, N = 16), 0.440 (ss_hot, N = 12), 0.445 (ff_cold, N = 14)
+     - 0.168 period
+     - retime bench with the calibration on transistors, schematic; ``signoff sim`` of the retime
+       bench at each corner
+   * - retime_margin_mismatch
+     - 0.25 DCO period or more, N = 8 to 16
+     - tt, six mismatch samples
+     - @MISMATCH@
+     - @MISMATCH_MARGIN@
+     - the same, ``signoff sim --samples 6``
    * - dtc_step
      - 94 ps or more
      - ff_cold
-     - 109.0 ps
+     - 110.7 ps
+     - 16.7 ps
      - retime bench, schematic
-   * - retime_margin
-     - 0.25 DCO period or more
-     - tt, ss_hot, ff_cold
-     - pending
-     - retime bench with the calibration logic
-   * - retime_margin_mismatch
-     - 0.25 DCO period or more
-     - tt, six mismatch samples
-     - pending
-     - retime bench with the calibration logic
    * - relock
-     - 5 us or less
+     - 5 us or less, every N step from 8 to 16
      - tt, ss_hot, ff_cold
-     - pending
-     - model
+     - 4.34 us (tt), 4.12 us (ss_hot), 4.54 us (ff_cold, 13 to 8)
+     - 0.46 us
+     - model with the bit-exact logic, over 72 steps, start phases, a count error of one either
+       way and a table made at another temperature and supply; ``signoff sim`` of the model bench
    * - bandwidth_low, bandwidth_high
      - 1.2 to 3.5 MHz
      - tt, ss_hot, ff_cold
-     - pending
-     - model
+     - 2.185 to 2.826 MHz (tt), 1.925 to 2.499 MHz (ss_hot), 2.247 to 2.774 MHz (ff_cold)
+     - 0.73 MHz low, 0.67 MHz high
+     - model, over N with the DCO gain read one count off either way; the same runs
    * - peaking
      - 2 dB or less
      - tt, ss_hot, ff_cold
-     - pending
-     - model
-   * - jitter
-     - 15 ps rms or less (10 ps stretch)
+     - 1.52 dB (tt), 1.66 dB (ss_hot), 1.49 dB (ff_cold)
+     - 0.34 dB
+     - the same
+   * - jitter (stretch 10 ps)
+     - 15 ps rms or less, 10 kHz to 25 MHz at 800 MHz
      - ss_hot
-     - pending
-     - model, from simulated sensitivities and device noise
+     - 7.49 ps rms (also meets the stretch row)
+     - 7.51 ps
+     - model, estimated from simulated sensitivities and device noise; the same ss_hot run
    * - lock_typical
      - locked
      - tt
-     - locked, worst phase error 1.02 steps over the last 20 cycles
-     - loop bench, schematic
+     - @LOCK_TT@
+     - 
+     - loop bench, settling run and ten transistor cycles, schematic; @LOOP_RUN@
    * - lock_corners
      - locked
      - tt, ss_hot, ff_cold
-     - locked at all three (worst phase error 1.02 steps at tt, 0.68 at ss_hot, 0.95 at ff_cold)
-     - loop bench, schematic
+     - @LOCK_ALL@
+     - 
+     - the same
    * - ref_spur
      - -35 dBc or less
      - tt, ss_hot, ff_cold
-     - -59.3 dBc at tt, -59.9 dBc at ss_hot, -55.9 dBc at ff_cold
-     - loop bench, schematic
+     - @SPUR@
+     - @SPUR_MARGIN@
+     - ten transistor cycles, on ``clk_out``; the same
    * - power
-     - 22 mW or less
+     - 22 mW or less, helpers off
      - tt
-     - 7.45 mW
-     - loop bench, schematic
+     - @POWER@
+     - @POWER_MARGIN@
+     - ten transistor cycles; the same
    * - step_agreement
      - 20% or less
      - tt, ss_hot, ff_cold
-     - pending
-     - loop bench against the model
+     - @STEP@
+     - 
+     - ten transistor cycles against the model from the same start; the same
    * - logic_bench, logic_cases, logic_reset
      - no failure, 6 cases or more, no unknown output
      - tt
-     - pending
-     - cocotb logic bench
+     - 0 failures in 17 cases, 0 unknown outputs
+     - 11 cases
+     - cocotb logic bench on Icarus, ``signoff sim`` of the logic bench
    * - flow_setup, flow_hold, flow_route
      - no negative slack, no violation
-     - tt (the flow's own slow and fast corners)
-     - pending
+     - the flow's own slow and fast corners
+     - pending, the flow script is not built yet
+     - 
      - OpenROAD flow
+
+.. list-table:: Jitter by source at 800 MHz, ss_hot, 10 kHz to 25 MHz (model estimate)
+   :header-rows: 1
+
+   * - Source
+     - ps rms
+   * - DCO fine step
+     - 5.33
+   * - TDC quantisation, from the measured code widths
+     - 4.92
+   * - DCO thermal and flicker noise
+     - 1.67
+   * - Reference at -140 dBc/Hz
+     - 0.82
+   * - Retiming flop and TDC thermal noise
+     - 0.21
+   * - Total
+     - 7.49
+
+The DCO phase noise is estimated at -106.4 dBc/Hz at 1 MHz from 800 MHz at ss_hot (-107.8 dBc/Hz
+at tt), from the impulse sensitivity of 16 charge kicks in one transient and ``.noise`` of each ring
+device at bias points over the cycle. NMOS flicker noise dominates, with a 1/f^3 corner of 1.7 MHz.
+ngspice devices are silent in transient, so no random jitter is taken from a transient run.
+
+.. image:: phase_noise.png
+
+Supply
+------
+
+The DCO runs unregulated from ``vdda`` and moves about 1.0 GHz/V at 800 MHz (1024 MHz/V at tt,
+923 MHz/V at ss_hot, 1035 MHz/V at ff_cold). The loop holds lock through a ``vdda`` step of
+1.37 mV (ff_cold; 1.76 mV at tt, 2.73 mV at ss_hot), and the reference spur row holds with up to
+1.6 mV of 50 MHz ripple on ``vdda`` (1.63 mV at ff_cold, 1.65 mV at tt, 1.84 mV at ss_hot). These
+figures come from the model with the measured supply sensitivity. ``vdda`` must therefore come from
+a quiet, well-decoupled supply, and a regulated or starved ring is later work.
 
 .. list-table:: Block figures at tt, from the block benches
    :header-rows: 1
@@ -182,19 +358,20 @@ corner. A row marked pending is not met yet, and its reason stands in ``signoff/
      - 260.7 to 1088.9 MHz
    * - DCO fine step at 800 MHz (band 14)
      - 0.32 MHz (budget 0.25 MHz)
-   * - DCO gain used by the loop at 800 MHz
-     - 314 kHz per LSB
    * - TDC step and offset
      - 31.7 ps, -0.1 ps (41.0 ps at ss_hot, 25.4 ps at ff_cold)
    * - DTC step
-     - 145.9 to 158.2 ps (187.3 to 200.9 ps at ss_hot)
+     - 145.8 to 158.5 ps (187.4 to 200.9 ps at ss_hot, 110.7 to 124.6 ps at ff_cold)
    * - Helper window and power-down shift
-     - 381 ps, 3.8 ps
+     - 339 ps, 0.04 ps (389 ps and 0.09 ps at ss_hot, 266 ps and 0.03 ps at ff_cold)
+   * - Retiming flop regeneration time constant
+     - 19.5 ps (25.2 ps at ss_hot, 14.2 ps at ff_cold)
+   * - H1 against the retiming flop
+     - 0.01 ps (0.08 ps at ss_hot, 0.01 ps at ff_cold), schematic
    * - Divider output pulse and clock-to-output delay
-     - 2.57 ns, 0.14 ns
+     - 2.56 ns, 0.13 ns
    * - Output buffer rise and fall into 0.5 pF
      - 96 ps, 86 ps
 
-Every figure above comes from schematic simulation with estimated wire loads. No block has been
-drawn, so no figure comes from an extracted layout yet. ngspice devices are silent in transient, so
-no random jitter is given from these runs.
+The retime cell figures come from ``benches/retime_helper.sp`` and the retime bench at each corner,
+and the divider figures from the divider run with slips at tt.

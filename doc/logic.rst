@@ -50,121 +50,7 @@ every output bit in every cycle.
 Registers
 ---------
 
-A write that is out of range, or to a read-only or unused address, is refused. The register keeps its
-value, ``STATUS.refused`` is set, and the loop runs on as it was. The next accepted write clears the
-flag. Unused addresses read 0.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Address
-     - Name
-     - Bits
-     - Reset
-     - Access
-     - Use
-   * - 0
-     - CONTROL
-     - [0] start, [1] use_table, [2] manual
-     - 0
-     - R/W
-     - ``start`` begins the cold start, ``use_table`` skips band search and the TDC ramp and uses
-       the written table and TDC_SCALE, ``manual`` closes the filter at once on the MANUAL codes.
-       Writing 0 stops the loop.
-   * - 1
-     - DIVIDE
-     - [4:0]
-     - 16
-     - R/W
-     - N, 8 to 16. A write while running starts a relock.
-   * - 2
-     - GAIN_P
-     - [7:0]
-     - 40
-     - R/W
-     - Normalised proportional gain in tracking, in 1/256, 1 to 255
-   * - 3
-     - GAIN_I
-     - [7:0]
-     - 24
-     - R/W
-     - Normalised integral gain in tracking, in 1/4096, 1 to 255
-   * - 4
-     - TDC_SCALE
-     - [15:0]
-     - 625
-     - R/W
-     - Reference period in TDC steps, not zero. Written by the cold-start ramp.
-   * - 5
-     - TABLE_INDEX
-     - [3:0] band, [4] end
-     - 0
-     - R/W
-     - Table entry for TABLE_DATA (end 0 is fine word 0, end 1 is 511). Steps on after each
-       TABLE_DATA write, from end 0 to end 1 of a band and then to end 0 of the next band.
-   * - 6
-     - TABLE_DATA
-     - [11:0]
-     - 0
-     - R/W
-     - DCO cycles in 64 reference cycles at that band end
-   * - 7
-     - MANUAL
-     - [3:0] band, [8:4] DTC code
-     - 0x108
-     - R/W
-     - Codes driven in idle and in manual mode
-   * - 8
-     - MANUAL_FTW
-     - [8:0]
-     - 256
-     - R/W
-     - Fine word in idle, and the filter preset in manual mode
-   * - 9
-     - KP
-     - [11:0]
-     - 256
-     - R/W
-     - Proportional gain in tracking, in 1/256 LSB per TDC step, 1 to 4095. Set at each
-       acquisition.
-   * - 10
-     - KI
-     - [11:0]
-     - 154
-     - R/W
-     - Integral gain in tracking, in 1/4096 LSB per TDC step, 1 to 4095. Set at each acquisition.
-   * - 16
-     - STATUS
-     - [0] locked, [1] cal_failed, [2] refused, [3] scale_failed, [11:8] state
-     - 0
-     - R
-     - State: 0 idle, 1 bias, 2 search, 3 recount, 4 select, 5 calibration, 6 walk, 7 acquire,
-       8 track, 9 ramp, 10 manual
-   * - 17
-     - CODES
-     - [3:0] band, [8:4] DTC code
-     - 0x108
-     - R
-     - Codes being driven
-   * - 18
-     - FTW
-     - [8:0]
-     - 256
-     - R
-     - Fine word being driven
-   * - 19
-     - EVENTS
-     - [7:0] recounts, [15:8] locks
-     - 0
-     - R
-     - Saturating event counts
-   * - 20
-     - DIVIDE_ACTIVE
-     - [4:0]
-     - 16
-     - R
-     - N on ``div_n``
-
+The register map is given in the datasheet (Registers).
 
 Loop filter
 -----------

@@ -27,32 +27,47 @@ in every case.
 
 ## Results
 
-All figures come from `signoff run signoff/metsync.toml` on schematics with estimated wire loads
-(no block is drawn yet), except the ss_hot loop figures, which come from `signoff sim` of the loop
-bench at ss_hot after the bench stopped taking a start-up edge as the first divided edge. Each
-figure names the bench that made it. The loop figures come from the closed transistor loop at
-N = 16 (800 MHz), which takes about 45 CPU minutes a corner.
+Every figure comes from schematics with estimated wire loads (no block is drawn yet), at the corner
+named, and the datasheet gives each row with its run and margin. The DCO rows come from the previous
+sign-off run, made before the retime cell and divider were changed. The retime, model and logic
+rows come from `signoff sim` runs of each bench on this code. The loop rows come from the
+specification's two-run form at N = 16 (800 MHz): a settling run with a behavioural DCO and divider,
+every other block on transistors and the whole logic acting from an N write, then ten reference
+cycles on transistors alone. The model figures are estimates from block simulations at the same
+corner.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Lowest DCO frequency, `dco_range_low` | 400 MHz or less | 354.5 MHz | ff, -40 C, 1.89 V | dco bench, 12 points |
 | Highest DCO frequency, `dco_range_high` | 800 MHz or more | 873.6 MHz | ss, 125 C, 1.71 V | dco bench, 12 points |
 | Band overlap, `dco_band_overlap` | 10% or more | 18.4% | ss, -40 C, 1.71 V | dco bench, 12 points |
-| Smallest DTC step, `dtc_step` | 94 ps or more | 109.0 ps | ff_cold | retime bench |
-| Lock at tt, `lock_typical` | locked | locked, worst phase error 1.02 steps | tt | loop bench |
-| Lock at every corner, `lock_corners` | locked | locked at all three, worst phase error 1.02 steps | tt, ss_hot, ff_cold | loop bench |
-| Power, `power` | 22 mW or less | 7.45 mW | tt | loop bench |
-| Reference spur, `ref_spur` | -35 dBc or less | -55.9 dBc (-59.3 at tt, -59.9 at ss_hot) | ff_cold | loop bench |
+| Retiming margin, `retime_margin` | 0.25 DCO period or more | 0.418 | tt, N = 16 | retime bench, calibration on transistors |
+| Retiming margin under mismatch, `retime_margin_mismatch` | 0.25 DCO period or more | @MISMATCH@ | tt, six samples | retime bench |
+| Smallest DTC step, `dtc_step` | 94 ps or more | 110.7 ps | ff_cold | retime bench |
+| Relock after any N step, `relock` | 5 us or less | 4.54 us | ff_cold, 13 to 8 | model |
+| Bandwidth, `bandwidth_low`, `bandwidth_high` | 1.2 to 3.5 MHz | 1.925 to 2.826 MHz | ss_hot, tt | model |
+| Peaking, `peaking` | 2 dB or less | 1.66 dB | ss_hot | model |
+| Integrated jitter, `jitter` | 15 ps rms or less (10 stretch) | 7.49 ps | ss_hot | model, estimated from device noise |
+| Lock at tt, `lock_typical` | locked | @LOCK_TT@ | tt | loop bench, two runs |
+| Lock at every corner, `lock_corners` | locked | @LOCK_ALL@ | tt, ss_hot, ff_cold | loop bench, two runs |
+| Power, `power` | 22 mW or less | @POWER@ | tt | ten transistor cycles |
+| Reference spur, `ref_spur` | -35 dBc or less | @SPUR@ | @SPUR_WHERE@ | ten transistor cycles, on `clk_out` |
+| Model agreement, `step_agreement` | 20% or less | @STEP@ | @STEP_WHERE@ | ten transistor cycles against the model |
+| Logic bench, `logic_bench`, `logic_cases`, `logic_reset` | no failure, 6 cases, no unknown output | 0 failures in 17 cases, 0 unknown | tt | cocotb on Icarus |
 
-The retiming margin, relock time, bandwidth, peaking, jitter, model agreement, logic bench and
-flow rows wait for the calibration logic, the model and the flow, and stand on the pending list.
+The flow rows wait for the flow script and stand on the pending list with the other parts not built
+yet. `vdda` must hold steps below 1.37 mV and 50 MHz ripple below 1.6 mV, because the ring is
+unregulated (datasheet, Supply).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The lock transient above comes from the tt loop run of the same sign-off run (`make loop` makes it
-again). The DCO tuning curves below come from `benches/dco_bench.py --plot` at tt.
+The lock transient above comes from the previous sign-off run's whole transistor loop at tt
+(`make loop` makes it again). The DCO tuning curves come from `benches/dco_bench.py --plot` at tt,
+and the phase noise by source from the model bench at ss_hot.
 
 ![DCO tuning curves at tt](doc/dco_tuning.png)
+
+![Phase noise by source at ss_hot](doc/phase_noise.png)
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending` with
 their reasons. CI prints that list on every run.
@@ -64,8 +79,12 @@ Two commands do all the set-up on a fresh machine. Each one makes a Python envir
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the closed transistor loop at the typical corner and copies its lock transient to `doc/lock_transient.png` |
+| `make loop` | Runs the whole closed transistor loop at the typical corner (about 45 CPU minutes) and copies its lock transient to `doc/lock_transient.png` |
 | `make test` | Runs pytest, the divider run with slips at tt, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs) |
+
+`make loop-corners` runs the whole transistor loop at tt, ss_hot and ff_cold and leaves each
+corner's output in `build/loop/`. Sign-off itself runs the loop in the specification's two-run form
+(below), because the whole loop takes 40 to 50 CPU minutes a corner.
 
 The machine needs ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog, GNU make, Python 3.11 and
 the SKY130 PDK under `$PDK_ROOT`. The project's sign-off command, `signoff`, must be on the
@@ -77,9 +96,9 @@ failing item is on the pending list.
 | Folder | Contents |
 |---|---|
 | `spice/` | One block a file, hand-written subcircuits with the reasons for their sizes |
-| `rtl/` | Loop filter, lock detector and the loop-run top in SystemVerilog |
-| `benches/` | Bench scripts, the loop deck writer and the measurement code |
-| `model/` | Python reference of the filter and the calibration rule |
+| `rtl/` | The logic in SystemVerilog: registers, sequencer, band search, retiming calibration, loop filter, lock detector |
+| `benches/` | Bench scripts and decks, the loop deck writer, the settling-run top and the measurement code |
+| `model/` | Edge-by-edge and linear loop model, bit-exact copy of the logic, jitter and supply estimates |
 | `tests/` | pytest, cocotb benches, `cases/`, `fixtures/` and `faults/` |
 | `signoff/` | Locked limits copy, configuration and pending list |
 | `doc/` | Datasheet, design review, logic description, design notes and plots |
