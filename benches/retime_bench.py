@@ -716,7 +716,7 @@ def sweep_deck(header, netlist, vdd, sweep, name):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=12
 tran 10p {sweep.stop:.6g} 0 {sweep.period / STEPS_PER_PERIOD:.4g}
 wrdata {name}.txt {' '.join(PROBES)}
 echo "bench done"
@@ -861,7 +861,8 @@ class SweepResult:
 def run_sweep(header, netlist, vdd, workdir, sweep):
     name = f'sweep_n{sweep.modulus}'
     run_ngspice(workdir, name, sweep_deck(header, netlist, vdd, sweep, name))
-    waves = read_waveforms(workdir / f'{name}.txt', PROBES)
+    # a step cut to a fraction of a femtosecond repeats a printed time
+    waves = read_waveforms(workdir / f'{name}.txt', PROBES, merge_repeats=True)
     return SweepResult(sweep, waves, vdd)
 
 

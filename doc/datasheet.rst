@@ -237,8 +237,8 @@ by the same bench at the same corner. A row marked pending is not met yet, and i
    * - retime_margin_mismatch
      - 0.25 DCO period or more, N = 8 to 16
      - tt, six mismatch samples
-     - @MISMATCH@
-     - @MISMATCH_MARGIN@
+     - 0.397 worst (sample 5); samples 1 to 6 gave 0.411, 0.415, 0.442, 0.431, 0.397, 0.417
+     - 0.147 period
      - the same, ``signoff sim --samples 6``
    * - dtc_step
      - 94 ps or more
@@ -274,31 +274,31 @@ by the same bench at the same corner. A row marked pending is not met yet, and i
    * - lock_typical
      - locked
      - tt
-     - @LOCK_TT@
+     - locked; the settling run held lock (worst phase -0.85 steps), and ten transistor cycles held 16 DCO cycles in every reference period with the right correction
      - 
-     - loop bench, settling run and ten transistor cycles, schematic; @LOOP_RUN@
+     - loop bench, settling run and ten transistor cycles, schematic; ``signoff sim`` of the loop bench at the three corners on this code
    * - lock_corners
      - locked
      - tt, ss_hot, ff_cold
-     - @LOCK_ALL@
+     - locked at all three; settling-run worst phase -0.85 steps (tt), -0.79 (ss_hot), 0.69 (ff_cold)
      - 
      - the same
    * - ref_spur
      - -35 dBc or less
      - tt, ss_hot, ff_cold
-     - @SPUR@
-     - @SPUR_MARGIN@
+     - -56.6 dBc (tt), -64.7 dBc (ss_hot), -60.7 dBc (ff_cold); largest tone below 50 MHz -26.3 to -30.6 dBc at 10 MHz, which is the decaying phase step in a ten-cycle window
+     - 21.6 dB
      - ten transistor cycles, on ``clk_out``; the same
    * - power
      - 22 mW or less, helpers off
      - tt
-     - @POWER@
-     - @POWER_MARGIN@
+     - 7.59 mW (6.31 at ss_hot, 9.34 at ff_cold)
+     - 14.4 mW
      - ten transistor cycles; the same
    * - step_agreement
      - 20% or less
      - tt, ss_hot, ff_cold
-     - @STEP@
+     - missed: 81.5% (tt), 23.0% (ss_hot), 35.6% (ff_cold), pending
      - 
      - ten transistor cycles against the model from the same start; the same
    * - logic_bench, logic_cases, logic_reset

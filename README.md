@@ -42,17 +42,17 @@ corner.
 | Highest DCO frequency, `dco_range_high` | 800 MHz or more | 873.6 MHz | ss, 125 C, 1.71 V | dco bench, 12 points |
 | Band overlap, `dco_band_overlap` | 10% or more | 18.4% | ss, -40 C, 1.71 V | dco bench, 12 points |
 | Retiming margin, `retime_margin` | 0.25 DCO period or more | 0.418 | tt, N = 16 | retime bench, calibration on transistors |
-| Retiming margin under mismatch, `retime_margin_mismatch` | 0.25 DCO period or more | @MISMATCH@ | tt, six samples | retime bench |
+| Retiming margin under mismatch, `retime_margin_mismatch` | 0.25 DCO period or more | 0.397 | tt, six samples | retime bench |
 | Smallest DTC step, `dtc_step` | 94 ps or more | 110.7 ps | ff_cold | retime bench |
 | Relock after any N step, `relock` | 5 us or less | 4.54 us | ff_cold, 13 to 8 | model |
 | Bandwidth, `bandwidth_low`, `bandwidth_high` | 1.2 to 3.5 MHz | 1.925 to 2.826 MHz | ss_hot, tt | model |
 | Peaking, `peaking` | 2 dB or less | 1.66 dB | ss_hot | model |
 | Integrated jitter, `jitter` | 15 ps rms or less (10 stretch) | 7.49 ps | ss_hot | model, estimated from device noise |
-| Lock at tt, `lock_typical` | locked | @LOCK_TT@ | tt | loop bench, two runs |
-| Lock at every corner, `lock_corners` | locked | @LOCK_ALL@ | tt, ss_hot, ff_cold | loop bench, two runs |
-| Power, `power` | 22 mW or less | @POWER@ | tt | ten transistor cycles |
-| Reference spur, `ref_spur` | -35 dBc or less | @SPUR@ | @SPUR_WHERE@ | ten transistor cycles, on `clk_out` |
-| Model agreement, `step_agreement` | 20% or less | @STEP@ | @STEP_WHERE@ | ten transistor cycles against the model |
+| Lock at tt, `lock_typical` | locked | locked | tt | loop bench, two runs |
+| Lock at every corner, `lock_corners` | locked | locked at all three | tt, ss_hot, ff_cold | loop bench, two runs |
+| Power, `power` | 22 mW or less | 7.59 mW | tt | ten transistor cycles |
+| Reference spur, `ref_spur` | -35 dBc or less | -56.6 dBc | tt | ten transistor cycles, on `clk_out` |
+| Model agreement, `step_agreement` | 20% or less | 81.5%, missed (pending) | tt (23.0% at ss_hot, 35.6% at ff_cold) | ten transistor cycles against the model |
 | Logic bench, `logic_bench`, `logic_cases`, `logic_reset` | no failure, 6 cases, no unknown output | 0 failures in 17 cases, 0 unknown | tt | cocotb on Icarus |
 
 The flow rows wait for the flow script and stand on the pending list with the other parts not built
