@@ -171,6 +171,26 @@ Half-cycle path too long
    static inputs, a word is formed for each of the 17 possible ones counts, and the count selects
    one. The integral step is selected in the half cycle and added a cycle later.
 
+Loop gains set for the open-loop crossover
+   Normalised gains of 0.25 and 1/64 were chosen for a 2 MHz bandwidth, but 2 MHz was their open-loop
+   crossover. With one cycle of latency the closed-loop bandwidth was 3.4 to 5.5 MHz with more than
+   2 dB of peaking in the model. The filter now runs in two gears: acquisition at 3/2 of KP and twice
+   KI, tracking at GAIN_P = 40 and GAIN_I = 24, which give 1.9 to 2.8 MHz and at most 1.66 dB.
+
+Phase walk stopped on a saturated flip
+   Near half a reference period the TDC flips from late-saturated to early-saturated with no
+   unsaturated code between. The walk took that as the zero crossing and stopped about 400 TDC steps
+   off, the relock timeout fired and a full recount followed (520 cycles at ff_cold, N = 16 to 8). A
+   saturated flip before any toggle has arrived now lets the walk go on.
+
+Gains from the reset TDC scale
+   After the cold-start ramp the tracking gains still came from the reset TDC_SCALE for 32 cycles.
+   Lock is no longer declared while the gain engine is busy.
+
+Band chosen by absolute distance
+   Band choice compared the count distance from each band's middle, not the share of its range, and at
+   ss_hot with a table 2% fast it took a band at 90% of its range. It now compares shares.
+
 Loop run
 --------
 
@@ -220,7 +240,8 @@ Wide ports under d_cosim
 
 Settling run time
    The settling run (behavioural DCO and divider, every other block on transistors, the logic through
-   ``d_cosim``) took about 45 CPU minutes for 5.78 us at tt, 222,000 time points. The transistor
+   ``d_cosim``) took 43 CPU minutes at tt, 31 at ss_hot and 52 at ff_cold, about 222,000 time points
+   for 5.8 us at tt. The transistor
    blocks that remain are clocked at 800 MHz, so the time points per nanosecond hardly fall, and the
    device count falls by only about a fifth. The two-run form therefore takes about an hour a corner
    against the budget of 15 minutes. This is open.
