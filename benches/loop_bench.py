@@ -691,14 +691,7 @@ def whole_loop(workdir, header, netlist, blocks, vdd, note):
                                           FREQUENCY_DCO_CYCLES)
     params["FTW_INIT"] = corrected_word(blocks["word"], frequency, blocks["gain_hz"])
     note(f"open loop at fine word {blocks['word']}: {frequency / 1e6:.3f} MHz, corrected to {params['FTW_INIT']}")
-    divided = after_reset(edges(pre, "v(div_out)", vdd))
-    sampling = edges(pre, "v(dco_out_b)", vdd)
-    period = float(np.median(np.diff(sampling)))
-    din = calibration.din_readings(divided[0] + blocks["dtc_delays"], sampling, DIN_WINDOW * period)
-    code, failed = calibration.calibrated_code(din)
-    if failed:
-        raise LoopError(f"no crossing in the DTC sweep: {din}")
-    params["DTC_CODE"] = code
+    params["DTC_CODE"], _ = predicted_code(pre, blocks, vdd)
     ref_delay = PRE_REF_DELAY
     for attempt in range(PLACEMENT_RUNS):
         placed, _ = transistor_run(workdir / f"pre_code{attempt}", header, netlist, dict(params, KP=0, KI=0),
@@ -818,15 +811,21 @@ def pick_code(workdir, header, netlist, blocks, vdd, note):
               "SAT": SAT_STEPS}
     pre, _ = transistor_run(workdir / "pre", header, netlist, params, PRE_REF_DELAY,
                             RESET_RELEASE + OPEN_LOOP_SPAN, vdd)
-    divided = after_reset(edges(pre, "v(div_out)", vdd), least=1)
+    code, din = predicted_code(pre, blocks, vdd, least=1)
+    note(f"dtc code {code} from predicted readings {''.join(map(str, din))}")
+    return code
+
+
+def predicted_code(pre, blocks, vdd, least=2):
+    """(code, readings): the calibration rule on helper readings predicted from open-loop edges."""
+    divided = after_reset(edges(pre, "v(div_out)", vdd), least=least)
     sampling = edges(pre, "v(dco_out_b)", vdd)
     period = float(np.median(np.diff(sampling)))
     din = calibration.din_readings(divided[0] + blocks["dtc_delays"], sampling, DIN_WINDOW * period)
     code, failed = calibration.calibrated_code(din)
     if failed:
         raise LoopError(f"no crossing in the DTC sweep: {din}")
-    note(f"dtc code {code} from predicted readings {''.join(map(str, din))}")
-    return code
+    return code, din
 
 
 if __name__ == "__main__":
