@@ -5,7 +5,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup loop loop-corners test pytest divider signoff clean
+.PHONY: setup layout loop loop-corners test pytest divider signoff clean
 LOOP_CORNERS := tt ss_hot ff_cold
 
 setup: $(VENV)/.done
@@ -32,6 +32,14 @@ loop-corners: setup
 	  grep -q "locked=1" build/loop/$$corner.txt || status=1; \
 	done; exit $$status
 
+# the retime cell is drawn by its own script, never committed as GDS
+layout: build/layout/retime_cell.gds
+
+build/layout/retime_cell.gds: layout/retime_cell.py spice/retime_cell.spice
+	mkdir -p build/layout
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/retime_cell.py $@
+
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
@@ -42,12 +50,21 @@ divider: setup
 	grep -q "moduli_ok=1" build/divider.txt
 	grep -q "slips_ok=1" build/divider.txt
 
-# Sign-off starts its runs in the order of the rows, so the loop runs would wait behind the retime
-# runs. Twice as many jobs as cores starts them at once.
-SIGNOFF_JOBS := $(shell echo $$(( 2 * $$(nproc) )))
+# Sign-off starts its runs in the order of the rows, so the long loop runs would wait behind the
+# others. Starting every run at once shares the cores between them instead. The configurations
+# run side by side, each into its own log.
+SIGNOFF_JOBS := 32
 
-signoff: setup
-	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
+signoff: setup layout
+	@mkdir -p build/logs; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/$$name.signoff.txt 2>&1; \
+	    echo $$? > build/logs/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.signoff.txt; \
+	  test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: pytest divider signoff

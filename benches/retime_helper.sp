@@ -1,5 +1,4 @@
 * retime cell alone, divdel swept across the sampling edge
-.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 vsup vdd 0 {vdd}
 
@@ -9,8 +8,9 @@ vclk clk_source 0 pulse(0 {vdd} 0.2n 100p 100p 1.15n 2.5n)
 rclk clk_source clk_drive 100
 xclk clk_drive 0 0 vdd vdd clk_b sky130_fd_sc_hd__buf_2
 
-* dtc outputs, mux select and helper enable from the logic
-vearly early_source 0 pulse(0 {vdd} 1.5n 100p 100p 2.5n 20n)
+* dtc outputs, mux select and helper enable from the logic. divdel stays high for
+* two dco periods, so a flop that misses the sampling edge takes it at the next one.
+vearly early_source 0 pulse(0 {vdd} 1.5n 100p 100p 5n 20n)
 rearly early_source early_drive 100
 xearly early_drive 0 0 vdd vdd early sky130_fd_sc_hd__buf_1
 vlate late_source 0 0
@@ -24,6 +24,8 @@ rhelp help_source help_drive 100
 xhelp help_drive 0 0 vdd vdd helper_en sky130_fd_sc_hd__buf_1
 
 xcell early late sel clk_b helper_en fb din vdd 0 retime_cell
+cw_fb fb 0 10f ; wire estimate, 100 um to the tdc
+cw_din din 0 15f ; wire estimate, 150 um to the logic
 
 * tdc stop inputs and the din synchroniser
 xstop0 fb 0 0 vdd vdd stop0 sky130_fd_sc_hd__inv_1
@@ -89,7 +91,7 @@ let stop = sample + 1.6 * period
 let offset = highest
 while offset ge lowest
   let start = sample - offset - path
-  alter @vearly[pulse] = [ 0 $&supply $&start 100p 100p 2.5n 20n ]
+  alter @vearly[pulse] = [ 0 $&supply $&start 100p 100p 5n 20n ]
   tran 1p $&stop 0 10p
   meas tran coarse_edge when v(fb)=$&half rise=1
   if coarse_edge - sample lt 0.5 * period
@@ -109,7 +111,7 @@ let finest = fb_low - 20e-12 - spacing / 2
 let fb_low = 1
 while offset ge finest
   let start = sample - offset - path
-  alter @vearly[pulse] = [ 0 $&supply $&start 100p 100p 2.5n 20n ]
+  alter @vearly[pulse] = [ 0 $&supply $&start 100p 100p 5n 20n ]
   tran 1p $&stop 0 10p
   meas tran fb_edge when v(fb)=$&half rise=1
   meas tran h1_edge when v(xcell.h1q)=$&half rise=1
@@ -151,7 +153,7 @@ while flop lt 2
   while step lt 14
     let middle = (low + high) / 2
     let start = sample - middle - path
-    alter @vearly[pulse] = [ 0 $&supply $&start 100p 100p 2.5n 20n ]
+    alter @vearly[pulse] = [ 0 $&supply $&start 100p 100p 5n 20n ]
     tran 1p $&stop 0 10p
     if flop eq 0
       meas tran probe_edge when v(fb)=$&half rise=1
@@ -185,7 +187,7 @@ let index = 0
 while index lt 4
   let distance = distances[index]
   let start = sample - fb_point - distance - path
-  alter @vearly[pulse] = [ 0 $&supply $&start 100p 100p 2.5n 20n ]
+  alter @vearly[pulse] = [ 0 $&supply $&start 100p 100p 5n 20n ]
   tran 1p $&stop 0 10p
   meas tran slope_edge when v(fb)=$&half rise=1
   let delays[index] = slope_edge - sample
@@ -199,7 +201,7 @@ let tau = -1e12 * mean((logs - mean(logs)) * (delays - mean(delays))) / mean((lo
 
 * fb delay well before the sampling point
 let start = sample - fb_point - 300e-12 - path
-alter @vearly[pulse] = [ 0 $&supply $&start 100p 100p 2.5n 20n ]
+alter @vearly[pulse] = [ 0 $&supply $&start 100p 100p 5n 20n ]
 tran 1p $&stop 0 10p
 meas tran settled_edge when v(fb)=$&half rise=1
 let clock_to_fb = (settled_edge - sample) * 1e12

@@ -123,8 +123,4 @@ xh2sf4 h2_sf2 h2_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.
 xh2dn din h2_sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; one synchroniser input
 xh2dp din h2_sb h2_rail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; twice nmos
 xdinoff din helper_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; holds din low while the helpers are off
-
-* wires leaving the cell
-cw_fb fb vss 10f ; wire estimate, 100 um to the tdc
-cw_din din vss 15f ; wire estimate, 150 um to the logic
 .ends retime_cell
