@@ -119,7 +119,7 @@ def parse_taps(text):
     return [delays[code] for code in range(TAPS)]
 
 
-def parse_window(text, period_ps):
+def parse_window(text, period_ps, count=COARSE_PROBES + 2 * BISECTIONS):
     """Sampling offsets, din bits and retiming flop bits from the probe lines.
 
     A probe line reads 'bench_probe DELAY T_DIVDEL DIN FB' (seconds, volts). FB is
@@ -140,7 +140,7 @@ def parse_window(text, period_ps):
         din_bits.append(1 if din > supply / 2 else 0)
         retime_offsets.append(offset if offset < 0.75 * period_ps else offset - period_ps)
         retime_bits.append(1 if fb > supply / 2 else 0)
-    if len(offsets) != COARSE_PROBES + 2 * BISECTIONS:
+    if len(offsets) != count:
         raise BenchError(f'{len(offsets)} window probes')
     return offsets, din_bits, retime_offsets, retime_bits
 
@@ -228,13 +228,19 @@ vsup vdd 0 {{vdd}}
 '''
 
 
-LOADS = '''
+WIRES = '''
+* wire estimates beside the retime cell
+cw_fb fb 0 10f ; 100 um to the tdc
+cw_din din 0 15f ; 150 um to the logic
+'''
+
+LOADS = WIRES + '''
 * tdc stop input and synchroniser
 xstop0 fb 0 0 vdd vdd stop0 sky130_fd_sc_hd__inv_1
 xstop1 fb 0 0 vdd vdd stop1 sky130_fd_sc_hd__inv_1
 xstop2 fb 0 0 vdd vdd stop2 sky130_fd_sc_hd__inv_1
 xsync din 0 0 vdd vdd sync sky130_fd_sc_hd__inv_1
-.options method=trap noinit
+.options method=trap noinit klu
 '''
 
 
@@ -337,12 +343,33 @@ def measure_dtc(header, netlist, workdir):
 
 # helper window at one dco period
 
-def window_deck(header, netlist, period_ps):
+class WindowProbes:
+    """How the window deck probes: coarse probes over the period, bisections at each
+    end of the run of ones, the clk_b buffer, when din is read and the run stopped
+    after the divdel edge, and the largest time step."""
+
+    def __init__(self, coarse=COARSE_PROBES, bisections=BISECTIONS, clock_cell='sky130_fd_sc_hd__buf_2',
+                 read_after=2.2e-9, stop_after=3e-9, step='10p'):
+        self.coarse, self.bisections = coarse, bisections
+        self.clock_cell, self.step = clock_cell, step
+        self.read_after, self.stop_after = read_after, stop_after
+        self.count = coarse + 2 * bisections
+
+
+# The calibration bench buffers clk_b as its sweeps do, and reads din after H2's delayed
+# clock has passed both edges of the pulse, as the logic reads it late in the cycle. A
+# 20 ps step with these probes moved the window and the din fall by less than 3 ps from
+# a 10 ps step with 16 coarse probes and 5 bisections.
+CALIBRATION_PROBES = WindowProbes(10, 4, 'sky130_fd_sc_hd__clkbuf_4', 4.5e-9, 5e-9, '20p')
+
+
+def window_deck(header, netlist, period_ps, probes=None):
+    probes = probes or WindowProbes()
     period = period_ps * 1e-12
     deck = preamble('helper window', header, netlist)
     deck += '\n* dco falling edge\n'
     deck += driven('clk', f'pulse(0 {{vdd}} 0.2n 100p 100p {period / 2 - 100e-12:.4g} {period:.4g})',
-                   'clk_b', 'sky130_fd_sc_hd__buf_2')
+                   'clk_b', probes.clock_cell)
     deck += '\n* dtc outputs and controls\n'
     deck += driven('early', 'pulse(0 {vdd} 2n 100p 100p 2.5n 20n)', 'early')
     deck += driven('late', 'dc 0', 'late')
@@ -360,7 +387,7 @@ set num_threads=1
 * vectors made before the first analysis live on across the runs
 let half = supply / 2
 let period = {period:.6g}
-let spacing = period / {COARSE_PROBES}
+let spacing = period / {probes.coarse}
 let first_delay = 2n
 let probe = 0
 let bit = 0
@@ -381,16 +408,16 @@ let step = 0
 let state = 1
 let level = 0
 
-while probe lt {COARSE_PROBES}
+while probe lt {probes.coarse}
   let delay = first_delay + probe * spacing
   alter @vearly[pulse] = [ 0 $&supply $&delay 100p 100p 2.5n 20n ]
-  let t_stop = delay + 3n
-  tran 2p $&t_stop 0 10p
+  let t_stop = delay + {probes.stop_after:.4g}
+  tran 2p $&t_stop 0 {probes.step}
   let t_divdel = -1
   let t_clock = -1
   meas tran t_divdel when v(xcell.divdel)=$&half rise=1
   meas tran t_clock when v(clk_b)=$&half rise=1
-  let t_read = t_divdel + 2.2n
+  let t_read = t_divdel + {probes.read_after:.4g}
   let din_level = -1
   meas tran din_level find v(din) at=$&t_read
   let t_read = t_clock + period * (ceil((t_divdel - period / 4 - t_clock) / period) + 0.5)
@@ -413,10 +440,10 @@ while probe lt {COARSE_PROBES}
   let probe = probe + 1
 end
 if bit_last eq 0 and bit_first eq 1
-  let rise_low = first_delay + ({COARSE_PROBES} - 1) * spacing
+  let rise_low = first_delay + ({probes.coarse} - 1) * spacing
 end
 if bit_last eq 1 and bit_first eq 0
-  let fall_low = first_delay + ({COARSE_PROBES} - 1) * spacing
+  let fall_low = first_delay + ({probes.coarse} - 1) * spacing
 end
 let clock_edge = t_clock
 let source_delay = t_divdel - delay
@@ -437,14 +464,14 @@ while edge lt 2
   end
   let high = low + spacing
   let step = 0
-  while step lt {BISECTIONS}
+  while step lt {probes.bisections}
     let delay = (low + high) / 2
     alter @vearly[pulse] = [ 0 $&supply $&delay 100p 100p 2.5n 20n ]
-    let t_stop = delay + 3n
-    tran 2p $&t_stop 0 10p
+    let t_stop = delay + {probes.stop_after:.4g}
+    tran 2p $&t_stop 0 {probes.step}
     let t_divdel = -1
     meas tran t_divdel when v(xcell.divdel)=$&half rise=1
-    let t_read = t_divdel + 2.2n
+    let t_read = t_divdel + {probes.read_after:.4g}
     let din_level = -1
     meas tran din_level find v(din) at=$&t_read
     let t_read = clock_edge + period * (ceil((t_divdel - period / 4 - clock_edge) / period) + 0.5)
@@ -469,7 +496,7 @@ let t_stop = delay + 2.5n + 2 * period + 500p
 while state ge 0
   let level = state * supply
   alter vhelp dc = $&level
-  tran 2p $&t_stop 0 10p
+  tran 2p $&t_stop 0 {probes.step}
   let t_rise = -1
   let t_fall = -1
   meas tran t_rise when v(fb)=$&half rise=1 td=$&delay
@@ -484,11 +511,12 @@ echo "bench done"
     return deck
 
 
-def measure_window(header, netlist, workdir, period_ps=DCO_PERIOD_PS):
+def measure_window(header, netlist, workdir, period_ps=DCO_PERIOD_PS, probes=None):
     """Window width, din fall offset, H1 offset to the retiming flop and fb shift, in ps."""
+    probes = probes or WindowProbes()
     workdir = prepare(workdir)
-    text = run_ngspice(workdir, 'window', window_deck(header, netlist, period_ps))
-    offsets, din_bits, retime_offsets, retime_bits = parse_window(text, period_ps)
+    text = run_ngspice(workdir, 'window', window_deck(header, netlist, period_ps, probes))
+    offsets, din_bits, retime_offsets, retime_bits = parse_window(text, period_ps, probes.count)
     width, fall_offset, fall_gap = window_from_samples(offsets, din_bits, period_ps)
     retime_point, retime_gap = setup_point(retime_offsets, retime_bits)
     offset = setup_offset(retime_point, retime_gap, fall_offset, fall_gap)
@@ -508,19 +536,38 @@ UPDATE_PHASES = (0.82, 0.87, 0.92)
 READ_BEFORE_UPDATE = 0.3e-9
 SETTLED_AFTER_DIVDEL = 2e-9
 CLEAR_BEFORE_EDGE = 0.4e-9
-EXTRA_CODES = 1
-# a prediction from the tap delays alone may be a period out near a crossing;
-# later ones use measured delays and rely on the full sweep as a fallback
-FIRST_PREDICTION_SLACK = 60e-12
+# the delay of one code differs by up to about 20 ps between moduli, and the sweeps'
+# steps come out 1 to 2 ps longer than the tap sweep's, which has the finer time step.
+# A crossing that the plan misses costs one more short sweep.
+PREDICTION_SPREAD = 15e-12
+PREDICTION_DRIFT = 2.5e-12
+# code 0 is read unless its delay, taken from the launch run, is this far clear
+FIRST_DELAY_GUARD = 30e-12
+SPARSE_SWEEPS = 4
+SEARCH_STEPS = 3
 STEPS_PER_PERIOD = 30
-SETUP_BISECTIONS = 8
-SETUP_RANGE = (-50e-12, 250e-12)
+SETUP_BISECTIONS = 9
+SETUP_RANGE = (-50e-12, 450e-12)
 SETUP_MODULUS = 8
 SETUP_PERIOD = 1.25e-9
+SETUP_EDGE = 2e-9
 CLEAN_LEVEL = 0.2
-# bypass was checked against default options on one sweep at tt and ss_hot
-SWEEP_OPTIONS = 'method=trap klu bypass=1'
+SWEEP_OPTIONS = 'method=trap klu'
 PROBES = ('v(clk)', 'v(clk_b)', 'v(divout)', 'v(xcell.divdel)', 'v(din)', 'v(fb)')
+
+
+class Undecided(BenchError):
+    """The codes read so far do not settle what the calibration chooses. span is
+    the range of delay (start, end] still in question, or None when a code is
+    simply missing from the readings."""
+
+    def __init__(self, reason, span=None):
+        super().__init__(reason)
+        self.span = span
+
+
+class Irregular(BenchError):
+    """din does not fall once a dco period over the codes read."""
 
 
 def din_per_code(time, din, read_times, supply, clean=CLEAN_LEVEL):
@@ -546,24 +593,135 @@ def din_per_code(time, din, read_times, supply, clean=CLEAN_LEVEL):
     return bits
 
 
-def chosen_code(din):
-    """Code and failure flag by the calibration rule, from din over the swept codes.
+def rule_code(crossings):
+    """(code, failed) that the calibration sets for these falling crossings."""
+    din = [0] * calibration.CODES
+    for code in crossings:
+        din[code - 1] = 1
+    return calibration.calibrated_code(din)
 
-    Codes past the second falling crossing are not needed, so a shorter sweep is
-    padded with its last reading. A shorter sweep without two crossings cannot be
-    judged.
+
+def falling_interval(readings, period):
+    """Where din falls, as an interval (low, high] of divdel delay taken modulo the
+    period, from every pair of adjacent codes read as 1 then 0, or None."""
+    pairs = [code for code in sorted(readings)
+             if code - 1 in readings and readings[code - 1][0] == 1 and readings[code][0] == 0]
+    if not pairs:
+        return None
+    low, high = readings[pairs[0] - 1][1], readings[pairs[0]][1]
+    for code in pairs[1:]:
+        turns = round((readings[code - 1][1] - low) / period)
+        low = max(low, readings[code - 1][1] - turns * period)
+        high = min(high, readings[code][1] - turns * period)
+    if low >= high:
+        raise Irregular('the crossings read do not repeat at the dco period')
+    return low, high
+
+
+def holds_no_fall(interval, start, end, period):
+    """True when din cannot fall for a delay in (start, end]."""
+    low, high = interval
+    first = math.floor((start - high) / period)
+    last = math.ceil((end - low) / period)
+    return not any(low + turn * period < end and high + turn * period > start
+                   for turn in range(first, last + 1))
+
+
+def judged_code(readings, first_delay, period):
+    """(code, failed) that the calibration chooses stepping the code from 0, judged
+    from din and the divdel delay at the codes read.
+
+    din depends only on where the divdel edge falls within the dco period and is 1
+    over one run of it, so din can fall between two codes only where the delay
+    passes the point at which it fell between two adjacent codes read, or that
+    point a whole number of periods on. Delays grow with the code, so codes that
+    were not read hold no crossing when the delays around them leave no room for
+    such a point. first_delay is the least delay that code 0 can have when it was
+    not read. Raises Undecided when the readings leave the choice open.
     """
-    din = list(din)
-    if not 1 <= len(din) <= calibration.CODES or any(bit not in (0, 1) for bit in din):
-        raise BenchError(f'din readings {din!r}')
-    if len(din) < calibration.CODES:
-        if len(calibration.falling_crossings(din + [din[-1]] * (calibration.CODES - len(din)))) < 2:
-            raise BenchError('the sweep stopped before the second falling crossing')
-        din = din + [din[-1]] * (calibration.CODES - len(din))
-    try:
-        return calibration.calibrated_code(din)
-    except ValueError as error:
-        raise BenchError(str(error)) from None
+    codes = sorted(readings)
+    for code in codes:
+        din, delay = readings[code][:2]
+        if din not in (0, 1) or not math.isfinite(delay):
+            raise BenchError(f'reading {readings[code]!r} at code {code}')
+    if any(readings[later][1] <= readings[earlier][1] for earlier, later in zip(codes, codes[1:])):
+        raise Irregular('divdel delays do not grow with the code')
+    interval = falling_interval(readings, period)
+    if interval is None:
+        raise Undecided('no crossing read yet')
+    previous, previous_delay = 0, readings[0][1] if 0 in readings else first_delay
+    crossings = []
+    for code in codes:
+        if code == previous + 1 and previous in readings:
+            if readings[previous][0] == 1 and readings[code][0] == 0:
+                crossings.append(code)
+        elif code > previous and not holds_no_fall(interval, previous_delay, readings[code][1], period):
+            raise Undecided(f'codes {previous + 1} to {code} were not read', (previous_delay, readings[code][1]))
+        if len(crossings) == 2:
+            break
+        previous, previous_delay = code, readings[code][1]
+    if len(crossings) < 2 and codes[-1] != calibration.CODES - 1:
+        raise Undecided(f'codes past {codes[-1]} were not read', (readings[codes[-1]][1], math.inf))
+    code, failed = rule_code(crossings)
+    if not codes[0] <= code <= codes[-1]:
+        raise Undecided(f'no code read on both sides of code {code}')
+    return code, failed
+
+
+def codes_around(delays, point):
+    """The two codes whose delays lie on either side of point, or the end pair."""
+    later = next((code for code, delay in enumerate(delays) if delay >= point), len(delays))
+    later = min(max(later, 1), len(delays) - 1)
+    return {later - 1, later}
+
+
+def planned_codes(delays, fall_delay, period, spreads, first_delay):
+    """Codes to read so that the calibration's choice can be judged wherever the
+    crossings fall with each delay moved by up to its spread either way: both
+    codes around every point where din may fall, from just below code 0 up to the
+    second crossing, and the code chosen."""
+    codes = set()
+    reach = max(later - earlier for earlier, later in zip(delays, delays[1:])) + spreads[0]
+    for sign in (-1, 0, 1):
+        moved = [delay + sign * spread for delay, spread in zip(delays, spreads)]
+        turns = [math.floor((delay - fall_delay) / period) for delay in moved]
+        crossings = [code for code in range(1, len(moved)) if turns[code] > turns[code - 1]][:2]
+        end = moved[crossings[1]] if len(crossings) == 2 else moved[-1] + reach
+        # the point a period before the first crossing needs codes 0 and 1 only when
+        # the crossings read will not place it clear below code 0
+        top = min(moved[code] - turn * period for turn, code in enumerate(crossings)) if crossings else math.inf
+        point = fall_delay + period * math.ceil((min(first_delay, moved[0]) - reach - fall_delay) / period)
+        while point <= end:
+            if point >= moved[0] or top + spreads[0] - period > first_delay:
+                codes |= codes_around(moved, point)
+            point += period
+        if len(crossings) < 2:
+            codes.add(len(moved) - 1)
+        if crossings:
+            chosen = rule_code(crossings)[0]
+            if not min(codes) <= chosen <= max(codes):
+                codes.add(chosen)
+    return codes
+
+
+def edge_at(code, readings, taps):
+    """divdel edge and delay at a code, read or placed between the nearest codes
+    read on either side along the measured tap delays (ps), scaled to the delays
+    read. Returns (edge, delay, sampling edges of the sweep that read the lower code)."""
+    if code in readings:
+        _, delay, edge, sampling = readings[code]
+        return edge, delay, sampling
+    below = [known for known in readings if known < code]
+    above = [known for known in readings if known > code]
+    if not below or not above:
+        raise BenchError(f'code {code} lies outside the codes read')
+    low, high = max(below), min(above)
+    _, low_delay, low_edge, sampling = readings[low]
+    scale = (readings[high][1] - low_delay) / ((taps[high] - taps[low]) * 1e-12)
+    if not scale > 0:
+        raise BenchError(f'divdel delays at codes {low} and {high} do not grow')
+    offset = (taps[code] - taps[low]) * 1e-12 * scale
+    return low_edge + offset, low_delay + offset, sampling
 
 
 def sampling_margin(divdel_edge, clock_edges, setup, period):
@@ -589,24 +747,8 @@ def least_margin(margins):
     return margins[key], key
 
 
-def crossing_codes(delays, launch_to_sampling, setup, period):
-    """Codes at which a divdel edge, delays after its launching clock edge, first
-    passes the sampling point of a later sampling edge (predicted falling
-    crossings), each with the distance of the nearer of its two edges from that
-    point."""
-    found = []
-    for code in range(1, len(delays)):
-        before = (delays[code - 1] + setup - launch_to_sampling) / period
-        after = (delays[code] + setup - launch_to_sampling) / period
-        if math.floor(after) > math.floor(before):
-            point = math.floor(after) * period
-            distance = min(point - before * period, after * period - point)
-            found.append((code, distance))
-    return found
-
-
 def predicted_delays(taps, measured):
-    """Launch to divdel delay of every code: measured where a sweep has reached the
+    """Launch to divdel delay of every code: measured where a sweep has read the
     code, else the dtc tap delays (ps) from the nearest measured code below."""
     if 0 not in measured or len(taps) != calibration.CODES:
         raise BenchError('no delay measured at code 0')
@@ -618,17 +760,6 @@ def predicted_delays(taps, measured):
             anchor = max(known for known in measured if known < code)
             delays.append(measured[anchor] + (taps[code] - taps[anchor]) * 1e-12)
     return delays
-
-
-def codes_to_sweep(delays, launch_to_sampling, setup, period, extra=EXTRA_CODES, slack=0.0):
-    """Last code that the sweep needs: the predicted second crossing and a few more.
-    A crossing predicted within slack of an edge may fall one period later, and
-    then the next one is taken."""
-    crossings = crossing_codes(delays, launch_to_sampling, setup, period)
-    wanted = 2 + any(distance < slack for _, distance in crossings[:2])
-    if len(crossings) < wanted:
-        return calibration.CODES - 1
-    return min(calibration.CODES - 1, crossings[wanted - 1][0] + extra)
 
 
 def divdel_delays(launch_edges, divdel_edges):
@@ -643,23 +774,25 @@ def first_edge_cycles(modulus):
 
 
 class Sweep:
-    """Stimulus of one divided-edge code sweep at modulus n."""
+    """Stimulus of one calibration sweep at modulus n, one code per divided edge."""
 
     def __init__(self, modulus, codes, phase, period=None):
         self.modulus = modulus
         self.period = period or 1 / (modulus * REFERENCE_HZ)
         self.cycle = modulus * self.period
-        self.codes = codes
+        self.codes = list(codes)
+        if not self.codes or any(not 0 <= code < calibration.CODES for code in self.codes):
+            raise BenchError(f'bad sweep codes {self.codes}')
         self.release = CLOCK_DELAY + (RESET_CYCLES + 0.4) * self.period
         first_launch = CLOCK_DELAY + (RESET_CYCLES + first_edge_cycles(modulus)) * self.period
-        self.launches = [first_launch + code * self.cycle for code in range(codes)]
+        self.launches = [first_launch + index * self.cycle for index in range(len(self.codes))]
         self.updates = [launch + phase * self.cycle for launch in self.launches]
         self.reads = [update - READ_BEFORE_UPDATE for update in self.updates]
         self.stop = self.updates[-1] + LEVEL_EDGE
 
     def code_levels(self, bit, vdd):
-        points = [(0.0, 0.0)]
-        for code, update in enumerate(self.updates[:-1], start=1):
+        points = [(0.0, vdd * (self.codes[0] >> bit & 1))]
+        for code, update in zip(self.codes[1:], self.updates):
             level = vdd * (code >> bit & 1)
             if level != points[-1][1]:
                 points += [(update, points[-1][1]), (update + LEVEL_EDGE, level)]
@@ -690,7 +823,9 @@ def sweep_circuit(header, netlist, vdd, sweep):
              f'vclk clk_source 0 {clock_pulse(vdd, period, CLOCK_DELAY)}',
              f'rclk clk_source clk_drive {SOURCE_OHMS}',
              'xclk clk_drive 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4',
-             f'vclkb clkb_source 0 {clock_pulse(vdd, period, CLOCK_DELAY + period / 2)}',
+             '* the complement follows the same source, because a second pulse source puts',
+             '* breakpoints a femtosecond off the first at n = 11 to 15, which cost thousands of steps',
+             'eclkb clkb_source 0 vdd clk_source 1',
              f'rclkb clkb_source clkb_drive {SOURCE_OHMS}',
              'xclkb clkb_drive 0 0 vdd vdd clk_b sky130_fd_sc_hd__clkbuf_4', '', '* logic outputs']
     nodes = {'help': 'helper_en'}
@@ -700,7 +835,8 @@ def sweep_circuit(header, netlist, vdd, sweep):
                   f'x{name} {name}_drive 0 0 vdd vdd {nodes.get(name, name)} sky130_fd_sc_hd__buf_1']
     lines += ['', 'xdivider clk rst n0 n1 n2 n3 n4 slip slip_dir divout vdd 0 divider',
               'xdtc divout code0 code1 code2 code3 code4 early late vdd 0 dtc',
-              'xcell early late code4 clk_b helper_en fb din vdd 0 retime_cell', '',
+              'xcell early late code4 clk_b helper_en fb din vdd 0 retime_cell',
+              WIRES.strip(), '',
               '* tdc stop inputs and the din synchroniser',
               'xstop0 fb 0 0 vdd vdd stop0 sky130_fd_sc_hd__inv_1',
               'xstop1 fb 0 0 vdd vdd stop1 sky130_fd_sc_hd__inv_1',
@@ -726,23 +862,66 @@ echo "bench done"
     return deck
 
 
-def setup_deck(header, netlist, vdd):
-    """Bisection on the offset of the sampling edge after the first divided edge,
-    with the divider, dtc and retime cell of the sweeps. fb rising within half a
-    period of that edge means the retiming flop sampled it. Edges are taken after
-    reset release, because divdel and fb can settle through a pulse at power-up."""
-    sweep = Sweep(SETUP_MODULUS, 1, 0.5, period=SETUP_PERIOD)
-    stop = sweep.launches[0] + 6 * SETUP_PERIOD
-    low, high = SETUP_RANGE
+def launch_deck(header, netlist, vdd):
+    """Code 0 through the divider, dtc and retime cell: the delay from the launching
+    clock edge to divdel, and from that edge to the next sampling edge."""
+    sweep = Sweep(SETUP_MODULUS, [0], 0.5, period=SETUP_PERIOD)
+    stop = sweep.launches[0] + 2e-9
     deck = sweep_circuit(header, netlist, vdd, sweep)
+    deck += f"""
+.control
+set num_threads=1
+let half = {vdd / 2:.6g}
+tran 10p {stop:.6g} 0 {SETUP_PERIOD / STEPS_PER_PERIOD:.4g}
+let launch_clock = -1
+let first_divdel = -1
+let sampling_clock = -1
+meas tran launch_clock when v(clk)=$&half rise={RESET_CYCLES + first_edge_cycles(SETUP_MODULUS) + 1}
+meas tran first_divdel when v(xcell.divdel)=$&half rise=1 td={sweep.release:.6g}
+meas tran sampling_clock when v(clk_b)=$&half rise=1 td=$&launch_clock
+echo "bench_launch $&launch_clock $&first_divdel $&sampling_clock"
+echo "bench done"
+.endc
+.end
+"""
+    return deck
+
+
+def parse_launch(text):
+    """Delay from the launching clock edge to divdel at code 0, and how far the
+    next sampling edge lies from half a period after the launch, in seconds."""
+    rows = numbers(text, 'bench_launch', 3)
+    if len(rows) != 1:
+        raise BenchError('launch not measured')
+    launch, divdel, sampling = rows[0]
+    if not 0 < launch < divdel or not launch < sampling < launch + SETUP_PERIOD:
+        raise BenchError('first divided edge not measured')
+    return divdel - launch, sampling - launch - SETUP_PERIOD / 2
+
+
+def setup_deck(header, netlist):
+    """Bisection on the offset of the sampling edge after a divdel edge, with the
+    retime cell alone and clk_b buffered as in the sweeps. fb rising within half a
+    period of that sampling edge means the retiming flop sampled it."""
+    period = SETUP_PERIOD
+    low, high = SETUP_RANGE
+    deck = preamble('retiming flop setup', header, netlist)
+    deck += '\n* dco falling edge, buffered as in the calibration sweep\n'
+    deck += driven('clk', f'pulse(0 {{vdd}} 0.2n 100p 100p {period / 2 - 100e-12:.4g} {period:.4g})',
+                   'clk_b', 'sky130_fd_sc_hd__clkbuf_4')
+    deck += '\n* dtc outputs and controls\n'
+    deck += driven('early', f'pulse(0 {{vdd}} {SETUP_EDGE:.4g} 100p 100p 2.5n 20n)', 'early')
+    deck += driven('late', 'dc 0', 'late')
+    deck += driven('sel', 'dc 0', 'sel')
+    deck += driven('help', 'dc {vdd}', 'helper_en')
+    deck += '\nxcell early late sel clk_b helper_en fb din vdd 0 retime_cell\n' + LOADS
     deck += f"""
 .control
 set num_threads=1
 
 * vectors made before the first analysis live on across the runs
-let half = {vdd / 2:.6g}
-let period = {SETUP_PERIOD:.6g}
-let base = {CLOCK_DELAY + SETUP_PERIOD / 2:.6g}
+let half = supply / 2
+let period = {period:.6g}
 let nominal = 0
 let shift = 0
 let start = 0
@@ -751,21 +930,27 @@ let high = {high:.6g}
 let middle = 0
 let step = 0
 let from = 0
+let t_stop = {SETUP_EDGE + 1e-9:.6g} + 2 * period
+let probe_divdel = -1
+let probe_clock = -1
+let probe_fb = -1
 
-tran 10p {stop:.6g} 0 40p
-meas tran first_divdel when v(xcell.divdel)=$&half rise=1 td={sweep.release:.6g}
-meas tran first_clock when v(clk_b)=$&half rise=1 td=$&first_divdel
-meas tran launch_clock when v(clk)=$&half rise={RESET_CYCLES + first_edge_cycles(SETUP_MODULUS) + 1}
-let nominal = first_clock - first_divdel
-echo "bench_launch $&launch_clock $&first_divdel"
+tran 2p $&t_stop 0 10p
+meas tran probe_divdel when v(xcell.divdel)=$&half rise=1
+let from = probe_divdel - period / 2
+meas tran probe_clock when v(clk_b)=$&half rise=1 td=$&from
+let nominal = probe_clock - probe_divdel
 
 while step lt {SETUP_BISECTIONS}
   let middle = (low + high) / 2
   let shift = middle - nominal
-  let start = base + shift - period * floor(shift / period)
-  alter @vclkb[pulse] = [ 0 {vdd:.4g} $&start {LEVEL_EDGE:.4g} {LEVEL_EDGE:.4g} {SETUP_PERIOD / 2 - LEVEL_EDGE:.6g} $&period ]
-  tran 10p {stop:.6g} 0 40p
-  meas tran probe_divdel when v(xcell.divdel)=$&half rise=1 td={sweep.release:.6g}
+  let start = 0.2n + shift - period * floor(shift / period)
+  alter @vclk[pulse] = [ 0 $&supply $&start 100p 100p {period / 2 - 100e-12:.4g} $&period ]
+  tran 2p $&t_stop 0 10p
+  let probe_divdel = -1
+  let probe_clock = -1
+  let probe_fb = -1
+  meas tran probe_divdel when v(xcell.divdel)=$&half rise=1
   let from = probe_divdel - period / 2
   meas tran probe_clock when v(clk_b)=$&half rise=1 td=$&from
   meas tran probe_fb when v(fb)=$&half rise=1 td=$&probe_divdel
@@ -782,14 +967,6 @@ echo "bench done"
 .end
 """
     return deck
-
-
-def parse_launch(text):
-    """Delay from the launching clock edge to divdel at code 0, in seconds."""
-    rows = numbers(text, 'bench_launch', 2)
-    if len(rows) != 1 or not 0 < rows[0][0] < rows[0][1]:
-        raise BenchError('first divided edge not measured')
-    return rows[0][1] - rows[0][0]
 
 
 def parse_setup(text, period):
@@ -810,6 +987,11 @@ def parse_setup(text, period):
     return (min(captured) + max(missed)) / 2
 
 
+def measure_setup(header, netlist, workdir):
+    text = run_ngspice(workdir, 'setup', setup_deck(header, netlist))
+    return parse_setup(text, SETUP_PERIOD)
+
+
 def levels_at(time, wave, times, supply, clean=CLEAN_LEVEL):
     return din_per_code(time, wave, times, supply, clean)
 
@@ -828,104 +1010,216 @@ class SweepResult:
     def __init__(self, sweep, waves, supply):
         half = supply / 2
         period = sweep.period
+        count = len(sweep.codes)
         clock = rising(waves, 'v(clk)', half)
         self.sampling = rising(waves, 'v(clk_b)', half)
         divided = rising(waves, 'v(divout)', half, sweep.release)
         divdel = rising(waves, 'v(xcell.divdel)', half, sweep.release)
-        if len(divided) < sweep.codes:
-            raise BenchError(f'n = {sweep.modulus}: {len(divided)} divided edges for {sweep.codes} codes')
-        divided = divided[:sweep.codes]
+        if len(divided) < count:
+            raise BenchError(f'n = {sweep.modulus}: {len(divided)} divided edges for {count} codes')
+        divided = divided[:count]
         self.launches, self.divdel = [], []
-        for code, edge in enumerate(divided):
+        for index, edge in enumerate(divided):
+            code = sweep.codes[index]
             launch = clock[clock < edge]
-            if not len(launch) or abs(launch[-1] - sweep.launches[code]) > period / 2:
-                raise BenchError(f'n = {sweep.modulus}: divided edge {code} was not launched where planned')
+            if not len(launch) or abs(launch[-1] - sweep.launches[index]) > period / 2:
+                raise BenchError(f'n = {sweep.modulus}: divided edge {index} was not launched where planned')
             self.launches.append(launch[-1])
             following = divdel[(divdel > edge) & (divdel < edge + sweep.cycle)]
             if len(following) != 1:
                 raise BenchError(f'n = {sweep.modulus}: {len(following)} divdel edges at code {code}')
             self.divdel.append(following[0])
-            if sweep.reads[code] < following[0] + SETTLED_AFTER_DIVDEL:
+            if sweep.reads[index] < following[0] + SETTLED_AFTER_DIVDEL:
                 raise BenchError(f'n = {sweep.modulus}: din read too soon after divdel at code {code}')
-            if code + 1 < len(divided) and sweep.updates[code] > divided[code + 1] - CLEAR_BEFORE_EDGE:
-                raise BenchError(f'n = {sweep.modulus}: code {code + 1} is set too close to its divided edge')
+            if index + 1 < count and sweep.updates[index] > divided[index + 1] - CLEAR_BEFORE_EDGE:
+                raise BenchError(f'n = {sweep.modulus}: code {sweep.codes[index + 1]} is set too close '
+                                 'to its divided edge')
         # the pulse must have left the dtc before the code changes
         if any(levels_at(waves['time'], waves['v(xcell.divdel)'], sweep.updates[:-1], supply)):
             raise BenchError(f'n = {sweep.modulus}: divdel is high when the code changes')
         self.din = din_per_code(waves['time'], waves['v(din)'], sweep.reads, supply)
         self.delays = divdel_delays(self.launches, self.divdel)
-        skews = [self.sampling[self.sampling > launch][0] - launch for launch in self.launches]
-        self.launch_to_sampling = float(np.median(skews))
 
 
-def run_sweep(header, netlist, vdd, workdir, sweep):
-    name = f'sweep_n{sweep.modulus}'
+def run_sweep(header, netlist, vdd, workdir, sweep, name):
     run_ngspice(workdir, name, sweep_deck(header, netlist, vdd, sweep, name))
     # a step cut to a fraction of a femtosecond repeats a printed time
     waves = read_waveforms(workdir / f'{name}.txt', PROBES, merge_repeats=True)
     return SweepResult(sweep, waves, vdd)
 
 
-def calibrate(header, netlist, vdd, workdir, note=lambda text: None):
-    """Dtc tap delays, setup point and the margin at each N after calibration."""
-    taps = measure_dtc(header, netlist, workdir)
-    text = run_ngspice(workdir, 'setup', setup_deck(header, netlist, vdd))
-    setup = parse_setup(text, SETUP_PERIOD)
-    launch = parse_launch(text)
-    note(f'retiming flop samples divdel {setup * 1e12:.1f} ps before clk_b, '
-         f'divdel at code 0 comes {launch * 1e9:.3f} ns after its clock edge')
-    measured = {0: launch}
+class Planner:
+    """Codes to read at one modulus, from the tap delays, the delays measured so
+    far and where din was last seen to fall, and the choice judged from them."""
 
-    margins, results = {}, {}
+    def __init__(self, taps, measured, fall_offset, skew, first_delay, period, fall_spread=0.0):
+        self.taps, self.measured = taps, measured
+        self.period = period
+        self.launch_to_sampling = period / 2 + skew
+        self.fall = (self.launch_to_sampling - fall_offset) % period
+        self.fall_spread = fall_spread
+        self.first_delay = first_delay - FIRST_DELAY_GUARD
+
+    def codes(self, readings, undecided=None):
+        """Codes to read next: the plan from the delays known so far, and where the
+        last judgement left a range of delay open, the codes around both ends of
+        every place in it where din may fall."""
+        measured = dict(self.measured)
+        measured.update({code: reading[1] for code, reading in readings.items()})
+        delays = predicted_delays(self.taps, measured)
+        spreads = [0.0 if code in readings else
+                   PREDICTION_SPREAD + self.fall_spread
+                   + PREDICTION_DRIFT * (code - max(known for known in measured if known <= code))
+                   for code in range(len(delays))]
+        fall, _ = self.falling_delay(readings)
+        codes = planned_codes(delays, fall, self.period, spreads, self.first_delay)
+        # nothing read falls yet: din falls away from where it was expected, so every
+        # code within a few steps of the first two expected falls is read
+        if readings and falling_interval(readings, self.period) is None:
+            reach = SEARCH_STEPS * max(later - earlier for earlier, later in zip(delays, delays[1:]))
+            point = fall + self.period * math.ceil((delays[0] - reach - fall) / self.period)
+            for _ in range(2):
+                codes |= {code for code, delay in enumerate(delays) if abs(delay - point) <= reach}
+                point += self.period
+        # din read 1 then 0 across codes not read: the fall lies in between
+        known = sorted(readings)
+        for earlier, later in zip(known, known[1:]):
+            if later > earlier + 1 and readings[earlier][0] == 1 and readings[later][0] == 0:
+                codes |= set(range(earlier + 1, later))
+        if undecided is not None and undecided.span is not None:
+            start, end = undecided.span
+            interval = falling_interval(readings, self.period) or (fall - PREDICTION_SPREAD, fall + PREDICTION_SPREAD)
+            end = min(end, delays[-1] + self.period)
+            turn = math.floor((start - interval[1]) / self.period)
+            while interval[0] + turn * self.period < end:
+                for edge in interval:
+                    codes |= codes_around(delays, edge + turn * self.period)
+                turn += 1
+        return codes
+
+    def falling_delay(self, readings):
+        """Delay at which din falls and how far off it may be: the expected one while
+        the crossings read allow it, else the middle of where they place it."""
+        interval = falling_interval(readings, self.period)
+        if interval is None or not holds_no_fall(interval, self.fall - 1e-15, self.fall, self.period):
+            return self.fall, self.fall_spread
+        return sum(interval) / 2, (interval[1] - interval[0]) / 2
+
+    def judge(self, readings):
+        return judged_code(readings, self.first_delay, self.period)
+
+    def fall_offset(self, readings):
+        """Time from divdel to the next sampling edge at which din falls, and how far
+        off it may be."""
+        half = self.period / 2
+        fall, spread = self.falling_delay(readings)
+        return (self.launch_to_sampling - fall + half) % self.period - half, spread
+
+
+def calibrate_at(modulus, phase, planner, header, netlist, vdd, workdir, note):
+    """Readings and the calibration's choice at one modulus.
+
+    The sweeps read only the codes that the choice depends on. When they cannot
+    settle it, every code is read in order, as the logic steps them, and the
+    calibration rule applied to the whole sweep. A reading is (din, delay,
+    divdel edge, sampling edges).
+    """
+    readings, undecided = {}, None
+    try:
+        for attempt in range(SPARSE_SWEEPS):
+            codes = sorted(planner.codes(readings, undecided) - set(readings))
+            if not codes:
+                break
+            result = run_sweep(header, netlist, vdd, workdir, Sweep(modulus, codes, phase),
+                               f'sweep_n{modulus}_{attempt}')
+            for index, code in enumerate(codes):
+                readings[code] = (result.din[index], result.delays[index], result.divdel[index],
+                                  result.sampling)
+            try:
+                return readings, planner.judge(readings)
+            except Undecided as reason:
+                note(f'n = {modulus}: {reason}')
+                undecided = reason
+    except Irregular as reason:
+        note(f'n = {modulus}: {reason}')
+    note(f'n = {modulus}: reading every code')
+    codes = list(range(calibration.CODES))
+    result = run_sweep(header, netlist, vdd, workdir, Sweep(modulus, codes, phase), f'sweep_n{modulus}_all')
+    readings = {code: (result.din[code], result.delays[code], result.divdel[code], result.sampling)
+                for code in codes}
+    return readings, calibration.calibrated_code(result.din)
+
+
+def calibrate(header, netlist, vdd, workdir, taps, fall_offset, setup, note=lambda text: None):
+    """Margin at each N after calibration, the code chosen with its delay, and the
+    number of codes read."""
+    text = run_ngspice(workdir, 'launch', launch_deck(header, netlist, vdd))
+    launch, skew = parse_launch(text)
+    note(f'divdel at code 0 comes {launch * 1e9:.3f} ns after its clock edge, '
+         f'the sampling edge {skew * 1e12:.1f} ps after half a period')
+    measured = {0: launch}
+    margins, chosen, read, fall_spread = {}, {}, 0, 0.0
     for index, modulus in enumerate(sorted(MODULI)):
         phase = UPDATE_PHASES[index % len(UPDATE_PHASES)]
         period = 1 / (modulus * REFERENCE_HZ)
-        slack = 0.0 if len(measured) > 1 else FIRST_PREDICTION_SLACK
-        codes = codes_to_sweep(predicted_delays(taps, measured), period / 2, setup, period, slack=slack) + 1
-        while True:
-            result = run_sweep(header, netlist, vdd, workdir, Sweep(modulus, codes, phase))
-            try:
-                code, failed = chosen_code(result.din)
-                break
-            except BenchError:
-                if codes == calibration.CODES:
-                    raise
-                note(f'n = {modulus}: din {"".join(map(str, result.din))} has no second crossing, sweeping all')
-                codes = calibration.CODES
-        measured.update(enumerate(result.delays))
-        if failed:
-            raise BenchError(f'n = {modulus}: calibration found no crossing in {result.din}')
-        margin = sampling_margin(result.divdel[code], result.sampling, setup, period)
+        planner = Planner(taps, measured, fall_offset, skew, launch, period, fall_spread)
+        readings, (code, failed) = calibrate_at(modulus, phase, planner, header, netlist, vdd, workdir, note)
+        read += len(readings)
+        measured.update({known: reading[1] for known, reading in readings.items()})
+        try:
+            fall_offset, fall_spread = planner.fall_offset(readings)
+        except Irregular:
+            pass
+        # the margin needs the divdel edge at the chosen code, which lies between the
+        # crossings read; the tap delays between them are scaled to the delays read there
+        edge, delay, sampling = edge_at(code, readings, taps)
+        margin = sampling_margin(edge, sampling, setup, period)
         margins[modulus] = margin
-        results[modulus] = (code, result)
-        note(f'n = {modulus}: din {"".join(map(str, result.din))}, code {code}, '
+        chosen[modulus] = (code, delay)
+        din = ' '.join(f'{known}:{readings[known][0]}' for known in sorted(readings))
+        note(f'n = {modulus}: din {din}, code {code}{" after a failed calibration" if failed else ""}, '
              f'margin {margin:.3f} period, update at {phase:.2f} of the cycle')
-    return taps, setup, margins, results
+    return margins, chosen, read
 
 
 def figures():
     header, netlist, workdir = simulate.signoff_paths()
     vdd = simulate.supply_voltage(header)
     prepare(workdir)
-    note = lambda text: print(text, file=sys.stderr, flush=True)  # noqa: E731
-    taps, setup, margins, results = calibrate(header, netlist, vdd, workdir, note)
+    used = [0.0]
+
+    def note(text):
+        print(text, file=sys.stderr, flush=True)
+
+    def spent(name):
+        now = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        note(f'{name}: ngspice {now - used[0]:.0f} s')
+        used[0] = now
+
+    taps = measure_dtc(header, netlist, workdir)
     step_min, step_max = step_extremes(taps)
+    spent('dtc taps')
+    width, fall_offset, _, shift = measure_window(header, netlist, workdir, probes=CALIBRATION_PROBES)
+    spent('helper window')
+    setup = measure_setup(header, netlist, workdir)
+    spent('setup')
+    note(f'the retiming flop samples divdel {setup * 1e12:.1f} ps before clk_b, din falls '
+         f'{fall_offset:.1f} ps before it')
+    margins, chosen, read = calibrate(header, netlist, vdd, workdir, taps, fall_offset * 1e-12, setup, note)
+    spent('calibration')
     margin, worst = least_margin(margins)
-    code, result = results[max(MODULI)]
-    note(f'ngspice time {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f} s')
-    width, fall_offset, _, shift = measure_window(header, netlist, workdir)
-    # din must fall where divdel crosses the sampling edge, within one step of it
-    if abs(fall_offset) > step_max:
-        raise BenchError(f'din falls {fall_offset:.0f} ps from the sampling edge')
+    _, delay = chosen[max(MODULI)]
     return {
         'margin_ui': f'{margin:.3f}',
         'margin_worst_n': f'{worst}',
         'dtc_step_min_ps': f'{step_min:.1f}',
         'dtc_step_max_ps': f'{step_max:.1f}',
-        'delay_at_code_ns': f'{result.delays[code] * 1e9:.3f}',
+        'delay_at_code_ns': f'{delay * 1e9:.3f}',
         'setup_ps': f'{setup * 1e12:.1f}',
         'din_window_ps': f'{width:.1f}',
+        'din_fall_ps': f'{fall_offset:.1f}',
         'helper_shift_ps': f'{shift:.2f}',
+        'codes_read': f'{read}',
     }
 
 

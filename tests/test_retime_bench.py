@@ -251,15 +251,19 @@ def signoff_environment(tmp_path, monkeypatch):
 
 
 def calibrated(*args, **kwargs):
-    return line_delays(), 60e-12, {8: 0.41, 12: 0.33, 16: 0.38}, {16: (5, FakeSweep())}
+    return {8: 0.41, 12: 0.33, 16: 0.38}, {16: (5, 2.25e-9)}, 47
 
 
-class FakeSweep:
-    delays = [1.5e-9 + 150e-12 * code for code in range(32)]
+def fake_benches(monkeypatch, fall=40.0):
+    monkeypatch.setattr(bench, 'measure_dtc', lambda *args: line_delays())
+    monkeypatch.setattr(bench, 'measure_window', lambda *args, **kwargs: (400.0, fall, 3.0, 2.0))
+    monkeypatch.setattr(bench, 'measure_setup', lambda *args: 60e-12)
+    monkeypatch.setattr(bench, 'calibrate', calibrated)
 
 
 def test_main_prints_no_figure_on_failure(tmp_path, monkeypatch, capsys):
     signoff_environment(tmp_path, monkeypatch)
+    fake_benches(monkeypatch)
 
     def failing(*args, **kwargs):
         raise bench.BenchError('simulation failed')
@@ -273,14 +277,9 @@ def test_main_prints_no_figure_on_failure(tmp_path, monkeypatch, capsys):
     assert ' = ' not in capsys.readouterr().out
 
 
-def test_main_rejects_a_window_away_from_the_sampling_edge(tmp_path, monkeypatch, capsys):
+def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     signoff_environment(tmp_path, monkeypatch)
-    monkeypatch.setattr(bench, 'calibrate', calibrated)
-    monkeypatch.setattr(bench, 'measure_window', lambda *args: (400.0, 600.0, 3.0, 2.0))
-    assert bench.main() != 0
-    assert ' = ' not in capsys.readouterr().out
-
-    monkeypatch.setattr(bench, 'measure_window', lambda *args: (400.0, 40.0, 3.0, 2.0))
+    fake_benches(monkeypatch, fall=600.0)
     assert bench.main() == 0
     out = capsys.readouterr().out
     assert 'margin_ui = 0.330' in out
@@ -289,7 +288,9 @@ def test_main_rejects_a_window_away_from_the_sampling_edge(tmp_path, monkeypatch
     assert 'delay_at_code_ns = 2.250' in out
     assert 'setup_ps = 60.0' in out
     assert 'din_window_ps = 400.0' in out
+    assert 'din_fall_ps = 600.0' in out
     assert 'helper_shift_ps = 2.00' in out
+    assert 'codes_read = 47' in out
 
 
 def test_main_needs_the_signoff_environment(monkeypatch, capsys):
@@ -319,24 +320,6 @@ def test_din_per_code_rejects_mid_rail_missing_and_garbled():
         bench.din_per_code(time, [0.0, float('nan'), 1.8], [0.5e-9], 1.8)
 
 
-def test_chosen_code_known_answers():
-    din = [1] * 4 + [0] * 5 + [1] * 4 + [0] * 19
-    assert bench.chosen_code(din) == (8, False)
-    assert bench.chosen_code(din[:14]) == (8, False)
-    single = [1] * 20 + [0] * 12
-    assert bench.chosen_code(single) == (10, False)
-    assert bench.chosen_code([0] * 32) == (16, True)
-
-
-def test_chosen_code_rejects_a_short_sweep_and_garbled_readings():
-    with pytest.raises(bench.BenchError):
-        bench.chosen_code([1] * 4 + [0] * 5 + [1] * 3)
-    with pytest.raises(bench.BenchError):
-        bench.chosen_code([])
-    with pytest.raises(bench.BenchError):
-        bench.chosen_code([1, 2] + [0] * 30)
-
-
 def test_sampling_margin_uses_the_setup_point_not_the_clock():
     clock = [1000e-12, 2000e-12, 3000e-12]
     assert bench.sampling_margin(1200e-12, clock, 100e-12, 1000e-12) == pytest.approx(0.3)
@@ -361,20 +344,7 @@ def test_least_margin_in_both_orders():
         bench.least_margin({8: float('nan'), 16: 0.4})
 
 
-def test_predicted_crossings_and_sweep_length():
-    delays = [1.0e-9 + 150e-12 * code for code in range(32)]
-    # sampling points at 0.6 ns + k * 1.25 ns after the launch, less 60 ps of setup
-    found = bench.crossing_codes(delays, 0.6e-9, 60e-12, 1.25e-9)
-    assert [code for code, _ in found] == [6, 14, 22, 31]
-    # code 5 lands 40 ps before the point at 1.25 ns, code 14 60 ps after the one at 2.5 ns
-    assert [distance for _, distance in found][:2] == pytest.approx([40e-12, 60e-12], abs=1e-13)
-    assert bench.codes_to_sweep(delays, 0.6e-9, 60e-12, 1.25e-9, slack=0.0) == 15
-    assert bench.codes_to_sweep(delays, 0.6e-9, 60e-12, 1.25e-9, slack=50e-12) == 23
-    assert bench.codes_to_sweep(delays[:5], 0.6e-9, 60e-12, 1.25e-9) == 31
-
-
-SETUP_LINES = """bench_launch 1.4000E-08 1.5500E-08
-bench_setup 1.0E-10 1.5500E-08 1.5600E-08 1.5800E-08
+SETUP_LINES = """bench_setup 1.0E-10 1.5500E-08 1.5600E-08 1.5800E-08
 bench_setup -5.0E-11 1.5500E-08 1.5450E-08 1.6900E-08
 bench_setup 2.5E-11 1.5500E-08 1.5525E-08 1.6800E-08
 bench_setup 6.2E-11 1.5500E-08 1.5562E-08 1.5790E-08
@@ -382,13 +352,30 @@ bench_setup 4.4E-11 1.5500E-08 1.5544E-08 1.6780E-08
 bench_setup 5.3E-11 1.5500E-08 1.5553E-08 1.5800E-08
 bench_setup 4.8E-11 1.5500E-08 1.5548E-08 1.6790E-08
 bench_setup 5.0E-11 1.5500E-08 1.5550E-08 1.5900E-08
+bench_setup 4.9E-11 1.5500E-08 1.5549E-08 1.6790E-08
 bench done
 """
 
+LAUNCH_LINE = 'bench_launch 1.4000E-08 1.4733E-08 1.4586E-08\nbench done\n'
 
-def test_parse_setup_and_launch_known_answer():
-    assert bench.parse_setup(SETUP_LINES, 1.25e-9) == pytest.approx(49e-12, abs=0.01e-12)
-    assert bench.parse_launch(SETUP_LINES) == pytest.approx(1.5e-9)
+
+def test_parse_setup_known_answer():
+    assert bench.parse_setup(SETUP_LINES, 1.25e-9) == pytest.approx(49.5e-12, abs=0.01e-12)
+
+
+def test_parse_launch_known_answer():
+    launch, skew = bench.parse_launch(LAUNCH_LINE)
+    assert launch == pytest.approx(0.733e-9)
+    # the sampling edge comes 586 ps after the launch, 39 ps before half a period
+    assert skew == pytest.approx(-39e-12)
+
+
+def test_parse_launch_rejects_missing_failed_and_garbled():
+    for broken in ('bench done\n', LAUNCH_LINE.replace('1.4733E-08', '-1'),
+                   LAUNCH_LINE.replace('1.4586E-08', '1.6000E-08'), LAUNCH_LINE.replace(' 1.4586E-08', ''),
+                   LAUNCH_LINE + LAUNCH_LINE, LAUNCH_LINE.replace('1.4586E-08', 'x')):
+        with pytest.raises(bench.BenchError):
+            bench.parse_launch(broken)
 
 
 def test_parse_setup_rejects_missing_garbled_and_crossed_probes():
@@ -400,7 +387,7 @@ def test_parse_setup_rejects_missing_garbled_and_crossed_probes():
     with pytest.raises(bench.BenchError):
         bench.parse_setup(SETUP_LINES.replace('1.5553E-08 1.5800E-08', '1.5553E-08 1.6800E-08'), 1.25e-9)
     with pytest.raises(bench.BenchError):
-        bench.parse_launch(SETUP_LINES.replace('bench_launch 1.4000E-08', 'bench_launch 1.6000E-08'))
+        bench.parse_setup(SETUP_LINES.replace('1.5548E-08 1.6790E-08', '1.5548E-08 -1'), 1.25e-9)
 
 
 def synthetic_waves(sweep, delays, din_bits, vdd=1.8, clock_skew=0.0, extra_divdel=None):
@@ -415,13 +402,13 @@ def synthetic_waves(sweep, delays, din_bits, vdd=1.8, clock_skew=0.0, extra_divd
         return vdd * wave
 
     clock_starts = [0.5e-9 + k * sweep.period + clock_skew for k in range(int(sweep.stop / sweep.period) + 2)]
-    launches = [0.5e-9 + (bench.RESET_CYCLES + sweep.modulus + code * sweep.modulus) * sweep.period
-                for code in range(sweep.codes)]
+    launches = [0.5e-9 + (bench.RESET_CYCLES + sweep.modulus + index * sweep.modulus) * sweep.period
+                for index in range(len(sweep.codes))]
     divided = [launch + 150e-12 for launch in launches]
     divdel = [start + delay for start, delay in zip(divided, delays)] + list(extra_divdel or [])
     din = np.zeros_like(time)
-    for code, bit in enumerate(din_bits):
-        din[time > divdel[code] + 1e-9] = vdd * bit
+    for index, bit in enumerate(din_bits):
+        din[time > divdel[index] + 1e-9] = vdd * bit
     return {
         'time': time,
         'v(clk)': square([start - edge / 2 for start in clock_starts], sweep.period / 2),
@@ -434,7 +421,7 @@ def synthetic_waves(sweep, delays, din_bits, vdd=1.8, clock_skew=0.0, extra_divd
 
 
 def test_sweep_result_reads_din_and_edges_from_waveforms():
-    sweep = bench.Sweep(16, 6, 0.87)
+    sweep = bench.Sweep(16, [2, 3, 4, 9, 10, 11], 0.87)
     delays = [1.0e-9 + 150e-12 * code for code in range(6)]
     bits = [1, 0, 0, 1, 1, 0]
     waves, launches, divdel = synthetic_waves(sweep, delays, bits)
@@ -443,14 +430,13 @@ def test_sweep_result_reads_din_and_edges_from_waveforms():
     assert result.launches == pytest.approx(launches, abs=1e-12)
     assert result.divdel == pytest.approx(divdel, abs=1e-12)
     assert result.delays == pytest.approx([delay + 150e-12 for delay in delays], abs=1e-12)
-    assert result.launch_to_sampling == pytest.approx(sweep.period / 2, abs=1e-12)
     margin = bench.sampling_margin(result.divdel[2], result.sampling, 50e-12, sweep.period)
     # divdel at 1.45 ns after launch, sampling points at 0.575 ns + k * 1.25 ns
     assert margin == pytest.approx(0.3, abs=0.002)
 
 
 def test_sweep_result_rejects_missing_and_extra_edges():
-    sweep = bench.Sweep(16, 4, 0.87)
+    sweep = bench.Sweep(16, [0, 1, 2, 3], 0.87)
     delays = [1.0e-9 + 150e-12 * code for code in range(4)]
     waves, _, divdel = synthetic_waves(sweep, delays, [1, 0, 0, 1])
     short = dict(waves, **{'v(divout)': np.where(waves['time'] > divdel[2] - 1e-9, 0.0, waves['v(divout)'])})
@@ -465,10 +451,10 @@ def test_sweep_result_rejects_missing_and_extra_edges():
 
 
 def test_sweep_plan_launches_from_the_divider_count():
-    below = bench.Sweep(9, 3, 0.87)
+    below = bench.Sweep(9, [4, 5, 9], 0.87)
     assert below.launches[0] == pytest.approx(0.5e-9 + 11 / 450e6)
     assert below.launches[2] - below.launches[0] == pytest.approx(2 * 20e-9)
-    top = bench.Sweep(16, 3, 0.87)
+    top = bench.Sweep(16, [0, 1, 2], 0.87)
     assert top.launches[0] == pytest.approx(0.5e-9 + 19 / 800e6)
     assert top.updates[0] - top.launches[0] == pytest.approx(0.87 * 20e-9)
 
@@ -482,3 +468,200 @@ def test_predicted_delays_prefer_measured_codes():
     assert delays[4] == pytest.approx(1.63e-9)
     with pytest.raises(bench.BenchError):
         bench.predicted_delays(taps, {3: 1.0e-9})
+
+
+def test_sweep_sets_each_code_before_its_divided_edge():
+    sweep = bench.Sweep(16, [3, 4, 8, 12], 0.87)
+    levels = {bit: sweep.code_levels(bit, 1.8) for bit in range(5)}
+
+    def code_at(time):
+        return sum(int(np.interp(time, *zip(*levels[bit])) > 0.9) << bit if len(levels[bit]) > 1
+                   else int(levels[bit][0][1] > 0.9) << bit for bit in range(5))
+    assert [code_at(launch) for launch in sweep.launches] == [3, 4, 8, 12]
+    with pytest.raises(bench.BenchError):
+        bench.Sweep(16, [], 0.87)
+    with pytest.raises(bench.BenchError):
+        bench.Sweep(16, [3, 32], 0.87)
+
+
+# which codes settle the calibration
+
+def falling_din(delays, fall, period, window=350e-12):
+    """din of every code for a window that ends (din falls) at fall modulo the period."""
+    return [1 if 0 < (fall - delay) % period <= window else 0 for delay in delays]
+
+
+def readings_of(codes, delays, din):
+    return {code: (din[code], delays[code]) for code in codes}
+
+
+EVEN = [1.0e-9 + 150e-12 * code for code in range(32)]
+
+
+def test_full_din_of_the_even_line_known_answer():
+    din = falling_din(EVEN, 1.62e-9, 1.25e-9)
+    assert bench.calibration.falling_crossings(din) == [5, 13]
+    assert bench.judged_code(readings_of(range(32), EVEN, din), 0.97e-9, 1.25e-9) == (8, False)
+
+
+def test_judged_code_from_the_codes_around_the_crossings():
+    din = falling_din(EVEN, 1.62e-9, 1.25e-9)
+    codes = [4, 5, 12, 13]
+    assert bench.judged_code(readings_of(codes, EVEN, din), 0.97e-9, 1.25e-9) == (8, False)
+    # dict order does not matter
+    assert bench.judged_code(readings_of(codes[::-1], EVEN, din), 0.97e-9, 1.25e-9) == (8, False)
+    assert bench.judged_code(readings_of([4, 5, 8, 12, 13], EVEN, din), 0.97e-9, 1.25e-9) == (8, False)
+
+
+def test_judged_code_is_undecided_without_both_sides_or_the_code():
+    din = falling_din(EVEN, 1.62e-9, 1.25e-9)
+    for codes in ([5, 8, 12, 13], [4, 5, 8, 13], [4, 5], [8]):
+        with pytest.raises(bench.Undecided):
+            bench.judged_code(readings_of(codes, EVEN, din), 0.97e-9, 1.25e-9)
+    # code 0 could lie a period before the first crossing read
+    with pytest.raises(bench.Undecided):
+        bench.judged_code(readings_of([4, 5, 8, 12, 13], EVEN, din), 0.3e-9, 1.25e-9)
+    assert bench.judged_code(readings_of([0, 4, 5, 8, 12, 13], EVEN, din), 0.3e-9, 1.25e-9) == (8, False)
+
+
+def test_judged_code_with_one_crossing_needs_the_last_code():
+    delays = [1.0e-9 + 70e-12 * code for code in range(32)]
+    din = falling_din(delays, 2.0e-9, 2.5e-9)
+    assert bench.calibration.calibrated_code(din) == (25, False)
+    assert bench.judged_code(readings_of([14, 15, 31], delays, din), 0.97e-9, 2.5e-9) == (25, False)
+    with pytest.raises(bench.Undecided):
+        bench.judged_code(readings_of([14, 15, 25], delays, din), 0.97e-9, 2.5e-9)
+
+
+def test_judged_code_rejects_irregular_and_garbled_readings():
+    din = falling_din(EVEN, 1.62e-9, 1.25e-9)
+    readings = readings_of([4, 5, 8, 12, 13], EVEN, din)
+    # crossings 0.65 period apart cannot both be where din falls
+    moved = {**readings, 12: (1, 2.35e-9), 13: (0, 2.5e-9)}
+    with pytest.raises(bench.Irregular):
+        bench.judged_code(moved, 0.97e-9, 1.25e-9)
+    with pytest.raises(bench.Irregular):
+        bench.judged_code({**readings, 8: (0, 1.7e-9)}, 0.97e-9, 1.25e-9)
+    with pytest.raises(bench.BenchError):
+        bench.judged_code({**readings, 8: (2, 2.2e-9)}, 0.97e-9, 1.25e-9)
+    with pytest.raises(bench.BenchError):
+        bench.judged_code({**readings, 8: (0, float('nan'))}, 0.97e-9, 1.25e-9)
+
+
+def test_planned_codes_known_answer():
+    assert bench.planned_codes(EVEN, 1.62e-9, 1.25e-9, [0.0] * 32, 0.97e-9) == {4, 5, 12, 13}
+    # 25 ps later, code 4 passes the fall point too
+    assert bench.planned_codes(EVEN, 1.62e-9, 1.25e-9, [25e-12] * 32, 0.97e-9) == {3, 4, 5, 12, 13}
+    # code 0 may lie just past the point a period earlier
+    assert bench.planned_codes(EVEN, 1.62e-9, 1.25e-9, [0.0] * 32, 0.3e-9) == {0, 1, 4, 5, 12, 13}
+    delays = [1.0e-9 + 70e-12 * code for code in range(32)]
+    assert bench.planned_codes(delays, 2.0e-9, 2.5e-9, [0.0] * 32, 0.97e-9) == {14, 15, 31}
+    # with one crossing past the middle, the chosen code lies below every code read
+    din = falling_din(delays, 2.75e-9, 2.5e-9)
+    assert bench.calibration.calibrated_code(din) == (15, False)
+    assert bench.planned_codes(delays, 2.75e-9, 2.5e-9, [0.0] * 32, 0.97e-9) == {15, 24, 25, 31}
+
+
+def test_planned_codes_settle_what_every_code_would():
+    steps = np.random.default_rng(3).uniform(135e-12, 165e-12, 31)
+    delays = list(0.73e-9 + np.concatenate([[0.0], np.cumsum(steps)]))
+    for period in (1.25e-9, 1.6667e-9, 2.5e-9):
+        for fall in np.linspace(0.0, period, 37, endpoint=False):
+            din = falling_din(delays, fall, period)
+            expected = bench.calibration.calibrated_code(din)
+            codes = bench.planned_codes(delays, fall, period, [0.0] * 32, delays[0] - 30e-12)
+            assert bench.judged_code(readings_of(codes, delays, din), delays[0] - 30e-12, period) == expected
+            # a fall point off by 20 ps is read around, or left undecided, never judged wrong
+            codes = bench.planned_codes(delays, fall + 20e-12, period, [25e-12] * 32, delays[0] - 30e-12)
+            try:
+                assert bench.judged_code(readings_of(codes, delays, din), delays[0] - 30e-12, period) == expected
+            except bench.Undecided:
+                pass
+
+
+def test_holds_no_fall_counts_whole_periods():
+    interval = (1.6e-9, 1.7e-9)
+    assert bench.holds_no_fall(interval, 1.75e-9, 2.8e-9, 1.25e-9)
+    assert not bench.holds_no_fall(interval, 1.75e-9, 2.9e-9, 1.25e-9)
+    assert not bench.holds_no_fall(interval, 0.3e-9, 0.5e-9, 1.25e-9)
+    assert bench.holds_no_fall(interval, 0.46e-9, 1.59e-9, 1.25e-9)
+
+
+def test_falling_interval_narrows_over_periods():
+    din = falling_din(EVEN, 1.62e-9, 1.25e-9)
+    low, high = bench.falling_interval(readings_of([4, 5, 12, 13], EVEN, din), 1.25e-9)
+    assert (low, high) == pytest.approx((1.6e-9, 1.7e-9))
+    assert bench.falling_interval(readings_of([6, 7, 8], EVEN, din), 1.25e-9) is None
+
+
+def test_planner_reads_around_an_open_span():
+    # din falls 1.62 ns after the launch: the sampling edge comes at 0.625 ns, 255 ps after
+    planner = bench.Planner(line_delays(first=500.0, step=150.0), {0: 1.0e-9}, 0.255e-9, 0.0, 1.0e-9, 1.25e-9)
+    # with no measured code near, code 4 may already pass the point
+    assert planner.codes({}) == {3, 4, 5, 12, 13}
+    din = falling_din(EVEN, 1.62e-9, 1.25e-9)
+    readings = {code: (din[code], EVEN[code], 0.0, None) for code in (4, 5, 12, 13)}
+    open_span = bench.Undecided('codes 1 to 4 were not read', (0.97e-9, 1.45e-9))
+    assert planner.codes(readings, open_span) == {0, 1, 4, 5, 12, 13}
+    assert planner.judge(readings) == (8, False)
+    assert planner.fall_offset(readings) == pytest.approx((0.255e-9, 0.0))
+    # din seen to fall 0.3 ns later: the middle of the crossings read, give or take half their width
+    late = falling_din(EVEN, 1.92e-9, 1.25e-9)
+    readings = {code: (late[code], EVEN[code], 0.0, None) for code in (6, 7, 14, 15)}
+    offset, spread = planner.fall_offset(readings)
+    # both pairs place the fall in (1.9, 2.0] ns, 0.625 ns + 1.25 ns is the next sampling edge
+    assert offset == pytest.approx(0.625e-9 + 1.25e-9 - 1.95e-9)
+    assert spread == pytest.approx(50e-12)
+
+
+def test_planner_reads_between_a_one_and_a_zero():
+    planner = bench.Planner(line_delays(first=500.0, step=150.0), {0: 1.0e-9}, 0.255e-9, 0.0, 1.0e-9, 1.25e-9)
+    # din as if it fell 0.3 ns later than expected
+    din = falling_din(EVEN, 1.92e-9, 1.25e-9)
+    readings = {code: (din[code], EVEN[code], 0.0, None) for code in (3, 4, 5, 8, 12, 13)}
+    with pytest.raises(bench.Undecided):
+        planner.judge(readings)
+    assert {6, 7} <= planner.codes(readings)
+
+
+def test_edge_at_a_code_between_codes_read():
+    taps = line_delays(first=500.0, step=150.0)
+    # the sweep's steps come out 2 % longer than the tap sweep's
+    readings = {5: (0, 1.75e-9, 21.75e-9, [1.0e-9]), 13: (0, 2.974e-9, 182.974e-9, [2.0e-9])}
+    edge, delay, sampling = bench.edge_at(8, readings, taps)
+    assert delay == pytest.approx(1.75e-9 + 3 * 153e-12)
+    assert edge == pytest.approx(21.75e-9 + 3 * 153e-12)
+    assert sampling == [1.0e-9]
+    assert bench.edge_at(13, readings, taps)[1] == pytest.approx(2.974e-9)
+    for outside in (4, 14):
+        with pytest.raises(bench.BenchError):
+            bench.edge_at(outside, readings, taps)
+    with pytest.raises(bench.BenchError):
+        bench.edge_at(8, {5: readings[5], 13: (0, 1.7e-9, 0.0, [])}, taps)
+
+
+def test_every_deck_carries_the_wire_estimates_beside_the_cell(tmp_path):
+    header, netlist = tmp_path / 'header.spice', tmp_path / 'cells.spice'
+    decks = [bench.dtc_deck(header, netlist), bench.window_deck(header, netlist, PERIOD),
+             bench.setup_deck(header, netlist), bench.launch_deck(header, netlist, 1.8),
+             bench.sweep_deck(header, netlist, 1.8, bench.Sweep(12, [3, 4], 0.87), 'sweep')]
+    for deck in decks:
+        lines = [line.split(';')[0].split() for line in deck.splitlines()]
+        assert ['cw_fb', 'fb', '0', '10f'] in lines
+        assert ['cw_din', 'din', '0', '15f'] in lines
+        assert sum(1 for line in lines if line and line[-1] == 'retime_cell') == 1
+
+
+def test_sweep_clock_complement_follows_the_one_source(tmp_path):
+    deck = bench.sweep_circuit(tmp_path / 'h', tmp_path / 'n', 1.8, bench.Sweep(11, [3, 4], 0.87))
+    assert deck.count('pulse(') == 1
+    assert 'eclkb clkb_source 0 vdd clk_source 1' in deck
+
+
+def test_planner_searches_when_nothing_read_falls():
+    planner = bench.Planner(line_delays(first=500.0, step=150.0), {0: 1.0e-9}, 0.255e-9, 0.0, 1.0e-9, 1.25e-9)
+    readings = {code: (1, EVEN[code], 0.0, None) for code in (4, 5, 12, 13)}
+    codes = planner.codes(readings)
+    # within three steps of the falls expected at 1.62 ns and 2.87 ns
+    assert set(range(2, 8)) <= codes and set(range(10, 16)) <= codes
+    assert not codes & {0, 1, 17, 18}
