@@ -3,6 +3,7 @@
 
 import argparse
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -16,7 +17,12 @@ BANDS = 16
 FINE_BITS = 9
 FTW_MAX = 2**FINE_BITS - 1
 NETLIST_CELLS = ("dco", "outbuf", "divider", "counter", "retime_cell")
+COUNTER_CELLS = ("divider", "counter")
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
+RETIME_WIRES = (
+    "cw_fb fb 0 10f ; wire estimate, 100 um to the tdc",
+    "cw_din din 0 15f ; wire estimate, 150 um to the logic",
+)
 
 # rough tt periods and corner speeds, used only to size each transient
 TT_PERIOD_TOP_NS = 0.915
@@ -24,16 +30,26 @@ TT_PERIOD_BAND_NS = 0.177
 TT_PERIOD_FINE_NS = 0.27
 PROCESS_SPEED = {"tt": 1.0, "ss": 0.92, "ff": 1.07}
 SPEED_PER_VOLT = 1.6
-SPEED_MARGIN = 1.15
+STEP_MARGIN = 1.2
+LENGTH_MARGIN = 1.12
 UNKNOWN_MARGIN = 1.6
 
+# a uic start leaves the top band 0.7% slow in its first cycle and within 40 ppm from
+# the fourth. two cycles are measured, because the divider load alternates the period
+# by 0.07%. two-cycle readings wander by up to 0.4% in the slow bands, where the step
+# is longest, so the settling check only catches a ring that has not started cleanly.
 POINTS_PER_CYCLE = 50
-SKIP_EDGES = 0
-MIN_CYCLES = 2
+SETTLE_CYCLES = 4
+MEASURED_CYCLES = 2
+SETTLED_TOLERANCE = 0.01
 SUPPLY_RAMP = 0.1e-9
 ENABLE_DELAY = 0.35e-9
 START_DELAY = 0.6e-9
 FIRST_EDGE_CYCLES = 1.2
+SOURCE_OHMS = 1000
+CALIBRATION_CODES = ((0, 0), (0, FTW_MAX), (BANDS - 1, 0), (BANDS - 1, FTW_MAX))
+FITTED_STEP_MARGIN = 1.06
+FITTED_LENGTH_MARGIN = 1.05
 
 
 class MeasureError(RuntimeError):
@@ -58,30 +74,41 @@ def rising_crossings(time, volt, level):
         return np.empty(0)
 
 
-def measured_edges(time, volt, vdd, after=0.0, skip=SKIP_EDGES):
-    """Rising mid-supply crossings later than `after`, less the first `skip`."""
+def measured_edges(time, volt, vdd, after=0.0, settle=SETTLE_CYCLES, cycles=MEASURED_CYCLES):
+    """The cycles + 1 rising mid-supply crossings that follow the first `settle` cycles after `after`."""
     if not vdd > 0:
         raise MeasureError("supply must be positive")
     edges = rising_crossings(time, volt, 0.5 * vdd)
-    return edges[edges > after][skip:]
+    edges = edges[edges > after]
+    if edges.size < settle + cycles + 1:
+        raise MeasureError(f"only {edges.size} rising edges after start-up, {settle + cycles + 1} needed")
+    return edges[settle:settle + cycles + 1]
 
 
-def frequency_from_waveform(time, volt, vdd, after=0.0, skip=SKIP_EDGES, min_cycles=MIN_CYCLES,
-                            min_points=POINTS_PER_CYCLE):
-    """Mean frequency in Hz over the rising edges that follow start-up."""
-    edges = measured_edges(time, volt, vdd, after, skip)
-    if edges.size < min_cycles + 1:
-        raise MeasureError(f"only {edges.size} rising edges after start-up")
-    span = edges[-1] - edges[0]
-    cycles = edges.size - 1
-    swing = np.ptp(np.asarray(volt)[np.asarray(time) >= edges[0]])
+def frequency_from_waveform(time, volt, vdd, after=0.0, settle=SETTLE_CYCLES, cycles=MEASURED_CYCLES,
+                            min_points=POINTS_PER_CYCLE, tolerance=SETTLED_TOLERANCE):
+    """Mean frequency in Hz over `cycles` cycles once the ring has settled.
+
+    The same number of cycles just before them must give the same period within
+    `tolerance`, or the ring is taken as still settling."""
+    if settle < cycles:
+        raise MeasureError("the settling check needs as many cycles before the measurement")
+    edges = measured_edges(time, volt, vdd, after, settle, cycles)
+    earlier = measured_edges(time, volt, vdd, after, settle - cycles, cycles)
+    period = (edges[-1] - edges[0]) / cycles
+    earlier_period = (earlier[-1] - earlier[0]) / cycles
+    if abs(earlier_period / period - 1) > tolerance:
+        raise MeasureError(f"not settled: period {earlier_period * 1e12:.2f} ps before the measured "
+                           f"{period * 1e12:.2f} ps")
+    time = np.asarray(time)
+    window = (time >= edges[0]) & (time <= edges[-1])
+    swing = np.ptp(np.asarray(volt)[window])
     if swing < 0.8 * vdd:
         raise MeasureError(f"swing {swing:.3f} V is not rail to rail")
-    time = np.asarray(time)
-    points = np.count_nonzero((time >= edges[0]) & (time <= edges[-1]))
+    points = np.count_nonzero(window)
     if points < min_points * cycles:
         raise MeasureError(f"{points / cycles:.0f} time points a cycle, {min_points} needed")
-    return cycles / span
+    return 1 / period
 
 
 def fine_ranges(fmin, fmax):
@@ -131,26 +158,57 @@ def estimated_mhz(band, ftw):
 
 
 def corner_speed(header_text):
-    """Return (speed, margin): the expected frequency against tt and its uncertainty."""
+    """Return (speed, step margin, length margin): the expected frequency against tt and its uncertainty.
+
+    Over the corners and supply and temperature ends the ring ran up to 16% faster
+    and 10% slower than this estimate."""
     process = re.search(r"parameters_fet_(\w\w)\.spice", header_text)
     temp = re.search(r"^\s*\.temp\s+([0-9.eE+-]+)", header_text, re.M | re.I)
     if not process or not temp or process.group(1) not in PROCESS_SPEED:
-        return 1.0, UNKNOWN_MARGIN
+        return 1.0, UNKNOWN_MARGIN, UNKNOWN_MARGIN
     vdd = header_vdd(header_text)
     per_kelvin = -0.0002 - 0.0006 * (vdd - 1.71) / 0.18
     speed = (PROCESS_SPEED[process.group(1)] * (1 + SPEED_PER_VOLT * (vdd - 1.8))
              * (1 + per_kelvin * (float(temp.group(1)) - 27)))
-    return speed, SPEED_MARGIN
+    return speed, STEP_MARGIN, LENGTH_MARGIN
 
 
-def transient_window(band, ftw, speed=(1.0, UNKNOWN_MARGIN)):
-    """Return (tmax, tstop) in seconds for one code."""
-    factor, margin = speed
-    period = 1 / (estimated_mhz(band, ftw) * 1e6 * factor)
-    tmax = period / (POINTS_PER_CYCLE * margin)
-    cycles = FIRST_EDGE_CYCLES + SKIP_EDGES + MIN_CYCLES
-    tstop = ENABLE_DELAY + margin * (START_DELAY / factor + cycles * period)
+def transient_window(period, step_margin, length_margin, start_delay):
+    """Return (tmax, tstop) in seconds for one code of the given period."""
+    tmax = period / (POINTS_PER_CYCLE * step_margin)
+    cycles = FIRST_EDGE_CYCLES + SETTLE_CYCLES + MEASURED_CYCLES
+    tstop = ENABLE_DELAY + length_margin * (start_delay + cycles * period)
     return tmax, tstop
+
+
+def estimated_windows(header_text, codes):
+    """(tmax, tstop) of each code from the rough estimate."""
+    factor, step_margin, length_margin = corner_speed(header_text)
+    return [transient_window(1e-6 / (estimated_mhz(band, ftw) * factor), step_margin, length_margin,
+                             START_DELAY / factor) for band, ftw in codes]
+
+
+def period_terms(band, ftw):
+    return [1.0, BANDS - 1 - band, 1 - ftw / FTW_MAX]
+
+
+def fitted_windows(measured, codes):
+    """(tmax, tstop) of each code from periods fitted to the measured {code: period}.
+
+    The period is taken as linear in the band and in the fine word, as in the rough
+    estimate, with its three terms fitted to the calibration codes."""
+    if len(measured) < 3:
+        raise MeasureError("need three or more calibration codes")
+    terms = np.array([period_terms(*code) for code in measured])
+    coefficients, *_ = np.linalg.lstsq(terms, np.array(list(measured.values())), rcond=None)
+    windows = []
+    for band, ftw in codes:
+        period = float(np.dot(period_terms(band, ftw), coefficients))
+        if not period > 0:
+            raise MeasureError(f"fitted period of code ({band}, {ftw}) is not positive")
+        speed = 1e-6 / (estimated_mhz(band, ftw) * period)
+        windows.append(transient_window(period, FITTED_STEP_MARGIN, FITTED_LENGTH_MARGIN, START_DELAY / speed))
+    return windows
 
 
 def subckt_names(text):
@@ -183,10 +241,14 @@ def code_bits(band, ftw):
     return bits
 
 
-def write_deck(header, netlist, workdir, codes):
+def write_deck(header, netlist, workdir, codes, counters=True, windows=None):
+    """Deck of one transient a code, loaded by the divider and counter unless counters is false.
+
+    windows gives (tmax, tstop) of each code, by default from the rough estimate."""
     header_text = Path(header).read_text()
     netlist_text = Path(netlist).read_text()
-    missing = [cell for cell in NETLIST_CELLS if cell not in subckt_names(netlist_text)]
+    needed = NETLIST_CELLS if counters else [cell for cell in NETLIST_CELLS if cell not in COUNTER_CELLS]
+    missing = [cell for cell in needed if cell not in subckt_names(netlist_text)]
     if missing:
         raise MeasureError(f"netlist lacks subckt {', '.join(missing)}")
     workdir = Path(workdir)
@@ -212,11 +274,11 @@ def write_deck(header, netlist, workdir, codes):
         "rven en_source en_in 100",
         "xbuf_en en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
         "",
-        "* control bits",
+        "* static code through a source resistance",
     ]
     for name in bit_names:
         lines.append(f"v{name} {name}_source 0 dc 0")
-        lines.append(f"xbuf_{name} {name}_source 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+        lines.append(f"r{name} {name}_source {name} {SOURCE_OHMS}")
     lines += [
         "",
         "* the bias block is not in this bench and the ring leaves vbn and vbp unused",
@@ -227,18 +289,26 @@ def write_deck(header, netlist, workdir, codes):
         "* clock loads, held static as in the loop run",
         "xoutbuf out clk_out vdd 0 outbuf",
         "cclk_out clk_out 0 0.5p",
-        "xdivider out 0 0 0 0 0 vdd 0 0 div_out vdd 0 divider",
-        "xcounter out 0 0 " + " ".join(f"cnt{i}" for i in range(12)) + " vdd 0 counter",
         "xretime 0 0 0 out_b 0 fb din vdd 0 retime_cell",
+        *RETIME_WIRES,
+    ]
+    if counters:
+        lines += [
+            "xdivider out 0 0 0 0 0 vdd 0 0 div_out vdd 0 divider",
+            "xcounter out 0 0 " + " ".join(f"cnt{i}" for i in range(12)) + " vdd 0 counter",
+        ]
+    lines += [
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale=false",
     ]
-    speed = corner_speed(header_text)
-    for index, (band, ftw) in enumerate(codes):
+    if windows is None:
+        windows = estimated_windows(header_text, codes)
+    if len(windows) != len(codes):
+        raise MeasureError("need one transient window a code")
+    for index, ((band, ftw), (tmax, tstop)) in enumerate(zip(codes, windows)):
         bits = code_bits(band, ftw)
-        tmax, tstop = transient_window(band, ftw, speed)
         lines.append(f"* code {index}: band {band} ftw {ftw}")
         lines += [f"alter v{name} dc={vdd * value:g}" for name, value in bits.items()]
         lines.append(f"tran {tmax / 4:.4g} {tstop:.4g} 0 {tmax:.4g} uic")
@@ -260,12 +330,27 @@ def run_ngspice(deck):
         raise MeasureError(f"ngspice exited with {result.returncode}, see ngspice.log")
 
 
-def measure(header, netlist, workdir, codes):
-    """Return a list of (frequency_mhz, dco_power_mw) for (band, ftw) codes."""
+def measure(header, netlist, workdir, codes, counters=True):
+    """Return a list of (frequency_mhz, dco_power_mw) for (band, ftw) codes.
+
+    Where the codes hold the band ends of the lowest and highest bands and four or more
+    others, those four run first, and the periods fitted to them size the other runs."""
     codes = [(int(band), int(ftw)) for band, ftw in codes]
     if not codes:
         raise MeasureError("no codes to measure")
-    deck, vdd = write_deck(header, netlist, workdir, codes)
+    calibration = [code for code in CALIBRATION_CODES if code in codes]
+    rest = [code for code in codes if code not in calibration]
+    if len(calibration) < len(CALIBRATION_CODES) or len(rest) < len(CALIBRATION_CODES):
+        return run_codes(header, netlist, workdir, codes, counters)
+    first = run_codes(header, netlist, Path(workdir) / "calibration", calibration, counters)
+    periods = {code: 1e-6 / frequency for code, (frequency, _) in zip(calibration, first)}
+    results = dict(zip(calibration, first))
+    results.update(zip(rest, run_codes(header, netlist, workdir, rest, counters, fitted_windows(periods, rest))))
+    return [results[code] for code in codes]
+
+
+def run_codes(header, netlist, workdir, codes, counters=True, windows=None):
+    deck, vdd = write_deck(header, netlist, workdir, codes, counters, windows)
     run_ngspice(deck)
     results = []
     for index, code in enumerate(codes):
@@ -282,9 +367,9 @@ def measure(header, netlist, workdir, codes):
     return results
 
 
-def measure_frequencies(header, netlist, workdir, codes):
+def measure_frequencies(header, netlist, workdir, codes, counters=True):
     """DCO frequency in MHz for each (band, ftw) code, with the bench loading."""
-    return [frequency for frequency, _ in measure(header, netlist, workdir, codes)]
+    return [frequency for frequency, _ in measure(header, netlist, workdir, codes, counters)]
 
 
 def band_end_codes():
@@ -335,6 +420,8 @@ def plot_tuning(header, netlist, workdir, image, fine_band=14):
 def figures():
     header, netlist, workdir = simulate.signoff_paths()
     frequencies = measure_frequencies(header, netlist, workdir, band_end_codes())
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"dco bench CPU time of the simulations {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)
     return {name: f"{value:.2f}" for name, value in signoff_figures(frequencies).items()}
 
 

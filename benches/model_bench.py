@@ -38,8 +38,10 @@ class ModelBenchError(RuntimeError):
 # dco
 
 def band_ends(header, netlist, folder):
+    # the divider and counter are left off, as in the noise bench. they triple the run time
+    # and moved a settled top-band reading by 11 ppm at tt.
     codes = [(band, ftw) for band in range(BANDS) for ftw in (0, FTW_MAX)]
-    frequencies = dco_bench.measure_frequencies(header, netlist, folder / "dco_ends", codes)
+    frequencies = dco_bench.measure_frequencies(header, netlist, folder / "dco_ends", codes, counters=False)
     return [f * 1e6 for f in frequencies[0::2]], [f * 1e6 for f in frequencies[1::2]]
 
 
@@ -163,8 +165,10 @@ def divider_delays(header, netlist, folder, vdd):
 def retime_timing(header, netlist, folder, period_ps=WINDOW_PERIOD_PS):
     """setup, clock to fb, din window and H1 offset in seconds, against the rising clk_b edge."""
     workdir = retime_bench.prepare(folder / "retime")
-    text = retime_bench.run_ngspice(workdir, "window", retime_bench.window_deck(header, netlist, period_ps))
-    offsets, din_bits, retime_offsets, retime_bits = retime_bench.parse_window(text, period_ps)
+    # din is read late, as the logic reads it, because at ss_hot it is still slewing 2 ns after divdel
+    probes = retime_bench.CALIBRATION_PROBES
+    text = retime_bench.run_ngspice(workdir, "window", retime_bench.window_deck(header, netlist, period_ps, probes))
+    offsets, din_bits, retime_offsets, retime_bits = retime_bench.parse_window(text, period_ps, probes.count)
     width, fall_offset, _ = retime_bench.window_from_samples(offsets, din_bits, period_ps)
     setup, _ = retime_bench.setup_point(retime_offsets, retime_bits)
     clock_edge = retime_bench.numbers(text, "bench_clock", 2)[0][0] * 1e12
@@ -225,8 +229,9 @@ def timed(name, function, *arguments):
 
 
 def measure_blocks(header, netlist, folder, corner, vdd, temp):
-    # no fine points are run, because two-cycle readings are 0.2% off and too coarse for a
-    # local slope. the model takes the period as linear in the word between the band ends.
+    # no fine points are run, because a two-cycle reading wanders by about 0.1% in the slow
+    # bands, too coarse for a local slope. the model takes the period as linear in the word
+    # between the band ends.
     low, high = timed("band ends", band_ends, header, netlist, folder)
     probe = BlockParams(corner=corner, vdd=vdd, temp=temp, band_low_hz=low, band_high_hz=high)
     top = linear.logic_band(probe, max(N_RANGE))

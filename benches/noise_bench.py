@@ -25,6 +25,7 @@ DCO_INSTANCE = "xdco"
 RETIME_INSTANCE = "xretime"
 TDC_INSTANCE = "xtdc"
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2")
+GROUND_NETS = ("0", "gnd")
 FET_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_", re.IGNORECASE)
 
 # dco runs
@@ -32,8 +33,12 @@ JITTER_POINTS = 200
 FREQUENCY_POINTS = 100
 SETTLE_CYCLES = 10
 COUNT_CYCLES = 22
+STEP_COUNT_CYCLES = 8
 SUPPLY_STEP_V = 0.01
 SUPPLY_STEPS = {"nominal": 0.0, "low": -SUPPLY_STEP_V, "high": SUPPLY_STEP_V, "injected": 0.0}
+# the supply steps move the frequency by 1.3%, so fewer cycles serve there
+SUPPLY_COUNTS = {"nominal": COUNT_CYCLES, "low": STEP_COUNT_CYCLES, "high": STEP_COUNT_CYCLES,
+                 "injected": COUNT_CYCLES}
 CHECK_CURRENT = 10e-6
 START_CYCLES = 2.0
 SOURCE_OHMS = 1000
@@ -152,9 +157,13 @@ def parse_cell(text, cell):
 
 
 def stack_nets(ports, devices):
-    """Nets that only join the channels of two transistors in series."""
+    """Nets that only join the channels of two transistors in series.
+
+    Wire capacitors are left out, because an extracted cell puts one on nearly every net."""
     uses = {}
     for device in devices:
+        if device.model == "c":
+            continue
         for position, net in enumerate(device.nets):
             channel = device.fet and position in (0, 2)
             uses.setdefault(net, []).append(channel)
@@ -208,10 +217,19 @@ def held_nets(group, node, inner):
     return nets
 
 
+def bench_ports(cell, ports, expected, nets):
+    """Map the cell's ports to the bench's nets, which the decks connect by position."""
+    if list(ports) != list(expected):
+        raise NoiseBenchError(f"{cell} ports ({' '.join(ports)}) are not the bench's ({' '.join(expected)})")
+    return dict(zip(ports, nets))
+
+
 def top_name(net, instance, port_map):
     """Vector name of a subcircuit net in the bench, or None for ground."""
+    if net in GROUND_NETS:
+        return None
     net = port_map.get(net, f"{instance}.{net}")
-    return None if net == "0" else net
+    return None if net in GROUND_NETS else net
 
 
 # waveform arithmetic
@@ -479,11 +497,13 @@ def onset(time, volt, vdd, moment, rising, fraction=ONSET_FRACTION):
 # decks
 
 def corner_period(header_text, band, ftw):
-    speed, margin = dco_bench.corner_speed(header_text)
-    return 1e-6 / (dco_bench.estimated_mhz(band, ftw) * speed), margin
+    """Estimated period, and the margins on time step and run length."""
+    speed, step_margin, length_margin = dco_bench.corner_speed(header_text)
+    return 1e-6 / (dco_bench.estimated_mhz(band, ftw) * speed), step_margin, length_margin
 
 
-def dco_deck(title, header, netlist, band, ftw, vdda, tmax, tstop, saves, kicks=(), injected=0.0):
+def dco_deck(title, header, netlist, band, ftw, runs, saves, kicks=()):
+    """One transient a run, each (name, vdda step, current into every ring node, tmax, tstop), written to name.txt."""
     vdd = dco_bench.header_vdd(Path(header).read_text())
     bits = dco_bench.code_bits(band, ftw)
     lines = [
@@ -494,7 +514,8 @@ def dco_deck(title, header, netlist, band, ftw, vdda, tmax, tstop, saves, kicks=
         ".options method=trap",
         "",
         f"vsupd vdd 0 pwl(0 0 {dco_bench.SUPPLY_RAMP:g} {{vdd}})",
-        f"vsupa vdda 0 pwl(0 0 {dco_bench.SUPPLY_RAMP:g} {vdda:.6g})",
+        f"vsupa vdda_set 0 pwl(0 0 {dco_bench.SUPPLY_RAMP:g} {{vdd}})",
+        "vstep vdda vdda_set dc 0",
         f"ven en_source 0 pulse(0 {{vdd}} {dco_bench.ENABLE_DELAY:g} 100p 100p 1 2)",
         "rven en_source en_in 100",
         "xbuf_en en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
@@ -515,10 +536,10 @@ def dco_deck(title, header, netlist, band, ftw, vdda, tmax, tstop, saves, kicks=
         "xoutbuf out clk_out vdd 0 outbuf",
         "cclk_out clk_out 0 0.5p",
         f"{RETIME_INSTANCE} 0 0 0 out_b 0 fb din vdd 0 retime_cell",
+        *dco_bench.RETIME_WIRES,
     ]
-    if injected:
-        lines += ["", "* steady current into every ring node"]
-        lines += [f"iinject_{node} 0 {DCO_INSTANCE}.{node} dc {injected:g}" for node in RING_NODES]
+    lines += ["", "* steady current into every ring node, off unless a run sets it"]
+    lines += [f"iinject_{node} 0 {DCO_INSTANCE}.{node} dc 0" for node in RING_NODES]
     if kicks:
         lines += ["", "* charge kicks"]
         for node, times, charge in kicks:
@@ -538,13 +559,14 @@ def dco_deck(title, header, netlist, band, ftw, vdda, tmax, tstop, saves, kicks=
         "set wr_vecnames",
         "option numdgt=12",
         "save " + " ".join(f"v({net})" for net in saves),
-        f"tran {tmax / 4:.4g} {tstop:.6g} 0 {tmax:.4g} uic",
-        "wrdata wave.txt " + " ".join(f"v({net})" for net in saves),
-        "quit",
-        ".endc",
-        ".end",
-        "",
     ]
+    for name, step, injected, tmax, tstop in runs:
+        lines.append(f"alter vstep dc={step:g}")
+        lines += [f"alter iinject_{node} dc={injected:g}" for node in RING_NODES]
+        lines.append(f"tran {tmax / 4:.4g} {tstop:.6g} 0 {tmax:.4g} uic")
+        lines.append(f"wrdata {name}.txt " + " ".join(f"v({net})" for net in saves))
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -571,6 +593,7 @@ def capacitance_deck(header, netlist, band, ftw, frequency):
         "xoutbuf out clk_out vdd 0 outbuf",
         "cclk_out clk_out 0 0.5p",
         f"{RETIME_INSTANCE} 0 0 0 out_b 0 fb din vdd 0 retime_cell",
+        *dco_bench.RETIME_WIRES,
     ]
     for node in RING_NODES:
         lines.append(f"iprobe_{node} 0 {DCO_INSTANCE}.{node} dc 0 ac 0")
@@ -589,6 +612,7 @@ def edge_deck(header, netlist, saves):
     therm = " ".join(f"therm{k}" for k in range(16))
     loads = "\n".join(f"xload{k} therm{k} 0 0 vdd vdd load{k} sky130_fd_sc_hd__buf_1" for k in range(16))
     start = CLOCK_EDGE + START_LEAD
+    retime_wires = "\n".join(dco_bench.RETIME_WIRES)
     return f"""* retime and tdc edges
 .include "{header}"
 .include "{netlist}"
@@ -616,6 +640,7 @@ rstart start_src start_in 100
 xstart start_in 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
 
 {RETIME_INSTANCE} early late sel clk_b helper_en fb din vdd 0 retime_cell
+{retime_wires}
 {TDC_INSTANCE} start fb {therm} vdd 0 tdc
 {loads}
 
@@ -712,45 +737,39 @@ class Run:
 
     def dco_nets(self):
         ports, devices = parse_cell(self.netlist_text, "dco")
-        port_map = dict(zip(ports, ["en", "vbn", "vbp"] + list(dco_bench.code_bits(0, 0))
-                            + ["out", "out_b", "vdda", "0"]))
-        if len(port_map) != len(ports):
-            raise NoiseBenchError("dco ports do not match the bench")
+        bits = list(dco_bench.code_bits(0, 0))
+        port_map = bench_ports("dco", ports, ["en", "vbn", "vbp", *bits, "out", "out_b", "vdd", "vss"],
+                               ["en", "vbn", "vbp", *bits, "out", "out_b", "vdda", "0"])
         inner = stack_nets(ports, devices)
         groups = {node: driver_groups(ports, devices, node) for node in RING_NODES}
         return port_map, inner, groups
 
     # supply and settled cycle
 
-    def supply_decks(self, folder, period, margin):
-        """Deck texts of the runs at vdda = vdd and vdd -/+ one step, each in its own folder."""
-        tstop = dco_bench.ENABLE_DELAY + margin * (START_CYCLES + SETTLE_CYCLES + COUNT_CYCLES + 2) * period
+    def supply_deck(self, folder, period, step_margin, length_margin):
+        """Deck text of the runs at vdda = vdd and vdd -/+ one step, and with the steady current."""
         port_map, inner, groups = self.dco_nets()
         saves = {f"{DCO_INSTANCE}.{node}" for node in RING_NODES}
         for node, node_groups in groups.items():
             for group in node_groups:
                 saves.update(filter(None, (top_name(net, DCO_INSTANCE, port_map)
                                            for net in held_nets(group, node, inner))))
-        decks = []
+        runs = []
         for name, step in SUPPLY_STEPS.items():
             points = FREQUENCY_POINTS if step else JITTER_POINTS
             injected = CHECK_CURRENT if name == "injected" else 0.0
-            run_folder = folder / name
-            run_folder.mkdir(exist_ok=True)
-            for old in run_folder.glob("*.txt"):
-                old.unlink()
-            (run_folder / "kit_cells.spice").write_text((folder / "kit_cells.spice").read_text())
-            text = dco_deck(f"dco {name} run, vdda {self.vdd + step:.3f} V", self.header, self.netlist,
-                            self.band, self.ftw, self.vdd + step, period / (points * margin), tstop,
-                            sorted(saves), injected=injected)
-            decks.append((run_folder, "dco", text))
-        return decks
+            cycles = START_CYCLES + SETTLE_CYCLES + SUPPLY_COUNTS[name] + 2
+            tstop = dco_bench.ENABLE_DELAY + length_margin * cycles * period
+            runs.append((name, step, injected, period / (points * step_margin), tstop))
+        return dco_deck(f"dco at vdda {self.vdd:.3f} V and {SUPPLY_STEP_V * 1e3:g} mV either side", self.header,
+                        self.netlist, self.band, self.ftw, runs, sorted(saves))
 
     def supply_results(self, folder):
         results = {}
         for name, step in SUPPLY_STEPS.items():
-            table = read_table(folder / name / "wave.txt")
-            frequency, edges = settled_frequency(table["time"], table[f"v({DCO_INSTANCE}.ring1)"], self.vdd / 2)
+            table = read_table(folder / f"{name}.txt")
+            frequency, edges = settled_frequency(table["time"], table[f"v({DCO_INSTANCE}.ring1)"], self.vdd / 2,
+                                                 count=SUPPLY_COUNTS[name])
             results[name] = (step, frequency, edges, table)
         return results
 
@@ -775,8 +794,8 @@ class Run:
         tstop = plan[-1][0] + (KICK_SPACING_CYCLES + 0.5) * period
         kicks = [(node, [moment for moment, kicked, _ in plan if kicked == node], charges[node])
                  for node in RING_NODES]
-        deck = dco_deck("dco charge kicks", self.header, self.netlist, self.band, self.ftw, self.vdd,
-                        period / JITTER_POINTS, tstop, [f"{DCO_INSTANCE}.ring1"], kicks)
+        deck = dco_deck("dco charge kicks", self.header, self.netlist, self.band, self.ftw,
+                        [("wave", 0.0, 0.0, period / JITTER_POINTS, tstop)], [f"{DCO_INSTANCE}.ring1"], kicks)
         simulate.run_ngspice(folder, "kicks", deck)
         table = read_table(folder / "wave.txt")
         edges = rising_edges(table["time"], table[f"v({DCO_INSTANCE}.ring1)"], self.vdd / 2)
@@ -825,10 +844,11 @@ class Run:
         """Cells on the edge paths, and every net of theirs to be saved."""
         retime_ports, retime_devices = parse_cell(self.netlist_text, "retime_cell")
         tdc_ports, tdc_devices = parse_cell(self.netlist_text, "tdc")
-        retime_map = dict(zip(retime_ports, ["early", "late", "sel", "clk_b", "helper_en", "fb", "din", "vdd", "0"]))
-        tdc_map = dict(zip(tdc_ports, ["start", "fb"] + [f"therm{k}" for k in range(16)] + ["vdd", "0"]))
-        if len(retime_map) != len(retime_ports) or len(tdc_map) != len(tdc_ports):
-            raise NoiseBenchError("retime or tdc ports do not match the bench")
+        retime_nets = ["early", "late", "sel", "clk_b", "helper_en", "fb", "din", "vdd"]
+        retime_map = bench_ports("retime_cell", retime_ports, retime_nets + ["vss"], retime_nets + ["0"])
+        therm = [f"therm{k}" for k in range(16)]
+        tdc_map = bench_ports("tdc", tdc_ports, ["start", "stop", *therm, "vdd", "vss"],
+                              ["start", "fb", *therm, "vdd", "0"])
         retime_rails = ("vdd", "vss") + tuple(sorted(power_nets(retime_ports, retime_devices)))
         cells = {
             "retime": (RETIME_INSTANCE, retime_ports, retime_devices, retime_map, RETIME_PATH, retime_rails,
@@ -917,14 +937,14 @@ def measure(header, netlist, workdir, band, ftw):
       stage_jitter_s        {path.node: seconds} of each stage behind the two jitter figures
     """
     run = Run(header, netlist, workdir, band, ftw)
-    period_guess, margin = corner_period(run.header_text, run.band, run.ftw)
+    period_guess, step_margin, length_margin = corner_period(run.header_text, run.band, run.ftw)
 
     # supply runs, and the retime and tdc edges beside them
     folder = run.subfolder("supply")
     edges_folder = run.subfolder("edges")
     cells, edge_saves = run.edge_setup()
-    run_decks(run.supply_decks(folder, period_guess, margin)
-              + [(edges_folder, "edges", edge_deck(run.header, run.netlist, edge_saves))])
+    run_decks([(folder, "dco", run.supply_deck(folder, period_guess, step_margin, length_margin)),
+               (edges_folder, "edges", edge_deck(run.header, run.netlist, edge_saves))])
     supply = run.supply_results(folder)
     _, frequency, nominal_edges, nominal = supply["nominal"]
     period = 1 / frequency
@@ -970,12 +990,12 @@ def measure(header, netlist, workdir, band, ftw):
     dco_copies, dco_index, bias_phases = run.dco_copies(nominal, nominal_edges, period)
     edge_table = read_table(edges_folder / "edges.txt")
     edge_copies, timing = run.edge_copies(edge_table, cells)
-    logs = run_decks([(noise_folder, "dco_noise", noise_deck("dco device noise", run.header, dco_copies)),
-                      (noise_folder, "edge_noise", noise_deck("retime and tdc device noise", run.header, edge_copies))])
-    currents = log_currents(logs[1])
+    log = simulate.run_ngspice(noise_folder, "device_noise",
+                               noise_deck("dco, retime and tdc device noise", run.header, dco_copies + edge_copies))
+    currents = log_currents(log)
     missing = [name for name, *_ in edge_copies if name not in currents]
     if missing:
-        raise NoiseBenchError(f"edge_noise.log gives no current of {', '.join(missing)}")
+        raise NoiseBenchError(f"device_noise.log gives no current of {', '.join(missing)}")
     names = [copy[0] for copy in dco_copies] + [copy[0] for copy in edge_copies]
     spectra = run.spectra(noise_folder, names)
 

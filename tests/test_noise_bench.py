@@ -362,3 +362,51 @@ def test_figures_of_refuses_a_short_table():
     del entry["tdc_jitter_s"]
     with pytest.raises(KeyError):
         bench.figures_of(entry)
+
+
+def test_extracted_stage_keeps_its_driver_groups():
+    # the wire capacitors on the stack node must not split the nmos stack
+    ports, devices = bench.parse_cell((CASES / "noise_cells_extracted.spice").read_text(), "stage")
+    assert ports == ["en", "in", "out", "line", "vdd", "vss"]
+    assert bench.stack_nets(ports, devices) == {"net_1p2_0p4"}
+    groups = bench.driver_groups(ports, devices, "out")
+    assert sorted(sorted(device.name for device in group) for group in groups) == [["x0"], ["x1"], ["x2", "x3"]]
+
+
+def test_ground_and_ports_of_an_extracted_cell():
+    port_map = {"fb": "fb", "vss": "0"}
+    assert bench.top_name("0", "xretime", port_map) is None
+    assert bench.top_name("vss", "xretime", port_map) is None
+    assert bench.top_name("net_1p2_0p4", "xretime", port_map) == "xretime.net_1p2_0p4"
+    assert bench.bench_ports("stage", ["a", "vss"], ["a", "vss"], ["x", "0"]) == {"a": "x", "vss": "0"}
+    with pytest.raises(bench.NoiseBenchError, match="ports"):
+        bench.bench_ports("stage", ["vss", "a"], ["a", "vss"], ["x", "0"])
+
+
+@pytest.mark.parametrize("garble", [
+    ("X8 next out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15", "M8 next out vss vss nmos w=1 l=0.15"),
+    ("X8 next out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15", "X8 w=1 l=0.15"),
+    ("Rfloat0 net_3p1_2p0 0 1e15", ".include parasitics.spice"),
+    (".ends stage", ""),
+])
+def test_extracted_cell_that_cannot_be_read_fails(garble):
+    text = (CASES / "noise_cells_extracted.spice").read_text().replace(*garble)
+    with pytest.raises(bench.NoiseBenchError):
+        bench.parse_cell(text, "stage")
+
+
+def test_dco_deck_runs_each_supply_case(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    runs = [("nominal", 0.0, 0.0, 6e-12, 40e-9), ("low", -0.01, 0.0, 12e-12, 40e-9), ("injected", 0.0, 1e-5, 6e-12, 40e-9)]
+    deck = bench.dco_deck("trial", header, "cells.spice", 14, 187, runs, ["xdco.ring1"])
+    control = deck[deck.index(".control"):].splitlines()
+    trans = [index for index, line in enumerate(control) if line.startswith("tran ")]
+    assert len(trans) == 3
+    low = control[trans[0] + 3:trans[1] + 3]
+    assert "alter vstep dc=-0.01" in low and "alter iinject_ring2 dc=0" in low
+    assert control[trans[1]].startswith("tran 3e-12 4e-08 0 1.2e-11 uic")
+    assert "wrdata low.txt v(xdco.ring1)" in low
+    injected = control[trans[1] + 3:]
+    assert "alter vstep dc=0" in injected and "alter iinject_ring3 dc=1e-05" in injected
+    assert "vstep vdda vdda_set dc 0" in deck and "cw_fb fb 0 10f ; wire estimate, 100 um to the tdc" in deck
