@@ -4,10 +4,15 @@
 * from the DCO bench at the corner. Each output leaves through a kit clock buffer, so the
 * transistor loads see a real edge.
 .subckt dco_beh en vbn vbp band0 band1 band2 band3 ftw0 ftw1 ftw2 ftw3 ftw4 ftw5 ftw6 ftw7 ftw8 out out_b vdd vss
-* the control is linear in the pin voltages, so it stays continuous while a bit switches
-bcode code vss v = (v(ftw0,vss) + 2*v(ftw1,vss) + 4*v(ftw2,vss) + 8*v(ftw3,vss) + 16*v(ftw4,vss)
-+ + 32*v(ftw5,vss) + 64*v(ftw6,vss) + 128*v(ftw7,vss) + 256*v(ftw8,vss)
-+ + 512*v(band0,vss) + 1024*v(band1,vss) + 2048*v(band2,vss) + 4096*v(band3,vss)) / v(vdd,vss)
+* Each pin is read as a bit against half of vdda with a steep but smooth step. A control
+* linear in the pin voltages would scale the code by vddd over vdda, and with band 14 a
+* difference of 0.1% between the supplies moves it by 7 fine-word LSB.
+.func level(x) {0.5 + 0.5 * tanh(40 * (x - 0.5))}
+bcode code vss v = level(v(ftw0,vss)/v(vdd,vss)) + 2*level(v(ftw1,vss)/v(vdd,vss)) + 4*level(v(ftw2,vss)/v(vdd,vss))
++ + 8*level(v(ftw3,vss)/v(vdd,vss)) + 16*level(v(ftw4,vss)/v(vdd,vss)) + 32*level(v(ftw5,vss)/v(vdd,vss))
++ + 64*level(v(ftw6,vss)/v(vdd,vss)) + 128*level(v(ftw7,vss)/v(vdd,vss)) + 256*level(v(ftw8,vss)/v(vdd,vss))
++ + 512*level(v(band0,vss)/v(vdd,vss)) + 1024*level(v(band1,vss)/v(vdd,vss)) + 2048*level(v(band2,vss)/v(vdd,vss))
++ + 4096*level(v(band3,vss)/v(vdd,vss))
 aoscillator code clock dco_fit
 aenable [en] [enabled] from_rails
 agate [clock enabled] running gate

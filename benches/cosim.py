@@ -18,12 +18,14 @@ OUTPUTS = (
 )
 PARAMETERS = ("BAND", "FTW_INIT", "DTC_CODE", "N_DIV", "KP", "KI", "SAT")
 
-# loop_top carries the whole logic and the behavioural divider of the settling run, and reads
-# its register writes from a file in the run folder
-LOGIC_INPUTS = (INPUTS + ["din"] + [f"cnt{i}" for i in range(12)]
-                + ["divider_in", "divider_rst"] + [f"divider_n{i}" for i in range(5)]
-                + ["divider_slip", "divider_slip_dir"])
+# loop_top carries the whole logic and the behavioural divider of the cold-start run, and reads
+# its register writes from a file in the run folder. settle_top carries loop_ctrl and the same
+# divider.
+DIVIDER_INPUTS = ["divider_in", "divider_rst"] + [f"divider_n{i}" for i in range(5)] + ["divider_slip",
+                                                                                        "divider_slip_dir"]
+LOGIC_INPUTS = INPUTS + ["din"] + [f"cnt{i}" for i in range(12)] + DIVIDER_INPUTS
 LOGIC_OUTPUTS = OUTPUTS + ["divider_out"]
+SETTLE_INPUTS = INPUTS + DIVIDER_INPUTS
 WRITES_FILE = "register_writes.hex"
 
 # bridge timing
@@ -53,6 +55,15 @@ def build_logic(workdir, params):
         raise ValueError(f"unknown loop_ctrl parameters: {sorted(unknown)}")
     sources = [ROOT / "rtl" / name for name in ("loop_filter.sv", "lock_detect.sv", "loop_ctrl.sv")]
     return compile_top(workdir, "loop_ctrl", sources, params)
+
+
+def build_settle_logic(workdir, params):
+    """Compile settle_top, loop_ctrl beside the behavioural divider, with the given presets."""
+    unknown = set(params) - set(PARAMETERS)
+    if unknown:
+        raise ValueError(f"unknown settle_top parameters: {sorted(unknown)}")
+    sources = [ROOT / "rtl" / name for name in ("loop_filter.sv", "lock_detect.sv", "loop_ctrl.sv")]
+    return compile_top(workdir, "settle_top", sources + [HERE / "loop_top.sv"], params)
 
 
 def build_whole_logic(workdir, writes):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Closed loop at N = 16: the settling run and ten reference cycles on transistors, or the whole
-transistor loop with METSYNC_LOOP=whole."""
+"""Closed loop at N = 16: the settling run and ten reference cycles on transistors, the same
+with the settling run from a cold start (METSYNC_LOOP=cold-start), or the whole transistor loop
+(METSYNC_LOOP=whole)."""
 
 import os
 import re
@@ -48,8 +49,14 @@ OPEN_LOOP_SPAN = 30e-9
 PRE_REF_DELAY = 1e-9
 TMAX = 25e-12
 
-# settling run, long enough for the relock budget and 20 locked cycles
-SETTLE_CYCLES = 400
+# The settling run starts from preset codes with a phase error of four TDC steps. At 2 to
+# 2.8 MHz of loop bandwidth that settles within five cycles, the lock flag takes 16 more and
+# lock is then held for 23, so 80 cycles leave room for a slow start.
+SETTLE_PHASE_STEPS = 4
+SETTLE_LIMIT_CYCLES = 80
+SETTLE_HOLD_CYCLES = 23
+# cold start from reset: the relock budget and 20 locked cycles
+COLD_START_CYCLES = 400
 LOCK_WATCH = 1e-6
 # no ring is simulated, so the time step follows the edges of the transistor blocks
 SETTLE_TMAX = 200e-12
@@ -58,9 +65,9 @@ DIVIDER_COSIM_DELAY = 1e-12
 DIVIDER_EDGE = 20e-12
 DIVIDER_LEAST_DELAY = 1e-12
 DIVIDER_BUFFER = "sky130_fd_sc_hd__buf_2"
-# The clock bridge takes a DCO edge at the first time point past its threshold, 23 ps after
-# the crossing at tt and 28 ps at ss_hot, so 25 ps is added to the output path.
-DIVIDER_SAMPLING = 25e-12
+# The clock bridge takes a DCO edge at the first time point past its threshold, 37 ps after
+# the crossing at tt with the settling run's options, so that much is added to the output path.
+DIVIDER_SAMPLING = 37e-12
 
 # whole transistor loop
 WHOLE_SETTLE_CYCLES = 75
@@ -69,8 +76,19 @@ LOCK_CYCLES = 20
 DIN_WINDOW = 0.4
 PLACEMENT_RUNS = 2
 
-# At default tolerances the ten-cycle run at tt took more than 15 times as long.
 LOOSE = "bypass=1 reltol=5e-3 abstol=1e-10 vntol=1e-5"
+# The ten-cycle run keeps default tolerances. With LOOSE the DCO at tt ran 0.08% slower than
+# at default tolerances and its frequency at one word moved by up to 0.8 MHz from one reference
+# cycle to the next, which set most of the step error. Their operating point fails, so a LOOSE
+# run writes the node voltages just after it and the run starts from those.
+STEP_OPTIONS = ""
+SNAPSHOT_TIME = 1e-12
+START_FILE = "start.ic"
+# XSPICE cuts trtol to 1 wherever an A device is present. With 2 the settling run at tt took
+# 0.63 of the CPU time a cycle, settled to the same word and held lock within 1.4 TDC steps.
+# With 7 the TDC misread the first phase error and the behavioural oscillator's frequency
+# wandered by 0.3 MHz from cycle to cycle.
+SETTLE_OPTIONS = LOOSE + " xtrtol=2"
 
 # the logic's tracking gains, normalised
 ALPHA = logic.RESET["GAIN_P"] / 256
@@ -223,22 +241,28 @@ def control_nodes():
 
 
 def loop_deck(workdir, header, netlist, logic, ref_first, stop, ic_lines, probes, behavioural=None,
-              options=LOOSE, tmax=TMAX, divider_delay=None, divider_path=None, hold=None):
+              options=LOOSE, tmax=TMAX, divider_delay=None, divider_path=None, hold=None, watch=LOCK_WATCH,
+              snapshot=None, initial=None, name="loop"):
     """The loop deck.
 
-    logic is (image, whole): loop_ctrl, or loop_top with the whole logic and the behavioural
-    divider. behavioural holds the .model line of dco_fit, which puts the behavioural
-    oscillator in place of the DCO, and then the divider in loop_top stands in for its block
-    with its clock delayed so that div_out follows a DCO edge by divider_delay, of which
-    divider_path is spent in its output bridge and buffer. With hold,
-    the run ends that long after the lock flag rises, or at stop.
+    logic is (image, top): loop_ctrl alone ("ctrl"), settle_top with loop_ctrl and the
+    behavioural divider ("settle"), or loop_top with the whole logic and that divider
+    ("whole"). behavioural holds the .model line of dco_fit, which puts the behavioural
+    oscillator in place of the DCO, and then the divider in the logic's top stands in for
+    its block with its clock delayed so that div_out follows a DCO edge by divider_delay, of
+    which divider_path is spent in its output bridge and buffer. With hold, the run ends
+    that long after the lock flag rises past watch, or at stop. With snapshot, the run writes
+    its node voltages at that time to START_FILE and ends. With initial, the run starts from
+    the node voltages in that file instead of an operating point.
     """
     workdir = Path(workdir)
-    image, whole = logic
+    image, top = logic
+    if top not in ("ctrl", "settle", "whole"):
+        raise LoopError(f"unknown logic top {top!r}")
+    if (top != "ctrl") != bool(behavioural):
+        raise LoopError("the behavioural oscillator and divider go together")
     cell = {name: name for name in CELLS}
     if behavioural:
-        if not whole:
-            raise LoopError("the behavioural divider needs the whole logic")
         cell["dco"] = "dco_beh"
     controls = control_nodes()
     bridged = {name: f"logic_{name}" for name in controls}
@@ -246,17 +270,18 @@ def loop_deck(workdir, header, netlist, logic, ref_first, stop, ic_lines, probes
     inputs.update({f"therm{i}": f"therm{i}" for i in range(16)})
     names, outputs, delay = cosim.INPUTS, cosim.OUTPUTS, cosim.CLOCK_TO_OUT
     input_delays, output_edges = {}, {}
-    if whole:
-        inputs["din"] = "din"
-        inputs.update({f"cnt{i}": f"cnt{i}" for i in range(12)})
+    if top != "ctrl":
         inputs.update({"divider_in": "dco_out", "divider_rst": "div_rst", "divider_slip": "slip",
                        "divider_slip_dir": "slip_dir"})
         inputs.update({f"divider_n{i}": f"n{i}" for i in range(5)})
         bridged["divider_out"] = "divider_drive"
-        names, outputs, delay = cosim.LOGIC_INPUTS, cosim.LOGIC_OUTPUTS, f"{DIVIDER_COSIM_DELAY:.3g}"
-        if behavioural:
-            input_delays["divider_in"] = divider_clock_delay(divider_delay, divider_path)
-            output_edges["divider_out"] = DIVIDER_EDGE
+        names, outputs, delay = cosim.SETTLE_INPUTS, cosim.LOGIC_OUTPUTS, f"{DIVIDER_COSIM_DELAY:.3g}"
+        input_delays["divider_in"] = divider_clock_delay(divider_delay, divider_path)
+        output_edges["divider_out"] = DIVIDER_EDGE
+    if top == "whole":
+        inputs["din"] = "din"
+        inputs.update({f"cnt{i}": f"cnt{i}" for i in range(12)})
+        names = cosim.LOGIC_INPUTS
 
     divider = ("xdivider dco_out div_rst " + " ".join(f"n{i}" for i in range(5))
                + " slip slip_dir div_out vddd vss_chip divider")
@@ -299,19 +324,25 @@ def loop_deck(workdir, header, netlist, logic, ref_first, stop, ic_lines, probes
         "xcounter dco_out cnt_win cnt_clr " + " ".join(f"cnt{i}" for i in range(12)) + " vddd vss_chip " + cell["counter"],
         "xdtc div_out " + " ".join(f"code{i}" for i in range(5)) + " early late vddd vss_chip " + cell["dtc"],
         "xretime early late code4 dco_out_b helper_en fb din vddd vss_chip " + cell["retime_cell"],
+        "* wire estimates, fb 100 um to the tdc and din 150 um to the logic",
+        "cw_fb fb vss_chip 10f",
+        "cw_din din vss_chip 15f",
         "xtdc ref fb " + " ".join(f"therm{i}" for i in range(16)) + " vddd vss_chip " + cell["tdc"],
         "",
         "* logic input pins",
     ]
     loads = [f"therm{i}" for i in range(16)] + [f"cnt{i}" for i in range(12)] + ["din", "locked"]
     lines += [f"cpin_{node} {node} vss_chip {LOGIC_PIN_CAP}" for node in loads]
-    lines += ["", *ic_lines, ".save " + " ".join(probes), "", ".control", "set num_threads=1", "set wr_singlescale",
+    starts = [f'.include "{Path(initial).resolve()}"'] if initial else ic_lines
+    lines += ["", *starts, ".save " + " ".join(probes), "", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=12"]
     if hold:
-        # the lock flag is watched only from LOCK_WATCH on, because the logic's outputs
-        # start at half the supply
-        lines.append(f"stop when time > {LOCK_WATCH:.6g}")
-    lines.append(f"tran {tmax / 5:.3g} {stop:.6g} 0 {tmax:.3g}")
+        # the lock flag is watched only from watch on, because the logic's outputs start at
+        # half the supply
+        lines.append(f"stop when time > {watch:.6g}")
+    if snapshot:
+        lines.append(f"stop when time > {snapshot:.3g}")
+    lines.append(f"tran {tmax / 5:.3g} {stop:.6g} 0 {tmax:.3g}" + (" uic" if initial else ""))
     if hold:
         lines += [
             "delete all",
@@ -325,8 +356,11 @@ def loop_deck(workdir, header, netlist, logic, ref_first, stop, ic_lines, probes
             "resume",
             "end",
         ]
-    lines += ["wrdata waves.txt " + " ".join(probes), "rusage all", "quit", ".endc", ".end", ""]
-    deck = workdir / "loop.sp"
+    if snapshot:
+        lines += [f"wrnodev {START_FILE}", "quit", ".endc", ".end", ""]
+    else:
+        lines += ["wrdata waves.txt " + " ".join(probes), "rusage all", "quit", ".endc", ".end", ""]
+    deck = workdir / f"{name}.sp"
     deck.write_text("\n".join(lines))
     return deck
 
@@ -379,10 +413,10 @@ def log_failed(text):
     return bool(simulate.FAILURE.search(STOP_MESSAGE.sub("", TIME_REVERSAL.sub("", text))))
 
 
-def run_ngspice(deck, probes):
-    """Run a deck and return its waveforms and the CPU seconds it took."""
+def run_ngspice(deck, probes, output="waves.txt"):
+    """Run a deck and return its waveforms, or None without probes, and the CPU seconds it took."""
     log = deck.with_suffix(".log")
-    waves = deck.parent / "waves.txt"
+    waves = deck.parent / output
     waves.unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
@@ -399,6 +433,8 @@ def run_ngspice(deck, probes):
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     if reversals:
         print(f"{deck.parent.name}: {reversals} time reversals in the co-simulation", file=sys.stderr)
+    if not probes:
+        return None, seconds
     return measure.read_waveforms(waves, columns=probes, merge_repeats=True), seconds
 
 
@@ -427,13 +463,50 @@ def measure_blocks(header, netlist, workdir, note):
 
     tdc = tdc_bench.measure_tdc(header, netlist, workdir / "tdc")
     step, offset = tdc["tdc_step_ps"] * 1e-12, tdc["tdc_offset_ps"] * 1e-12
-    note(f"tdc bench: step {step * 1e12:.2f} ps, offset {offset * 1e12:.2f} ps")
+    thresholds = sweep_thresholds(workdir / "tdc")
+    note(f"tdc bench: step {step * 1e12:.2f} ps, offset {offset * 1e12:.2f} ps, thresholds in steps "
+         + " ".join(f"{(threshold - offset) / step:+.2f}" for threshold in thresholds))
     dtc_delays = np.array(retime_bench.measure_dtc(header, netlist, workdir / "dtc")) * 1e-12
     return {
         "band_ends_mhz": band_ends, "band": band, "fine_mhz": list(zip(FINE_WORDS, fine)),
         "word": word, "gain_hz": gain_mhz * 1e6, "tdc_step": step, "tdc_offset": offset,
+        "tdc_thresholds": thresholds,
         "dtc_delays": dtc_delays,
     }
+
+
+def code_thresholds(delays, codes, bits=16):
+    """Delay at which the ones count first reaches each of 1 to bits, from a sweep.
+
+    Each threshold lies midway between the longest delay read below it and the shortest read
+    at or above it. Thresholds that fall between the same two delays share that gap evenly.
+    """
+    delays = np.asarray(delays, dtype=float)
+    codes = np.asarray(codes)
+    if delays.ndim != 1 or delays.shape != codes.shape or len(delays) < 2:
+        raise LoopError("tdc sweep: delays and codes must be matching vectors")
+    order = np.argsort(delays)
+    delays, codes = delays[order], codes[order]
+    if np.any(np.diff(codes) < 0):
+        raise LoopError("tdc sweep: the code falls as the delay grows")
+    if codes[0] != 0 or codes[-1] != bits:
+        raise LoopError(f"tdc sweep does not run from code 0 to code {bits}")
+    thresholds = []
+    for count in range(1, bits + 1):
+        above = int(np.argmax(codes >= count))
+        low, high = delays[above - 1], delays[above]
+        shared = [k for k in range(1, bits + 1) if codes[above - 1] < k <= codes[above]]
+        thresholds.append(low + (high - low) * (shared.index(count) + 1) / (len(shared) + 1))
+    return thresholds
+
+
+def sweep_thresholds(workdir):
+    """The TDC thresholds in seconds from the sweep that tdc_bench.measure_tdc left in workdir."""
+    table = tdc_bench.read_table(Path(workdir) / "tdc_sweep.txt")
+    sweep = tdc_bench.sweep_delays()
+    delays = np.concatenate((sweep[:tdc_bench.WARMUP_CYCLES], sweep))
+    codes = tdc_bench.read_codes(table, delays)[tdc_bench.WARMUP_CYCLES:]
+    return [threshold * 1e-12 for threshold in code_thresholds(sweep, codes)]
 
 
 def divider_delays(header, netlist, workdir):
@@ -444,7 +517,8 @@ def divider_delays(header, netlist, workdir):
     simulate.copy_kit_cells(divider_bench.KIT_CELLS, workdir)
     plan = divider_bench.Plan()
     plan.fast_section()
-    plan.slip_section()
+    # the launch delays come from the fast section alone, so the deck ends there
+    plan.slip_stop = plan.t
     simulate.run_ngspice(workdir, "divider", divider_bench.deck(Path(header).resolve(), Path(netlist).resolve(), vdd, plan))
     waves = measure.read_waveforms(workdir / "divider.txt", ["v(clk)", "v(out)"])
     clock = measure.edge_times(waves["time"], waves["v(clk)"], vdd / 2)
@@ -464,21 +538,33 @@ def ic_lines(vdd):
     return [f".ic v({node})={vdd if level else 0}" for node, level in DCO_START]
 
 
-def transistor_run(workdir, header, netlist, params, ref_first, stop, vdd, options=LOOSE):
+def transistor_run(workdir, header, netlist, params, ref_first, stop, vdd, options=LOOSE, probes=PROBES,
+                   start_options=None):
+    """A loop run with loop_ctrl. With start_options, a first run with those options finds the
+    operating point and writes the node voltages just after it, and the run itself starts from
+    them, because the operating point fails at default tolerances."""
     workdir.mkdir(parents=True, exist_ok=True)
     simulate.copy_kit_cells(KIT_CELLS, workdir)
     image = cosim.build_logic(workdir, params)
-    deck = loop_deck(workdir, header, netlist, (image, False), ref_first, stop, ic_lines(vdd), PROBES,
-                     options=options)
-    return run_ngspice(deck, PROBES)
+    logic = (image, "ctrl")
+    initial, start_seconds = None, 0.0
+    if start_options is not None:
+        start = loop_deck(workdir, header, netlist, logic, ref_first, stop, ic_lines(vdd), probes,
+                          options=start_options, snapshot=SNAPSHOT_TIME, name="start")
+        _, start_seconds = run_ngspice(start, None, output=START_FILE)
+        initial = workdir / START_FILE
+    deck = loop_deck(workdir, header, netlist, logic, ref_first, stop, ic_lines(vdd), probes, options=options,
+                     initial=initial)
+    waves, seconds = run_ngspice(deck, probes)
+    return waves, seconds + start_seconds
 
 
-def open_loop(workdir, header, netlist, params, ref_delay, vdd):
+def open_loop(workdir, header, netlist, params, ref_delay, vdd, options=STEP_OPTIONS):
     """DCO frequency after settling, first fb edge and reference buffer delay of an open-loop run."""
     open_params = dict(params, KP=0, KI=0)
     ref_first = first_reference_edge(ref_delay)
     waves, seconds = transistor_run(workdir, header, netlist, open_params, ref_first,
-                                    RESET_RELEASE + OPEN_LOOP_SPAN, vdd)
+                                    RESET_RELEASE + OPEN_LOOP_SPAN, vdd, options, start_options=LOOSE)
     frequency = measure.settled_frequency(edges(waves, "v(dco_out)", vdd), 0.0, SETTLE_DCO_CYCLES,
                                           FREQUENCY_DCO_CYCLES)
     first_fb = after_reset(edges(waves, "v(fb)", vdd), least=1)[0]
@@ -486,7 +572,7 @@ def open_loop(workdir, header, netlist, params, ref_delay, vdd):
     return frequency, first_fb, buffer_delay, seconds
 
 
-def ten_cycles(workdir, header, netlist, codes, blocks, vdd, note, options=LOOSE):
+def ten_cycles(workdir, header, netlist, codes, blocks, vdd, note, options=STEP_OPTIONS):
     """Ten reference cycles on transistors from the settled codes, with a four-step phase error."""
     band, word, code = codes
     step, offset = blocks["tdc_step"], blocks["tdc_offset"]
@@ -498,7 +584,7 @@ def ten_cycles(workdir, header, netlist, codes, blocks, vdd, note, options=LOOSE
     # corrected frequency to place the reference. A second open-loop run at the corrected word
     # moved that edge by 2 ps against the prediction at tt.
     frequency, first_fb, buffer_delay, seconds = open_loop(workdir / "open", header, netlist, params,
-                                                           PRE_REF_DELAY, vdd)
+                                                           PRE_REF_DELAY, vdd, options)
     cpu += seconds
     corrected = corrected_word(word, frequency, blocks["gain_hz"])
     expected = frequency + (corrected - word) * blocks["gain_hz"]
@@ -510,15 +596,29 @@ def ten_cycles(workdir, header, netlist, codes, blocks, vdd, note, options=LOOSE
     # the filter first acts on the reading of the second reference edge after reset
     ref_first = first_reference_edge(ref_delay)
     start = ref_first + (START_CYCLES - 1) * T_REF
-    stop = start + (STEP_CYCLES + 0.5) * T_REF + offset + 1e-9
-    waves, seconds = transistor_run(workdir / "step", header, netlist, params, ref_first, stop, vdd, options)
+    # the last judged edge needs half a period past it, the reference buffer and a DCO period
+    stop = start + (STEP_CYCLES + 0.5) * T_REF + offset + 3e-9
+    waves, seconds = transistor_run(workdir / "step", header, netlist, params, ref_first, stop, vdd, options,
+                                    STEP_PROBES, start_options=LOOSE)
     cpu += seconds
     note(f"ten-cycle run CPU time {seconds:.0f} s, with the open-loop runs {cpu:.0f} s")
 
     ref = edges(waves, "v(ref)", vdd)
     fb = edges(waves, "v(fb)", vdd)
     dco = edges(waves, "v(dco_out)", vdd)
+
+    # The model's oscillator starts at the frequency that the transistor DCO holds at the
+    # preset word in this run, read before the first word from the filter reaches it. The
+    # open-loop prediction was 0.16 to 0.26 MHz off, which the loop cannot remove within ten
+    # cycles.
+    held_frequency = measure.settled_frequency(dco, 0.0, SETTLE_DCO_CYCLES, FREQUENCY_DCO_CYCLES, end=start + T_REF)
+    note(f"dco at fine word {corrected} before the filter acts: {held_frequency / 1e6:.3f} MHz, "
+         f"{(held_frequency - frequency) / blocks['gain_hz']:+.2f} LSB from the open-loop prediction")
     passed, details = measure.step_check(ref, fb, dco, N, step, offset, start + buffer_delay, STEP_CYCLES)
+    readings = [word_at(waves, "therm", 16, edge + T_REF / 2, vdd) for edge in details["ref_times"]]
+    words = [word_at(waves, "ftw", 9, edge + T_REF / 4, vdd) for edge in details["ref_times"]]
+    note("ten-cycle run TDC errors " + " ".join(f"{bin(reading).count('1') - 8:+d}" for reading in readings)
+         + ", fine words " + " ".join(map(str, words)))
     t0 = details["ref_times"][0]
     t1 = t0 + STEP_CYCLES * T_REF
     power = measure.average_power(waves["time"], [waves["i(vboard_vdda)"], waves["i(vboard_vddd)"]],
@@ -526,7 +626,7 @@ def ten_cycles(workdir, header, netlist, codes, blocks, vdd, note, options=LOOSE
     spur = measure.reference_spur(edges(waves, "v(clk_out)", vdd), F_REF, t0, t1)
     return {"passed": passed, "details": details, "power": power, "spur": spur, "plant": plant,
             "kp": kp, "ki": ki, "word": corrected, "cpu": cpu, "waves": workdir / "step" / "waves.txt",
-            "start": start, "frequency": frequency, "clock_to_fb": clock_to_fb(waves, vdd)}
+            "start": start, "frequency": held_frequency, "clock_to_fb": clock_to_fb(waves, vdd)}
 
 
 # settling run: behavioural oscillator and divider, the other blocks on transistors, the whole logic
@@ -577,46 +677,130 @@ def word_at(waves, prefix, width, when, vdd):
     return sum(int(bit) << position for position, bit in enumerate(bits))
 
 
+STEP_PROBES = PROBES + tuple(f"v(therm{i})" for i in range(16)) + tuple(f"v(ftw{i})" for i in range(9))
 SETTLE_PROBES = PROBES + tuple(f"v(ftw{i})" for i in range(9)) + tuple(f"v(band{i})" for i in range(4)) \
-    + tuple(f"v(code{i})" for i in range(5)) + ("v(locked)", "v(helper_en)")
+    + tuple(f"v(code{i})" for i in range(5)) + ("v(locked)", "v(helper_en)", "v(vdda)", "v(vddd)")
 
 
-def settling_run(workdir, header, netlist, blocks, divider, vdd, note):
-    """Settle the loop from an N write and return (held lock, (band, ftw, dtc_code), details)."""
-    workdir.mkdir(parents=True, exist_ok=True)
+def behavioural_run(workdir, header, netlist, logic, models, divider_delay, path, ref_first, stop, hold=None,
+                    watch=LOCK_WATCH):
     simulate.copy_kit_cells(KIT_CELLS, workdir)
-    writes = register_writes(blocks, logic_model())
-    image = cosim.build_whole_logic(workdir, writes)
+    deck = loop_deck(workdir, header, netlist, logic, ref_first, stop, [], SETTLE_PROBES, models,
+                     options=SETTLE_OPTIONS, tmax=SETTLE_TMAX, divider_delay=divider_delay, divider_path=path,
+                     hold=hold, watch=watch)
+    return run_ngspice(deck, SETTLE_PROBES)
+
+
+def settled_word(waves, ref, vdd, cycles=LOCK_CYCLES):
+    """The fine word held after each of the last reference edges, averaged and rounded."""
+    words = [word_at(waves, "ftw", 9, edge + T_REF / 4, vdd) for edge in ref[-cycles:]]
+    return int(round(np.mean(words)))
+
+
+def first_fb_at_code(waves, blocks, code, vdd):
+    """The first fb edge after reset with the DTC at code, from an open-loop run at code 0.
+
+    The retiming flop takes the first clk_b edge after the delayed divided edge. A code placed
+    by the calibration rule leaves that edge far from both neighbouring clk_b edges, so the
+    flop's setup time does not change the choice, which is checked against a fifth of a period.
+    """
+    divided = after_reset(edges(waves, "v(div_out)", vdd), least=1)[0]
+    sampling = edges(waves, "v(dco_out_b)", vdd)
+    period = float(np.median(np.diff(sampling)))
+    fb = after_reset(edges(waves, "v(fb)", vdd), least=1)[0]
+    delay = fb - sampling[np.searchsorted(sampling, fb) - 1]
+    delayed = divided + blocks["dtc_delays"][code]
+    index = np.searchsorted(sampling, delayed)
+    if index == 0 or index >= len(sampling):
+        raise LoopError(f"no clk_b edges around the delayed divided edge at code {code}")
+    margin = min(sampling[index] - delayed, delayed - sampling[index - 1])
+    if margin < period / 5:
+        raise LoopError(f"the delayed divided edge at code {code} lies {margin * 1e12:.0f} ps from a clk_b edge")
+    return float(sampling[index] + delay)
+
+
+def preset_start(workdir, header, netlist, blocks, models, divider_delay, path, vdd, note):
+    """(dtc code, first reference edge, CPU seconds) of the settling run, from an open-loop run of
+    its deck at code 0.
+
+    The run gives the behavioural oscillator's frequency at the preset word and the code that
+    the calibration rule takes from its edges, and the reference is placed so that the first
+    fb edge at that code lags it by SETTLE_PHASE_STEPS TDC steps.
+    """
+    params = {"BAND": blocks["band"], "FTW_INIT": blocks["word"], "DTC_CODE": 0, "N_DIV": N, "KP": 0, "KI": 0,
+              "SAT": SAT_STEPS}
+    ref_first = first_reference_edge(PRE_REF_DELAY)
+    image = cosim.build_settle_logic(workdir / "open", params)
+    waves, seconds = behavioural_run(workdir / "open", header, netlist, (image, "settle"), models, divider_delay,
+                                     path, ref_first, RESET_RELEASE + OPEN_LOOP_SPAN)
+    frequency = measure.settled_frequency(edges(waves, "v(dco_out)", vdd), 0.0, SETTLE_DCO_CYCLES,
+                                          FREQUENCY_DCO_CYCLES)
+    supplies = [float(np.mean(waves[f"v({rail})"][waves["time"] > RESET_RELEASE])) for rail in ("vdda", "vddd")]
+    code, din = predicted_code(waves, blocks, vdd, least=1)
+    first_fb = first_fb_at_code(waves, blocks, code, vdd)
+    buffer_delay = edges(waves, "v(ref)", vdd)[0] - ref_first
+    delay = reference_delay(first_fb, blocks["tdc_offset"], blocks["tdc_step"], buffer_delay, SETTLE_PHASE_STEPS)
+    note(f"behavioural oscillator at band {blocks['band']}, fine word {blocks['word']}: {frequency / 1e6:.3f} MHz, "
+         f"vdda {supplies[0]:.4f} V, vddd {supplies[1]:.4f} V; dtc code {code} from predicted readings "
+         f"{''.join(map(str, din))}; open-loop run CPU time {seconds:.0f} s")
+    return code, first_reference_edge(delay), seconds
+
+
+def settling_run(workdir, header, netlist, blocks, divider, vdd, note, cold_start=False):
+    """Settle the loop and return (held lock, (band, ftw, dtc_code), details).
+
+    The loop starts from the preset band, fine word and a DTC code placed by the calibration
+    rule, SETTLE_PHASE_STEPS TDC steps late, with loop_ctrl. With cold_start the whole logic
+    starts from reset instead, loads its table and goes through band choice, calibration
+    and the phase walk to lock.
+    """
+    workdir.mkdir(parents=True, exist_ok=True)
     table = dco_table(blocks["band_ends_mhz"], blocks["fine_mhz"], blocks["band"])
     models = behavioural_models(table)
     path = divider_path_delay(header, netlist, workdir / "path", vdd)
     late = path + DIVIDER_LEAST_DELAY - divider[N]
     note(f"divider output path {path * 1e12:.0f} ps" + (f", so the divider runs {late * 1e12:.0f} ps late"
                                                         if late > 0 else ""))
-    ref_first = first_reference_edge(PRE_REF_DELAY)
-    stop = ref_first + SETTLE_CYCLES * T_REF
-    deck = loop_deck(workdir, header, netlist, (image, True), ref_first, stop, [], SETTLE_PROBES, models,
-                     tmax=SETTLE_TMAX, divider_delay=divider[N], divider_path=path,
-                     hold=(LOCK_CYCLES + 4) * T_REF)
-    waves, seconds = run_ngspice(deck, SETTLE_PROBES)
+    cpu = 0.0
+    if cold_start:
+        image = cosim.build_whole_logic(workdir, register_writes(blocks, logic_model()))
+        logic, ref_first, watch = (image, "whole"), first_reference_edge(PRE_REF_DELAY), LOCK_WATCH
+        stop = ref_first + COLD_START_CYCLES * T_REF
+    else:
+        code, ref_first, cpu = preset_start(workdir, header, netlist, blocks, models, divider[N], path, vdd, note)
+        kp, ki, _ = filter_gains(blocks["gain_hz"], blocks["tdc_step"])
+        params = {"BAND": blocks["band"], "FTW_INIT": blocks["word"], "DTC_CODE": code, "N_DIV": N, "KP": kp,
+                  "KI": ki, "SAT": SAT_STEPS}
+        logic = (cosim.build_settle_logic(workdir, params), "settle")
+        watch = ref_first + START_CYCLES * T_REF
+        stop = ref_first + SETTLE_LIMIT_CYCLES * T_REF
+    waves, seconds = behavioural_run(workdir, header, netlist, logic, models, divider[N], path, ref_first, stop,
+                                     hold=SETTLE_HOLD_CYCLES * T_REF, watch=watch)
+    cpu += seconds
     note(f"settling run CPU time {seconds:.0f} s")
 
     ref = edges(waves, "v(ref)", vdd)
     fb = edges(waves, "v(fb)", vdd)
     dco = edges(waves, "v(dco_out)", vdd)
+    step, offset = blocks["tdc_step"], blocks["tdc_offset"]
+    if not cold_start:
+        try:
+            _, phase = measure.phase_error_sequence(ref, fb, step, offset, ref_first + (START_CYCLES - 1) * T_REF,
+                                                    dco[-1])
+            note("settling run phase error in TDC steps: " + " ".join(f"{value:.2f}" for value in phase))
+        except ValueError as error:
+            note(f"settling run phase error not read: {error}")
     t0 = ref[-1] - (LOCK_CYCLES + 2) * T_REF
-    held, details = measure.lock_check(ref, fb, dco, N, blocks["tdc_step"], blocks["tdc_offset"], t0,
-                                       cycles=LOCK_CYCLES)
+    held, details = measure.lock_check(ref, fb, dco, N, step, offset, t0, cycles=LOCK_CYCLES)
     flag = np.interp([t0, ref[-1]], waves["time"], waves["v(locked)"] - waves["v(vss_chip)"]) > vdd / 2
     end = ref[-1] + T_REF / 4
-    codes = (word_at(waves, "band", 4, end, vdd), word_at(waves, "ftw", 9, end, vdd),
-             word_at(waves, "code", 5, end, vdd))
+    codes = (word_at(waves, "band", 4, end, vdd), settled_word(waves, ref, vdd), word_at(waves, "code", 5, end, vdd))
     divided = after_reset(edges(waves, "v(div_out)", vdd))
     launch = divided - dco[np.searchsorted(dco, divided) - 1]
     note(f"settling run: lock flag {flag.astype(int).tolist()}, band {codes[0]}, fine word {codes[1]}, "
          f"dtc code {codes[2]}, divider delay {np.median(launch) * 1e12:.0f} ps "
-         f"against {divider[N] * 1e12:.0f} ps from its bench")
-    details["cpu"] = seconds
+         f"against {divider[N] * 1e12:.0f} ps from its bench, {len(ref)} reference cycles")
+    details["cpu"] = cpu
     details["waves"] = workdir / "waves.txt"
     return int(held and flag.all()), codes, details
 
@@ -648,20 +832,21 @@ def block_params(blocks, divider, clock_to_fb_s, corner, vdd, temp):
         clock_to_fb_s=clock_to_fb_s,
         # the helper window and the setup time take no part in a step response
         window_s=DIN_WINDOW * period,
-        tdc_thresholds_s=[offset + (k - 7.5) * step for k in range(16)],
+        tdc_thresholds_s=list(blocks["tdc_thresholds"]),
     ).check()
 
 
-def model_trajectory(params, result, codes):
-    """The model's phase error from the start of the transistor run, in TDC steps."""
+def model_trajectory(params, result, codes, step, offset):
+    """The model's phase error from the start of the transistor run, in TDC steps of the bench's
+    straight-line fit, as the transistor run's is."""
     from model import edge, plant
 
     band, _, code = codes
     phase = result["details"]["phase_error_steps"]
-    step, offset = plant.tdc_step_and_offset(params.tdc_thresholds_s)
     drift = result["frequency"] / plant.dco_frequency(params, band, result["word"]) - 1
     return edge.step_response(params, N, band, result["word"], code, offset + phase[0] * step, len(phase),
-                              kp=result["kp"], ki=result["ki"], sat_value=SAT_STEPS, drift=drift)
+                              kp=result["kp"], ki=result["ki"], sat_value=SAT_STEPS, drift=drift,
+                              tdc_step_s=step, tdc_offset_s=offset)
 
 
 def clock_to_fb(waves, vdd):
@@ -691,7 +876,7 @@ def whole_loop(workdir, header, netlist, blocks, vdd, note):
                                           FREQUENCY_DCO_CYCLES)
     params["FTW_INIT"] = corrected_word(blocks["word"], frequency, blocks["gain_hz"])
     note(f"open loop at fine word {blocks['word']}: {frequency / 1e6:.3f} MHz, corrected to {params['FTW_INIT']}")
-    params["DTC_CODE"], _ = predicted_code(pre, blocks, vdd)
+    params["DTC_CODE"], din = predicted_code(pre, blocks, vdd)
     ref_delay = PRE_REF_DELAY
     for attempt in range(PLACEMENT_RUNS):
         placed, _ = transistor_run(workdir / f"pre_code{attempt}", header, netlist, dict(params, KP=0, KI=0),
@@ -699,7 +884,8 @@ def whole_loop(workdir, header, netlist, blocks, vdd, note):
         buffer_delay = edges(placed, "v(ref)", vdd)[0] - ref_delay
         first_fb = after_reset(edges(placed, "v(fb)", vdd))[0]
         ref_delay = reference_delay(first_fb, offset, step, buffer_delay)
-    note(f"dtc code {code} from readings {''.join(map(str, din))}, reference delay {ref_delay * 1e9:.3f} ns")
+    note(f"dtc code {params['DTC_CODE']} from readings {''.join(map(str, din))}, "
+         f"reference delay {ref_delay * 1e9:.3f} ns")
 
     stop = RESET_RELEASE + (START_CYCLES + WHOLE_SETTLE_CYCLES + WHOLE_MEASURE_CYCLES) * T_REF + ref_delay
     waves, seconds = transistor_run(workdir / "run", header, netlist, params, ref_delay, stop, vdd)
@@ -728,12 +914,21 @@ def plot(result, workdir, title, blocks, vdd, note):
         note(f"lock plot not written: {error!r}")
 
 
-def two_runs(workdir, header, netlist, blocks, vdd, note):
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def two_runs(workdir, header, netlist, blocks, vdd, note, cold_start=False):
     """The settling run, then ten cycles on transistors from its codes and the model comparison."""
+    before = children_cpu()
     divider = divider_delays(header, netlist, workdir / "divider")
     note(f"divider bench delay at N of {N}: {divider[N] * 1e12:.0f} ps")
+    note(f"CPU time of the divider bench {children_cpu() - before:.0f} s")
+    before = children_cpu()
     try:
-        held, codes, settled = settling_run(workdir / "settle", header, netlist, blocks, divider, vdd, note)
+        held, codes, settled = settling_run(workdir / "settle", header, netlist, blocks, divider, vdd, note,
+                                            cold_start)
         note(f"settling run: held lock {held}, worst phase {settled['worst_phase_steps']:.2f} steps, "
              f"wrong counts {settled['wrong_counts']}")
     except (LoopError, RuntimeError, ValueError) as error:
@@ -742,15 +937,18 @@ def two_runs(workdir, header, netlist, blocks, vdd, note):
     if not held:
         codes = (blocks["band"], blocks["word"], pick_code(workdir, header, netlist, blocks, vdd, note))
         note("ten cycles start from the block presets instead of settled codes")
+    note(f"CPU time of the settling run with its open-loop runs and output path {children_cpu() - before:.0f} s")
 
+    before = children_cpu()
     result = ten_cycles(workdir / "ten", header, netlist, codes, blocks, vdd, note)
     result["locked"] = int(held and result["passed"])
+    note(f"CPU time of the ten-cycle run with its open-loop run {children_cpu() - before:.0f} s")
 
     # a failed comparison leaves step_error_pct out and keeps the other figures
     try:
         params = block_params(blocks, divider, result["clock_to_fb"], os.environ.get("SIGNOFF_CORNER", ""), vdd,
                               float(os.environ.get("SIGNOFF_TEMP", "27")))
-        model = model_trajectory(params, result, codes)
+        model = model_trajectory(params, result, codes, blocks["tdc_step"], blocks["tdc_offset"])
         result["step_error"] = measure.step_error_pct(result["details"]["phase_error_steps"], model)
         note("model phase error in TDC steps: " + " ".join(f"{value:.2f}" for value in model))
     except Exception as error:
@@ -768,19 +966,20 @@ def main():
         print(f"loop bench: environment: {error}", file=sys.stderr)
         return 2
     mode = os.environ.get("METSYNC_LOOP", "two-run")
-    if mode not in ("two-run", "whole"):
-        print(f"loop bench: METSYNC_LOOP must be two-run or whole, not {mode!r}", file=sys.stderr)
+    if mode not in ("two-run", "cold-start", "whole"):
+        print(f"loop bench: METSYNC_LOOP must be two-run, cold-start or whole, not {mode!r}", file=sys.stderr)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
 
     note = lambda text: print(diagnostic(text), file=sys.stderr, flush=True)  # noqa: E731
     try:
         blocks = measure_blocks(header, netlist, workdir, note)
+        note(f"CPU time of the block measurements {children_cpu():.0f} s")
         if mode == "whole":
             result = whole_loop(workdir, header, netlist, blocks, vdd, note)
             title = f"whole transistor loop at {corner}, N = {N}"
         else:
-            result = two_runs(workdir, header, netlist, blocks, vdd, note)
+            result = two_runs(workdir, header, netlist, blocks, vdd, note, cold_start=mode == "cold-start")
             title = f"ten cycles on transistors at {corner}, N = {N}"
         details = result["details"]
         note(f"worst phase {details['worst_phase_steps']:.2f} steps, wrong counts {details['wrong_counts']}")
@@ -794,6 +993,7 @@ def main():
         return 1
 
     plot(result, workdir, title, blocks, vdd, note)
+    note(f"CPU time of the bench {children_cpu():.0f} s")
     spur, tone_hz, tone_dbc = result["spur"]
     print(f"locked = {result['locked']}")
     print(f"power_mw = {result['power']:.3f}")

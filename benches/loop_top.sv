@@ -149,3 +149,40 @@ module divider_model (
   end
 
 endmodule
+
+// Top of the settling run from preset codes: loop_ctrl and the behavioural
+// divider in one co-simulation, with the ports ordered as in loop_top.
+module settle_top #(
+    parameter int BAND = 8,
+    parameter int FTW_INIT = 256,
+    parameter int DTC_CODE = 16,
+    parameter int N_DIV = 16,
+    parameter int KP = 320,
+    parameter int KI = 320,
+    parameter int SAT = 20
+) (
+    input  logic [ 8:0] divider_in,
+    input  logic [17:0] ctrl_in,
+    output logic [ 0:0] divider_out,
+    output logic [31:0] ctrl_out
+);
+
+  divider_model divider (
+      .ctrl_in (divider_in),
+      .ctrl_out(divider_out)
+  );
+
+  loop_ctrl #(
+      .BAND(BAND),
+      .FTW_INIT(FTW_INIT),
+      .DTC_CODE(DTC_CODE),
+      .N_DIV(N_DIV),
+      .KP(KP),
+      .KI(KI),
+      .SAT(SAT)
+  ) control (
+      .ctrl_in (ctrl_in),
+      .ctrl_out(ctrl_out)
+  );
+
+endmodule

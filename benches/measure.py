@@ -192,10 +192,11 @@ def step_check(ref_edges, fb_edges, dco_edges, n, tdc_step_s, tdc_offset_s, firs
     return passed, details
 
 
-def settled_frequency(edges, start, settle_cycles=10, least_cycles=20):
-    """Mean frequency over the rising edges that follow settle_cycles cycles after start."""
+def settled_frequency(edges, start, settle_cycles=10, least_cycles=20, end=math.inf):
+    """Mean frequency over the rising edges before end that follow settle_cycles cycles after start."""
     edges = _increasing("edges", edges, least=2)
     edges = edges[edges >= start][settle_cycles:]
+    edges = edges[edges < end]
     if len(edges) < least_cycles + 1:
         raise ValueError(f"{max(len(edges) - 1, 0)} settled cycles, {least_cycles} needed")
     k = np.arange(len(edges))

@@ -175,3 +175,20 @@ def test_special_bridge_delays_and_edges():
     assert "alogic_out_ftw0 [logic_d_ftw0] [f0] logic_dac" in lines
     core = next(line for line in lines if line.startswith("alogic "))
     assert core.split("] [")[0].split()[1] == "[logic_d_divider_slip_dir"
+
+
+def test_settle_top_builds_with_presets(tmp_path):
+    image = cosim.build_settle_logic(tmp_path, {"BAND": 14, "FTW_INIT": 181, "DTC_CODE": 11, "KP": 161, "KI": 97})
+    assert image.exists() and image.name == "settle_top.vvp"
+    with pytest.raises(ValueError):
+        cosim.build_settle_logic(tmp_path, {"FTW": 181})
+
+
+def test_settle_logic_lists_the_divider_port_first():
+    inputs = {name: f"node_{name}" for name in cosim.SETTLE_INPUTS}
+    lines = cosim.deck_lines("settle_top.vvp", inputs, {"divider_out": "drive"},
+                             input_names=cosim.SETTLE_INPUTS, output_names=cosim.LOGIC_OUTPUTS)
+    analog, _ = instance_ports(lines, "alogic_in")
+    assert len(analog) == 27
+    assert analog[0] == "%v(node_divider_slip_dir)" and analog[8] == "%v(node_divider_in)"
+    assert analog[9] == "%v(node_therm15)" and analog[-1] == "%v(node_ref_clk)"

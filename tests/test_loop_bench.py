@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -186,7 +187,7 @@ def blocks_for_test():
     return {
         "band_ends_mhz": [(600.0 + 20 * band, 700.0 + 20 * band) for band in range(16)],
         "band": 8, "fine_mhz": [(0, 760.0), (256, 800.0), (511, 860.0)], "word": 256, "gain_hz": 180e3,
-        "tdc_step": 30e-12, "tdc_offset": 12e-12,
+        "tdc_step": 30e-12, "tdc_offset": 12e-12, "tdc_thresholds": [12e-12 + (k - 7.5) * 30e-12 for k in range(16)],
         "dtc_delays": [1e-9 + 150e-12 * code for code in range(32)],
     }
 
@@ -205,6 +206,39 @@ def test_register_writes_end_with_the_start():
     assert logic.field("CONTROL", data, "manual") == 0
 
 
+def sweep_codes(thresholds, delays):
+    return [int(np.sum(np.asarray(thresholds) <= delay)) for delay in delays]
+
+
+def test_code_thresholds_sit_midway_between_readings():
+    thresholds = [-230.0 + 30.0 * k for k in range(16)]
+    thresholds[9] += 12.0
+    delays = np.arange(-262.0, 260.0, 4.0)
+    found = loop_bench.code_thresholds(delays, sweep_codes(thresholds, delays))
+    assert found == pytest.approx(thresholds, abs=2.0)
+    order = np.random.default_rng(1).permutation(len(delays))
+    shuffled = loop_bench.code_thresholds(delays[order], np.array(sweep_codes(thresholds, delays))[order])
+    assert shuffled == pytest.approx(found)
+
+
+def test_code_thresholds_share_a_gap_evenly():
+    delays = [-100.0, -50.0, 0.0, 50.0, 100.0]
+    codes = [0, 1, 3, 3, 4]
+    assert loop_bench.code_thresholds(delays, codes, bits=4) == pytest.approx(
+        [-75.0, -50.0 + 50.0 / 3, -50.0 + 100.0 / 3, 75.0])
+
+
+@pytest.mark.parametrize("delays, codes", [
+    ([-100.0, 0.0, 100.0], [0, 2, 1]),
+    ([-100.0, 0.0, 100.0], [1, 2, 16]),
+    ([-100.0, 0.0, 100.0], [0, 2, 15]),
+    ([-100.0, 0.0], [0, 16, 16]),
+])
+def test_code_thresholds_refuse_a_broken_sweep(delays, codes):
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.code_thresholds(delays, codes)
+
+
 def test_block_params_keep_the_tdc_step_and_offset():
     from model import plant
     divider = {n: 140e-12 for n in range(7, 18)}
@@ -214,6 +248,137 @@ def test_block_params_keep_the_tdc_step_and_offset():
     assert plant.tdc_count(params.tdc_thresholds_s, 12e-12) == 8
     assert plant.tdc_count(params.tdc_thresholds_s, 12e-12 + 4 * 30e-12) == 12
     assert plant.dco_frequency(params, 8, 256) == pytest.approx(800e6)
+
+
+def word_waves(words, times, vdd=1.8):
+    """Waves of the nine ftw pins holding each word from its time on, over a 0.1 V ground bounce."""
+    time = np.linspace(0, times[-1] + 20e-9, 4001)
+    held = np.array(words)[np.searchsorted(times, time, side="right") - 1]
+    waves = {"time": time, "v(vss_chip)": np.full_like(time, 0.1)}
+    for bit in range(9):
+        waves[f"v(ftw{bit})"] = 0.1 + vdd * ((held >> bit) & 1)
+    return waves
+
+
+def test_settled_word_averages_the_last_cycles():
+    ref = 30e-9 + 20e-9 * np.arange(30)
+    words = [300] * 10 + [181, 182] * 10
+    waves = word_waves(words, ref)
+    assert loop_bench.settled_word(waves, ref, 1.8, cycles=20) == 182
+    assert loop_bench.settled_word(waves, ref, 1.8, cycles=4) == 182
+    assert loop_bench.settled_word(word_waves([181] * 10 + [183] * 20, ref), ref, 1.8) == 183
+    assert loop_bench.settled_word(word_waves([183] * 20 + [181] * 10, ref), ref, 1.8) == 182
+
+
+def test_settled_word_without_its_pins_fails():
+    ref = 30e-9 + 20e-9 * np.arange(30)
+    waves = word_waves([181] * 30, ref)
+    del waves["v(ftw8)"]
+    with pytest.raises(KeyError):
+        loop_bench.settled_word(waves, ref, 1.8)
+
+
+def pulse_wave(time, rising, width=0.5e-9, vdd=1.8, edge=10e-12):
+    wave = np.zeros_like(time)
+    for start in rising:
+        up = np.clip((time - start) / edge + 0.5, 0, 1)
+        down = np.clip((time - start - width) / edge + 0.5, 0, 1)
+        wave += vdd * (up - down)
+    return wave
+
+
+def open_loop_waves(first_divided=45.124e-9, clock_to_fb=150e-12, code=0, delays=None):
+    """An open-loop run: clk_b at 0.625 ns + k 1.25 ns, one divided edge, fb from the clk_b edge
+    that follows it through the DTC at code."""
+    delays = delays if delays is not None else 1e-9 + 40e-12 * np.arange(32)
+    time = np.linspace(0, 60e-9, 120001)
+    sampling = 0.625e-9 + 1.25e-9 * np.arange(47)
+    launch = sampling[np.searchsorted(sampling, first_divided + delays[code])]
+    return {"time": time, "v(vss_chip)": np.zeros_like(time), "v(dco_out_b)": pulse_wave(time, sampling),
+            "v(div_out)": pulse_wave(time, [5e-9, first_divided], width=3e-9),
+            "v(fb)": pulse_wave(time, [launch + clock_to_fb], width=10e-9)}, {"dtc_delays": delays}
+
+
+def test_first_fb_follows_the_clk_b_edge_after_the_delayed_edge():
+    waves, blocks = open_loop_waves()
+    assert loop_bench.first_fb_at_code(waves, blocks, 0, 1.8) == pytest.approx(47.025e-9, abs=1e-12)
+    assert loop_bench.first_fb_at_code(waves, blocks, 10, 1.8) == pytest.approx(47.025e-9, abs=1e-12)
+    assert loop_bench.first_fb_at_code(waves, blocks, 28, 1.8) == pytest.approx(48.275e-9, abs=1e-12)
+    waves, blocks = open_loop_waves(code=28)
+    assert loop_bench.first_fb_at_code(waves, blocks, 0, 1.8) == pytest.approx(47.025e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("code", [20, 25])
+def test_first_fb_near_a_clk_b_edge_fails(code):
+    waves, blocks = open_loop_waves()
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.first_fb_at_code(waves, blocks, code, 1.8)
+
+
+def test_first_fb_without_a_divided_edge_fails():
+    waves, blocks = open_loop_waves()
+    waves["v(div_out)"] = pulse_wave(waves["time"], [5e-9, 15e-9], width=3e-9)
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.first_fb_at_code(waves, blocks, 10, 1.8)
+
+
+def deck_text(tmp_path, top, **options):
+    behavioural = loop_bench.behavioural_models([(0, 700e6), (8191, 900e6)]) if top != "ctrl" else None
+    if behavioural:
+        options.update(divider_delay=124e-12, divider_path=100e-12)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
+    deck = loop_bench.loop_deck(tmp_path, header, "cells.spice", ("logic.vvp", top), 21e-9, 100e-9, [],
+                                loop_bench.PROBES, behavioural, **options)
+    return deck.read_text().splitlines()
+
+
+@pytest.mark.parametrize("top", ["ctrl", "settle", "whole"])
+def test_every_deck_carries_the_retime_wire_estimates(tmp_path, top):
+    lines = deck_text(tmp_path, top)
+    retime = next(index for index, line in enumerate(lines) if line.startswith("xretime "))
+    beside = lines[retime + 1:retime + 4]
+    assert "cw_fb fb vss_chip 10f" in beside and "cw_din din vss_chip 15f" in beside
+    assert sum(line.startswith("cw_") for line in lines) == 2
+
+
+def test_settle_deck_feeds_loop_ctrl_and_the_divider(tmp_path):
+    lines = deck_text(tmp_path, "settle", hold=1e-6, watch=62e-9)
+    core = next(line for line in lines if line.startswith("alogic "))
+    inputs = core.split("] [")[0].split("[")[1].split()
+    assert len(inputs) == 27 and inputs[0] == "logic_d_divider_slip_dir" and inputs[-1] == "logic_d_ref_clk"
+    assert not any("din" in name or "cnt" in name for name in inputs)
+    assert "xdco dco_en" in "\n".join(lines) and any(line.endswith(" dco_beh") for line in lines)
+    assert "stop when time > 6.2e-08" in lines
+
+
+def test_deck_refuses_a_mismatched_top(tmp_path):
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.loop_deck(tmp_path, "h", "c", ("logic.vvp", "settle"), 21e-9, 100e-9, [], loop_bench.PROBES)
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.loop_deck(tmp_path, "h", "c", ("logic.vvp", "ctrl"), 21e-9, 100e-9, [], loop_bench.PROBES,
+                             loop_bench.behavioural_models([(0, 700e6), (8191, 900e6)]), divider_delay=1e-10,
+                             divider_path=1e-10)
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.loop_deck(tmp_path, "h", "c", ("logic.vvp", "loop_top"), 21e-9, 100e-9, [], loop_bench.PROBES)
+
+
+def test_model_starts_at_the_frequency_held_in_the_run():
+    from model import plant
+    divider = {n: 140e-12 for n in range(7, 18)}
+    blocks = blocks_for_test()
+    params = loop_bench.block_params(blocks, divider, 80e-12, "tt", 1.8, 27)
+    phase = np.array([4.0] + [0.0] * 10)
+    held = plant.dco_frequency(params, 8, 256)
+    runs = {}
+    for offset_lsb in (0.0, 2.0, -2.0):
+        result = {"details": {"phase_error_steps": phase}, "frequency": held + offset_lsb * blocks["gain_hz"],
+                  "word": 256, "kp": 0, "ki": 0}
+        runs[offset_lsb] = loop_bench.model_trajectory(params, result, (8, 256, 10), 30e-12, 12e-12)
+    step_per_lsb = 16 * blocks["gain_hz"] / 800e6**2 / blocks["tdc_step"]
+    assert runs[0.0][0] == pytest.approx(4.0, abs=0.05) and np.ptp(runs[0.0]) < 0.05
+    assert runs[2.0][-1] - runs[2.0][0] == pytest.approx(-10 * 2 * step_per_lsb, rel=0.05)
+    assert runs[-2.0][-1] - runs[-2.0][0] == pytest.approx(10 * 2 * step_per_lsb, rel=0.05)
 
 
 def test_only_the_cosimulation_time_reversal_is_forgiven():
@@ -281,3 +446,34 @@ def test_a_failed_plot_costs_no_figure(tmp_path):
     assert len(notes) == 1 and not (tmp_path / "lock_transient.png").exists()
     loop_bench.plot(result, tmp_path, "test", blocks, "garbled", notes.append)
     assert len(notes) == 2
+
+
+def test_model_reads_the_measured_thresholds():
+    divider = {n: 140e-12 for n in range(7, 18)}
+    trajectories = []
+    for shift in (0.0, -10e-12):
+        blocks = blocks_for_test()
+        blocks["tdc_thresholds"][12] += shift
+        params = loop_bench.block_params(blocks, divider, 80e-12, "tt", 1.8, 27)
+        result = {"details": {"phase_error_steps": np.full(6, 4.3)}, "frequency": 800e6, "word": 256,
+                  "kp": 400, "ki": 20}
+        trajectories.append(loop_bench.model_trajectory(params, result, (8, 256, 10), 30e-12, 12e-12))
+    ideal, early = trajectories
+    assert ideal[:2] == pytest.approx(early[:2], abs=0.01)
+    assert early[2] < ideal[2] - 0.2
+
+
+def test_snapshot_and_restart_decks(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n")
+    ic = ["* ring start", ".ic v(xdco.ring1)=0"]
+    start = loop_bench.loop_deck(tmp_path, header, "cells.spice", ("logic.vvp", "ctrl"), 21e-9, 100e-9, ic,
+                                 loop_bench.PROBES, snapshot=1e-12, name="start").read_text().splitlines()
+    assert start[start.index("stop when time > 1e-12") + 1].startswith("tran ")
+    assert f"wrnodev {loop_bench.START_FILE}" in start and not any(line.startswith("wrdata") for line in start)
+    assert ".ic v(xdco.ring1)=0" in start
+    run = loop_bench.loop_deck(tmp_path, header, "cells.spice", ("logic.vvp", "ctrl"), 21e-9, 100e-9, ic,
+                               loop_bench.PROBES, options="", initial=tmp_path / "start.ic").read_text().splitlines()
+    assert f'.include "{tmp_path / "start.ic"}"' in run and ".ic v(xdco.ring1)=0" not in run
+    assert next(line for line in run if line.startswith("tran ")).endswith(" uic")
+    assert ".options method=trap klu" in run and any(line.startswith("wrdata waves.txt") for line in run)

@@ -292,6 +292,18 @@ def test_settled_frequency_skips_the_start():
         measure.settled_frequency(edges[::-1], 0.0)
 
 
+def test_settled_frequency_stops_at_the_end():
+    # the word changes at 60 ns and the period shortens by 1% from there
+    periods = np.where(np.arange(80) < 48, 1.0, 1 / 1.01) / F_DCO
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    change = edges[48]
+    assert measure.settled_frequency(edges, 0.0, end=change + 1e-12) == pytest.approx(F_DCO, rel=1e-9)
+    assert measure.settled_frequency(edges, 0.0) > F_DCO * 1.003
+    assert measure.settled_frequency(edges, change, settle_cycles=0) == pytest.approx(1.01 * F_DCO, rel=1e-9)
+    with pytest.raises(ValueError):
+        measure.settled_frequency(edges, 0.0, end=edges[25])
+
+
 # step comparison
 
 def pi_loop(start, gain, cycles=10):
