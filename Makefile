@@ -50,15 +50,18 @@ divider: setup
 	grep -q "moduli_ok=1" build/divider.txt
 	grep -q "slips_ok=1" build/divider.txt
 
-# Sign-off starts its runs in the order of the rows, so the long loop runs would wait behind the
-# others. Starting every run at once shares the cores between them instead. The configurations
-# run side by side, each into its own log.
-SIGNOFF_JOBS := 32
+# Sign-off starts its runs in the order of the rows, so the loop runs would wait behind the 24
+# dco, retime and model runs. Enough jobs for every run of the loop's configuration start them
+# at once and share the cores, and about 0.6 GB a run keeps that within memory. The retime
+# cell's configuration runs beside it with a few jobs.
+LOOP_JOBS := 28
+CELL_JOBS := 3
 
 signoff: setup layout
 	@mkdir -p build/logs; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/$$name.signoff.txt 2>&1; \
+	  jobs=$$(if [ $$name = metsync ]; then echo $(LOOP_JOBS); else echo $(CELL_JOBS); fi); \
+	  ( signoff run -j $$jobs $$config > build/logs/$$name.signoff.txt 2>&1; \
 	    echo $$? > build/logs/$$name.status ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \

@@ -449,6 +449,19 @@ let clock_edge = t_clock
 let source_delay = t_divdel - delay
 echo "bench_clock $&clock_edge $&supply"
 
+* din that reads the same at every probe has no window ends to close on
+let flat = 0
+if rise_low lt 0
+  let flat = 1
+end
+if fall_low lt 0
+  let flat = 1
+end
+if flat eq 1
+  echo "bench_flat $&bit_first"
+  let edge = 2
+end
+
 * ends of the window
 while edge lt 2
   if edge eq 0
@@ -511,11 +524,29 @@ echo "bench done"
     return deck
 
 
+def flat_din(text):
+    """The level that din read at every probe, or None where it changed."""
+    rows = numbers(text, 'bench_flat', 1)
+    if not rows:
+        return None
+    if len(rows) != 1 or rows[0][0] not in (0, 1):
+        raise BenchError('garbled flat din line')
+    return int(rows[0][0])
+
+
 def measure_window(header, netlist, workdir, period_ps=DCO_PERIOD_PS, probes=None):
-    """Window width, din fall offset, H1 offset to the retiming flop and fb shift, in ps."""
+    """Window width, din fall offset, H1 offset to the retiming flop and fb shift, in ps.
+    Where din reads the same over the whole period, the width is the period or zero and
+    the fall offset and H1 offset are None."""
     probes = probes or WindowProbes()
     workdir = prepare(workdir)
     text = run_ngspice(workdir, 'window', window_deck(header, netlist, period_ps, probes))
+    flat = flat_din(text)
+    if flat is not None:
+        _, din_bits, _, _ = parse_window(text, period_ps, probes.coarse)
+        if any(bit != flat for bit in din_bits):
+            raise BenchError('din changed over the probes but was reported flat')
+        return period_ps * flat, None, None, parse_shift(text)
     offsets, din_bits, retime_offsets, retime_bits = parse_window(text, period_ps, probes.count)
     width, fall_offset, fall_gap = window_from_samples(offsets, din_bits, period_ps)
     retime_point, retime_gap = setup_point(retime_offsets, retime_bits)
@@ -1203,13 +1234,19 @@ def figures():
     spent('helper window')
     setup = measure_setup(header, netlist, workdir)
     spent('setup')
-    note(f'the retiming flop samples divdel {setup * 1e12:.1f} ps before clk_b, din falls '
-         f'{fall_offset:.1f} ps before it')
-    margins, chosen, read = calibrate(header, netlist, vdd, workdir, taps, fall_offset * 1e-12, setup, note)
+    if fall_offset is None:
+        # broken helpers still get a calibration, planned from the sampling point
+        note(f'din reads {int(width > 0)} over the whole period; the sweeps expect its fall at the sampling point')
+        planned_fall = setup
+    else:
+        note(f'the retiming flop samples divdel {setup * 1e12:.1f} ps before clk_b, din falls '
+             f'{fall_offset:.1f} ps before it')
+        planned_fall = fall_offset * 1e-12
+    margins, chosen, read = calibrate(header, netlist, vdd, workdir, taps, planned_fall, setup, note)
     spent('calibration')
     margin, worst = least_margin(margins)
     _, delay = chosen[max(MODULI)]
-    return {
+    result = {
         'margin_ui': f'{margin:.3f}',
         'margin_worst_n': f'{worst}',
         'dtc_step_min_ps': f'{step_min:.1f}',
@@ -1217,10 +1254,12 @@ def figures():
         'delay_at_code_ns': f'{delay * 1e9:.3f}',
         'setup_ps': f'{setup * 1e12:.1f}',
         'din_window_ps': f'{width:.1f}',
-        'din_fall_ps': f'{fall_offset:.1f}',
         'helper_shift_ps': f'{shift:.2f}',
         'codes_read': f'{read}',
     }
+    if fall_offset is not None:
+        result['din_fall_ps'] = f'{fall_offset:.1f}'
+    return result
 
 
 def main():

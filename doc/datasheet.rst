@@ -230,22 +230,25 @@ by the same bench at the same corner. A row marked pending is not met yet, and i
    * - retime_margin
      - 0.25 DCO period or more, N = 8 to 16
      - tt, ss_hot, ff_cold
-     - 0.418 (tt, N = 16), 0.440 (ss_hot, N = 12), 0.445 (ff_cold, N = 14)
-     - 0.168 period
-     - retime bench with the calibration on transistors, schematic; ``signoff sim`` of the retime
-       bench at each corner
+     - extracted cell: 0.399 (tt, N = 16), 0.438 (ss_hot, N = 12), 0.467 (ff_cold, N = 15).
+       Schematic: 0.415 (tt), 0.437 (ss_hot)
+     - 0.149 period
+     - retime bench with the calibration on transistors and the extracted retime cell;
+       ``signoff sim`` of the retime bench at each corner. Schematic figures from the same bench
+       with ``--schematic``
    * - retime_margin_mismatch
      - 0.25 DCO period or more, N = 8 to 16
      - tt, six mismatch samples
-     - 0.397 worst (sample 5); samples 1 to 6 gave 0.411, 0.415, 0.442, 0.431, 0.397, 0.417
-     - 0.147 period
+     - extracted cell: 0.401 worst (sample 3); samples 1 to 6 gave 0.422, 0.410, 0.401, 0.445,
+       0.423, 0.420. Schematic, previous bench: 0.397 worst
+     - 0.151 period
      - the same, ``signoff sim --samples 6``
    * - dtc_step
      - 94 ps or more
      - ff_cold
-     - 110.7 ps
-     - 16.7 ps
-     - retime bench, schematic
+     - 109.2 ps
+     - 15.2 ps
+     - retime bench with the extracted retime cell
    * - relock
      - 5 us or less, every N step from 8 to 16
      - tt, ss_hot, ff_cold
@@ -360,18 +363,72 @@ a quiet, well-decoupled supply, and a regulated or starved ring is later work.
      - 0.32 MHz (budget 0.25 MHz)
    * - TDC step and offset
      - 31.7 ps, -0.1 ps (41.0 ps at ss_hot, 25.4 ps at ff_cold)
-   * - DTC step
-     - 145.8 to 158.5 ps (187.4 to 200.9 ps at ss_hot, 110.7 to 124.6 ps at ff_cold)
-   * - Helper window and power-down shift
-     - 339 ps, 0.04 ps (389 ps and 0.09 ps at ss_hot, 266 ps and 0.03 ps at ff_cold)
-   * - Retiming flop regeneration time constant
-     - 19.5 ps (25.2 ps at ss_hot, 14.2 ps at ff_cold)
-   * - H1 against the retiming flop
-     - 0.01 ps (0.08 ps at ss_hot, 0.01 ps at ff_cold), schematic
+   * - DTC step, with the extracted retime cell
+     - 146.0 to 157.8 ps (187.2 to 200.9 ps at ss_hot, 109.2 to 126.9 ps at ff_cold)
+   * - Helper window and power-down shift, extracted retime cell
+     - 408.5 ps, 0.02 ps at tt (436.4 ps at ss_hot, 328.7 ps at ff_cold)
    * - Divider output pulse and clock-to-output delay
      - 2.56 ns, 0.13 ns
    * - Output buffer rise and fall into 0.5 pF
      - 96 ps, 86 ps
 
-The retime cell figures come from ``benches/retime_helper.sp`` and the retime bench at each corner,
-and the divider figures from the divider run with slips at tt.
+The DTC and helper figures come from the retime bench at each corner, and the divider figures from
+the divider run with slips at tt.
+
+Retime cell layout
+------------------
+
+The retime cell is the one drawn block. It holds the last mux stage, the retiming flop, H1, the
+fixed delay and H2 in 46.5 um by 12.8 um (593.6 um²), with the retiming flop and H1 drawn as mirror
+images about the point where ``clk_b`` and ``divdel`` enter. The cell has no DRC error in the kit's
+KLayout deck or in Magic's full rules, and its layout matches the schematic in LVS. Every loop,
+retime, DCO and model figure above is simulated with the extracted cell (capacitance only), and the
+wires that leave it keep their estimates at the level above (10 fF on ``fb``, 15 fF on ``din``).
+
+.. list-table:: Retime cell alone, schematic and extracted (helper bench)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - H1 against the retiming flop, limit 20 ps, schematic
+     - 0.01 ps
+     - 0.08 ps
+     - 0.01 ps
+   * - H1 against the retiming flop, extracted
+     - 0.05 ps
+     - 0.07 ps
+     - 0.01 ps
+   * - Regeneration time constant, schematic
+     - 19.5 ps
+     - 25.6 ps
+     - 13.7 ps
+   * - Regeneration time constant, extracted
+     - 29.7 ps
+     - 41.5 ps
+     - 22.4 ps
+   * - Setup before the rising ``clk_b`` edge, schematic
+     - 99 ps
+     - 176 ps
+     - 64 ps
+   * - Setup, extracted
+     - 139 ps
+     - 241 ps
+     - 89 ps
+   * - ``clk_b`` to ``fb``, schematic
+     - 274 ps
+     - 378 ps
+     - 212 ps
+   * - ``clk_b`` to ``fb``, extracted
+     - 407 ps
+     - 562 ps
+     - 311 ps
+
+The extracted figures come from ``signoff run`` of the retime cell's own configuration and the
+schematic figures from the same bench with ``--schematic``. The wiring adds about 2.3 fF to each
+master latch node and 5 to 7 fF to each local clock, which slows regeneration by about half. The
+calibration centres the divided edge between two crossings one DCO period apart, so the later
+sampling point moves the chosen code and leaves the margin near half a period.
+
+.. image:: retime_layout.png

@@ -70,126 +70,23 @@ Helper power-down moved fb
    and 266 ps at tt, ss_hot and ff_cold, and the shift 0.1 ps or less.
 
 Calibration bench run time
-   The retime bench holds each code for one divided cycle of 20 ns with the divider, DTC and retime
-   cell on transistors. Every device is evaluated at every time point, and the idle DTC costs more
-   per point than the divider, so a code costs 6 to 9 s of CPU time. The sweep stops one code after
-   the predicted second falling crossing, falls back to all 32 codes where the readings show no
-   second crossing, uses KLU and bypass (checked against default options at tt and ss_hot: edges
-   moved under 1 ps and ``din`` was unchanged), and limits the step to a thirtieth of the DCO period.
-   One corner or sample still takes 23 to 30 CPU minutes, against a budget of 3. This is open.
+   The retime bench held every code from 0 to one past the predicted second crossing for one
+   divided cycle of 20 ns, with the divider, DTC and retime cell on transistors, and one corner
+   took 23 to 30 CPU minutes. The sweep now holds only the codes on both sides of the two
+   crossings, and re-reads the open span or all 32 codes where the readings leave the choice open.
+   The two clock sources for ``clk`` and ``clk_b`` put breakpoints about 1 fs apart, which made the
+   sweeps at N = 11 to 15 up to 2.3 times slower, so ``clk_b`` is now the complement of the one
+   source through the same clock buffer. One corner takes 5 to 8 CPU minutes with the extracted
+   cell. The chosen codes at tt and ss_hot are those of the full sweeps at every N.
 
-Divider
--------
-
-Leakage of standard PMOS in TSPC stages
-   Standard PMOS leaks 0.47 nA at ss_hot and 13 nA at ff and 125 C, enough to flip a held dynamic
-   node of a slow stage within nanoseconds. Every PMOS of the divider is now the high-threshold
-   device, and the full-rate stages were widened to win back the drive.
-
-Slip request sampled on the wrong edge
-   The synchroniser first sampled the slip request on the fall of the first cell's output, 0.4 ns
-   (tt) to 0.7 ns (ss_hot) before the down slip acts, which left no margin. Its last two stages now
-   sample at the end of the output pulse, so the request is steady across both slip instants.
-
-Slip synchroniser without a reset
-   The synchroniser (q1 to q3) is clocked by m1 and by the end of the output pulse, and neither
-   toggles in reset. It left reset in whatever state it powered up in, so q2 and q3 could differ at
-   release and add a slip in the first output cycle (one short cycle was seen at ss_hot). Its clocks
-   now come through a mux that selects the divider input while ``rst`` is high, so the three flops
-   run at the clock rate in reset, q2 and q3 both take the level of ``slip``, and no slip acts at
-   release.
-
-TDC
----
-
-Sampling window too narrow
-   The sampling latches were first open from the fourth to the sixth stop stage, 80 to 130 ps. The
-   pulse lost its swing in the clock drivers and peaked at 0.7 to 1.4 V, so the latches never
-   wrote. The window now opens on the first stop stage and closes on the eighth, and an inverter in
-   the reference path puts the driver delay back so that code 8 stays at zero error.
-
-NMOS write against a keeper
-   Writing the storage node high through a single-phase NMOS against an always-on keeper stalled at
-   0.55 V. A clocked PMOS pull-up now writes the high level, and the feedback inverter is switched
-   off while sampling.
-
-Slow latch writes at ss_hot
-   With minimum regular-threshold NMOS a write took about 100 ps at ss_hot, so a reading depended on
-   the previous state and the code stepped back. The input and clocked NMOS are now low-threshold
-   devices of 0.84 um.
-
-Odd and even bits sample at different moments
-   Rising taps are written by the NMOS path and falling taps by the PMOS path, which close at
-   different moments. A lag near one step gave missing codes, so it was set near two steps. The code
-   then carries bubbles and must be decoded by counting ones, and at ss_hot the code widths
-   alternate between about 21 and 56 ps. This is still open.
-
-Counter
--------
-
-Bus drive from a TSPC node
-   Driving each ``cnt`` bit and its wire straight from a TSPC output through two series PMOS left
-   ``cnt0`` at 1.0 V at tt and 1.25 GHz. Bit 0 now keeps its value on an unloaded node behind an
-   inverter that drives the bus, and bits 1 to 3 have a low-threshold pull-up.
-
-Held count lost to leakage
-   At ff and 125 C an off PMOS at l = 0.15 um leaked about 0.8 nA into a floating node, and the held
-   count lost bits within 1.5 us. Those PMOS are now drawn at l = 0.25 and 0.35 um, which cuts the
-   leakage 200 to 300 times, except in bits 0 and 1, where the longer channel broke the count at
-   ff_cold and 1.9 GHz.
-
-Charge sharing when the clock stops
-   With the data transistor next to the storage node, the stack shared charge into it when the
-   clock stopped and the held count decayed within 0.3 us at ss_hot. The clocked devices were moved
-   next to the storage node and the rail.
-
-Bias
-----
-
-Headroom of the reference mirror
-   The reference PMOS of W = 4 um and L = 0.5 um needs about 1.6 V of gate drive at 100 uA, which
-   left a first core with a triode NMOS. The core now runs 25 uA a branch with wider PMOS, and
-   ``vbp`` comes from its own diode.
-
-Output buffer
--------------
-
-Final stage too small
-   A final PMOS of 48 um gave a 142 ps rise at tt into 0.5 pF. It is now 78 um, which gives 96 ps.
-
-Logic
------
-
-Double clock edges from the input bridge
-   With separate low and high thresholds, the ``adc_bridge`` passed an unknown state on each clock
-   edge, and Icarus counted 0 to x and x to 1 as two rising edges, so the filter sometimes updated
-   twice in one cycle. The bridges now use one threshold at half the supply.
-
-Half-cycle path too long
-   The first filter did the ones count, multiply, add, round and clamp between the falling and the
-   rising edge and failed by 16 ns at ss_100C_1v60. Gain multiples are now formed in advance from the
-   static inputs, a word is formed for each of the 17 possible ones counts, and the count selects
-   one. The integral step is selected in the half cycle and added a cycle later.
-
-Loop gains set for the open-loop crossover
-   Normalised gains of 0.25 and 1/64 were chosen for a 2 MHz bandwidth, but 2 MHz was their open-loop
-   crossover. With one cycle of latency the closed-loop bandwidth was 3.4 to 5.5 MHz with more than
-   2 dB of peaking in the model. The filter now runs in two gears: acquisition at 3/2 of KP and twice
-   KI, tracking at GAIN_P = 40 and GAIN_I = 24, which give 1.9 to 2.8 MHz and at most 1.66 dB.
-
-Phase walk stopped on a saturated flip
-   Near half a reference period the TDC flips from late-saturated to early-saturated with no
-   unsaturated code between. The walk took that as the zero crossing and stopped about 400 TDC steps
-   off, the relock timeout fired and a full recount followed (520 cycles at ff_cold, N = 16 to 8). A
-   saturated flip before any toggle has arrived now lets the walk go on.
-
-Gains from the reset TDC scale
-   After the cold-start ramp the tracking gains still came from the reset TDC_SCALE for 32 cycles.
-   Lock is no longer declared while the gain engine is busy.
-
-Band chosen by absolute distance
-   Band choice compared the count distance from each band's middle, not the share of its range, and at
-   ss_hot with a table 2% fast it took a band at 90% of its range. It now compares shares.
+Extracted retiming flop
+   The drawn wiring adds about 2.3 fF to each master latch node and 5 to 7 fF to each local clock.
+   The retiming flop then samples 263 ps before ``clk_b`` at ss_hot, beyond the 250 ps range of the
+   retime bench's setup bisection, whose first extracted run failed. The range is now -50 to 450 ps.
+   In the helper deck a ``divdel`` pulse of one DCO period gave the flop no second edge after a
+   missed one, so the pulse is two periods long. The model bench read ``din`` 2.2 ns after
+   ``divdel``, while it was still slewing at ss_hot, and found no transition. It now reads ``din``
+   4.5 ns after ``divdel``, as the logic reads it late in the cycle.
 
 Loop run
 --------
@@ -220,10 +117,10 @@ Start-up edges taken as divided edges
 
 Loop run time
    The closed run of 2.07 us takes 119,000 time points and 503,000 iterations, about 40 CPU minutes
-   at a corner, twice the 20-minute budget. The KLU solver gave 1.6 times and looser tolerances
-   (``reltol=5e-3``, ``abstol=1e-10``, ``vntol=1e-5``) 1.3 times. Device bypass, gear integration,
-   ``trtol`` and ``itl4`` gave nothing. The step sits at the 25 ps limit of 50 points a DCO cycle,
-   and the XSPICE bridges and ``d_cosim`` add about 38% more time points. This is still open.
+   at a corner. The KLU solver gave 1.6 times. Device bypass, gear integration, ``trtol`` and
+   ``itl4`` gave nothing. The step sits at the 25 ps limit of 50 points a DCO cycle, and the XSPICE
+   bridges and ``d_cosim`` add about 38% more time points. The whole loop therefore stays a make
+   target, and sign-off uses the two-run form.
 
 Time reversal in the co-simulation
    Icarus under ``d_cosim`` cannot step back when ngspice rejects a time step, and logs a time
@@ -239,9 +136,24 @@ Wide ports under d_cosim
    logic.
 
 Settling run time
-   The settling run (behavioural DCO and divider, every other block on transistors, the logic through
-   ``d_cosim``) took 43 CPU minutes at tt, 31 at ss_hot and 52 at ff_cold, about 222,000 time points
-   for 5.8 us at tt. The transistor
-   blocks that remain are clocked at 800 MHz, so the time points per nanosecond hardly fall, and the
-   device count falls by only about a fifth. The two-run form therefore takes about an hour a corner
-   against the budget of 15 minutes. This is open.
+   The settling run first went through the whole cold start (table writes, band search,
+   calibration, phase walk and lock) over 400 reference cycles, and took 43 CPU minutes at tt,
+   31 at ss_hot and 52 at ff_cold. It now starts from the preset band, fine word and DTC code with a
+   phase error of four TDC steps, and ends 23 cycles after the lock flag rises. XSPICE's time-step
+   control was relaxed to ``xtrtol=2`` in this run. The settling run now takes 7 to 10 CPU minutes
+   and a whole loop run 22 to 28.
+
+Loose tolerances in the ten-cycle run
+   The ten-cycle run used ``reltol=5e-3`` with device bypass, because the operating point at
+   default tolerances could not be found. With them the transistor DCO ran 0.08% slow at a fixed
+   word and wandered by up to 0.8 MHz from cycle to cycle, which alone moved the step comparison by
+   tens of percent. The loosened deck now only reaches 1 ps, writes its node voltages, and the run
+   continues from them at default tolerances. The per-cycle frequency then follows the fine word
+   times the DCO bench's gain within 0.01 MHz.
+
+Model started at a predicted frequency
+   The model of the step comparison started at the frequency that the DCO table predicts for the
+   start word, 0.16 to 0.26 MHz away from what the transistor DCO held. Reworked on the first
+   attempt's tt waves, this alone took the step error from 81.5% to 30.6%. The model now starts at
+   the frequency the transistor DCO holds before the filter's first word reaches it, and uses the
+   TDC thresholds measured at the corner.

@@ -20,9 +20,12 @@ a measure finds nothing.
      - ``fmin_mhz``, ``fmax_mhz``, ``overlap_min_pct``
    * - retime
      - ``benches/retime_bench.py``
-     - Divider, DTC and retime cell with the helpers on. At N = 8 to 16 each code is held for one
-       divided cycle, ``din`` is read from the waveform and the calibration rule picks the code.
-       The margin is taken from the edge times against the retiming flop's measured sampling point.
+     - Divider, DTC and retime cell with the helpers on. At N = 8 to 16 the codes on both sides of
+       the two crossings are each held for one divided cycle, ``din`` is read from the waveform and
+       the calibration rule picks the code. The codes left out cannot hold a crossing, because
+       ``din`` depends only on the divdel phase and the delays grow with the code. The sweep falls
+       back to all 32 codes, as the logic does, where the readings do not settle the choice. The
+       margin is taken from the edge times against the retiming flop's measured sampling point.
      - ``margin_ui``, ``dtc_step_min_ps`` and diagnostics
    * - model
      - ``benches/model_bench.py``
@@ -70,25 +73,34 @@ corner. ``METSYNC_LOOP=whole`` selects the whole transistor loop instead, which 
 
 The settling run holds a behavioural oscillator and divider fitted to the blocks at the corner,
 and every other block on transistors. The oscillator is an XSPICE ``d_osc`` whose control is 512
-times the band plus the fine word, with every band's ends and the measured fine curve scaled
-between them, and it drives the loads through kit clock buffers. The divider is a Verilog model that
-shares the logic's co-simulation, because Icarus serves one co-simulation in an ngspice process,
-and its clock bridge is delayed so that ``div_out`` follows a DCO edge by the divider bench's
-delay. The whole logic (``benches/loop_top.sv`` around ``metsync_logic``) loads the band table and
-``TDC_SCALE`` from the bench figures by register writes, is started with the written table, and
-goes through band choice, the verification count, the calibration sweep on the transistor helpers,
-the phase walk and lock. The run ends 24 reference cycles after the lock flag rises. It holds lock
-when the flag stays set and the last 20 reference periods each hold 16 DCO cycles with the phase
-error within two TDC steps.
+times the band plus the fine word, each control pin read as a bit against half of ``vdda``, with
+every band's ends and the measured fine curve scaled between them, and it drives the loads through
+kit clock buffers. The divider is a Verilog model that shares the logic's co-simulation, because
+Icarus serves one co-simulation in an ngspice process, and its clock bridge is delayed so that
+``div_out`` follows a DCO edge by the divider bench's delay.
+
+The run starts from preset codes and voltages with a phase error. A short behavioural open-loop
+run places the DTC code by the calibration rule and the reference so that the first ``fb`` edge
+lags by four TDC steps. The logic that acts in the run is the PI filter and the lock detector of
+the product (``settle_top`` in ``benches/loop_top.sv``), preset to the band, fine word and DTC code.
+The run ends 23 reference cycles after the lock flag rises, 44 to 45 cycles at every corner. It
+holds lock when the flag is set at both ends of the last 20 reference periods and each of them
+holds 16 DCO cycles with the phase error within two TDC steps. XSPICE's own time-step control is
+set to ``xtrtol=2`` in this run only, which gave the same settled word as the default at tt and
+saves about a third of the CPU time. ``METSYNC_LOOP=cold-start`` runs the whole logic from reset
+instead (table writes, band search, calibration on the transistor helpers, phase walk and lock).
 
 The ten-cycle run has every block on transistors and starts from the settled band, fine word and
-DTC code. An open-loop run of the same deck gives the DCO frequency over the cycles that follow the
-first ten after start, and the fine word is corrected from it. The reference is then placed so
-that the first ``fb`` edge lags by four TDC steps at the corrected frequency. The filter first
-acts on the second reference edge after reset, and the ten reference periods from that edge are
-judged. ``locked`` is 1 when the settling run held lock and each of the ten periods holds exactly
-16 DCO cycles, counted between reference edges moved to midway between DCO edges, with the phase
-error ending at least one TDC step nearer zero than it started.
+DTC code. The operating point is found with loosened tolerances up to 1 ps, and the run itself
+continues from those node voltages at default tolerances, because the loosened tolerances moved the
+DCO frequency at a fixed word by up to 0.8 MHz from cycle to cycle. An open-loop run of the same
+deck gives the DCO frequency over the cycles that follow the first ten after start, and the fine
+word is corrected from it. The reference is then placed so that the first ``fb`` edge lags by four
+TDC steps at the corrected frequency. The filter first acts on the second reference edge after
+reset, and the ten reference periods from that edge are judged. ``locked`` is 1 when the settling
+run held lock and each of the ten periods holds exactly 16 DCO cycles, counted between reference
+edges moved to midway between DCO edges, with the phase error ending at least one TDC step nearer
+zero than it started.
 
 ``power_mw`` is the power drawn from both board supplies over the ten periods. ``ref_spur_dbc`` is
 the 50 MHz sideband of the ``clk_out`` edge-time error over the same periods, from a Hann-windowed
@@ -101,8 +113,10 @@ Step agreement
 --------------
 
 ``step_error_pct`` compares the phase error of the ten-cycle run with the edge-by-edge model from
-the same start: the same band, fine word, DTC code, filter registers and first phase error, and the
-model's DCO moved to the frequency of the open-loop run. The model's parameters come from the
-blocks measured in the same bench. The RMS difference is divided by the RMS of the transistor
-trajectory over the same eleven readings, not by the step, because the response decays within a
-few cycles and a fixed divisor would pass a model with twice the loop gain.
+the same start: the same band, fine word, DTC code, filter registers and first phase error. The
+model's DCO starts at the frequency that the transistor DCO holds at the start word in the same
+run, read before the filter's first word reaches it, and the model's TDC uses the thresholds that
+the TDC bench measured at the corner. The model's parameters come from the blocks measured in the
+same bench. The RMS difference is divided by the RMS of the transistor trajectory over the same
+eleven readings, not by the step, because the response decays within a few cycles and a fixed
+divisor would pass a model with twice the loop gain.

@@ -171,6 +171,27 @@ def test_parse_window_rejects_bad_runs():
         bench.parse_window(window_text().replace(' 0.000000E+00\n', '\n', 1), PERIOD)
 
 
+def test_flat_din_reads_the_level_or_none():
+    assert bench.flat_din(window_text()) is None
+    assert bench.flat_din(window_text() + 'bench_flat 1\n') == 1
+    assert bench.flat_din(window_text() + 'bench_flat 0\n') == 0
+
+
+def test_flat_din_rejects_garbled_and_repeated_lines():
+    for tail in ('bench_flat 0.5\n', 'bench_flat 2\n', 'bench_flat 1\nbench_flat 1\n'):
+        with pytest.raises(bench.BenchError):
+            bench.flat_din(window_text() + tail)
+
+
+def test_parse_window_counts_only_the_coarse_probes_when_flat():
+    probes = [(2e-9 + index * 1e-11, 2.3e-9 + index * 1e-11, 1.8, 0.0) for index in range(10)]
+    text = window_text(probes=probes) + 'bench_flat 1\n'
+    _, din, _, _ = bench.parse_window(text, PERIOD, 10)
+    assert din == [1] * 10
+    with pytest.raises(bench.BenchError):
+        bench.parse_window(text, PERIOD, 10 + 2 * 4)
+
+
 def test_setup_point_known_answer_in_any_order():
     offsets = [-100.0, -20.0, 30.0, 34.0, 38.0, 42.0, 200.0, 600.0]
     bits = [0, 0, 0, 0, 1, 1, 1, 1]

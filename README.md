@@ -80,14 +80,18 @@ Two commands do all the set-up on a fresh machine. Each one makes a Python envir
 | Command | What it does |
 |---|---|
 | `make loop` | Runs the whole closed transistor loop at the typical corner (about 45 CPU minutes) and copies its lock transient to `doc/lock_transient.png` |
-| `make test` | Runs pytest, the divider run with slips at tt, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs) |
+| `make test` | Runs pytest, the divider run with slips at tt, draws the retime cell, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs) |
 
 `make loop-corners` runs the whole transistor loop at tt, ss_hot and ff_cold and leaves each
 corner's output in `build/loop/`. Sign-off itself runs the loop in the specification's two-run form
 (below), because the whole loop takes 40 to 50 CPU minutes a corner.
 
-The machine needs ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog, GNU make, Python 3.11 and
-the SKY130 PDK under `$PDK_ROOT`. The project's sign-off command, `signoff`, must be on the
+`make layout` draws the retime cell into `build/layout/retime_cell.gds` with KLayout's Python
+module. The GDS is never committed.
+
+The machine needs ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog, GNU make, Python 3.11, the
+SKY130 PDK under `$PDK_ROOT`, and a Python with the `klayout` module named by `$PYTHON_EXE`.
+Sign-off also runs Magic, netgen and KLayout on the retime cell. The project's sign-off command, `signoff`, must be on the
 path. Only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that every
 failing item is on the pending list.
 
@@ -96,9 +100,10 @@ failing item is on the pending list.
 | Folder | Contents |
 |---|---|
 | `spice/` | One block a file, hand-written subcircuits with the reasons for their sizes |
+| `layout/` | The script that draws the retime cell, and the one that plots it |
 | `rtl/` | The logic in SystemVerilog: registers, sequencer, band search, retiming calibration, loop filter, lock detector |
 | `benches/` | Bench scripts and decks, the loop deck writer, the settling-run top and the measurement code |
 | `model/` | Edge-by-edge and linear loop model, bit-exact copy of the logic, jitter and supply estimates |
 | `tests/` | pytest, cocotb benches, `cases/`, `fixtures/` and `faults/` |
-| `signoff/` | Locked limits copy, configuration and pending list |
+| `signoff/` | Locked limits copies, the loop's configuration of kind models, the retime cell's of kind analog, and the pending list |
 | `doc/` | Datasheet, design review, logic description, design notes and plots |
