@@ -194,11 +194,12 @@ flag. Unused addresses read 0.
 Results
 -------
 
-Every figure comes from schematic simulation with estimated wire loads, at the corner named. No
-block has been drawn yet, so no figure comes from an extracted layout. The model figures are
-estimates from the edge-by-edge and linear models, whose parameters come from block simulations made
-by the same bench at the same corner. A row marked pending is not met yet, and its reason stands in
-``signoff/pending``.
+The retime cell is simulated as extracted from its layout (capacitance only) in every figure
+below, and every other block as a schematic with estimated wire loads. The figures come from the
+whole ``signoff run`` of both configurations on this code, at the corner named, except where a
+run is named. The model figures are estimates from the edge-by-edge and linear models, whose
+parameters come from block simulations made by the same bench at the same corner. A row marked
+pending is not met yet, and its reason stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -212,104 +213,114 @@ by the same bench at the same corner. A row marked pending is not met yet, and i
    * - dco_range_low
      - 400 MHz or less
      - 12 points: tt, ss_hot, ff_cold at -40 and 125 C, 1.71 and 1.89 V
-     - 354.5 MHz worst (ff, -40 C, 1.89 V)
-     - 45.5 MHz
-     - dco bench, schematic; previous sign-off run, before the retime cell and divider changes
+     - 354.0 MHz worst (ff, -40 C, 1.89 V)
+     - 46.0 MHz
+     - dco bench, transistors
    * - dco_range_high
      - 800 MHz or more
      - the same 12 points
-     - 873.6 MHz worst (ss, 125 C, 1.71 V)
-     - 73.6 MHz
+     - 877.6 MHz worst (ss, 125 C, 1.71 V)
+     - 77.6 MHz
      - the same
    * - dco_band_overlap
      - 10% or more of the smaller fine range
      - the same 12 points
-     - 18.4% worst (ss, -40 C, 1.71 V)
-     - 8.4 points
+     - 19.5% worst (ss, -40 C, 1.71 V)
+     - 9.5 points
      - the same
    * - retime_margin
      - 0.25 DCO period or more, N = 8 to 16
      - tt, ss_hot, ff_cold
-     - extracted cell: 0.399 (tt, N = 16), 0.438 (ss_hot, N = 12), 0.467 (ff_cold, N = 15).
-       Schematic: 0.415 (tt), 0.437 (ss_hot)
+     - 0.399 (tt, N = 16), 0.438 (ss_hot, N = 12), 0.467 (ff_cold, N = 15). Schematic cell, same
+       bench: 0.415 (tt), 0.437 (ss_hot)
      - 0.149 period
-     - retime bench with the calibration on transistors and the extracted retime cell;
-       ``signoff sim`` of the retime bench at each corner. Schematic figures from the same bench
+     - retime bench with the calibration on transistors; schematic figures from ``signoff sim``
        with ``--schematic``
    * - retime_margin_mismatch
      - 0.25 DCO period or more, N = 8 to 16
      - tt, six mismatch samples
-     - extracted cell: 0.401 worst (sample 3); samples 1 to 6 gave 0.422, 0.410, 0.401, 0.445,
-       0.423, 0.420. Schematic, previous bench: 0.397 worst
+     - 0.401 worst (sample 3); samples 1 to 6 gave 0.422, 0.410, 0.401, 0.445, 0.423, 0.420.
+       Schematic cell, previous bench: 0.397 worst
      - 0.151 period
-     - the same, ``signoff sim --samples 6``
+     - the same
    * - dtc_step
      - 94 ps or more
      - ff_cold
      - 109.2 ps
      - 15.2 ps
-     - retime bench with the extracted retime cell
+     - retime bench
+   * - h1_offset
+     - 20 ps or less
+     - tt, ss_hot, ff_cold
+     - 0.05 ps (tt), 0.07 ps (ss_hot), 0.01 ps (ff_cold)
+     - 19.9 ps
+     - helper bench, retime cell alone, in its own configuration
    * - relock
      - 5 us or less, every N step from 8 to 16
      - tt, ss_hot, ff_cold
-     - 4.34 us (tt), 4.12 us (ss_hot), 4.54 us (ff_cold, 13 to 8)
-     - 0.46 us
+     - 4.42 us (tt), 4.28 us (ss_hot), 4.52 us (ff_cold)
+     - 0.48 us
      - model with the bit-exact logic, over 72 steps, start phases, a count error of one either
-       way and a table made at another temperature and supply; ``signoff sim`` of the model bench
+       way and a table made at another temperature and supply
    * - bandwidth_low, bandwidth_high
      - 1.2 to 3.5 MHz
      - tt, ss_hot, ff_cold
-     - 2.185 to 2.826 MHz (tt), 1.925 to 2.499 MHz (ss_hot), 2.247 to 2.774 MHz (ff_cold)
-     - 0.73 MHz low, 0.67 MHz high
-     - model, over N with the DCO gain read one count off either way; the same runs
+     - 2.235 to 2.917 MHz (tt), 1.885 to 2.421 MHz (ss_hot), 2.289 to 2.802 MHz (ff_cold)
+     - 0.69 MHz low, 0.58 MHz high
+     - model, over N with the DCO gain read one count off either way
    * - peaking
      - 2 dB or less
      - tt, ss_hot, ff_cold
-     - 1.52 dB (tt), 1.66 dB (ss_hot), 1.49 dB (ff_cold)
-     - 0.34 dB
-     - the same
+     - 1.53 dB (tt), 1.69 dB (ss_hot), 1.50 dB (ff_cold)
+     - 0.31 dB
+     - model
    * - jitter (stretch 10 ps)
      - 15 ps rms or less, 10 kHz to 25 MHz at 800 MHz
      - ss_hot
-     - 7.49 ps rms (also meets the stretch row)
-     - 7.51 ps
-     - model, estimated from simulated sensitivities and device noise; the same ss_hot run
+     - 7.53 ps rms (also meets the stretch row)
+     - 7.47 ps
+     - model, estimated from simulated sensitivities and device noise
    * - lock_typical
      - locked
      - tt
-     - locked; the settling run held lock (worst phase -0.85 steps), and ten transistor cycles held 16 DCO cycles in every reference period with the right correction
+     - locked; the settling run held lock (worst phase -1.02 steps), and ten transistor cycles held
+       16 DCO cycles in every reference period with the right correction
      - 
-     - loop bench, settling run and ten transistor cycles, schematic; ``signoff sim`` of the loop bench at the three corners on this code
+     - loop bench, settling run and ten transistor cycles
    * - lock_corners
      - locked
      - tt, ss_hot, ff_cold
-     - locked at all three; settling-run worst phase -0.85 steps (tt), -0.79 (ss_hot), 0.69 (ff_cold)
+     - locked at all three; settling-run worst phase -1.02 steps (tt), -0.70 (ss_hot), -1.38
+       (ff_cold)
      - 
      - the same
    * - ref_spur
      - -35 dBc or less
      - tt, ss_hot, ff_cold
-     - -56.6 dBc (tt), -64.7 dBc (ss_hot), -60.7 dBc (ff_cold); largest tone below 50 MHz -26.3 to -30.6 dBc at 10 MHz, which is the decaying phase step in a ten-cycle window
-     - 21.6 dB
-     - ten transistor cycles, on ``clk_out``; the same
+     - -65.8 dBc (tt), -58.2 dBc (ss_hot), -67.1 dBc (ff_cold); largest tone below 50 MHz -24.5 to
+       -28.1 dBc at 10 MHz, which is the decaying phase step in a ten-cycle window
+     - 23.2 dB
+     - ten transistor cycles, on ``clk_out``
    * - power
      - 22 mW or less, helpers off
      - tt
-     - 7.59 mW (6.31 at ss_hot, 9.34 at ff_cold)
-     - 14.4 mW
-     - ten transistor cycles; the same
+     - 7.66 mW (6.39 at ss_hot, 9.54 at ff_cold)
+     - 14.3 mW
+     - ten transistor cycles at default tolerances
    * - step_agreement
      - 20% or less
      - tt, ss_hot, ff_cold
-     - missed: 81.5% (tt), 23.0% (ss_hot), 35.6% (ff_cold), pending
+     - missed at tt: 20.21% (tt), 7.17% (ss_hot), 17.03% (ff_cold), pending after the second
+       attempt. First attempt 81.5% (tt), 23.0% (ss_hot), 35.6%
+       (ff_cold)
      - 
-     - ten transistor cycles against the model from the same start; the same
+     - ten transistor cycles against the model from the same start
    * - logic_bench, logic_cases, logic_reset
      - no failure, 6 cases or more, no unknown output
      - tt
      - 0 failures in 17 cases, 0 unknown outputs
      - 11 cases
-     - cocotb logic bench on Icarus, ``signoff sim`` of the logic bench
+     - cocotb logic bench on Icarus
    * - flow_setup, flow_hold, flow_route
      - no negative slack, no violation
      - the flow's own slow and fast corners
@@ -323,17 +334,17 @@ by the same bench at the same corner. A row marked pending is not met yet, and i
    * - Source
      - ps rms
    * - DCO fine step
-     - 5.33
+     - 5.42
    * - TDC quantisation, from the measured code widths
-     - 4.92
+     - 4.88
    * - DCO thermal and flicker noise
-     - 1.67
+     - 1.68
    * - Reference at -140 dBc/Hz
-     - 0.82
+     - 0.81
    * - Retiming flop and TDC thermal noise
-     - 0.21
+     - 0.23
    * - Total
-     - 7.49
+     - 7.53
 
 The DCO phase noise is estimated at -106.4 dBc/Hz at 1 MHz from 800 MHz at ss_hot (-107.8 dBc/Hz
 at tt), from the impulse sensitivity of 16 charge kicks in one transient and ``.noise`` of each ring
@@ -347,7 +358,7 @@ Supply
 
 The DCO runs unregulated from ``vdda`` and moves about 1.0 GHz/V at 800 MHz (1024 MHz/V at tt,
 923 MHz/V at ss_hot, 1035 MHz/V at ff_cold). The loop holds lock through a ``vdda`` step of
-1.37 mV (ff_cold; 1.76 mV at tt, 2.73 mV at ss_hot), and the reference spur row holds with up to
+1.37 mV (ff_cold; 1.76 mV at tt, 2.54 mV at ss_hot), and the reference spur row holds with up to
 1.6 mV of 50 MHz ripple on ``vdda`` (1.63 mV at ff_cold, 1.65 mV at tt, 1.84 mV at ss_hot). These
 figures come from the model with the measured supply sensitivity. ``vdda`` must therefore come from
 a quiet, well-decoupled supply, and a regulated or starved ring is later work.

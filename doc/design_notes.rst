@@ -157,3 +157,13 @@ Model started at a predicted frequency
    attempt's tt waves, this alone took the step error from 81.5% to 30.6%. The model now starts at
    the frequency the transistor DCO holds before the filter's first word reaches it, and uses the
    TDC thresholds measured at the corner.
+
+Step agreement, two attempts
+   The first attempt gave 81.5% at tt, 23.0% at ss_hot and 35.6% at ff_cold. The second, with
+   the ten-cycle run at default tolerances and the model started at the held frequency with the
+   measured TDC thresholds, gave 20.21% at tt, 7.17% at ss_hot and 17.03% at ff_cold in the
+   sign-off run with the extracted retime cell. The tt miss comes from one TDC reading. In the
+   fourth cycle the transistor phase error was 0.32 steps and read +1, where the model's was
+   0.09 steps and read 0. The TDC bench's 44-point sweep places that threshold only somewhere
+   between +0.30 and +1.17 steps, so a finer sweep near zero, through the loop's own reference
+   buffer and ``fb`` driver, is the next attempt.
