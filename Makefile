@@ -52,9 +52,8 @@ divider: setup
 
 # Sign-off starts its runs in the order of the rows, so the loop runs would wait behind the 24
 # dco, retime and model runs. Enough jobs for every run of the loop's configuration start them
-# at once, and about 0.6 GB a run keeps that within memory. The other benches run at a lower
-# priority, so the loop runs keep a core each. The retime cell's configuration runs beside it
-# with a few jobs.
+# at once and share the cores, and about 0.6 GB a run keeps that within memory. The retime
+# cell's configuration runs beside it with a few jobs.
 LOOP_JOBS := 28
 CELL_JOBS := 3
 

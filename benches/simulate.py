@@ -4,8 +4,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-GIVE_WAY = 10
-
 KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FAILURE = re.compile(r"error|timestep too small|simulation interrupted|aborted", re.IGNORECASE)
 
@@ -109,9 +107,6 @@ def bench_main(bench, figures):
 
     Nothing is printed on stdout when the run or a measure fails, so a partial
     result never reaches the sign-off table."""
-    # every bench but the loop's gives way, because sign-off starts all runs at once and the
-    # loop runs are the longest
-    os.nice(GIVE_WAY)
     try:
         values = figures()
     except (RuntimeError, ValueError, OSError, KeyError, IndexError) as error:
