@@ -70,7 +70,9 @@ signoff: setup layout
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: pytest divider signoff
+# the divider run takes two minutes, so it runs beside sign-off
+test: pytest
+	$(MAKE) --no-print-directory -j2 divider signoff
 
 clean:
 	rm -rf build

@@ -34,22 +34,28 @@ STEP_MARGIN = 1.2
 LENGTH_MARGIN = 1.12
 UNKNOWN_MARGIN = 1.6
 
-# a uic start leaves the top band 0.7% slow in its first cycle and within 40 ppm from
-# the fourth. two cycles are measured, because the divider load alternates the period
-# by 0.07%. two-cycle readings wander by up to 0.4% in the slow bands, where the step
-# is longest, so the settling check only catches a ring that has not started cleanly.
+# the period is read on ring3. the edges of out are too fast for 50 points a cycle, so
+# single periods of out scatter by 0.2%, against 0.02% on the ring node. from the start
+# below the first cycle is up to 12% short and the second within 0.04% of the settled
+# period, so the settling check only catches a ring that has not started.
 POINTS_PER_CYCLE = 50
-SETTLE_CYCLES = 4
-MEASURED_CYCLES = 2
-SETTLED_TOLERANCE = 0.01
+SETTLE_CYCLES = 1
+MEASURED_CYCLES = 1
+SETTLED_TOLERANCE = 0.25
+RING_NODES = ("ring1", "ring2", "ring3")
+RING_START = (0, 1, 0)
+MEASURED_NODE = "ring3"
+PLATE_BITS = 4
+START_DELAY = 0.4e-9
+FIRST_EDGE_CYCLES = 0.35
+SOURCE_OHMS = 1000
+
+# the noise bench keeps the enable start
 SUPPLY_RAMP = 0.1e-9
 ENABLE_DELAY = 0.35e-9
-START_DELAY = 0.6e-9
-FIRST_EDGE_CYCLES = 1.2
-SOURCE_OHMS = 1000
 CALIBRATION_CODES = ((0, 0), (0, FTW_MAX), (BANDS - 1, 0), (BANDS - 1, FTW_MAX))
-FITTED_STEP_MARGIN = 1.06
-FITTED_LENGTH_MARGIN = 1.05
+FITTED_STEP_MARGIN = 1.02
+FITTED_LENGTH_MARGIN = 1.02
 
 
 class MeasureError(RuntimeError):
@@ -139,13 +145,14 @@ def overlap_min_pct(fmin, fmax):
 
 
 def read_waveform(path):
+    """Return time, ring node, supply current and out from a wrdata file."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    if data.shape[0] < 2 or data.shape[1] < 4:
+    if data.shape[0] < 2 or data.shape[1] < 6:
         raise MeasureError(f"{path} has no usable waveform")
-    return data[:, 0], data[:, 1], data[:, 3]
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
 
 
 # deck
@@ -177,7 +184,7 @@ def transient_window(period, step_margin, length_margin, start_delay):
     """Return (tmax, tstop) in seconds for one code of the given period."""
     tmax = period / (POINTS_PER_CYCLE * step_margin)
     cycles = FIRST_EDGE_CYCLES + SETTLE_CYCLES + MEASURED_CYCLES
-    tstop = ENABLE_DELAY + length_margin * (start_delay + cycles * period)
+    tstop = length_margin * (start_delay + cycles * period)
     return tmax, tstop
 
 
@@ -215,6 +222,38 @@ def subckt_names(text):
     return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
 
 
+def subckt_nodes(text, name):
+    """Lower-case node names used by the devices of one subckt."""
+    match = re.search(rf"^\s*\.subckt\s+{name}\s(.*?)^\s*\.ends", text, re.M | re.I | re.S)
+    if not match:
+        return set()
+    nodes = set()
+    for line in match.group(1).splitlines():
+        fields = line.split(";")[0].split()
+        if fields and fields[0][0].lower() in "xcmr":
+            nodes.update(field.lower() for field in fields[1:] if "=" not in field)
+    return nodes
+
+
+def start_conditions(netlist_text, vdd, codes):
+    """Initial voltages of the ring nodes and of the band-cap plates on them.
+
+    A plate starts at ground where its switch is closed in every code of the deck, and
+    at its ring node's voltage otherwise. An open switch leaves its plate floating, and a
+    plate that starts elsewhere needs several cycles of keeper current to catch up. A
+    closed switch pulls its plate to ground within picoseconds, but the charge it dumps
+    also upsets the open plates, and the period then takes several cycles to settle."""
+    start = dict(zip(RING_NODES, (vdd * level for level in RING_START)))
+    for bit in range(PLATE_BITS):
+        closed = all(not code_bits(*code)[f"band{bit}"] for code in codes)
+        for node, volt in zip(RING_NODES, RING_START):
+            start[f"band{bit}_{node}"] = 0.0 if closed else vdd * volt
+    missing = sorted(set(start) - subckt_nodes(netlist_text, "dco"))
+    if missing:
+        raise MeasureError(f"dco lacks the nodes {', '.join(missing)} that the start sets")
+    return {f"xdco.{node}": volt for node, volt in start.items()}
+
+
 def kit_cells(netlist_text):
     """Copy the kit buffers that the netlist does not define already."""
     missing = [cell for cell in KIT_CELLS if cell not in subckt_names(netlist_text)]
@@ -241,10 +280,11 @@ def code_bits(band, ftw):
     return bits
 
 
-def write_deck(header, netlist, workdir, codes, counters=True, windows=None):
-    """Deck of one transient a code, loaded by the divider and counter unless counters is false.
+def write_deck(header, netlist, workdir, codes, counters=True):
+    """Deck for the given codes, loaded by the divider and counter unless counters is false.
 
-    windows gives (tmax, tstop) of each code, by default from the rough estimate."""
+    The transients are fed in by a Session, because the later windows depend on the
+    first results."""
     header_text = Path(header).read_text()
     netlist_text = Path(netlist).read_text()
     needed = NETLIST_CELLS if counters else [cell for cell in NETLIST_CELLS if cell not in COUNTER_CELLS]
@@ -257,22 +297,27 @@ def write_deck(header, netlist, workdir, codes, counters=True, windows=None):
     bit_names = list(code_bits(0, 0))
 
     vdd = header_vdd(header_text)
+    start = start_conditions(netlist_text, vdd, codes)
     lines = [
         "* dco bench",
         f'.include "{Path(header).resolve()}"',
         f'.include "{Path(netlist).resolve()}"',
         '.include "kit_cells.spice"',
-        ".options method=trap",
+        ".options method=trap klu",
         "",
-        "* Every code starts from zero with uic and a supply ramp, because the operating",
-        "* point of the dynamic divider and counter needs slow gmin stepping.",
-        f"vsupd vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})",
-        f"vsupa vdda 0 pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})",
+        "* Every code starts with uic, because the operating point of the dynamic divider and",
+        "* counter needs slow gmin stepping. The supplies start at vdd, as a step would kick",
+        "* every node through its junctions. The ring starts with one edge in flight.",
+        "vsupd vdd 0 dc {vdd}",
+        "vsupa vdda 0 dc {vdd}",
+        f".ic v(vdd)={vdd:g} v(vdda)={vdd:g}",
+        ".ic " + " ".join(f"v({node})={volt:g}" for node, volt in start.items()),
         "",
-        "* enable edge through a source resistance and a kit buffer",
-        f"ven en_source 0 pulse(0 {{vdd}} {ENABLE_DELAY:g} 100p 100p 1 2)",
+        "* static enable through a source resistance and a kit buffer",
+        "ven en_source 0 dc {vdd}",
         "rven en_source en_in 100",
         "xbuf_en en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
+        f".ic v(en_in)={vdd:g} v(en)={vdd:g}",
         "",
         "* static code through a source resistance",
     ]
@@ -302,69 +347,160 @@ def write_deck(header, netlist, workdir, codes, counters=True, windows=None):
         ".control",
         "set num_threads=1",
         "set wr_singlescale=false",
+        ".endc",
+        ".end",
+        "",
     ]
-    if windows is None:
-        windows = estimated_windows(header_text, codes)
-    if len(windows) != len(codes):
-        raise MeasureError("need one transient window a code")
-    for index, ((band, ftw), (tmax, tstop)) in enumerate(zip(codes, windows)):
-        bits = code_bits(band, ftw)
-        lines.append(f"* code {index}: band {band} ftw {ftw}")
-        lines += [f"alter v{name} dc={vdd * value:g}" for name, value in bits.items()]
-        lines.append(f"tran {tmax / 4:.4g} {tstop:.4g} 0 {tmax:.4g} uic")
-        lines.append(f"wrdata point{index}.txt v(out) i(vsupa)")
-        lines.append("destroy all")
-    lines += ["quit", ".endc", ".end", ""]
     deck = workdir / "dco_bench.sp"
     deck.write_text("\n".join(lines))
     return deck, vdd
 
 
-def run_ngspice(deck):
-    for old in deck.parent.glob("point*.txt"):
-        old.unlink()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                            capture_output=True, text=True)
-    (deck.parent / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}, see ngspice.log")
+def code_commands(index, code, window, vdd):
+    """Control lines that run one code and write its waveform to point<index>.txt."""
+    tmax, tstop = window
+    bits = code_bits(*code)
+    lines = [f"* code {index}: band {code[0]} ftw {code[1]}"]
+    lines += [f"alter v{name} dc={vdd * value:g}" for name, value in bits.items()]
+    lines.append(f"tran {tmax / 4:.4g} {tstop:.4g} 0 {tmax:.4g} uic")
+    lines.append(f"wrdata point{index}.txt v(xdco.{MEASURED_NODE}) i(vsupa) v(out)")
+    lines.append("destroy all")
+    return lines
+
+
+class Session:
+    """One ngspice process in pipe mode that runs the codes of one deck in batches.
+
+    Each batch ends with an echo of a marker line, and the batch is done when that
+    line comes back."""
+
+    def __init__(self, header, netlist, workdir, codes, counters=True):
+        self.deck, self.vdd = write_deck(header, netlist, workdir, codes, counters)
+        self.header_text = Path(header).read_text()
+        self.folder = self.deck.parent
+        self.codes = []
+        for old in self.folder.glob("point*.txt"):
+            old.unlink()
+        (self.folder / "commands.txt").write_text("")
+        self.log = open(self.folder / "ngspice.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def run(self, codes, windows=None):
+        """Return (frequency_mhz, dco_power_mw) of each code, by default on the rough estimate."""
+        if windows is None:
+            windows = estimated_windows(self.header_text, codes)
+        if len(windows) != len(codes):
+            raise MeasureError("need one transient window a code")
+        first = len(self.codes)
+        lines = []
+        for index, (code, window) in enumerate(zip(codes, windows), first):
+            lines += code_commands(index, code, window, self.vdd)
+        marker = f"batch {first} done"
+        lines.append(f"echo {marker}")
+        with open(self.folder / "commands.txt", "a") as record:
+            record.write("\n".join(lines) + "\n")
+        try:
+            self.process.stdin.write("\n".join(lines) + "\n")
+            self.process.stdin.flush()
+        except OSError:
+            raise MeasureError("ngspice stopped, see ngspice.log") from None
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+        else:
+            self.close(check=False)
+            raise MeasureError("ngspice ended before the codes were run, see ngspice.log")
+        self.codes += codes
+        return [code_result(self.folder, index, code, self.vdd) for index, code in enumerate(codes, first)]
+
+    def close(self, check=True):
+        if self.log.closed:
+            return
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+        self.log.write(self.process.stdout.read())
+        self.process.stdout.close()
+        self.log.close()
+        if self.process.wait() != 0 and check:
+            raise MeasureError(f"ngspice exited with {self.process.returncode}, see ngspice.log")
+
+
+def halves(codes):
+    """Codes split by the top band bit, whose largest caps need a deck of their own.
+
+    Their plates can start right only where that bit is the same for every code."""
+    top = f"band{PLATE_BITS - 1}"
+    split = {}
+    for code in codes:
+        split.setdefault(code_bits(*code)[top], []).append(code)
+    return [split[bit] for bit in sorted(split)]
 
 
 def measure(header, netlist, workdir, codes, counters=True):
     """Return a list of (frequency_mhz, dco_power_mw) for (band, ftw) codes.
 
     Where the codes hold the band ends of the lowest and highest bands and four or more
-    others, those four run first, and the periods fitted to them size the other runs."""
+    others, those four run first, and the periods fitted to them size the other runs.
+    Only one session computes at a time."""
     codes = [(int(band), int(ftw)) for band, ftw in codes]
     if not codes:
         raise MeasureError("no codes to measure")
     calibration = [code for code in CALIBRATION_CODES if code in codes]
     rest = [code for code in codes if code not in calibration]
     if len(calibration) < len(CALIBRATION_CODES) or len(rest) < len(CALIBRATION_CODES):
-        return run_codes(header, netlist, workdir, codes, counters)
-    first = run_codes(header, netlist, Path(workdir) / "calibration", calibration, counters)
-    periods = {code: 1e-6 / frequency for code, (frequency, _) in zip(calibration, first)}
-    results = dict(zip(calibration, first))
-    results.update(zip(rest, run_codes(header, netlist, workdir, rest, counters, fitted_windows(periods, rest))))
+        calibration, rest = [], codes
+    parts = halves(codes)
+    names = ["lower", "upper"] if len(parts) == 2 else [""]
+    sessions, results = [], {}
+    try:
+        for name, part in zip(names, parts):
+            sessions.append(Session(header, netlist, Path(workdir) / name, part, counters))
+            first = [code for code in calibration if code in part] if calibration else part
+            results.update(zip(first, sessions[-1].run(first)))
+        if calibration:
+            periods = {code: 1e-6 / results[code][0] for code in calibration}
+            windows = dict(zip(rest, fitted_windows(periods, rest)))
+            for session, part in zip(sessions, parts):
+                others = [code for code in rest if code in part]
+                if others:
+                    results.update(zip(others, session.run(others, [windows[code] for code in others])))
+    except BaseException:
+        for session in sessions:
+            session.close(check=False)
+        raise
+    for session in sessions:
+        session.close()
     return [results[code] for code in codes]
 
 
-def run_codes(header, netlist, workdir, codes, counters=True, windows=None):
-    deck, vdd = write_deck(header, netlist, workdir, codes, counters, windows)
-    run_ngspice(deck)
-    results = []
-    for index, code in enumerate(codes):
-        time, volt, current = read_waveform(deck.parent / f"point{index}.txt")
-        try:
-            frequency = frequency_from_waveform(time, volt, vdd, after=ENABLE_DELAY)
-        except MeasureError as error:
-            raise MeasureError(f"code {code}: {error}") from error
-        edges = measured_edges(time, volt, vdd, after=ENABLE_DELAY)
-        window = (time >= edges[0]) & (time <= edges[-1])
-        charge = np.trapezoid(-current[window], time[window])
-        power = vdd * charge / (edges[-1] - edges[0])
-        results.append((frequency / 1e6, power * 1e3))
-    return results
+def code_result(folder, index, code, vdd):
+    """(frequency_mhz, dco_power_mw) from the waveform of one code."""
+    time, volt, current, out = read_waveform(Path(folder) / f"point{index}.txt")
+    try:
+        frequency = frequency_from_waveform(time, volt, vdd)
+        swing = output_swing(time, volt, out, vdd)
+    except MeasureError as error:
+        raise MeasureError(f"code {code}: {error}") from error
+    if swing < 0.8 * vdd:
+        raise MeasureError(f"code {code}: out swings {swing:.3f} V, not rail to rail")
+    edges = measured_edges(time, volt, vdd)
+    window = (time >= edges[0]) & (time <= edges[-1])
+    charge = np.trapezoid(-current[window], time[window])
+    power = vdd * charge / (edges[-1] - edges[0])
+    return frequency / 1e6, power * 1e3
+
+
+def output_swing(time, volt, out, vdd):
+    """Swing of out over the measured cycles of the ring node."""
+    edges = measured_edges(time, volt, vdd)
+    window = (time >= edges[0]) & (time <= edges[-1])
+    return np.ptp(out[window])
 
 
 def measure_frequencies(header, netlist, workdir, codes, counters=True):

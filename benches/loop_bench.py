@@ -3,12 +3,18 @@
 with the settling run from a cold start (METSYNC_LOOP=cold-start), or the whole transistor loop
 (METSYNC_LOOP=whole)."""
 
+import contextlib
+import heapq
+import itertools
 import os
 import re
 import resource
 import subprocess
 import sys
+import threading
+import time
 import traceback
+from concurrent.futures import Future
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +42,16 @@ FTW_MAX = 511
 CELLS = ("bias", "dco", "outbuf", "divider", "counter", "dtc", "retime_cell", "tdc")
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4")
 FINE_WORDS = list(range(0, 512, 64)) + [FTW_MAX]
+# The two-run mode measures the four corner codes, fits a period linear in band and fine word
+# to them and measures only the bands that this fit places within BAND_MARGIN of the target.
+# The fit came within 1.7% of every measured band end at tt, ss_hot and ff_cold.
+CORNER_CODES = ((0, 0), (BANDS - 1, FTW_MAX), (0, FTW_MAX), (BANDS - 1, 0))
+BAND_MARGIN = 0.05
+FINE_RUNS = 2
+
+# simulations at once, and their order of priority when more are waiting
+SIMULATION_SLOTS = 3
+CHAIN, BLOCKS, SETTLE = 0, 1, 2
 
 # run plan, in reference cycles unless named otherwise
 RESET_RELEASE = 25e-9
@@ -124,17 +140,123 @@ class LoopError(RuntimeError):
     pass
 
 
+class Slots:
+    """Grants at most `count` simulations at once, the lowest priority number first.
+
+    A thread that holds a slot takes no second one, and cancel() stops every later grant and
+    terminates the runs registered with it.
+    """
+
+    def __init__(self, count):
+        self.free = count
+        self.queue = []
+        self.tickets = itertools.count()
+        self.condition = threading.Condition()
+        self.local = threading.local()
+        self.cancelled = False
+        self.processes = set()
+        self.counted_cpu = 0.0
+
+    def priority(self):
+        return getattr(self.local, "priority", CHAIN)
+
+    @contextlib.contextmanager
+    def hold(self):
+        if getattr(self.local, "held", False):
+            yield
+            return
+        ticket = (self.priority(), next(self.tickets))
+        with self.condition:
+            heapq.heappush(self.queue, ticket)
+            self.condition.wait_for(lambda: self.cancelled or (self.free > 0 and self.queue[0] == ticket))
+            if self.cancelled:
+                self.queue.remove(ticket)
+                heapq.heapify(self.queue)
+                raise LoopError("cancelled after a failed run")
+            heapq.heappop(self.queue)
+            self.free -= 1
+            self.condition.notify_all()
+        self.local.held = True
+        try:
+            yield
+        finally:
+            self.local.held = False
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
+
+    def register(self, process):
+        with self.condition:
+            if self.cancelled:
+                process.terminate()
+            self.processes.add(process)
+
+    def release(self, process, cpu):
+        with self.condition:
+            self.processes.discard(process)
+            self.counted_cpu += cpu
+
+    def cancel(self):
+        with self.condition:
+            self.cancelled = True
+            for process in self.processes:
+                process.terminate()
+            self.condition.notify_all()
+
+
+SLOTS = Slots(SIMULATION_SLOTS)
+
+
+def background(priority, function, *args):
+    """A future of function(*args), run in its own thread with its simulations at priority."""
+    future = Future()
+
+    def run():
+        SLOTS.local.priority = priority
+        try:
+            future.set_result(function(*args))
+        except BaseException as error:
+            future.set_exception(error)
+
+    threading.Thread(target=run, name=getattr(function, "__name__", "task")).start()
+    return future
+
+
+def parallel(*calls):
+    """Results of (function, *args) calls, run side by side at the caller's priority."""
+    futures = [background(SLOTS.priority(), *call) for call in calls]
+    return [future.result() for future in futures]
+
+
+def in_slot(function, *args):
+    """function(*args) inside one simulation slot, for benches that run ngspice themselves."""
+    with SLOTS.hold():
+        return function(*args)
+
+
 def diagnostic(text):
     """A stderr line that cannot pass for a figure or a tool failure."""
     return text.replace(" = ", " is ").replace("Error", "Fault").replace("ERROR", "FAULT")
 
 
+STDERR_LOCK = threading.Lock()
+
+
+def note_line(text):
+    """Write one diagnostic line to stderr whole, as runs side by side write theirs."""
+    with STDERR_LOCK:
+        sys.stderr.write(diagnostic(text) + "\n")
+        sys.stderr.flush()
+
+
 # presets
 
 def choose_band(band_ends_mhz, target_mhz):
-    """The band whose fine range holds the target nearest its middle."""
+    """The band whose fine range holds the target nearest its middle, from the ends of every band
+    in order or from a mapping of band to ends."""
     best = None
-    for band, (low, high) in enumerate(band_ends_mhz):
+    bands = band_ends_mhz.items() if hasattr(band_ends_mhz, "items") else enumerate(band_ends_mhz)
+    for band, (low, high) in bands:
         if not low < high:
             raise LoopError(f"band {band} is not monotonic: {low:.1f} to {high:.1f} MHz")
         if low <= target_mhz <= high:
@@ -310,8 +432,8 @@ def loop_deck(workdir, header, netlist, logic, ref_first, stop, ic_lines, probes
         *cosim.deck_lines(image, inputs, bridged, input_names=names, output_names=outputs, delay=delay,
                           input_delays=input_delays, output_edges=output_edges),
     ]
-    for name, node in controls.items():
-        lines.append(f"xbuf_{name} logic_{name} vss_chip vss_chip vddd vddd {node} sky130_fd_sc_hd__buf_1")
+    for control, node in controls.items():
+        lines.append(f"xbuf_{control} logic_{control} vss_chip vss_chip vddd vddd {node} sky130_fd_sc_hd__buf_1")
     lines += [
         "",
         "* blocks",
@@ -418,21 +540,28 @@ def run_ngspice(deck, probes, output="waves.txt"):
     log = deck.with_suffix(".log")
     waves = deck.parent / output
     waves.unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = result.stdout + result.stderr
+    stdout, stderr = deck.with_suffix(".stdout"), deck.with_suffix(".stderr")
+    with SLOTS.hold(), stdout.open("w") as out, stderr.open("w") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=err)
+        SLOTS.register(process)
+        # the run is reaped here, so that its own usage gives its CPU time while others run
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        seconds = usage.ru_utime + usage.ru_stime
+        SLOTS.release(process, seconds)
+    text = stdout.read_text(errors="replace") + stderr.read_text(errors="replace")
+    stdout.unlink()
+    stderr.unlink()
     log.write_text(text)
     # Icarus cannot step back when ngspice rejects a time step, and says so. An input edge then
     # reaches the logic a few picoseconds late, which a reference-rate logic and a divider
     # fitted to 10 ps can take, so these lines are counted and not taken as a failure.
     reversals = len(TIME_REVERSAL.findall(text))
-    failed = result.returncode != 0 or log_failed(text)
+    failed = process.returncode != 0 or log_failed(text)
     if failed or not waves.exists():
         raise LoopError(f"ngspice failed on {deck.parent.name}/{deck.name}, see {log.name}")
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     if reversals:
-        print(f"{deck.parent.name}: {reversals} time reversals in the co-simulation", file=sys.stderr)
+        note_line(f"{deck.parent.parent.name}/{deck.parent.name}: {reversals} time reversals in the co-simulation")
     if not probes:
         return None, seconds
     return measure.read_waveforms(waves, columns=probes, merge_repeats=True), seconds
@@ -451,28 +580,106 @@ def after_reset(times, least=2):
     return times
 
 
-def measure_blocks(header, netlist, workdir, note):
-    ends = dco_bench.measure_frequencies(header, netlist, workdir / "dco_ends",
-                                         [(band, ftw) for band in range(BANDS) for ftw in (0, FTW_MAX)])
-    band_ends = list(zip(ends[0::2], ends[1::2]))
-    band = choose_band(band_ends, F_TARGET / 1e6)
-    fine = dco_bench.measure_frequencies(header, netlist, workdir / "dco_fine",
-                                         [(band, word) for word in FINE_WORDS])
-    word, gain_mhz = fine_word_for(list(zip(FINE_WORDS, fine)), F_TARGET / 1e6)
-    note(f"dco bench: band {band}, fine word {word}, gain {gain_mhz * 1e3:.1f} kHz/LSB")
+def estimated_band_ends(corners):
+    """(low, high) MHz of every band from periods fitted to {(band, ftw): MHz} of three or more
+    codes, with the period linear in the band and in the fine word."""
+    def terms(band, ftw):
+        return [1.0, BANDS - 1 - band, 1 - ftw / FTW_MAX]
 
-    tdc = tdc_bench.measure_tdc(header, netlist, workdir / "tdc")
+    if len(corners) < 3 or not all(frequency > 0 for frequency in corners.values()):
+        raise LoopError(f"band estimate needs three positive corner frequencies: {corners}")
+    coefficients, *_ = np.linalg.lstsq(np.array([terms(*code) for code in corners]),
+                                       np.array([1 / frequency for frequency in corners.values()]), rcond=None)
+    ends = []
+    for band in range(BANDS):
+        periods = [float(np.dot(terms(band, ftw), coefficients)) for ftw in (0, FTW_MAX)]
+        if not all(period > 0 for period in periods):
+            raise LoopError(f"fitted period of band {band} is not positive")
+        ends.append((1 / periods[0], 1 / periods[1]))
+    return ends
+
+
+def candidate_bands(estimated_ends, target_mhz, margin=BAND_MARGIN):
+    """Bands whose estimated fine range, widened by the margin, holds the target."""
+    return [band for band, (low, high) in enumerate(estimated_ends)
+            if low / (1 + margin) <= target_mhz <= high * (1 + margin)]
+
+
+def check_estimate(measured, estimated_ends, margin=BAND_MARGIN):
+    """Fail if a measured band end lies further than the margin from its estimate, because the
+    estimate could then have left out a band that holds the target."""
+    for band, ends in measured.items():
+        for end, estimate in zip(ends, estimated_ends[band]):
+            if abs(end / estimate - 1) > margin:
+                raise LoopError(f"band {band} end at {end:.1f} MHz lies {100 * (end / estimate - 1):+.1f}% "
+                                f"from its estimate, beyond the {100 * margin:.0f}% margin")
+
+
+def measure_dco(header, netlist, workdir, note, every_band=True):
+    """Band ends, preset band, its fine curve, fine word and gain.
+
+    Without every_band only the bands near the target are measured, and the others keep
+    their estimate in band_ends_mhz; measured_bands names the measured ones.
+    """
+    target = F_TARGET / 1e6
+    if every_band:
+        ends = in_slot(dco_bench.measure_frequencies, header, netlist, workdir / "dco_ends",
+                       [(band, ftw) for band in range(BANDS) for ftw in (0, FTW_MAX)])
+        band_ends = list(zip(ends[0::2], ends[1::2]))
+        measured = dict(enumerate(band_ends))
+        band = choose_band(measured, target)
+        fine = in_slot(dco_bench.measure_frequencies, header, netlist, workdir / "dco_fine",
+                       [(band, word) for word in FINE_WORDS])
+    else:
+        halves = (CORNER_CODES[:2], CORNER_CODES[2:])
+        runs = parallel(*[(in_slot, dco_bench.measure_frequencies, header, netlist, workdir / f"dco_corners{index}",
+                           list(codes)) for index, codes in enumerate(halves)])
+        estimate = estimated_band_ends(dict(zip(CORNER_CODES, runs[0] + runs[1])))
+        candidates = candidate_bands(estimate, target)
+        if not candidates:
+            raise LoopError(f"no band is estimated to reach {target:.1f} MHz")
+        runs = parallel(*[(in_slot, dco_bench.measure_frequencies, header, netlist, workdir / f"dco_band{band}",
+                           [(band, 0), (band, FTW_MAX)]) for band in candidates])
+        measured = {band: tuple(run) for band, run in zip(candidates, runs)}
+        note("dco bench: bands near the target " + ", ".join(
+            f"{band} from {low:.1f} to {high:.1f} MHz (estimate {estimate[band][0]:.1f} to {estimate[band][1]:.1f})"
+            for band, (low, high) in measured.items()))
+        check_estimate(measured, estimate)
+        band = choose_band(measured, target)
+
+        # the inner fine words in interleaved groups, one run each
+        inner = FINE_WORDS[1:-1]
+        groups = [inner[index::FINE_RUNS] for index in range(FINE_RUNS)]
+        runs = parallel(*[(in_slot, dco_bench.measure_frequencies, header, netlist, workdir / f"dco_fine{index}",
+                           [(band, word) for word in group]) for index, group in enumerate(groups)])
+        by_word = {word: frequency for group, run in zip(groups, runs) for word, frequency in zip(group, run)}
+        by_word[0], by_word[FTW_MAX] = measured[band]
+        fine = [by_word[word] for word in FINE_WORDS]
+        band_ends = [measured.get(index, estimate[index]) for index in range(BANDS)]
+    word, gain_mhz = fine_word_for(list(zip(FINE_WORDS, fine)), target)
+    note(f"dco bench: band {band}, fine word {word}, gain {gain_mhz * 1e3:.1f} kHz/LSB")
+    return {"band_ends_mhz": band_ends, "measured_bands": sorted(measured), "band": band,
+            "fine_mhz": list(zip(FINE_WORDS, fine)), "word": word, "gain_hz": gain_mhz * 1e6}
+
+
+def measure_tdc_block(header, netlist, workdir, note):
+    tdc = tdc_bench.measure_tdc(header, netlist, workdir)
     step, offset = tdc["tdc_step_ps"] * 1e-12, tdc["tdc_offset_ps"] * 1e-12
-    thresholds = sweep_thresholds(workdir / "tdc")
+    thresholds = sweep_thresholds(workdir)
     note(f"tdc bench: step {step * 1e12:.2f} ps, offset {offset * 1e12:.2f} ps, thresholds in steps "
          + " ".join(f"{(threshold - offset) / step:+.2f}" for threshold in thresholds))
-    dtc_delays = np.array(retime_bench.measure_dtc(header, netlist, workdir / "dtc")) * 1e-12
-    return {
-        "band_ends_mhz": band_ends, "band": band, "fine_mhz": list(zip(FINE_WORDS, fine)),
-        "word": word, "gain_hz": gain_mhz * 1e6, "tdc_step": step, "tdc_offset": offset,
-        "tdc_thresholds": thresholds,
-        "dtc_delays": dtc_delays,
-    }
+    return {"tdc_step": step, "tdc_offset": offset, "tdc_thresholds": thresholds}
+
+
+def measure_dtc_delays(header, netlist, workdir):
+    return np.array(retime_bench.measure_dtc(header, netlist, workdir)) * 1e-12
+
+
+def measure_blocks(header, netlist, workdir, note, every_band=True):
+    dco, tdc, dtc = parallel((measure_dco, header, netlist, workdir, note, every_band),
+                             (in_slot, measure_tdc_block, header, netlist, workdir / "tdc", note),
+                             (in_slot, measure_dtc_delays, header, netlist, workdir / "dtc"))
+    return {**dco, **tdc, "dtc_delays": dtc}
 
 
 def code_thresholds(delays, codes, bits=16):
@@ -539,58 +746,94 @@ def ic_lines(vdd):
 
 
 def transistor_run(workdir, header, netlist, params, ref_first, stop, vdd, options=LOOSE, probes=PROBES,
-                   start_options=None):
-    """A loop run with loop_ctrl. With start_options, a first run with those options finds the
-    operating point and writes the node voltages just after it, and the run itself starts from
-    them, because the operating point fails at default tolerances."""
+                   initial=None):
+    """A loop run with loop_ctrl, from an operating point or from the node voltages in initial."""
     workdir.mkdir(parents=True, exist_ok=True)
     simulate.copy_kit_cells(KIT_CELLS, workdir)
     image = cosim.build_logic(workdir, params)
-    logic = (image, "ctrl")
-    initial, start_seconds = None, 0.0
-    if start_options is not None:
-        start = loop_deck(workdir, header, netlist, logic, ref_first, stop, ic_lines(vdd), probes,
-                          options=start_options, snapshot=SNAPSHOT_TIME, name="start")
-        _, start_seconds = run_ngspice(start, None, output=START_FILE)
-        initial = workdir / START_FILE
-    deck = loop_deck(workdir, header, netlist, logic, ref_first, stop, ic_lines(vdd), probes, options=options,
-                     initial=initial)
-    waves, seconds = run_ngspice(deck, probes)
-    return waves, seconds + start_seconds
+    deck = loop_deck(workdir, header, netlist, (image, "ctrl"), ref_first, stop, ic_lines(vdd), probes,
+                     options=options, initial=initial)
+    return run_ngspice(deck, probes)
 
 
-def open_loop(workdir, header, netlist, params, ref_delay, vdd, options=STEP_OPTIONS):
-    """DCO frequency after settling, first fb edge and reference buffer delay of an open-loop run."""
-    open_params = dict(params, KP=0, KI=0)
-    ref_first = first_reference_edge(ref_delay)
-    waves, seconds = transistor_run(workdir, header, netlist, open_params, ref_first,
-                                    RESET_RELEASE + OPEN_LOOP_SPAN, vdd, options, start_options=LOOSE)
-    frequency = measure.settled_frequency(edges(waves, "v(dco_out)", vdd), 0.0, SETTLE_DCO_CYCLES,
-                                          FREQUENCY_DCO_CYCLES)
-    first_fb = after_reset(edges(waves, "v(fb)", vdd), least=1)[0]
-    buffer_delay = edges(waves, "v(ref)", vdd)[0] - ref_first
-    return frequency, first_fb, buffer_delay, seconds
+def start_snapshot(workdir, header, netlist, vdd):
+    """(node-voltage file, CPU seconds) just past the operating point, found with LOOSE.
+
+    Runs at default tolerances start from this file, because their operating point fails.
+    The logic's first output event comes a bridge delay after time zero, so the node voltages
+    do not depend on its presets, and one snapshot serves every run.
+    """
+    workdir.mkdir(parents=True, exist_ok=True)
+    simulate.copy_kit_cells(KIT_CELLS, workdir)
+    params = {"BAND": 0, "FTW_INIT": 0, "DTC_CODE": 0, "N_DIV": N, "KP": 0, "KI": 0, "SAT": SAT_STEPS}
+    image = cosim.build_logic(workdir, params)
+    deck = loop_deck(workdir, header, netlist, (image, "ctrl"), first_reference_edge(PRE_REF_DELAY),
+                     RESET_RELEASE + OPEN_LOOP_SPAN, ic_lines(vdd), PROBES, options=LOOSE, snapshot=SNAPSHOT_TIME,
+                     name="start")
+    _, seconds = run_ngspice(deck, None, output=START_FILE)
+    return workdir / START_FILE, seconds
 
 
-def ten_cycles(workdir, header, netlist, codes, blocks, vdd, note, options=STEP_OPTIONS):
-    """Ten reference cycles on transistors from the settled codes, with a four-step phase error."""
-    band, word, code = codes
+def open_at_presets(workdir, header, netlist, presets, initial, vdd, options=STEP_OPTIONS):
+    """Open-loop transistor run at the preset band and fine word with the DTC at code 0."""
+    params = {"BAND": presets["band"], "FTW_INIT": presets["word"], "DTC_CODE": 0, "N_DIV": N, "KP": 0, "KI": 0,
+              "SAT": SAT_STEPS}
+    ref_first = first_reference_edge(PRE_REF_DELAY)
+    waves, seconds = transistor_run(workdir, header, netlist, params, ref_first, RESET_RELEASE + OPEN_LOOP_SPAN,
+                                    vdd, options, initial=initial)
+    return {"waves": waves, "ref_first": ref_first, "cpu": seconds}
+
+
+def clock_check(workdir, header, netlist, presets, dtc_delays, initial, vdd):
+    """Open-loop run with LOOSE at the preset band and word and the DTC code opposite to code 0,
+    for its clk_b to fb delay. With LOOSE that delay came within 0.5 ps of the one at default
+    tolerances."""
+    code = opposite_code(dtc_delays)
+    params = {"BAND": presets["band"], "FTW_INIT": presets["word"], "DTC_CODE": code, "N_DIV": N, "KP": 0, "KI": 0,
+              "SAT": SAT_STEPS}
+    waves, seconds = transistor_run(workdir, header, netlist, params, first_reference_edge(PRE_REF_DELAY),
+                                    RESET_RELEASE + OPEN_LOOP_SPAN, vdd, LOOSE, initial=initial)
+    return {"waves": waves, "code": code, "cpu": seconds}
+
+
+def ten_cycles(workdir, header, netlist, blocks, opened, initial, vdd, note, checked=None, options=STEP_OPTIONS):
+    """Ten reference cycles on transistors from the block presets, with a four-step phase error.
+
+    The open-loop run at the preset word corrects the fine word, gives the DTC code from the
+    calibration rule on predicted readings and places the reference. Where code 0 reached the
+    retiming flop near its clock edge, the clk_b to fb delay comes from the future checked of
+    clock_check instead.
+    """
+    band, word = blocks["band"], blocks["word"]
     step, offset = blocks["tdc_step"], blocks["tdc_offset"]
     kp, ki, plant = filter_gains(blocks["gain_hz"], step)
-    params = {"BAND": band, "FTW_INIT": word, "DTC_CODE": code, "N_DIV": N, "KP": kp, "KI": ki, "SAT": SAT_STEPS}
-    cpu = 0.0
 
     # The frequency after settling is corrected once, and the first fb edge is moved to the
     # corrected frequency to place the reference. A second open-loop run at the corrected word
     # moved that edge by 2 ps against the prediction at tt.
-    frequency, first_fb, buffer_delay, seconds = open_loop(workdir / "open", header, netlist, params,
-                                                           PRE_REF_DELAY, vdd, options)
-    cpu += seconds
+    waves = opened["waves"]
+    frequency = measure.settled_frequency(edges(waves, "v(dco_out)", vdd), 0.0, SETTLE_DCO_CYCLES,
+                                          FREQUENCY_DCO_CYCLES)
+    code, din = predicted_code(waves, blocks, vdd, least=1)
+    clock_delay = clear_clock_to_fb(waves, blocks, 0, vdd)
+    if clock_delay is None:
+        if checked is None:
+            raise LoopError("code 0 reached the retiming flop near its clock edge and no other run was made")
+        other = checked.result()
+        clock_delay = clear_clock_to_fb(other["waves"], blocks, other["code"], vdd)
+        if clock_delay is None:
+            raise LoopError(f"codes 0 and {other['code']} both reached the retiming flop near its clock edge")
+        note(f"code 0 reached the retiming flop near its clock edge, so clk_b to fb is read at code {other['code']}")
+    first_fb = first_fb_at_code(waves, blocks, code, vdd, clock_delay)
+    buffer_delay = edges(waves, "v(ref)", vdd)[0] - opened["ref_first"]
     corrected = corrected_word(word, frequency, blocks["gain_hz"])
     expected = frequency + (corrected - word) * blocks["gain_hz"]
     ref_delay = reference_delay(shifted_edge(first_fb, frequency, expected), offset, step, buffer_delay)
-    note(f"open loop at fine word {word}: {frequency / 1e6:.3f} MHz, corrected to {corrected}")
-    params["FTW_INIT"] = corrected
+    note(f"open loop at band {band}, fine word {word}: {frequency / 1e6:.3f} MHz, corrected to {corrected}; "
+         f"dtc code {code} from predicted readings {''.join(map(str, din))}; "
+         f"open-loop run CPU time {opened['cpu']:.0f} s, clk_b to fb {clock_delay * 1e12:.1f} ps")
+    params = {"BAND": band, "FTW_INIT": corrected, "DTC_CODE": code, "N_DIV": N, "KP": kp, "KI": ki,
+              "SAT": SAT_STEPS}
     frequency = expected
 
     # the filter first acts on the reading of the second reference edge after reset
@@ -599,9 +842,8 @@ def ten_cycles(workdir, header, netlist, codes, blocks, vdd, note, options=STEP_
     # the last judged edge needs half a period past it, the reference buffer and a DCO period
     stop = start + (STEP_CYCLES + 0.5) * T_REF + offset + 3e-9
     waves, seconds = transistor_run(workdir / "step", header, netlist, params, ref_first, stop, vdd, options,
-                                    STEP_PROBES, start_options=LOOSE)
-    cpu += seconds
-    note(f"ten-cycle run CPU time {seconds:.0f} s, with the open-loop runs {cpu:.0f} s")
+                                    STEP_PROBES, initial=initial)
+    note(f"ten-cycle run CPU time {seconds:.0f} s")
 
     ref = edges(waves, "v(ref)", vdd)
     fb = edges(waves, "v(fb)", vdd)
@@ -625,22 +867,24 @@ def ten_cycles(workdir, header, netlist, codes, blocks, vdd, note, options=STEP_
                                   [vdd, vdd], t0, t1)
     spur = measure.reference_spur(edges(waves, "v(clk_out)", vdd), F_REF, t0, t1)
     return {"passed": passed, "details": details, "power": power, "spur": spur, "plant": plant,
-            "kp": kp, "ki": ki, "word": corrected, "cpu": cpu, "waves": workdir / "step" / "waves.txt",
-            "start": start, "frequency": held_frequency, "clock_to_fb": clock_to_fb(waves, vdd)}
+            "kp": kp, "ki": ki, "word": corrected, "codes": (band, corrected, code), "cpu": opened["cpu"] + seconds,
+            "waves": workdir / "step" / "waves.txt", "start": start, "frequency": held_frequency,
+            "clock_to_fb": clock_to_fb(waves, vdd)}
 
 
 # settling run: behavioural oscillator and divider, the other blocks on transistors, the whole logic
 
 def dco_table(band_ends_mhz, fine_mhz, fine_band):
-    """(control, Hz) points of dco_fit: every band's ends, with the fine curve of fine_band
-    scaled between them."""
+    """(control, Hz) points of dco_fit: the ends of each band, from every band in order or from a
+    mapping of band to ends, with the fine curve of fine_band scaled between them."""
     words = np.array([word for word, _ in fine_mhz], dtype=float)
     curve = np.array([frequency for _, frequency in fine_mhz], dtype=float)
     if words[0] != 0 or words[-1] != FTW_MAX or np.any(np.diff(curve) <= 0):
         raise LoopError("fine curve must run from word 0 to 511 and rise")
     shape = (curve - curve[0]) / (curve[-1] - curve[0])
     points = []
-    for band, (low, high) in enumerate(band_ends_mhz):
+    bands = band_ends_mhz.items() if hasattr(band_ends_mhz, "items") else enumerate(band_ends_mhz)
+    for band, (low, high) in sorted(bands):
         if not low < high:
             raise LoopError(f"band {band} does not rise with the fine word")
         frequencies = curve if band == fine_band else low + (high - low) * shape
@@ -697,26 +941,58 @@ def settled_word(waves, ref, vdd, cycles=LOCK_CYCLES):
     return int(round(np.mean(words)))
 
 
-def first_fb_at_code(waves, blocks, code, vdd):
-    """The first fb edge after reset with the DTC at code, from an open-loop run at code 0.
+def launching_edge(waves, blocks, code, vdd):
+    """(clk_b edge that takes the first divided edge after reset with the DTC at code, its margin,
+    the clk_b edges, the period) from an open-loop run at any code.
 
-    The retiming flop takes the first clk_b edge after the delayed divided edge. A code placed
-    by the calibration rule leaves that edge far from both neighbouring clk_b edges, so the
-    flop's setup time does not change the choice, which is checked against a fifth of a period.
+    The margin is the distance of the delayed divided edge from the nearer clk_b edge.
     """
     divided = after_reset(edges(waves, "v(div_out)", vdd), least=1)[0]
     sampling = edges(waves, "v(dco_out_b)", vdd)
     period = float(np.median(np.diff(sampling)))
-    fb = after_reset(edges(waves, "v(fb)", vdd), least=1)[0]
-    delay = fb - sampling[np.searchsorted(sampling, fb) - 1]
     delayed = divided + blocks["dtc_delays"][code]
     index = np.searchsorted(sampling, delayed)
     if index == 0 or index >= len(sampling):
         raise LoopError(f"no clk_b edges around the delayed divided edge at code {code}")
     margin = min(sampling[index] - delayed, delayed - sampling[index - 1])
+    return float(sampling[index]), float(margin), sampling, period
+
+
+def clear_clock_to_fb(waves, blocks, code, vdd):
+    """Delay from clk_b to the first fb edge after reset in an open-loop run at code, or None
+    where the delayed divided edge came within a fifth of a period of a clk_b edge.
+
+    Near the flop's setup time its output comes late. At ff_cold code 0 reached the flop 150 ps
+    before its clock and fb came 25 ps later than at a code placed by the calibration rule.
+    """
+    _, margin, sampling, period = launching_edge(waves, blocks, code, vdd)
+    if margin < period / 5:
+        return None
+    fb = after_reset(edges(waves, "v(fb)", vdd), least=1)[0]
+    return float(fb - sampling[np.searchsorted(sampling, fb) - 1])
+
+
+def first_fb_at_code(waves, blocks, code, vdd, clock_delay=None):
+    """The first fb edge after reset with the DTC at code, from an open-loop run at code 0, and
+    with its clk_b to fb delay unless clock_delay is given.
+
+    The retiming flop takes the first clk_b edge after the delayed divided edge. A code placed
+    by the calibration rule leaves that edge far from both neighbouring clk_b edges, so the
+    flop's setup time does not change the choice, which is checked against a fifth of a period.
+    """
+    launch, margin, sampling, period = launching_edge(waves, blocks, code, vdd)
     if margin < period / 5:
         raise LoopError(f"the delayed divided edge at code {code} lies {margin * 1e12:.0f} ps from a clk_b edge")
-    return float(sampling[index] + delay)
+    if clock_delay is None:
+        fb = after_reset(edges(waves, "v(fb)", vdd), least=1)[0]
+        clock_delay = fb - sampling[np.searchsorted(sampling, fb) - 1]
+    return float(launch + clock_delay)
+
+
+def opposite_code(dtc_delays, period=1 / F_TARGET):
+    """The DTC code whose delay differs from that of code 0 by nearest half a period, modulo the period."""
+    shifts = (np.asarray(dtc_delays, dtype=float) - dtc_delays[0]) % period
+    return int(np.argmin(np.abs(shifts - period / 2)))
 
 
 def preset_start(workdir, header, netlist, blocks, models, divider_delay, path, vdd, note):
@@ -746,18 +1022,20 @@ def preset_start(workdir, header, netlist, blocks, models, divider_delay, path, 
     return code, first_reference_edge(delay), seconds
 
 
-def settling_run(workdir, header, netlist, blocks, divider, vdd, note, cold_start=False):
+def settling_run(workdir, header, netlist, blocks, divider, path, vdd, note, cold_start=False):
     """Settle the loop and return (held lock, (band, ftw, dtc_code), details).
 
     The loop starts from the preset band, fine word and a DTC code placed by the calibration
-    rule, SETTLE_PHASE_STEPS TDC steps late, with loop_ctrl. With cold_start the whole logic
-    starts from reset instead, loads its table and goes through band choice, calibration
-    and the phase walk to lock.
+    rule, SETTLE_PHASE_STEPS TDC steps late, with loop_ctrl, and its oscillator holds the
+    measured bands only. With cold_start the whole logic starts from reset instead, loads its
+    table and goes through band choice, calibration and the phase walk to lock. path is the
+    delay of the divider's output path from divider_path_delay.
     """
     workdir.mkdir(parents=True, exist_ok=True)
-    table = dco_table(blocks["band_ends_mhz"], blocks["fine_mhz"], blocks["band"])
-    models = behavioural_models(table)
-    path = divider_path_delay(header, netlist, workdir / "path", vdd)
+    measured = {band: blocks["band_ends_mhz"][band] for band in blocks["measured_bands"]}
+    if cold_start and len(measured) != BANDS:
+        raise LoopError("the cold start needs the ends of every band")
+    models = behavioural_models(dco_table(measured, blocks["fine_mhz"], blocks["band"]))
     late = path + DIVIDER_LEAST_DELAY - divider[N]
     note(f"divider output path {path * 1e12:.0f} ps" + (f", so the divider runs {late * 1e12:.0f} ps late"
                                                         if late > 0 else ""))
@@ -919,41 +1197,118 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def two_runs(workdir, header, netlist, blocks, vdd, note, cold_start=False):
-    """The settling run, then ten cycles on transistors from its codes and the model comparison."""
-    before = children_cpu()
-    divider = divider_delays(header, netlist, workdir / "divider")
-    note(f"divider bench delay at N of {N}: {divider[N] * 1e12:.0f} ps")
-    note(f"CPU time of the divider bench {children_cpu() - before:.0f} s")
-    before = children_cpu()
-    try:
-        held, codes, settled = settling_run(workdir / "settle", header, netlist, blocks, divider, vdd, note,
-                                            cold_start)
-        note(f"settling run: held lock {held}, worst phase {settled['worst_phase_steps']:.2f} steps, "
-             f"wrong counts {settled['wrong_counts']}")
-    except (LoopError, RuntimeError, ValueError) as error:
-        note(f"settling run failed: {error}")
-        held = 0
-    if not held:
-        codes = (blocks["band"], blocks["word"], pick_code(workdir, header, netlist, blocks, vdd, note))
-        note("ten cycles start from the block presets instead of settled codes")
-    note(f"CPU time of the settling run with its open-loop runs and output path {children_cpu() - before:.0f} s")
+def two_runs(workdir, header, netlist, vdd, note, cold_start=False):
+    """Ten cycles on transistors and the settling run, side by side from the block presets, then
+    the model comparison. Returns the ten-cycle result and the blocks.
 
-    before = children_cpu()
-    result = ten_cycles(workdir / "ten", header, netlist, codes, blocks, vdd, note)
-    result["locked"] = int(held and result["passed"])
-    note(f"CPU time of the ten-cycle run with its open-loop run {children_cpu() - before:.0f} s")
+    The ten-cycle run, its open-loop run and the DCO presets before them take the simulation
+    slots first, because together they take longest.
+    """
+    chain_started = threading.Event()
+    dtc = Future()
+
+    def dtc_then_check():
+        # The DTC sweep takes the slot that the snapshot leaves during the DCO runs, and the
+        # clock check follows in the same slot, so that it ends before the open-loop run does.
+        try:
+            initial, _ = start.result()
+            with SLOTS.hold():
+                dtc.set_result(measure_dtc_delays(header, netlist, workdir / "dtc"))
+                return clock_check(workdir / "ten" / "check", header, netlist, dco.result(), dtc.result(), initial,
+                                   vdd)
+        except BaseException as error:
+            if not dtc.done():
+                dtc.set_exception(error)
+            raise
+
+    def after_chain_start(function, *args):
+        # A slot is granted to whichever run asks first once one is free, so the other blocks
+        # wait until the ten-cycle chain holds its slot and cannot delay the DCO stages before it.
+        chain_started.wait()
+        return in_slot(function, *args)
+
+    def divider_bench():
+        delays = after_chain_start(divider_delays, header, netlist, workdir / "divider")
+        note(f"divider bench delay at N of {N}: {delays[N] * 1e12:.0f} ps")
+        return delays
+
+    def blocks_of():
+        return {**dco.result(), **tdc.result(), "dtc_delays": dtc.result()}
+
+    def block_cpu():
+        for future in (dco, tdc, dtc, divider, path):
+            future.result()
+        # every loop run counts its own CPU time, and the rest of the finished runs are the blocks'
+        note(f"CPU time of the block measurements, divider bench and output path "
+             f"{children_cpu() - SLOTS.counted_cpu:.0f} s")
+
+    def ten_chain():
+        # the slot is held from the open-loop run to the end of the ten cycles
+        try:
+            initial, seconds = start.result()
+            note(f"start snapshot CPU time {seconds:.0f} s")
+            presets = dco.result()
+            with SLOTS.hold():
+                chain_started.set()
+                opened = open_at_presets(workdir / "ten" / "open", header, netlist, presets, initial, vdd)
+                return ten_cycles(workdir / "ten", header, netlist, blocks.result(), opened, initial, vdd, note,
+                                  checked)
+        finally:
+            chain_started.set()
+
+    def settle():
+        try:
+            outcome = settling_run(workdir / "settle", header, netlist, blocks.result(), divider.result(),
+                                   path.result(), vdd, note, cold_start)
+        except (LoopError, RuntimeError, ValueError) as error:
+            note(f"settling run failed: {error}")
+            return 0, None, None
+        details = outcome[2]
+        note(f"settling run: held lock {outcome[0]}, worst phase {details['worst_phase_steps']:.2f} steps, "
+             f"wrong counts {details['wrong_counts']}")
+        note(f"CPU time of the settling run with its open-loop run {details['cpu']:.0f} s")
+        return outcome
+
+    try:
+        dco = background(CHAIN, measure_dco, header, netlist, workdir, note, cold_start)
+        start = background(CHAIN, start_snapshot, workdir / "start", header, netlist, vdd)
+        tdc = background(BLOCKS, after_chain_start, measure_tdc_block, header, netlist, workdir / "tdc", note)
+        divider = background(SETTLE, divider_bench)
+        path = background(SETTLE, after_chain_start, divider_path_delay, header, netlist, workdir / "settle" / "path",
+                          vdd)
+        blocks = background(CHAIN, blocks_of)
+        checked = background(CHAIN, dtc_then_check)
+        ten = background(CHAIN, ten_chain)
+        settled = background(SETTLE, settle)
+        background(SETTLE, block_cpu)
+        result = ten.result()
+        try:
+            check = checked.result()
+            note(f"clk_b to fb check run at dtc code {check['code']}: CPU time {check['cpu']:.0f} s")
+            result["cpu"] += check["cpu"]
+        except (LoopError, RuntimeError, ValueError) as error:
+            note(f"clk_b to fb check run failed: {error}")
+        note(f"CPU time of the ten-cycle run with its open-loop runs {result['cpu']:.0f} s")
+        holding, codes, _ = settled.result()
+        divider, blocks = divider.result(), blocks.result()
+    except BaseException:
+        SLOTS.cancel()
+        raise
+    result["locked"] = int(holding and result["passed"])
+    if codes:
+        note("settled codes: band {}, fine word {}, dtc code {}; ".format(*codes)
+             + "ten-cycle run codes: band {}, fine word {}, dtc code {}".format(*result["codes"]))
 
     # a failed comparison leaves step_error_pct out and keeps the other figures
     try:
         params = block_params(blocks, divider, result["clock_to_fb"], os.environ.get("SIGNOFF_CORNER", ""), vdd,
                               float(os.environ.get("SIGNOFF_TEMP", "27")))
-        model = model_trajectory(params, result, codes, blocks["tdc_step"], blocks["tdc_offset"])
+        model = model_trajectory(params, result, result["codes"], blocks["tdc_step"], blocks["tdc_offset"])
         result["step_error"] = measure.step_error_pct(result["details"]["phase_error_steps"], model)
         note("model phase error in TDC steps: " + " ".join(f"{value:.2f}" for value in model))
     except Exception as error:
         note(f"model comparison failed: {error!r}")
-    return result
+    return result, blocks
 
 
 def main():
@@ -971,15 +1326,16 @@ def main():
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
 
-    note = lambda text: print(diagnostic(text), file=sys.stderr, flush=True)  # noqa: E731
+    note = note_line
+    started = time.monotonic()
     try:
-        blocks = measure_blocks(header, netlist, workdir, note)
-        note(f"CPU time of the block measurements {children_cpu():.0f} s")
         if mode == "whole":
+            blocks = measure_blocks(header, netlist, workdir, note)
+            note(f"CPU time of the block measurements {children_cpu():.0f} s")
             result = whole_loop(workdir, header, netlist, blocks, vdd, note)
             title = f"whole transistor loop at {corner}, N = {N}"
         else:
-            result = two_runs(workdir, header, netlist, blocks, vdd, note, cold_start=mode == "cold-start")
+            result, blocks = two_runs(workdir, header, netlist, vdd, note, cold_start=mode == "cold-start")
             title = f"ten cycles on transistors at {corner}, N = {N}"
         details = result["details"]
         note(f"worst phase {details['worst_phase_steps']:.2f} steps, wrong counts {details['wrong_counts']}")
@@ -993,7 +1349,7 @@ def main():
         return 1
 
     plot(result, workdir, title, blocks, vdd, note)
-    note(f"CPU time of the bench {children_cpu():.0f} s")
+    note(f"CPU time of the bench {children_cpu():.0f} s, wall time {time.monotonic() - started:.0f} s")
     spur, tone_hz, tone_dbc = result["spur"]
     print(f"locked = {result['locked']}")
     print(f"power_mw = {result['power']:.3f}")
@@ -1003,17 +1359,6 @@ def main():
     if "step_error" in result:
         print(f"step_error_pct = {result['step_error']:.2f}")
     return 0
-
-
-def pick_code(workdir, header, netlist, blocks, vdd, note):
-    """DTC code from the calibration rule on the helper readings predicted from an open-loop run."""
-    params = {"BAND": blocks["band"], "FTW_INIT": blocks["word"], "DTC_CODE": 0, "N_DIV": N, "KP": 0, "KI": 0,
-              "SAT": SAT_STEPS}
-    pre, _ = transistor_run(workdir / "pre", header, netlist, params, PRE_REF_DELAY,
-                            RESET_RELEASE + OPEN_LOOP_SPAN, vdd)
-    code, din = predicted_code(pre, blocks, vdd, least=1)
-    note(f"dtc code {code} from predicted readings {''.join(map(str, din))}")
-    return code
 
 
 def predicted_code(pre, blocks, vdd, least=2):

@@ -4,6 +4,8 @@
 import os
 import resource
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -101,21 +103,35 @@ def next_sweep(delays_ps, codes, half_span_ps):
     return 0.0, 2 * half_span_ps
 
 
+def read_points(header, netlist, workdir, delays):
+    """Ones count at each fb delay, after warm-up cycles at the first delays."""
+    cycles = np.concatenate((delays[:tdc_bench.WARMUP_CYCLES], delays))
+    deck = tdc_bench.write_deck(header, netlist, workdir, cycles)
+    table = tdc_bench.run_ngspice(deck)
+    return tdc_bench.read_codes(table, cycles)[tdc_bench.WARMUP_CYCLES:]
+
+
 def tdc_thresholds(header, netlist, folder):
-    """Thresholds from a sweep of the fb delay, moved and widened once when it misses a saturated code."""
+    """Thresholds from a sweep of the fb delay, moved and widened once when it misses a saturated code.
+
+    The wider sweep simulates only its delays outside the first sweep, and the thresholds
+    come from the readings of both.
+    """
     workdir = folder / "tdc"
     workdir.mkdir(parents=True, exist_ok=True)
     simulate.copy_kit_cells(tdc_bench.KIT_CELLS, workdir)
+    delays, codes = np.empty(0), np.empty(0, dtype=int)
     centre, half_span = 0.0, TDC_HALF_SPAN_PS
     for attempt in range(TDC_SWEEPS):
         sweep = centre + tdc_bench.sweep_delays(half_span, TDC_POINTS)
-        delays = np.concatenate((sweep[:tdc_bench.WARMUP_CYCLES], sweep))
-        deck = tdc_bench.write_deck(header, netlist, workdir, delays)
-        table = tdc_bench.run_ngspice(deck)
-        codes = tdc_bench.read_codes(table, delays)[tdc_bench.WARMUP_CYCLES:]
+        if len(delays):
+            sweep = sweep[(sweep < delays.min()) | (sweep > delays.max())]
+        if len(sweep):
+            delays = np.concatenate((delays, sweep))
+            codes = np.concatenate((codes, read_points(header, netlist, workdir, sweep)))
         if codes.min() == 0 and codes.max() == tdc_bench.BITS:
-            return thresholds_from_sweep(sweep, codes)
-        centre, half_span = next_sweep(sweep, codes, half_span)
+            return thresholds_from_sweep(delays, codes)
+        centre, half_span = next_sweep(delays, codes, half_span)
     raise ModelBenchError("the TDC sweep does not reach codes 0 and 16")
 
 
@@ -221,14 +237,14 @@ def cpu_seconds():
     return sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
 
 
-def timed(name, function, *arguments):
-    start = cpu_seconds()
-    result = function(*arguments)
-    print(f"{name}: {cpu_seconds() - start:.0f} s CPU", file=sys.stderr)
+def timed(name, function, *arguments, **keywords):
+    start = time.monotonic()
+    result = function(*arguments, **keywords)
+    print(f"{name}: {time.monotonic() - start:.0f} s", file=sys.stderr)
     return result
 
 
-def measure_blocks(header, netlist, folder, corner, vdd, temp):
+def dco_and_noise(header, netlist, folder, corner, vdd, temp):
     # no fine points are run, because a two-cycle reading wanders by about 0.1% in the slow
     # bands, too coarse for a local slope. the model takes the period as linear in the word
     # between the band ends.
@@ -236,16 +252,28 @@ def measure_blocks(header, netlist, folder, corner, vdd, temp):
     probe = BlockParams(corner=corner, vdd=vdd, temp=temp, band_low_hz=low, band_high_hz=high)
     top = linear.logic_band(probe, max(N_RANGE))
     top_word = plant.fine_word(probe, top, max(N_RANGE) * F_REF)
-    noise = timed("noise", noise_bench.measure, header, netlist, folder / "noise", top, top_word)
-    params = BlockParams(
-        corner=corner, vdd=vdd, temp=temp, band_low_hz=low, band_high_hz=high,
-        supply_hz_per_v=noise["supply_hz_per_v"], noise=noise,
-        divider_delay_s=timed("divider", divider_delays, header, netlist, folder, vdd),
-        dtc_delay_s=[delay * 1e-12 for delay in timed("dtc", retime_bench.measure_dtc, header, netlist, folder / "dtc")],
-        tdc_thresholds_s=timed("tdc", tdc_thresholds, header, netlist, folder),
+    noise = timed("noise", noise_bench.measure, header, netlist, folder / "noise", top, top_word,
+                  workers=1, dc_check=False)
+    dtc = timed("dtc", retime_bench.measure_dtc, header, netlist, folder / "dtc")
+    return {"band_low_hz": low, "band_high_hz": high, "supply_hz_per_v": noise["supply_hz_per_v"],
+            "noise": noise, "dtc_delay_s": [delay * 1e-12 for delay in dtc]}
+
+
+def other_blocks(header, netlist, folder, vdd):
+    return {
+        "tdc_thresholds_s": timed("tdc", tdc_thresholds, header, netlist, folder),
+        "divider_delay_s": timed("divider", divider_delays, header, netlist, folder, vdd),
         **timed("retime", retime_timing, header, netlist, folder),
-    )
-    return params.check()
+    }
+
+
+def measure_blocks(header, netlist, folder, corner, vdd, temp):
+    # two lanes of about equal length, each running one simulation at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        dco = pool.submit(dco_and_noise, header, netlist, folder, corner, vdd, temp)
+        others = pool.submit(other_blocks, header, netlist, folder, vdd)
+        found = {**dco.result(), **others.result()}
+    return BlockParams(corner=corner, vdd=vdd, temp=temp, **found).check()
 
 
 def figures():

@@ -29,24 +29,25 @@ GROUND_NETS = ("0", "gnd")
 FET_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_", re.IGNORECASE)
 
 # dco runs
-JITTER_POINTS = 200
-FREQUENCY_POINTS = 100
+# the kick run is checked against the nominal run's period to 1e-4, so both take the same
+# step. the period moves by 1.6e-4 between 100 and 200 points a cycle. the supply steps
+# are read as a difference, in which that error cancels, so they take half the points.
+CYCLE_POINTS = 100
+STEP_POINTS = 50
 SETTLE_CYCLES = 10
-COUNT_CYCLES = 22
-STEP_COUNT_CYCLES = 8
+COUNT_CYCLES = 8
 SUPPLY_STEP_V = 0.01
 SUPPLY_STEPS = {"nominal": 0.0, "low": -SUPPLY_STEP_V, "high": SUPPLY_STEP_V, "injected": 0.0}
-# the supply steps move the frequency by 1.3%, so fewer cycles serve there
-SUPPLY_COUNTS = {"nominal": COUNT_CYCLES, "low": STEP_COUNT_CYCLES, "high": STEP_COUNT_CYCLES,
-                 "injected": COUNT_CYCLES}
 CHECK_CURRENT = 10e-6
 START_CYCLES = 2.0
 SOURCE_OHMS = 1000
 
 # impulse sensitivity
+# one settled edge after each kick serves the fit. at tt, spacing 2 with a guard of 1 moved
+# the sensitivity by about 1% against spacing 4 with a guard of 2.
 KICKS_PER_NODE = 16
-KICK_SPACING_CYCLES = 4
-KICK_GUARD_CYCLES = 2
+KICK_SPACING_CYCLES = 2
+KICK_GUARD_CYCLES = 1
 KICK_FRACTION = 0.005
 KICK_RAMP = 1e-12
 KICK_FLAT = 3e-12
@@ -61,6 +62,8 @@ PHASE_GRID = 720
 OFFSETS = {1e4: "10khz", 1e5: "100khz", 1e6: "1mhz", 1e7: "10mhz"}
 TABLE_START_HZ = 1e3
 TABLE_STOP_HZ = 1e8
+# every .noise analysis solves the whole deck, so the copies are split over several decks
+NOISE_DECK_COPIES = 30
 
 # retime and tdc edges
 EDGE_STEP = 2e-12
@@ -690,9 +693,9 @@ def noise_deck(title, header, copies):
     return "\n".join(lines)
 
 
-def run_decks(decks):
-    """Run (folder, name, text) decks two at a time, each on one thread, and return the logs."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
+def run_decks(decks, workers=2):
+    """Run (folder, name, text) decks, workers at a time, each on one thread, and return the logs."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(simulate.run_ngspice, folder, name, text) for folder, name, text in decks]
         return [job.result() for job in jobs]
 
@@ -746,7 +749,7 @@ class Run:
 
     # supply and settled cycle
 
-    def supply_deck(self, folder, period, step_margin, length_margin):
+    def supply_deck(self, folder, period, step_margin, length_margin, names=tuple(SUPPLY_STEPS)):
         """Deck text of the runs at vdda = vdd and vdd -/+ one step, and with the steady current."""
         port_map, inner, groups = self.dco_nets()
         saves = {f"{DCO_INSTANCE}.{node}" for node in RING_NODES}
@@ -755,21 +758,22 @@ class Run:
                 saves.update(filter(None, (top_name(net, DCO_INSTANCE, port_map)
                                            for net in held_nets(group, node, inner))))
         runs = []
-        for name, step in SUPPLY_STEPS.items():
-            points = FREQUENCY_POINTS if step else JITTER_POINTS
+        for name in names:
+            step = SUPPLY_STEPS[name]
             injected = CHECK_CURRENT if name == "injected" else 0.0
-            cycles = START_CYCLES + SETTLE_CYCLES + SUPPLY_COUNTS[name] + 2
+            points = STEP_POINTS if step else CYCLE_POINTS
+            cycles = START_CYCLES + SETTLE_CYCLES + COUNT_CYCLES + 2
             tstop = dco_bench.ENABLE_DELAY + length_margin * cycles * period
             runs.append((name, step, injected, period / (points * step_margin), tstop))
         return dco_deck(f"dco at vdda {self.vdd:.3f} V and {SUPPLY_STEP_V * 1e3:g} mV either side", self.header,
                         self.netlist, self.band, self.ftw, runs, sorted(saves))
 
-    def supply_results(self, folder):
+    def supply_results(self, folder, names=tuple(SUPPLY_STEPS)):
         results = {}
-        for name, step in SUPPLY_STEPS.items():
+        for name in names:
+            step = SUPPLY_STEPS[name]
             table = read_table(folder / f"{name}.txt")
-            frequency, edges = settled_frequency(table["time"], table[f"v({DCO_INSTANCE}.ring1)"], self.vdd / 2,
-                                                 count=SUPPLY_COUNTS[name])
+            frequency, edges = settled_frequency(table["time"], table[f"v({DCO_INSTANCE}.ring1)"], self.vdd / 2)
             results[name] = (step, frequency, edges, table)
         return results
 
@@ -795,7 +799,7 @@ class Run:
         kicks = [(node, [moment for moment, kicked, _ in plan if kicked == node], charges[node])
                  for node in RING_NODES]
         deck = dco_deck("dco charge kicks", self.header, self.netlist, self.band, self.ftw,
-                        [("wave", 0.0, 0.0, period / JITTER_POINTS, tstop)], [f"{DCO_INSTANCE}.ring1"], kicks)
+                        [("wave", 0.0, 0.0, period / CYCLE_POINTS, tstop)], [f"{DCO_INSTANCE}.ring1"], kicks)
         simulate.run_ngspice(folder, "kicks", deck)
         table = read_table(folder / "wave.txt")
         edges = rising_edges(table["time"], table[f"v({DCO_INSTANCE}.ring1)"], self.vdd / 2)
@@ -904,11 +908,13 @@ class Run:
         return result
 
 
-def measure(header, netlist, workdir, band, ftw):
+def measure(header, netlist, workdir, band, ftw, workers=2, dc_check=True):
     """Noise entry of BlockParams for the DCO code (band, ftw), plus the supply sensitivity.
 
-    Every figure is an estimate from simulated sensitivities and device noise: ngspice
-    has no periodic noise analysis and its devices are silent in transient. Keys:
+    At most workers simulations run at once. Without dc_check the run with a steady
+    current is left out, and so is isf_dc_check. Every figure is an estimate from
+    simulated sensitivities and device noise: ngspice has no periodic noise analysis and
+    its devices are silent in transient. Keys:
       method                text naming the estimate
       band, ftw             the code measured
       frequency_hz          DCO frequency at that code, nominal vdda, settled
@@ -943,9 +949,10 @@ def measure(header, netlist, workdir, band, ftw):
     folder = run.subfolder("supply")
     edges_folder = run.subfolder("edges")
     cells, edge_saves = run.edge_setup()
-    run_decks([(folder, "dco", run.supply_deck(folder, period_guess, step_margin, length_margin)),
-               (edges_folder, "edges", edge_deck(run.header, run.netlist, edge_saves))])
-    supply = run.supply_results(folder)
+    names = [name for name in SUPPLY_STEPS if dc_check or name != "injected"]
+    run_decks([(folder, "dco", run.supply_deck(folder, period_guess, step_margin, length_margin, names)),
+               (edges_folder, "edges", edge_deck(run.header, run.netlist, edge_saves))], workers)
+    supply = run.supply_results(folder, names)
     _, frequency, nominal_edges, nominal = supply["nominal"]
     period = 1 / frequency
     (_, low_hz, _, _), (_, high_hz, _, _) = supply["low"], supply["high"]
@@ -980,22 +987,27 @@ def measure(header, netlist, workdir, band, ftw):
 
     # a steady current moves the frequency by the mean sensitivity, which checks the
     # flicker part of the estimate against a plain transient
-    predicted = sum(np.mean(periodic_interp(isf[node]["phase_rad"], isf[node]["gamma"],
-                                            np.linspace(0, 2 * math.pi, PHASE_GRID, endpoint=False)))
-                    / q_max[node] for node in RING_NODES) * CHECK_CURRENT / (2 * math.pi)
-    measured = supply["injected"][1] - frequency
+    checks = {}
+    if dc_check:
+        predicted = sum(np.mean(periodic_interp(isf[node]["phase_rad"], isf[node]["gamma"],
+                                                np.linspace(0, 2 * math.pi, PHASE_GRID, endpoint=False)))
+                        / q_max[node] for node in RING_NODES) * CHECK_CURRENT / (2 * math.pi)
+        checks["isf_dc_check"] = {"current_a": CHECK_CURRENT, "predicted_hz": float(predicted),
+                                  "measured_hz": float(supply["injected"][1] - frequency)}
 
     # device noise at bias points over the cycle, and at the retime and tdc crossings
     noise_folder = run.subfolder("noise")
     dco_copies, dco_index, bias_phases = run.dco_copies(nominal, nominal_edges, period)
     edge_table = read_table(edges_folder / "edges.txt")
     edge_copies, timing = run.edge_copies(edge_table, cells)
-    log = simulate.run_ngspice(noise_folder, "device_noise",
-                               noise_deck("dco, retime and tdc device noise", run.header, dco_copies + edge_copies))
-    currents = log_currents(log)
+    copies = dco_copies + edge_copies
+    decks = [(noise_folder, f"device_noise{first // NOISE_DECK_COPIES}",
+              noise_deck("dco, retime and tdc device noise", run.header, copies[first:first + NOISE_DECK_COPIES]))
+             for first in range(0, len(copies), NOISE_DECK_COPIES)]
+    currents = log_currents("\n".join(run_decks(decks, workers)))
     missing = [name for name, *_ in edge_copies if name not in currents]
     if missing:
-        raise NoiseBenchError(f"device_noise.log gives no current of {', '.join(missing)}")
+        raise NoiseBenchError(f"the device noise logs give no current of {', '.join(missing)}")
     names = [copy[0] for copy in dco_copies] + [copy[0] for copy in edge_copies]
     spectra = run.spectra(noise_folder, names)
 
@@ -1055,8 +1067,7 @@ def measure(header, netlist, workdir, band, ftw):
         "tdc_jitter_s": tdc,
         "tdc_stage_jitter_s": float(np.median(line)),
         "kick_fit_residual_s": residual,
-        "isf_dc_check": {"current_a": CHECK_CURRENT, "predicted_hz": float(predicted),
-                         "measured_hz": float(measured)},
+        **checks,
         "stage_jitter_s": {f"{path}.{node}": value for (path, node), value in stage_jitter.items()},
     }
 

@@ -1,10 +1,15 @@
 #!/usr/bin/env python3
+import heapq
+import itertools
 import math
 import os
 import re
 import resource
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -193,7 +198,11 @@ def prepare(workdir):
     pdk_root = os.environ.get('PDK_ROOT')
     if not pdk_root:
         raise BenchError('PDK_ROOT is not set')
-    (workdir / 'kit_cells.spice').write_text(kit_cells(KIT_CELLS, pdk_root))
+    # runs already under way read these files, so they are written only when they change
+    cells = kit_cells(KIT_CELLS, pdk_root)
+    library = workdir / 'kit_cells.spice'
+    if not library.exists() or library.read_text() != cells:
+        library.write_text(cells)
     init = workdir / '.spiceinit'
     lines = init.read_text().splitlines() if init.exists() else []
     missing = [line for line in SPICEINIT if line not in lines]
@@ -202,10 +211,43 @@ def prepare(workdir):
     return workdir
 
 
-def run_ngspice(workdir, name, deck):
+class Slots:
+    """Room for a fixed number of simulations at once. A waiting run with a lower
+    rank goes first, then the earliest."""
+
+    def __init__(self, count):
+        self.free = count
+        self.queue = []
+        self.tickets = itertools.count()
+        self.condition = threading.Condition()
+
+    @contextmanager
+    def held(self, rank=0):
+        entry = (rank, next(self.tickets))
+        with self.condition:
+            heapq.heappush(self.queue, entry)
+            while not self.free or self.queue[0] != entry:
+                self.condition.wait()
+            heapq.heappop(self.queue)
+            self.free -= 1
+            self.condition.notify_all()
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
+
+
+SIMULATORS = 3
+SLOTS = Slots(SIMULATORS)
+
+
+def run_ngspice(workdir, name, deck, rank=0):
     (workdir / f'{name}.sp').write_text(deck)
-    result = subprocess.run(['ngspice', '-b', f'{name}.sp'], cwd=workdir,
-                            capture_output=True, text=True)
+    with SLOTS.held(rank):
+        result = subprocess.run(['ngspice', '-b', f'{name}.sp'], cwd=workdir,
+                                capture_output=True, text=True)
     (workdir / f'{name}.log').write_text(result.stdout + result.stderr)
     if result.returncode != 0 or 'bench done' not in result.stdout:
         raise BenchError(f'ngspice failed on {name}, see {name}.log in {workdir}')
@@ -265,6 +307,7 @@ xcell early late code4 clk_b helper_en fb din vdd 0 retime_cell
     deck += '''
 .control
 set num_threads=1
+save v(in) v(xdtc.tap0) v(xdtc.tap4) v(xcell.divdel)
 
 * vectors made before the first analysis live on across the runs
 let half = supply / 2
@@ -383,6 +426,7 @@ xcell early late sel clk_b helper_en fb din vdd 0 retime_cell
     deck += f'''
 .control
 set num_threads=1
+save v(xcell.divdel) v(clk_b) v(din) v(fb)
 
 * vectors made before the first analysis live on across the runs
 let half = supply / 2
@@ -576,6 +620,9 @@ PREDICTION_DRIFT = 2.5e-12
 FIRST_DELAY_GUARD = 30e-12
 SPARSE_SWEEPS = 4
 SEARCH_STEPS = 3
+# a first sweep stays whole up to 8 codes, the least CPU; once din has fallen away from
+# a plan, sweeps are split finer, because the calibration then waits on each of them
+PART_CODES = (8, 5)
 STEPS_PER_PERIOD = 30
 SETUP_BISECTIONS = 9
 SETUP_RANGE = (-50e-12, 450e-12)
@@ -881,6 +928,7 @@ def sweep_deck(header, netlist, vdd, sweep, name):
     deck += f"""
 .control
 set num_threads=1
+save {' '.join(PROBES)}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -902,6 +950,7 @@ def launch_deck(header, netlist, vdd):
     deck += f"""
 .control
 set num_threads=1
+save v(clk) v(clk_b) v(xcell.divdel)
 let half = {vdd / 2:.6g}
 tran 10p {stop:.6g} 0 {SETUP_PERIOD / STEPS_PER_PERIOD:.4g}
 let launch_clock = -1
@@ -949,6 +998,7 @@ def setup_deck(header, netlist):
     deck += f"""
 .control
 set num_threads=1
+save v(xcell.divdel) v(clk_b) v(fb)
 
 * vectors made before the first analysis live on across the runs
 let half = supply / 2
@@ -1072,11 +1122,52 @@ class SweepResult:
         self.delays = divdel_delays(self.launches, self.divdel)
 
 
-def run_sweep(header, netlist, vdd, workdir, sweep, name):
-    run_ngspice(workdir, name, sweep_deck(header, netlist, vdd, sweep, name))
+def run_sweep(header, netlist, vdd, workdir, sweep, name, rank=0):
+    run_ngspice(workdir, name, sweep_deck(header, netlist, vdd, sweep, name), rank)
     # a step cut to a fraction of a femtosecond repeats a printed time
     waves = read_waveforms(workdir / f'{name}.txt', PROBES, merge_repeats=True)
     return SweepResult(sweep, waves, vdd)
+
+
+def sweep_parts(codes, size=PART_CODES[0], most=SIMULATORS):
+    """Codes in ascending runs of at most about size codes, one run per sweep and
+    never more runs than can simulate at once."""
+    codes = sorted(codes)
+    count = min(most, math.ceil(len(codes) / size))
+    bounds = [round(index * len(codes) / count) for index in range(count + 1)]
+    return [codes[low:high] for low, high in zip(bounds, bounds[1:])]
+
+
+class Bench:
+    """The circuit under test and where it runs, for the calibration sweeps."""
+
+    def __init__(self, header, netlist, vdd, workdir):
+        self.header, self.netlist, self.vdd, self.workdir = header, netlist, vdd, workdir
+
+    def read(self, modulus, codes, phase, name, rank=0, size=None):
+        """Reading of each code, (din, delay, divdel edge, sampling edges). Plans
+        longer than size codes are split into sweeps that run at once, each from its
+        own reset."""
+        if not codes:
+            return {}
+        parts = sweep_parts(codes, size or PART_CODES[min(rank, 1)])
+        if len(parts) == 1:
+            names = [name]
+        else:
+            names = [f'{name}_{index}' for index in range(len(parts))]
+
+        def sweep(part, part_name):
+            return run_sweep(self.header, self.netlist, self.vdd, self.workdir,
+                             Sweep(modulus, part, phase), part_name, rank)
+
+        with ThreadPoolExecutor(len(parts)) as pool:
+            results = list(pool.map(sweep, parts, names))
+        readings = {}
+        for part, result in zip(parts, results):
+            for index, code in enumerate(part):
+                readings[code] = (result.din[index], result.delays[index], result.divdel[index],
+                                  result.sampling)
+        return readings
 
 
 class Planner:
@@ -1091,10 +1182,11 @@ class Planner:
         self.fall_spread = fall_spread
         self.first_delay = first_delay - FIRST_DELAY_GUARD
 
-    def codes(self, readings, undecided=None):
+    def codes(self, readings, undecided=None, search=False):
         """Codes to read next: the plan from the delays known so far, and where the
         last judgement left a range of delay open, the codes around both ends of
-        every place in it where din may fall."""
+        every place in it where din may fall. With search, or when nothing read
+        falls, every code within a few steps of the first two expected falls too."""
         measured = dict(self.measured)
         measured.update({code: reading[1] for code, reading in readings.items()})
         delays = predicted_delays(self.taps, measured)
@@ -1106,7 +1198,7 @@ class Planner:
         codes = planned_codes(delays, fall, self.period, spreads, self.first_delay)
         # nothing read falls yet: din falls away from where it was expected, so every
         # code within a few steps of the first two expected falls is read
-        if readings and falling_interval(readings, self.period) is None:
+        if search or readings and falling_interval(readings, self.period) is None:
             reach = SEARCH_STEPS * max(later - earlier for earlier, later in zip(delays, delays[1:]))
             point = fall + self.period * math.ceil((delays[0] - reach - fall) / self.period)
             for _ in range(2):
@@ -1147,69 +1239,118 @@ class Planner:
         return (self.launch_to_sampling - fall + half) % self.period - half, spread
 
 
-def calibrate_at(modulus, phase, planner, header, netlist, vdd, workdir, note):
-    """Readings and the calibration's choice at one modulus.
+def calibrate_at(modulus, phase, planner, bench, note, readings=None, rank=1, search=True):
+    """Readings and the calibration's choice at one modulus, going on from the
+    readings of a first sweep where they are given.
 
     The sweeps read only the codes that the choice depends on. When they cannot
-    settle it, every code is read in order, as the logic steps them, and the
-    calibration rule applied to the whole sweep. A reading is (din, delay,
-    divdel edge, sampling edges).
+    settle it, every code not yet read is read, in order as the logic steps them,
+    and the calibration rule applied to all 32. Without search, no code is read
+    around the expected falls when the readings hold no crossing, and every code is
+    read at once. A reading is (din, delay, divdel edge, sampling edges).
     """
-    readings, undecided = {}, None
+    readings = dict(readings or {})
+    attempt = 1 if readings else 0
+    undecided = None
     try:
-        for attempt in range(SPARSE_SWEEPS):
+        while True:
+            if readings:
+                try:
+                    return readings, planner.judge(readings)
+                except Undecided as reason:
+                    note(f'n = {modulus}: {reason}')
+                    undecided = reason
+                if not search and falling_interval(readings, planner.period) is None:
+                    break
             codes = sorted(planner.codes(readings, undecided) - set(readings))
-            if not codes:
+            if not codes or attempt == SPARSE_SWEEPS:
                 break
-            result = run_sweep(header, netlist, vdd, workdir, Sweep(modulus, codes, phase),
-                               f'sweep_n{modulus}_{attempt}')
-            for index, code in enumerate(codes):
-                readings[code] = (result.din[index], result.delays[index], result.divdel[index],
-                                  result.sampling)
-            try:
-                return readings, planner.judge(readings)
-            except Undecided as reason:
-                note(f'n = {modulus}: {reason}')
-                undecided = reason
+            readings.update(bench.read(modulus, codes, phase, f'sweep_n{modulus}_{attempt}', rank))
+            attempt += 1
     except Irregular as reason:
+        # readings that do not fit one window a period are all taken again
         note(f'n = {modulus}: {reason}')
+        readings = {}
     note(f'n = {modulus}: reading every code')
-    codes = list(range(calibration.CODES))
-    result = run_sweep(header, netlist, vdd, workdir, Sweep(modulus, codes, phase), f'sweep_n{modulus}_all')
-    readings = {code: (result.din[code], result.delays[code], result.divdel[code], result.sampling)
-                for code in codes}
-    return readings, calibration.calibrated_code(result.din)
+    missing = [code for code in range(calibration.CODES) if code not in readings]
+    readings.update(bench.read(modulus, missing, phase, f'sweep_n{modulus}_all', rank))
+    return readings, calibration.calibrated_code([readings[code][0] for code in range(calibration.CODES)])
 
 
-def calibrate(header, netlist, vdd, workdir, taps, fall_offset, setup, note=lambda text: None):
+def lost(readings, planner):
+    """True when readings were taken and hold no crossing."""
+    try:
+        return bool(readings) and falling_interval(readings, planner.period) is None
+    except Irregular:
+        return False
+
+
+def measure_launch(header, netlist, vdd, workdir):
+    return parse_launch(run_ngspice(workdir, 'launch', launch_deck(header, netlist, vdd)))
+
+
+def calibrate(header, netlist, vdd, workdir, taps, fall_offset, setup, note=lambda text: None, launch=None):
     """Margin at each N after calibration, the code chosen with its delay, and the
-    number of codes read."""
-    text = run_ngspice(workdir, 'launch', launch_deck(header, netlist, vdd))
-    launch, skew = parse_launch(text)
+    number of codes read.
+
+    The first sweep at each N is planned from the readings before it and runs in
+    turn. Where it leaves the choice open, the sweeps that settle it go on beside
+    the next N, unless it read no crossing at all.
+    """
+    bench = Bench(header, netlist, vdd, workdir)
+    launch, skew = launch or measure_launch(header, netlist, vdd, workdir)
     note(f'divdel at code 0 comes {launch * 1e9:.3f} ns after its clock edge, '
          f'the sampling edge {skew * 1e12:.1f} ps after half a period')
     measured = {0: launch}
-    margins, chosen, read, fall_spread = {}, {}, 0, 0.0
-    for index, modulus in enumerate(sorted(MODULI)):
-        phase = UPDATE_PHASES[index % len(UPDATE_PHASES)]
-        period = 1 / (modulus * REFERENCE_HZ)
-        planner = Planner(taps, measured, fall_offset, skew, launch, period, fall_spread)
-        readings, (code, failed) = calibrate_at(modulus, phase, planner, header, netlist, vdd, workdir, note)
-        read += len(readings)
-        measured.update({known: reading[1] for known, reading in readings.items()})
-        try:
-            fall_offset, fall_spread = planner.fall_offset(readings)
-        except Irregular:
-            pass
-        # the margin needs the divdel edge at the chosen code, which lies between the
-        # crossings read; the tap delays between them are scaled to the delays read there
-        edge, delay, sampling = edge_at(code, readings, taps)
-        margin = sampling_margin(edge, sampling, setup, period)
-        margins[modulus] = margin
-        chosen[modulus] = (code, delay)
-        din = ' '.join(f'{known}:{readings[known][0]}' for known in sorted(readings))
-        note(f'n = {modulus}: din {din}, code {code}{" after a failed calibration" if failed else ""}, '
-             f'margin {margin:.3f} period, update at {phase:.2f} of the cycle')
+    fall_spread = 0.0
+    notes = {modulus: [] for modulus in MODULI}
+
+    jobs = {}
+    with ThreadPoolExecutor(len(MODULI)) as pool:
+        searching = astray = False
+        for index, modulus in enumerate(sorted(MODULI)):
+            phase = UPDATE_PHASES[index % len(UPDATE_PHASES)]
+            period = 1 / (modulus * REFERENCE_HZ)
+            planner = Planner(taps, dict(measured), fall_offset, skew, launch, period, fall_spread)
+            plan = planner.codes({})
+            codes = planner.codes({}, search=True) if searching else plan
+            first = bench.read(modulus, sorted(codes), phase, f'sweep_n{modulus}_0',
+                               size=PART_CODES[1] if astray else None)
+            missed = lost(first, planner)
+            # a first sweep with no crossing that searched already, or had no fall seen
+            # before it to search from, is followed by every code at once
+            search = not (missed and (searching or index == 0))
+            job = pool.submit(calibrate_at, modulus, phase, planner, bench, notes[modulus].append, first,
+                              search=search)
+            jobs[modulus] = (phase, planner, job)
+            settled = first
+            if missed:
+                # the next N is planned from where din fell here, so this N is settled first
+                settled = job.result()[0]
+            measured.update({code: reading[1] for code, reading in settled.items()})
+            try:
+                fall_offset, fall_spread = planner.fall_offset(settled)
+            except Irregular:
+                pass
+            # din fell away from the plan here, so the next first sweep searches as well
+            searching = lost({code: first[code] for code in plan}, planner)
+            astray = astray or searching
+
+        margins, chosen, read = {}, {}, 0
+        for modulus, (phase, planner, job) in jobs.items():
+            readings, (code, failed) = job.result()
+            for text in notes[modulus]:
+                note(text)
+            read += len(readings)
+            # the margin needs the divdel edge at the chosen code, which lies between the
+            # crossings read; the tap delays between them are scaled to the delays read there
+            edge, delay, sampling = edge_at(code, readings, taps)
+            margin = sampling_margin(edge, sampling, setup, planner.period)
+            margins[modulus] = margin
+            chosen[modulus] = (code, delay)
+            din = ' '.join(f'{known}:{readings[known][0]}' for known in sorted(readings))
+            note(f'n = {modulus}: din {din}, code {code}{" after a failed calibration" if failed else ""}, '
+                 f'margin {margin:.3f} period, update at {phase:.2f} of the cycle')
     return margins, chosen, read
 
 
@@ -1227,13 +1368,18 @@ def figures():
         note(f'{name}: ngspice {now - used[0]:.0f} s')
         used[0] = now
 
-    taps = measure_dtc(header, netlist, workdir)
+    # the four runs before the sweeps do not depend on each other
+    with ThreadPoolExecutor(4) as pool:
+        taps_job = pool.submit(measure_dtc, header, netlist, workdir)
+        window_job = pool.submit(measure_window, header, netlist, workdir, probes=CALIBRATION_PROBES)
+        setup_job = pool.submit(measure_setup, header, netlist, workdir)
+        launch_job = pool.submit(measure_launch, header, netlist, vdd, workdir)
+        taps = taps_job.result()
+        width, fall_offset, _, shift = window_job.result()
+        setup = setup_job.result()
+        launch = launch_job.result()
     step_min, step_max = step_extremes(taps)
-    spent('dtc taps')
-    width, fall_offset, _, shift = measure_window(header, netlist, workdir, probes=CALIBRATION_PROBES)
-    spent('helper window')
-    setup = measure_setup(header, netlist, workdir)
-    spent('setup')
+    spent('dtc taps, helper window, setup and launch')
     if fall_offset is None:
         # broken helpers still get a calibration, planned from the sampling point
         note(f'din reads {int(width > 0)} over the whole period; the sweeps expect its fall at the sampling point')
@@ -1242,7 +1388,7 @@ def figures():
         note(f'the retiming flop samples divdel {setup * 1e12:.1f} ps before clk_b, din falls '
              f'{fall_offset:.1f} ps before it')
         planned_fall = fall_offset * 1e-12
-    margins, chosen, read = calibrate(header, netlist, vdd, workdir, taps, planned_fall, setup, note)
+    margins, chosen, read = calibrate(header, netlist, vdd, workdir, taps, planned_fall, setup, note, launch)
     spent('calibration')
     margin, worst = least_margin(margins)
     _, delay = chosen[max(MODULI)]

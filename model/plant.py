@@ -1,3 +1,4 @@
+import bisect
 import math
 
 import numpy as np
@@ -27,16 +28,33 @@ def dco_frequency(params, band, ftw, drift=0.0):
     """
     if not (0 <= band < len(params.band_low_hz) and 0 <= ftw <= FTW_MAX):
         raise ValueError(f"code band {band}, ftw {ftw} out of range")
-    points = {0: params.band_low_hz[band], FTW_MAX: params.band_high_hz[band]}
-    points.update(dict(params.fine_points.get(band, [])))
-    words = sorted(points)
-    period = np.interp(ftw, words, [1 / points[word] for word in words])
+    fine = params.fine_points.get(band)
+    if fine:
+        points = {0: params.band_low_hz[band], FTW_MAX: params.band_high_hz[band]}
+        points.update(dict(fine))
+        words = sorted(points)
+        period = np.interp(ftw, words, [1 / points[word] for word in words])
+    else:
+        period = interpolate(ftw, 1 / params.band_low_hz[band], 1 / params.band_high_hz[band])
     return float(1 / period) * (1 + drift)
+
+
+def interpolate(ftw, first, last):
+    """Period at ftw between the band ends, with the operations of np.interp.
+
+    The loop model calls this every reference cycle, where np.interp on a scalar costs
+    several times more than the arithmetic. The results are the same to the bit.
+    """
+    if ftw == 0:
+        return first
+    if ftw == FTW_MAX:
+        return last
+    return (last - first) / FTW_MAX * ftw + first
 
 
 def tdc_count(thresholds_s, phase_s):
     """Ones count for a phase fb - ref, 0 and 16 beyond the span."""
-    return int(np.searchsorted(thresholds_s, phase_s, side="right"))
+    return bisect.bisect_right(thresholds_s, phase_s)
 
 
 def thermometer(count):

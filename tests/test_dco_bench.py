@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -62,8 +63,8 @@ def test_frequency_skips_edges_before_start():
 
 
 def test_frequency_is_read_after_the_start():
-    # three slow start-up cycles, then 1.25 ns
-    periods = [1.40e-9, 1.30e-9, 1.26e-9] + [1.25e-9] * 10
+    # a first cycle 16% short, as from the start, then 1.25 ns
+    periods = [1.05e-9] + [1.25e-9] * 10
     time, volt = cycles_of(periods)
     assert bench.frequency_from_waveform(time, volt, 1.8) == pytest.approx(800e6, rel=1e-6)
     edges = bench.measured_edges(time, volt, 1.8)
@@ -71,7 +72,7 @@ def test_frequency_is_read_after_the_start():
     assert edges[0] == pytest.approx(sum(periods[:bench.SETTLE_CYCLES]) + 0.025 * 1.25e-9, rel=1e-6)
 
 
-@pytest.mark.parametrize("drift", [1.01, 1 / 1.01])
+@pytest.mark.parametrize("drift", [1.4, 1 / 1.4])
 def test_frequency_refuses_a_ring_still_settling(drift):
     periods = 1.25e-9 * drift ** np.arange(14)
     time, volt = cycles_of(periods)
@@ -126,10 +127,14 @@ def test_read_waveform_rejects_missing_and_garbled_files(tmp_path):
     garbled.write_text("1e-12 0.1 1e-12\nnot a number\n")
     with pytest.raises(bench.MeasureError):
         bench.read_waveform(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text("0 0 0 -1e-3\n1e-12 0.5 1e-12 -2e-3\n")
+    with pytest.raises(bench.MeasureError):
+        bench.read_waveform(short)
     good = tmp_path / "good.txt"
-    good.write_text("0 0 0 -1e-3\n1e-12 0.5 1e-12 -2e-3\n")
-    time, volt, current = bench.read_waveform(good)
-    assert volt.tolist() == [0, 0.5] and current.tolist() == [-1e-3, -2e-3]
+    good.write_text("0 0 0 -1e-3 0 1.8\n1e-12 0.5 1e-12 -2e-3 1e-12 0.2\n")
+    time, volt, current, out = bench.read_waveform(good)
+    assert volt.tolist() == [0, 0.5] and current.tolist() == [-1e-3, -2e-3] and out.tolist() == [1.8, 0.2]
 
 
 # band overlap
@@ -198,11 +203,20 @@ def test_code_bits():
             bench.code_bits(*code)
 
 
-def make_files(tmp_path, cells):
+DCO_NODES = ["ring1", "ring2", "ring3"] + [f"band{bit}_ring{ring}" for bit in range(4) for ring in (1, 2, 3)]
+
+
+def make_files(tmp_path, cells, dco_nodes=DCO_NODES):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.include parameters_fet_tt.spice\n.temp 27\n.param vdd=1.8\n")
     netlist = tmp_path / "netlist.spice"
-    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in cells))
+    text = ""
+    for cell in cells:
+        text += f".subckt {cell} a b\n"
+        if cell == "dco":
+            text += "".join(f"c{index} {node} b 1f ; wire\n" for index, node in enumerate(dco_nodes))
+        text += ".ends\n"
+    netlist.write_text(text)
     return header, netlist
 
 
@@ -215,14 +229,62 @@ def test_deck_needs_every_load_cell(tmp_path):
 
 def test_deck_sets_bits_and_window(tmp_path):
     header, netlist = make_files(tmp_path, list(bench.NETLIST_CELLS) + list(bench.KIT_CELLS))
-    deck, vdd = bench.write_deck(header, netlist, tmp_path / "run", [(3, 0), (15, 511)])
+    deck, vdd = bench.write_deck(header, netlist, tmp_path / "run", [(3, 0), (7, 511)])
     text = deck.read_text()
     assert vdd == 1.8
-    assert "set num_threads=1" in text and "method=trap" in text
-    assert text.count("\ntran ") == 2
-    assert "alter vband1 dc=1.8" in text and "alter vftw8 dc=1.8" in text
+    assert "set num_threads=1" in text and "method=trap" in text and "\ntran " not in text
+    commands = bench.code_commands(4, (3, 300), (2e-11, 5e-9), vdd)
+    assert "alter vband1 dc=1.8" in commands and "alter vband2 dc=0" in commands
+    assert sum(bench.code_bits(3, 300)[f"ftw{i}"] << i for i in range(9)) == 300
+    assert "alter vftw2 dc=1.8" in commands and "alter vftw0 dc=0" in commands
+    assert "tran 5e-12 5e-09 0 2e-11 uic" in commands
+    assert "wrdata point4.txt v(xdco.ring3) i(vsupa) v(out)" in commands
     tmax, tstop = bench.estimated_windows(header.read_text(), [(15, 511)])[0]
     assert tmax * bench.POINTS_PER_CYCLE * 1.07e9 < 1
+    # supplies and enable start at vdd, the ring with ring2 high between a low ring1 and ring3.
+    # the top band bit is closed in both codes, so its plates start at ground
+    starts = " ".join(line for line in text.splitlines() if line.startswith(".ic ")).split()
+    for node, volt in [("vdd", 1.8), ("vdda", 1.8), ("en", 1.8), ("xdco.ring1", 0), ("xdco.ring2", 1.8),
+                       ("xdco.ring3", 0), ("xdco.band3_ring2", 0), ("xdco.band2_ring2", 1.8),
+                       ("xdco.band0_ring2", 1.8), ("xdco.band0_ring1", 0)]:
+        assert f"v({node})={volt:g}" in starts
+
+
+def test_start_follows_the_ring_nodes():
+    text = ".subckt dco en out vdd vss\n" + "".join(f"c{i} {node} vss 1f\n" for i, node in enumerate(DCO_NODES))
+    text += ".ends dco\n.subckt other ring9 x\nc1 ring9 x 1f\n.ends\n"
+    start = bench.start_conditions(text, 1.5, [(15, 0), (0, 1)])
+    assert start["xdco.ring2"] == 1.5 and start["xdco.ring1"] == 0 and start["xdco.ring3"] == 0
+    # with every band bit open in some code, each plate starts at its own ring node
+    assert all(start[f"xdco.band{bit}_ring2"] == 1.5 for bit in range(4))
+    assert all(start[f"xdco.band{bit}_ring{ring}"] == 0 for bit in range(4) for ring in (1, 3))
+    assert len(start) == 15
+    assert "ring9" not in bench.subckt_nodes(text, "dco") and "ring9" in bench.subckt_nodes(text, "other")
+
+
+@pytest.mark.parametrize("codes, grounded", [
+    ([(7, 0), (7, 511)], [3]),          # band 7 keeps only the top switch closed
+    ([(8, 0), (10, 511)], [0, 2]),      # bits 0 and 2 are closed in both codes
+    ([(0, 0)], [0, 1, 2, 3]),
+    ([(15, 511), (0, 0)], []),
+])
+def test_start_grounds_plates_closed_in_every_code(codes, grounded):
+    text = ".subckt dco a\n" + "".join(f"c{i} {node} a 1f\n" for i, node in enumerate(DCO_NODES)) + ".ends\n"
+    start = bench.start_conditions(text, 1.8, codes)
+    for bit in range(4):
+        assert start[f"xdco.band{bit}_ring2"] == (0 if bit in grounded else 1.8)
+        assert start[f"xdco.band{bit}_ring1"] == 0
+
+
+def test_start_fails_when_the_dco_lacks_a_node(tmp_path):
+    text = ".subckt dco en out vdd vss\n" + "".join(f"c{i} {node} vss 1f\n" for i, node in enumerate(DCO_NODES[:-1]))
+    with pytest.raises(bench.MeasureError, match="band3_ring3"):
+        bench.start_conditions(text + ".ends\n", 1.8, [(0, 0)])
+    with pytest.raises(bench.MeasureError, match="ring1"):
+        bench.start_conditions(".subckt outbuf a b\nc1 ring1 b 1f\n.ends\n", 1.8, [(0, 0)])
+    header, netlist = make_files(tmp_path, list(bench.NETLIST_CELLS) + list(bench.KIT_CELLS), DCO_NODES[1:])
+    with pytest.raises(bench.MeasureError, match="ring1"):
+        bench.write_deck(header, netlist, tmp_path / "run", [(0, 0)])
 
 
 def test_header_without_vdd_fails(tmp_path):
@@ -250,6 +312,99 @@ def test_deck_loads_and_static_code(tmp_path):
         bench.write_deck(header, netlist, tmp_path / "full", [(1, 2)])
 
 
+def write_point(path, periods, out_swing=1.8):
+    """Waveform file of a ring with the given cycles, out swinging by out_swing and 2 mA drawn."""
+    time, ring = cycles_of(periods)
+    out = 0.9 + out_swing / 2 * np.where(ring > 0.9, -1.0, 1.0)
+    current = np.full_like(time, -2e-3)
+    np.savetxt(path, np.column_stack([time, ring, time, current, time, out]))
+
+
+def test_code_result_reads_the_ring_and_checks_out(tmp_path):
+    periods = [1.05e-9] + [1.25e-9] * 4
+    write_point(tmp_path / "point3.txt", periods)
+    frequency, power = bench.code_result(tmp_path, 3, (9, 100), 1.8)
+    assert frequency == pytest.approx(800.0, rel=1e-6)
+    # 2 mA from 1.8 V, integrated over the samples inside the measured cycle
+    assert power == pytest.approx(3.6, rel=0.02)
+    write_point(tmp_path / "point3.txt", periods, out_swing=0.9)
+    with pytest.raises(bench.MeasureError, match="out swings"):
+        bench.code_result(tmp_path, 3, (9, 100), 1.8)
+    with pytest.raises(bench.MeasureError):
+        bench.code_result(tmp_path, 4, (9, 100), 1.8)
+
+
+STUB_NGSPICE = """#!{python}
+import sys
+sys.path.insert(0, {tests!r})
+from test_dco_bench import write_point
+period = 1e-9 * float({period!r})
+for line in sys.stdin:
+    words = line.split()
+    if not words:
+        continue
+    if words[0] == "tran" and {crash!r}:
+        sys.exit(3)
+    if words[0] == "wrdata":
+        write_point(words[1], [0.8 * period] + [period] * 4)
+    elif words[0] == "echo":
+        print(" ".join(words[1:]), flush=True)
+    elif words[0] == "quit":
+        sys.exit(0)
+"""
+
+
+def stub_ngspice(monkeypatch, tmp_path, period_ns=1.25, crash=False):
+    folder = tmp_path / "bin"
+    folder.mkdir(exist_ok=True)
+    stub = folder / "ngspice"
+    stub.write_text(STUB_NGSPICE.format(python=sys.executable, tests=str(Path(__file__).parent),
+                                        period=period_ns, crash=crash))
+    stub.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+def test_session_runs_batches_through_the_pipe(monkeypatch, tmp_path):
+    stub_ngspice(monkeypatch, tmp_path)
+    header, netlist = make_files(tmp_path, list(bench.NETLIST_CELLS) + list(bench.KIT_CELLS))
+    session = bench.Session(header, netlist, tmp_path / "run", [(3, 0), (3, 511)])
+    assert [round(f, 6) for f, _ in session.run([(3, 0)])] == [800.0]
+    assert [round(f, 6) for f, _ in session.run([(3, 511)], [(2e-11, 6e-9)])] == [800.0]
+    session.close()
+    commands = (tmp_path / "run" / "commands.txt").read_text()
+    assert "wrdata point0.txt" in commands and "wrdata point1.txt" in commands
+    assert "tran 5e-12 6e-09 0 2e-11 uic" in commands
+    assert "batch 1 done" in (tmp_path / "run" / "ngspice.log").read_text()
+    with pytest.raises(bench.MeasureError):
+        session.run([(3, 0)], [(1e-11, 1e-9), (1e-11, 1e-9)])
+
+
+def test_session_fails_when_ngspice_stops(monkeypatch, tmp_path):
+    stub_ngspice(monkeypatch, tmp_path, crash=True)
+    header, netlist = make_files(tmp_path, list(bench.NETLIST_CELLS) + list(bench.KIT_CELLS))
+    with pytest.raises(bench.MeasureError, match="ended"):
+        bench.measure_frequencies(header, netlist, tmp_path / "run", [(3, 0)])
+
+
+def test_measure_through_stub_ngspice(monkeypatch, tmp_path):
+    # every code reads 1/1.25 ns, whichever deck and batch it runs in
+    stub_ngspice(monkeypatch, tmp_path)
+    header, netlist = make_files(tmp_path, list(bench.NETLIST_CELLS) + list(bench.KIT_CELLS))
+    frequencies = bench.measure_frequencies(header, netlist, tmp_path / "run", bench.band_end_codes())
+    assert frequencies == pytest.approx([800.0] * 32, rel=1e-6)
+    assert (tmp_path / "run" / "lower" / "point15.txt").exists() and (tmp_path / "run" / "upper" / "point15.txt").exists()
+
+
+def test_output_swing_is_taken_over_the_measured_cycle():
+    periods = [1.05e-9] + [1.25e-9] * 4
+    time, ring = cycles_of(periods)
+    edges = bench.measured_edges(time, ring, 1.8)
+    # out toggles only inside the measured cycle in the first case, only outside it in the second
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    assert bench.output_swing(time, ring, np.where(inside, ring, 0.0), 1.8) == pytest.approx(1.8)
+    assert bench.output_swing(time, ring, np.where(inside, 0.0, ring), 1.8) == pytest.approx(0.0)
+
+
 def test_window_holds_the_settling_and_measured_cycles():
     header = "* tt\n.include parameters_fet_tt.spice\n.temp 27\n.param vdd=1.8\n"
     codes = [(0, 0), (15, bench.FTW_MAX)]
@@ -257,8 +412,9 @@ def test_window_holds_the_settling_and_measured_cycles():
         period = 1e-6 / bench.estimated_mhz(band, ftw)
         # a ring 10% slower than estimated still gives every cycle needed
         slow = 1.1 * period
-        needed = bench.ENABLE_DELAY + bench.START_DELAY + (bench.SETTLE_CYCLES + bench.MEASURED_CYCLES + 1) * slow
-        assert needed < tstop < needed + 4 * period
+        cycles = bench.FIRST_EDGE_CYCLES + bench.SETTLE_CYCLES + bench.MEASURED_CYCLES
+        needed = bench.START_DELAY + cycles * slow
+        assert needed < tstop < needed + period
         # and one 15% faster still gets 50 time points a cycle
         assert period / 1.15 / tmax >= bench.POINTS_PER_CYCLE
 
@@ -272,8 +428,8 @@ def test_fitted_windows_follow_the_calibration_codes():
     codes = [(7, 0), (7, bench.FTW_MAX), (12, 100)]
     for code, (tmax, tstop) in zip(codes, bench.fitted_windows(measured, codes)):
         assert tmax == pytest.approx(period(*code) / (bench.POINTS_PER_CYCLE * bench.FITTED_STEP_MARGIN))
-        cycles = bench.SETTLE_CYCLES + bench.MEASURED_CYCLES + 1
-        assert tstop > bench.ENABLE_DELAY + cycles * period(*code) * bench.FITTED_LENGTH_MARGIN
+        cycles = bench.FIRST_EDGE_CYCLES + bench.SETTLE_CYCLES + bench.MEASURED_CYCLES
+        assert cycles * period(*code) * bench.FITTED_LENGTH_MARGIN < tstop < (cycles + 1) * period(*code)
     with pytest.raises(bench.MeasureError):
         bench.fitted_windows(dict(list(measured.items())[:2]), codes)
     with pytest.raises(bench.MeasureError):
@@ -283,19 +439,64 @@ def test_fitted_windows_follow_the_calibration_codes():
 def test_measure_runs_the_calibration_codes_first(monkeypatch, tmp_path):
     calls = []
 
-    def fake_run(header, netlist, workdir, codes, counters=True, windows=None):
-        calls.append((Path(workdir).name, list(codes), windows))
-        return [(1e3 / (1.1 + (15 - band) * 0.2 + (1 - ftw / bench.FTW_MAX) * 0.3), 1.0) for band, ftw in codes]
+    class FakeSession:
+        def __init__(self, header, netlist, workdir, codes, counters=True):
+            self.name = Path(workdir).name
+            calls.append((self.name, "open", list(codes)))
 
-    monkeypatch.setattr(bench, "run_codes", fake_run)
+        def run(self, codes, windows=None):
+            calls.append((self.name, list(codes), windows))
+            return [(1e3 / (1.1 + (15 - band) * 0.2 + (1 - ftw / bench.FTW_MAX) * 0.3), 1.0) for band, ftw in codes]
+
+        def close(self, check=True):
+            calls.append((self.name, "close", check))
+
+    monkeypatch.setattr(bench, "Session", FakeSession)
     codes = bench.band_end_codes()
     frequencies = bench.measure_frequencies("h", "n", tmp_path / "run", codes, counters=False)
-    assert [name for name, _, _ in calls] == ["calibration", "run"]
-    assert calls[0][1] == list(bench.CALIBRATION_CODES) and calls[0][2] is None
-    assert len(calls[1][1]) == len(codes) - 4 and len(calls[1][2]) == len(codes) - 4
+    assert [call[:2] if call[1] in ("open", "close") else call[0] for call in calls] == [
+        ("lower", "open"), "lower", ("upper", "open"), "upper", "lower", "upper", ("lower", "close"), ("upper", "close")]
+    # the calibration codes run first, each in its own half and on the rough estimate
+    assert calls[1][1:] == ([(0, 0), (0, bench.FTW_MAX)], None)
+    assert calls[3][1:] == ([(15, 0), (15, bench.FTW_MAX)], None)
+    # then bands 1 to 7 and 8 to 14, each code with its fitted window
+    assert calls[4][1] == [(band, ftw) for band in range(1, 8) for ftw in (0, bench.FTW_MAX)]
+    assert calls[5][1] == [(band, ftw) for band in range(8, 15) for ftw in (0, bench.FTW_MAX)]
+    fitted = dict(zip(calls[4][1] + calls[5][1], calls[4][2] + calls[5][2]))
+    assert fitted[(14, bench.FTW_MAX)][0] < fitted[(8, bench.FTW_MAX)][0] < fitted[(1, 0)][0]
+    # every deck holds the codes it runs
+    assert calls[0][2] == [code for code in codes if code[0] < 8] and calls[2][2] == [code for code in codes if code[0] >= 8]
     # results come back in the order asked for
     assert frequencies[0] == pytest.approx(1e3 / (1.1 + 3.0 + 0.3)) and frequencies[-1] == pytest.approx(1e3 / 1.1)
-    # a short list runs once, on the rough estimate
+    assert frequencies[2] == pytest.approx(1e3 / (1.1 + 2.8 + 0.3))
+    assert frequencies[17] == pytest.approx(1e3 / (1.1 + 1.4))
+    # a short list runs on the rough estimate, in one deck where every code lies in one half
     calls.clear()
-    bench.measure_frequencies("h", "n", tmp_path / "run", [(0, 0), (15, bench.FTW_MAX)])
-    assert len(calls) == 1 and calls[0][2] is None
+    bench.measure_frequencies("h", "n", tmp_path / "run", [(9, 0), (15, bench.FTW_MAX)])
+    assert [call[:2] for call in calls] == [("run", "open"), ("run", [(9, 0), (15, bench.FTW_MAX)]), ("run", "close")]
+    assert calls[1][2] is None
+    calls.clear()
+    frequencies = bench.measure_frequencies("h", "n", tmp_path / "run", [(15, bench.FTW_MAX), (0, 0)])
+    assert [call[0] for call in calls if call[1] not in ("open", "close")] == ["lower", "upper"]
+    assert frequencies == pytest.approx([1e3 / 1.1, 1e3 / (1.1 + 3.0 + 0.3)])
+
+
+def test_measure_closes_the_sessions_when_a_code_fails(monkeypatch, tmp_path):
+    closed = []
+
+    class FailingSession:
+        def __init__(self, header, netlist, workdir, codes, counters=True):
+            self.name = Path(workdir).name
+
+        def run(self, codes, windows=None):
+            if self.name == "upper":
+                raise bench.MeasureError("code (15, 0): not settled")
+            return [(400.0, 1.0) for _ in codes]
+
+        def close(self, check=True):
+            closed.append((self.name, check))
+
+    monkeypatch.setattr(bench, "Session", FailingSession)
+    with pytest.raises(bench.MeasureError, match="not settled"):
+        bench.measure_frequencies("h", "n", tmp_path / "run", bench.band_end_codes())
+    assert closed == [("lower", False), ("upper", False)]

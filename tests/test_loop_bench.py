@@ -1,4 +1,7 @@
+import os
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -477,3 +480,291 @@ def test_snapshot_and_restart_decks(tmp_path):
     assert f'.include "{tmp_path / "start.ic"}"' in run and ".ic v(xdco.ring1)=0" not in run
     assert next(line for line in run if line.startswith("tran ")).endswith(" uic")
     assert ".options method=trap klu" in run and any(line.startswith("wrdata waves.txt") for line in run)
+
+
+# band estimate from the corner codes
+
+def linear_period_mhz(band, ftw, base=0.9e-3, per_band=0.17e-3, fine=0.27e-3):
+    """MHz of a ring whose period is linear in band and fine word, periods in microseconds."""
+    return 1 / (base + (15 - band) * per_band + (1 - ftw / 511) * fine)
+
+
+def test_band_estimate_recovers_a_linear_ring():
+    corners = {code: linear_period_mhz(*code) for code in loop_bench.CORNER_CODES}
+    ends = loop_bench.estimated_band_ends(corners)
+    assert len(ends) == 16
+    for band in (0, 7, 14):
+        assert ends[band] == pytest.approx((linear_period_mhz(band, 0), linear_period_mhz(band, 511)), rel=1e-9)
+
+
+@pytest.mark.parametrize("corners", [
+    {(0, 0): 260.0, (15, 511): 1090.0},
+    {(0, 0): 260.0, (0, 511): 282.0, (15, 0): -850.0, (15, 511): 1090.0},
+])
+def test_band_estimate_refuses_too_few_or_garbled_corners(corners):
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.estimated_band_ends(corners)
+
+
+def test_candidates_are_the_bands_within_the_margin():
+    ends = [(600.0 + 50 * band, 700.0 + 50 * band) for band in range(16)]
+    # band 1 tops out 6.7% below the target and band 5 starts 6.25% above it
+    assert loop_bench.candidate_bands(ends, 800.0, margin=0.0) == [2, 3, 4]
+    assert loop_bench.candidate_bands(ends, 800.0, margin=0.065) == [2, 3, 4, 5]
+    assert loop_bench.candidate_bands(ends, 800.0, margin=0.07) == [1, 2, 3, 4, 5]
+
+
+def test_estimate_check_fails_beyond_the_margin_on_either_side():
+    estimate = [(700.0, 820.0)] * 16
+    loop_bench.check_estimate({11: (697.0, 826.0)}, estimate, margin=0.05)
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.check_estimate({11: (660.0, 826.0)}, estimate, margin=0.05)
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.check_estimate({11: (697.0, 870.0)}, estimate, margin=0.05)
+
+
+def test_band_choice_keeps_the_band_numbers_of_a_mapping():
+    measured = {11: (697.6, 826.2), 12: (768.6, 925.5)}
+    assert loop_bench.choose_band(measured, 800.0) == 11
+    assert loop_bench.choose_band(dict(reversed(list(measured.items()))), 800.0) == 11
+    assert loop_bench.choose_band({11: (697.6, 826.2), 12: (740.0, 880.0)}, 800.0) == 12
+
+
+class FakeDco:
+    """measure_frequencies of a ring with a linear period and a bend, counting runs at once."""
+
+    def __init__(self, bend=0.0):
+        self.bend = bend
+        self.codes = []
+        self.running = 0
+        self.most = 0
+        self.lock = threading.Lock()
+
+    def __call__(self, header, netlist, workdir, codes):
+        with self.lock:
+            self.running += 1
+            self.most = max(self.most, self.running)
+            self.codes += codes
+        time.sleep(0.05)
+        with self.lock:
+            self.running -= 1
+        return [linear_period_mhz(band, ftw) * (1 + self.bend * band * (15 - band) / 56) for band, ftw in codes]
+
+
+def test_dco_presets_come_from_the_bands_near_the_target(monkeypatch, tmp_path):
+    fake = FakeDco()
+    monkeypatch.setattr(loop_bench.dco_bench, "measure_frequencies", fake)
+    notes = []
+    dco = loop_bench.measure_dco("h", "c", tmp_path, notes.append, every_band=False)
+    ends = [(linear_period_mhz(band, 0), linear_period_mhz(band, 511)) for band in range(16)]
+    assert dco["band"] == loop_bench.choose_band(ends, 800.0)
+    assert dco["measured_bands"] == [band for band in range(16) if ends[band][0] <= 800 * 1.05
+                                     and ends[band][1] >= 800 / 1.05]
+    assert [word for word, _ in dco["fine_mhz"]] == loop_bench.FINE_WORDS
+    assert [frequency for _, frequency in dco["fine_mhz"]] == pytest.approx(
+        [linear_period_mhz(dco["band"], word) for word in loop_bench.FINE_WORDS])
+    assert len(fake.codes) == len(set(fake.codes)) == 4 + 2 * len(dco["measured_bands"]) + 7
+    assert 1 < fake.most <= loop_bench.SIMULATION_SLOTS
+
+
+def test_dco_presets_fail_when_the_estimate_misses(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop_bench.dco_bench, "measure_frequencies", FakeDco(bend=0.12))
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.measure_dco("h", "c", tmp_path, lambda text: None, every_band=False)
+
+
+def test_every_band_is_measured_for_the_cold_start(monkeypatch, tmp_path):
+    fake = FakeDco()
+    monkeypatch.setattr(loop_bench.dco_bench, "measure_frequencies", fake)
+    dco = loop_bench.measure_dco("h", "c", tmp_path, lambda text: None, every_band=True)
+    assert dco["measured_bands"] == list(range(16)) and len(fake.codes) == 32 + 9
+
+
+def test_cold_start_refuses_an_estimated_band(tmp_path):
+    blocks = dict(blocks_for_test(), measured_bands=[8])
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.settling_run(tmp_path, "h", "c", blocks, {16: 1e-10}, 1e-10, 1.8, print, cold_start=True)
+
+
+def test_behavioural_oscillator_holds_only_the_given_bands():
+    fine = [(0, 760.0), (256, 800.0), (511, 860.0)]
+    controls = [control for control, _ in loop_bench.dco_table({8: (760.0, 860.0)}, fine, fine_band=8)]
+    assert controls == [512 * 8, 512 * 8 + 256, 512 * 8 + 511]
+
+
+# simulation slots
+
+def test_slots_limit_the_runs_at_once_and_grant_by_priority():
+    slots = loop_bench.Slots(2)
+    order, gate, running, most = [], threading.Event(), [0], [0]
+    lock = threading.Lock()
+
+    def run(priority, name):
+        slots.local.priority = priority
+        with slots.hold():
+            with lock:
+                running[0] += 1
+                most[0] = max(most[0], running[0])
+                order.append(name)
+            gate.wait()
+            time.sleep(0.02)
+            with slots.hold():
+                pass
+            with lock:
+                running[0] -= 1
+
+    first = [threading.Thread(target=run, args=(5, f"first{index}")) for index in range(2)]
+    for thread in first:
+        thread.start()
+    while len(order) < 2:
+        time.sleep(0.01)
+    later = [threading.Thread(target=run, args=(priority, name)) for priority, name in ((2, "low"), (0, "high"))]
+    for thread in later:
+        thread.start()
+        time.sleep(0.05)
+    gate.set()
+    for thread in first + later:
+        thread.join(5)
+    assert most[0] == 2 and order[2:] in (["high", "low"], ["high"] + ["low"])
+    assert order.index("high") < order.index("low")
+
+
+def test_cancelled_slots_refuse_every_later_run():
+    slots = loop_bench.Slots(1)
+    slots.cancel()
+    with pytest.raises(loop_bench.LoopError):
+        with slots.hold():
+            pass
+
+
+def fake_ngspice(tmp_path, monkeypatch, status):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\ni=0\nwhile [ $i -lt 20000 ]; do i=$((i+1)); done\n: > waves.txt\n"
+                      f"echo Note: done\nexit {status}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    deck = tmp_path / "run.sp"
+    deck.write_text("* empty\n")
+    return deck
+
+
+def test_a_run_counts_its_own_cpu_time(tmp_path, monkeypatch):
+    deck = fake_ngspice(tmp_path, monkeypatch, 0)
+    before = loop_bench.SLOTS.counted_cpu
+    waves, seconds = loop_bench.run_ngspice(deck, None)
+    assert waves is None and seconds > 0
+    assert loop_bench.SLOTS.counted_cpu == pytest.approx(before + seconds)
+    assert "Note: done" in (tmp_path / "run.log").read_text()
+
+
+def test_a_run_that_exits_non_zero_fails(tmp_path, monkeypatch):
+    deck = fake_ngspice(tmp_path, monkeypatch, 1)
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.run_ngspice(deck, None)
+
+
+# clk_b to fb delay near the flop's setup time
+
+def test_opposite_code_lies_half_a_period_away():
+    delays = 1e-9 + 40e-12 * np.arange(32)
+    assert loop_bench.opposite_code(delays, period=1.25e-9) == 16
+    delays = 0.47e-9 + 117e-12 * np.arange(32)
+    assert loop_bench.opposite_code(delays, period=1.25e-9) == 16
+    assert loop_bench.opposite_code(delays, period=2.5e-9) == 11
+
+
+def test_clock_to_fb_is_read_only_clear_of_a_clk_b_edge():
+    waves, blocks = open_loop_waves(clock_to_fb=150e-12)
+    assert loop_bench.clear_clock_to_fb(waves, blocks, 0, 1.8) == pytest.approx(150e-12, abs=1e-12)
+    # codes 20 and 25 send the divided edge 49 ps and 249 ps past a clk_b edge, both within a fifth of a period
+    for code in (20, 25):
+        waves, blocks = open_loop_waves(clock_to_fb=150e-12, code=code)
+        assert loop_bench.clear_clock_to_fb(waves, blocks, code, 1.8) is None
+
+
+def test_first_fb_takes_a_clock_delay_read_at_another_code():
+    waves, blocks = open_loop_waves(clock_to_fb=180e-12, code=25)
+    assert loop_bench.first_fb_at_code(waves, blocks, 10, 1.8, clock_delay=150e-12) == pytest.approx(
+        47.025e-9, abs=1e-12)
+    assert loop_bench.first_fb_at_code(waves, blocks, 10, 1.8) == pytest.approx(47.055e-9, abs=1e-12)
+
+
+def test_notes_from_runs_side_by_side_keep_whole_lines(capsys):
+    texts = [f"run {index} CPU time {index} s" for index in range(40)]
+    threads = [threading.Thread(target=loop_bench.note_line, args=(text,)) for text in texts]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert sorted(capsys.readouterr().err.splitlines()) == sorted(texts)
+
+
+# the two runs side by side
+
+def fake_two_runs(monkeypatch, settle_error=None, ten_error=None):
+    """two_runs with every simulation replaced by a short wait in a slot, and the slots in use."""
+    slots = loop_bench.Slots(loop_bench.SIMULATION_SLOTS)
+    monkeypatch.setattr(loop_bench, "SLOTS", slots)
+    blocks = blocks_for_test()
+    busy = {"now": 0, "most": 0}
+    lock = threading.Lock()
+
+    def run(value):
+        def call(*args, **options):
+            with slots.hold():
+                with lock:
+                    busy["now"] += 1
+                    busy["most"] = max(busy["most"], busy["now"])
+                time.sleep(0.02)
+                with lock:
+                    busy["now"] -= 1
+            if isinstance(value, Exception):
+                raise value
+            return value() if callable(value) else value
+        return call
+
+    dco = {key: blocks[key] for key in ("band_ends_mhz", "band", "fine_mhz", "word", "gain_hz")}
+    ten = {"passed": True, "codes": (8, 256, 10), "cpu": 2.0, "clock_to_fb": 80e-12, "frequency": 800e6,
+           "word": 256, "kp": 0, "ki": 0, "details": {"phase_error_steps": np.array([4.0] + [0.0] * 10)}}
+    fakes = {
+        "measure_dco": run(dict(dco, measured_bands=list(range(16)))),
+        "start_snapshot": run((Path("start.ic"), 1.0)),
+        "measure_tdc_block": run({key: blocks[key] for key in ("tdc_step", "tdc_offset", "tdc_thresholds")}),
+        "measure_dtc_delays": run(np.array(blocks["dtc_delays"])),
+        "divider_delays": run({n: 140e-12 for n in range(7, 18)}),
+        "divider_path_delay": run(100e-12),
+        "open_at_presets": run({"cpu": 1.0}),
+        "clock_check": run({"code": 16, "cpu": 1.0}),
+        "ten_cycles": run(ten_error or (lambda: dict(ten))),
+        "settling_run": run(settle_error or (1, (8, 255, 10), {"worst_phase_steps": 0.5, "wrong_counts": 0,
+                                                               "cpu": 3.0})),
+    }
+    for name, fake in fakes.items():
+        monkeypatch.setattr(loop_bench, name, fake)
+    return slots, busy
+
+
+def test_two_runs_lock_when_both_runs_pass(monkeypatch, tmp_path):
+    slots, busy = fake_two_runs(monkeypatch)
+    notes = []
+    result, blocks = loop_bench.two_runs(tmp_path, "h", "c", 1.8, notes.append)
+    assert result["locked"] == 1 and blocks["band"] == 8 and len(blocks["dtc_delays"]) == 32
+    assert any(text.startswith("settled codes: band 8, fine word 255, dtc code 10; ten-cycle run codes: band 8, "
+                               "fine word 256, dtc code 10") for text in notes)
+    assert 1 < busy["most"] <= loop_bench.SIMULATION_SLOTS and not slots.cancelled
+
+
+def test_a_failed_settling_run_keeps_the_ten_cycles_but_not_the_lock(monkeypatch, tmp_path):
+    fake_two_runs(monkeypatch, settle_error=loop_bench.LoopError("no lock"))
+    notes = []
+    result, _ = loop_bench.two_runs(tmp_path, "h", "c", 1.8, notes.append)
+    assert result["locked"] == 0 and "settling run failed: no lock" in notes
+
+
+def test_a_failed_ten_cycle_run_fails_the_bench_and_stops_the_rest(monkeypatch, tmp_path):
+    slots, _ = fake_two_runs(monkeypatch, ten_error=loop_bench.LoopError("ngspice failed"))
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.two_runs(tmp_path, "h", "c", 1.8, lambda text: None)
+    assert slots.cancelled

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -8,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]
 
 import model_bench  # noqa: E402
+import simulate  # noqa: E402
 import tdc_bench  # noqa: E402
 
 
@@ -93,3 +95,53 @@ def test_a_code_no_delay_read_is_placed_inside_its_gap():
     assert np.all(np.diff(found) > 0)
     spacing = 2 * model_bench.TDC_HALF_SPAN_PS / model_bench.TDC_POINTS
     assert np.max(np.abs(found - thresholds)) < 1.5 * spacing
+
+
+def test_two_lanes_make_one_set_of_block_params(monkeypatch):
+    case = json.loads((ROOT / "tests" / "cases" / "model_block_params.json").read_text())
+    dco_keys = ("band_low_hz", "band_high_hz", "supply_hz_per_v", "noise", "dtc_delay_s")
+    fixed = ("corner", "vdd", "temp")
+    monkeypatch.setattr(model_bench, "dco_and_noise", lambda *arguments: {key: case[key] for key in dco_keys})
+    monkeypatch.setattr(model_bench, "other_blocks", lambda *arguments: {
+        key: value for key, value in case.items() if key not in dco_keys + fixed + ("fine_points",)})
+    params = model_bench.measure_blocks("header", "netlist", ROOT, case["corner"], case["vdd"], case["temp"])
+    assert params.tdc_thresholds_s == case["tdc_thresholds_s"]
+    assert params.band_high_hz == case["band_high_hz"]
+
+    def broken(*arguments):
+        raise model_bench.ModelBenchError("the TDC sweep does not reach codes 0 and 16")
+    monkeypatch.setattr(model_bench, "other_blocks", broken)
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.measure_blocks("header", "netlist", ROOT, case["corner"], case["vdd"], case["temp"])
+
+
+def fake_tdc(thresholds_ps, reads):
+    def read_points(header, netlist, workdir, delays):
+        reads.append(np.array(delays))
+        return ideal_codes(delays, thresholds_ps)
+    return read_points
+
+
+def test_a_sweep_that_saturates_is_read_once_in_its_own_order(monkeypatch, tmp_path):
+    monkeypatch.setattr(simulate, "copy_kit_cells", lambda names, folder: None)
+    reads = []
+    monkeypatch.setattr(model_bench, "read_points", fake_tdc(np.arange(16) * 30.0 - 225.0, reads))
+    model_bench.tdc_thresholds("header", "netlist", tmp_path)
+    assert len(reads) == 1
+    assert list(reads[0]) == list(tdc_bench.sweep_delays(model_bench.TDC_HALF_SPAN_PS, model_bench.TDC_POINTS))
+
+
+def test_the_wider_sweep_reads_only_new_delays(monkeypatch, tmp_path):
+    monkeypatch.setattr(simulate, "copy_kit_cells", lambda names, folder: None)
+    thresholds = (np.arange(16) - 7.5) * 59.0 + 100.0
+    reads = []
+    monkeypatch.setattr(model_bench, "read_points", fake_tdc(thresholds, reads))
+    found = np.array(model_bench.tdc_thresholds("header", "netlist", tmp_path)) * 1e12
+    assert len(reads) == 2
+    first, wider = reads
+    assert np.all((wider < first.min()) | (wider > first.max())) and len(wider) < len(first)
+    spacing = 2 * 590.0 / model_bench.TDC_POINTS
+    assert np.max(np.abs(found - thresholds)) < spacing
+    monkeypatch.setattr(model_bench, "read_points", fake_tdc(thresholds + 5000.0, []))
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.tdc_thresholds("header", "netlist", tmp_path)

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,6 +59,15 @@ def test_period_is_linear_in_the_word_between_points(params):
     assert plant.dco_frequency(params, band, 256) == pytest.approx(middle + 2e6)
     assert 1 / plant.dco_frequency(params, band, 128) == pytest.approx((1 / low + 1 / (middle + 2e6)) / 2)
     assert plant.dco_frequency(params, band, 256, drift=0.01) == pytest.approx((middle + 2e6) * 1.01)
+
+
+def test_band_ends_interpolate_as_numpy_does(params):
+    band = 11
+    first, last = 1 / params.band_low_hz[band], 1 / params.band_high_hz[band]
+    for ftw in (0, 1, 100, 256, 510, 511):
+        assert plant.interpolate(ftw, first, last) == np.interp(ftw, (0, 511), (first, last))
+        assert plant.interpolate(ftw, last, first) == np.interp(ftw, (0, 511), (last, first))
+    assert plant.dco_frequency(params, band, 0) == params.band_low_hz[band]
 
 
 @pytest.mark.parametrize("phase_ps, count", [(0.0, 8), (16.0, 9), (-16.0, 7), (44.0, 9), (46.0, 10),

@@ -22,7 +22,7 @@ def kicked_edges(delays, kick_cycles, phase=0.3, count=60, spoil=True):
     for moment, delay in zip(kicks, delays):
         edges = edges + np.where(edges > moment, delay, 0.0)
         if spoil:
-            recovering = (edges > moment) & (edges <= moment + 2 * PERIOD)
+            recovering = (edges > moment) & (edges <= moment + bench.KICK_GUARD_CYCLES * PERIOD)
             edges = edges + np.where(recovering, 7e-12, 0.0)
     return edges, kicks
 
@@ -31,7 +31,7 @@ def kicked_edges(delays, kick_cycles, phase=0.3, count=60, spoil=True):
 
 def test_kick_shifts_recover_each_delay():
     delays = [1e-12, -0.4e-12, 0.25e-12, 2e-12]
-    edges, kicks = kicked_edges(delays, [11, 15, 19, 23])
+    edges, kicks = kicked_edges(delays, 11 + bench.KICK_SPACING_CYCLES * np.arange(4))
     period, shifts, residual = bench.kick_shifts(edges, kicks)
     assert period == pytest.approx(PERIOD, rel=1e-9, abs=0)
     assert shifts == pytest.approx(delays, abs=1e-17)

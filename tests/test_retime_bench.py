@@ -1,6 +1,9 @@
 import importlib.util
 import subprocess
 import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -279,6 +282,7 @@ def fake_benches(monkeypatch, fall=40.0):
     monkeypatch.setattr(bench, 'measure_dtc', lambda *args: line_delays())
     monkeypatch.setattr(bench, 'measure_window', lambda *args, **kwargs: (400.0, fall, 3.0, 2.0))
     monkeypatch.setattr(bench, 'measure_setup', lambda *args: 60e-12)
+    monkeypatch.setattr(bench, 'measure_launch', lambda *args: (0.8e-9, -30e-12))
     monkeypatch.setattr(bench, 'calibrate', calibrated)
 
 
@@ -294,6 +298,11 @@ def test_main_prints_no_figure_on_failure(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setattr(bench, 'calibrate', calibrated)
     monkeypatch.setattr(bench, 'measure_window', failing)
+    assert bench.main() != 0
+    assert ' = ' not in capsys.readouterr().out
+
+    fake_benches(monkeypatch)
+    monkeypatch.setattr(bench, 'measure_launch', failing)
     assert bench.main() != 0
     assert ' = ' not in capsys.readouterr().out
 
@@ -686,3 +695,233 @@ def test_planner_searches_when_nothing_read_falls():
     # within three steps of the falls expected at 1.62 ns and 2.87 ns
     assert set(range(2, 8)) <= codes and set(range(10, 16)) <= codes
     assert not codes & {0, 1, 17, 18}
+
+
+# sweeps at once
+
+def test_slots_hold_at_most_their_count():
+    slots = bench.Slots(2)
+    inside, most, lock = [0], [0], threading.Lock()
+
+    def run(_):
+        with slots.held():
+            with lock:
+                inside[0] += 1
+                most[0] = max(most[0], inside[0])
+            time.sleep(0.02)
+            with lock:
+                inside[0] -= 1
+
+    with ThreadPoolExecutor(6) as pool:
+        list(pool.map(run, range(6)))
+    assert most[0] == 2
+
+
+def test_slots_serve_the_lower_rank_first_in_either_order():
+    for ranks in ((1, 0), (0, 1)):
+        slots = bench.Slots(1)
+        order, started = [], threading.Event()
+
+        def run(rank):
+            with slots.held(rank):
+                order.append(rank)
+
+        with slots.held():
+            threads = [threading.Thread(target=run, args=(rank,)) for rank in ranks]
+            for thread in threads:
+                thread.start()
+                time.sleep(0.05)
+        for thread in threads:
+            thread.join()
+        assert order == [0, 1]
+
+
+def test_sweep_parts_known_answer():
+    assert bench.sweep_parts([4, 5, 12, 13]) == [[4, 5, 12, 13]]
+    assert bench.sweep_parts(list(range(8))) == [list(range(8))]
+    assert bench.sweep_parts(list(range(9))) == [[0, 1, 2, 3], [4, 5, 6, 7, 8]]
+    parts = bench.sweep_parts(list(range(31, 4, -1)))
+    assert parts == [list(range(5, 14)), list(range(14, 23)), list(range(23, 32))]
+    assert len(bench.sweep_parts(list(range(32)))) == bench.SIMULATORS
+
+
+class FakeLine:
+    """din and delays of every code at each modulus, from a window that ends at a
+    fixed time before the sampling edge, read as the sweeps would."""
+
+    def __init__(self, fall=1.62e-9, window=350e-12, broken=None, gap=None):
+        self.fall, self.window, self.broken, self.gap = fall, window, broken, gap
+        self.sweeps, self.sizes = [], []
+        self.lock = threading.Lock()
+
+    def delays(self, modulus):
+        return [0.73e-9 + 2e-12 * (modulus - 8) + 150e-12 * code for code in range(32)]
+
+    def din(self, modulus):
+        period = 1 / (modulus * bench.REFERENCE_HZ)
+        window = self.window if self.gap is None else period - self.gap
+        return falling_din(self.delays(modulus), self.fall, period, window)
+
+    def read(self, modulus, codes, phase, name, rank=0, size=None):
+        with self.lock:
+            self.sweeps.append((modulus, list(codes), name, rank))
+            self.sizes.append(size)
+        if self.broken is not None and self.broken in codes:
+            raise bench.BenchError('ngspice failed')
+        delays, din = self.delays(modulus), self.din(modulus)
+        return {code: (din[code], delays[code], 1e-6 + delays[code], np.array([1e-6 + delays[code] + 0.4e-9]))
+                for code in codes}
+
+
+def planner_at(modulus, line, fall_offset=None):
+    period = 1 / (modulus * bench.REFERENCE_HZ)
+    launch = line.delays(modulus)[0]
+    if fall_offset is None:
+        fall_offset = period / 2 - line.fall % period
+    return bench.Planner(line_delays(first=500.0, step=150.0), {0: launch}, fall_offset, 0.0, launch, period)
+
+
+def test_calibrate_at_settles_from_the_first_readings():
+    line = FakeLine()
+    planner = planner_at(16, line)
+    first = line.read(16, sorted(planner.codes({})), 0.92, 'sweep_n16_0')
+    readings, choice = bench.calibrate_at(16, 0.92, planner, line, lambda text: None, first)
+    # din falls between codes 5 and 6 and a period later between 14 and 15
+    assert choice == bench.calibration.calibrated_code(line.din(16)) == (10, False)
+    assert len(line.sweeps) == 1
+    assert readings == first
+
+
+def test_calibrate_at_reads_every_code_when_no_crossing_is_found():
+    # din falls half a period away from where the plan looks for it, in a narrow gap
+    line = FakeLine(fall=1.62e-9 + 0.625e-9, window=1.1e-9)
+    planner = planner_at(16, FakeLine())
+    notes = []
+    readings, choice = bench.calibrate_at(16, 0.92, planner, line, notes.append)
+    assert choice == bench.calibration.calibrated_code(line.din(16))
+    assert sorted(readings) == list(range(32))
+    assert any('no crossing read yet' in text for text in notes)
+    # later sweeps run behind the first sweeps, and no code is read twice
+    assert all(rank == 1 for *_, rank in line.sweeps)
+    read = [code for _, codes, _, _ in line.sweeps for code in codes]
+    assert len(read) == len(set(read)) == 32
+
+
+def test_calibrate_at_takes_every_code_again_after_irregular_readings():
+    line = FakeLine()
+    planner = planner_at(16, line)
+    din, delays = line.din(16), line.delays(16)
+    # crossings half a period apart cannot both be where din falls
+    first = {code: (din[code], delays[code], 0.0, None) for code in (5, 6)}
+    first.update({9: (1, delays[9], 0.0, None), 10: (0, delays[10], 0.0, None)})
+    notes = []
+    readings, choice = bench.calibrate_at(16, 0.92, planner, line, notes.append, first)
+    assert any('do not repeat' in text for text in notes)
+    assert [codes for _, codes, name, _ in line.sweeps] == [list(range(32))]
+    assert choice == bench.calibration.calibrated_code(din)
+    assert readings[10][0] == din[10]
+
+
+def test_calibrate_at_fails_with_a_failed_sweep():
+    line = FakeLine(fall=1.62e-9 + 0.625e-9, window=1.1e-9, broken=20)
+    with pytest.raises(bench.BenchError):
+        bench.calibrate_at(16, 0.92, planner_at(16, FakeLine()), line, lambda text: None)
+
+
+def test_bench_read_joins_the_parts_of_a_long_plan(monkeypatch):
+    runs = []
+
+    class Result:
+        def __init__(self, sweep):
+            self.din = [code % 2 for code in sweep.codes]
+            self.delays = [1e-9 + 150e-12 * code for code in sweep.codes]
+            self.divdel = [2e-6 + delay for delay in self.delays]
+            self.sampling = np.array([sweep.codes[0] * 1e-9])
+
+    def fake_sweep(header, netlist, vdd, workdir, sweep, name, rank=0):
+        runs.append((name, sweep.codes, rank))
+        return Result(sweep)
+
+    monkeypatch.setattr(bench, 'run_sweep', fake_sweep)
+    circuit = bench.Bench('h', 'n', 1.8, Path('.'))
+    readings = circuit.read(12, list(range(3, 23)), 0.87, 'sweep_n12_all', rank=1)
+    assert sorted(runs) == [('sweep_n12_all_0', [3, 4, 5, 6, 7, 8, 9], 1),
+                            ('sweep_n12_all_1', [10, 11, 12, 13, 14, 15], 1),
+                            ('sweep_n12_all_2', [16, 17, 18, 19, 20, 21, 22], 1)]
+    assert sorted(readings) == list(range(3, 23))
+    assert readings[14][:3] == pytest.approx((0, 1e-9 + 14 * 150e-12, 2e-6 + 1e-9 + 14 * 150e-12))
+    # each reading keeps the sampling edges of its own sweep
+    assert readings[14][3][0] == pytest.approx(10e-9)
+    assert readings[22][3][0] == pytest.approx(16e-9)
+    runs.clear()
+    assert sorted(circuit.read(12, [5, 4], 0.87, 'sweep_n12_0')) == [4, 5]
+    assert runs == [('sweep_n12_0', [4, 5], 0)]
+    runs.clear()
+    circuit.read(12, list(range(12)), 0.87, 'sweep_n12_0', size=4)
+    assert sorted(runs) == [('sweep_n12_0_0', [0, 1, 2, 3], 0), ('sweep_n12_0_1', [4, 5, 6, 7], 0),
+                            ('sweep_n12_0_2', [8, 9, 10, 11], 0)]
+    assert circuit.read(12, [], 0.87, 'sweep_n12_1') == {}
+
+
+def test_calibrate_chooses_what_every_code_gives_at_each_modulus(monkeypatch):
+    line = FakeLine(fall=2.0e-9)
+    monkeypatch.setattr(bench, 'Bench', lambda *args: line)
+    notes = []
+    launch = (line.delays(8)[0], 0.0)
+    margins, chosen, read = bench.calibrate('h', 'n', 1.8, Path('.'), line_delays(first=500.0, step=150.0),
+                                            150e-12, 60e-12, notes.append, launch)
+    for modulus in bench.MODULI:
+        assert chosen[modulus][0] == bench.calibration.calibrated_code(line.din(modulus))[0]
+    assert read == sum(len(codes) for _, codes, _, _ in line.sweeps)
+    # first sweeps run in turn, before anything else at their rank
+    firsts = [sweep for sweep in line.sweeps if sweep[2].endswith('_0')]
+    assert [modulus for modulus, *_ in firsts] == list(bench.MODULI)
+    assert all(rank == 0 for *_, rank in firsts)
+    lines = [text for text in notes if text.startswith('n = ') and ': din ' in text]
+    assert [int(text.split()[2].rstrip(':')) for text in lines] == list(bench.MODULI)
+
+
+def test_calibrate_at_without_search_reads_the_rest_at_once():
+    line = FakeLine(fall=1.62e-9 + 0.625e-9, window=1.1e-9)
+    planner = planner_at(16, FakeLine())
+    first = line.read(16, sorted(planner.codes({})), 0.92, 'sweep_n16_0')
+    readings, choice = bench.calibrate_at(16, 0.92, planner, line, lambda text: None, first, search=False)
+    assert choice == bench.calibration.calibrated_code(line.din(16))
+    assert [name for _, _, name, _ in line.sweeps] == ['sweep_n16_0', 'sweep_n16_all']
+    assert sorted(readings) == list(range(32))
+
+
+def test_calibrate_plans_from_where_din_fell_when_a_first_sweep_misses(monkeypatch):
+    line = FakeLine(fall=2.0e-9, gap=250e-12)
+    monkeypatch.setattr(bench, 'Bench', lambda *args: line)
+    notes = []
+    # the window puts the fall half a period from where din falls at n = 8
+    margins, chosen, read = bench.calibrate('h', 'n', 1.8, Path('.'), line_delays(first=500.0, step=150.0),
+                                            0.5e-9, 60e-12, notes.append, (line.delays(8)[0], 0.0))
+    for modulus in bench.MODULI:
+        assert chosen[modulus][0] == bench.calibration.calibrated_code(line.din(modulus))[0]
+    names = [name for _, _, name, _ in line.sweeps]
+    assert 'n = 8: no crossing read yet' in notes
+    assert [name for name in names if name.startswith('sweep_n8_')] == ['sweep_n8_0', 'sweep_n8_all']
+    # n = 9 waits for n = 8, then finds both crossings in its first sweep by searching around them
+    assert names.index('sweep_n9_0') > names.index('sweep_n8_all')
+    index = names.index('sweep_n9_0')
+    assert len(line.sweeps[index][1]) > 8
+    # a first sweep that searches is split finer than one that does not
+    assert line.sizes[index] == bench.PART_CODES[1] < bench.PART_CODES[0]
+    assert line.sizes[names.index('sweep_n8_0')] is None
+    # and so are the first sweeps after it
+    assert line.sizes[names.index('sweep_n16_0')] == bench.PART_CODES[1]
+    assert 'sweep_n9_1' not in names
+    assert not any(text.startswith('n = 9: ') and 'not read' in text for text in notes)
+
+
+def test_lost_readings_hold_no_crossing():
+    planner = planner_at(16, FakeLine())
+    din = falling_din(EVEN, 1.62e-9, 1.25e-9)
+    assert not bench.lost(readings_of([4, 5, 12, 13], EVEN, din), planner)
+    assert bench.lost(readings_of([6, 7, 8], EVEN, din), planner)
+    assert not bench.lost({}, planner)
+    # crossings that do not repeat at the period are left to the judgement
+    irregular = {**readings_of([4, 5], EVEN, din), 8: (1, EVEN[8]), 9: (0, EVEN[9])}
+    assert not bench.lost(irregular, planner)
