@@ -457,6 +457,13 @@ def measure(header, netlist, workdir, codes, counters=True):
         calibration, rest = [], codes
     parts = halves(codes)
     names = ["lower", "upper"] if len(parts) == 2 else [""]
+    with simulate.simulator_slot():
+        results = run_sessions(header, netlist, workdir, counters, calibration, rest, parts, names)
+    return [results[code] for code in codes]
+
+
+def run_sessions(header, netlist, workdir, counters, calibration, rest, parts, names):
+    """Results by code of every part in its own session, the calibration codes first."""
     sessions, results = [], {}
     try:
         for name, part in zip(names, parts):
@@ -476,7 +483,7 @@ def measure(header, netlist, workdir, codes, counters=True):
         raise
     for session in sessions:
         session.close()
-    return [results[code] for code in codes]
+    return results
 
 
 def code_result(folder, index, code, vdd):

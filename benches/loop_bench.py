@@ -1312,6 +1312,8 @@ def two_runs(workdir, header, netlist, vdd, note, cold_start=False):
 
 
 def main():
+    # the bench's own SLOTS limit its simulations, so it skips the shared pool
+    simulate.shared_slots = False
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])

@@ -245,7 +245,7 @@ SLOTS = Slots(SIMULATORS)
 
 def run_ngspice(workdir, name, deck, rank=0):
     (workdir / f'{name}.sp').write_text(deck)
-    with SLOTS.held(rank):
+    with SLOTS.held(rank), simulate.simulator_slot():
         result = subprocess.run(['ngspice', '-b', f'{name}.sp'], cwd=workdir,
                                 capture_output=True, text=True)
     (workdir / f'{name}.log').write_text(result.stdout + result.stderr)

@@ -1,11 +1,24 @@
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FAILURE = re.compile(r"error|timestep too small|simulation interrupted|aborted", re.IGNORECASE)
+
+# An ngspice run with the kit's models holds 0.3 to 0.8 GB. Sign-off starts about thirty bench
+# runs at once, several of which run up to three simulations side by side, and that ran the
+# 23 GB machine out of memory. Every run of the project therefore holds one of SIMULATOR_SLOTS
+# slots, shared between processes through lock files. The loop bench keeps its own limit of
+# three and stays out of the pool, because its runs set the length of sign-off.
+SIMULATOR_SLOTS = 16
+SLOT_FOLDER = Path(__file__).resolve().parents[1] / "build" / "simulators"
+SLOT_POLL_SECONDS = 0.5
+shared_slots = True
 
 
 def signoff_paths():
@@ -85,6 +98,43 @@ def control_header(digits=7):
     return "\n".join(lines)
 
 
+@contextlib.contextmanager
+def simulator_slot(count=None, folder=None):
+    """Hold one of the machine's simulator slots while the block runs.
+
+    A slot is an exclusive lock on one of `count` files, so it is given back when its holder
+    ends in any way. Without shared_slots the block runs at once."""
+    if not shared_slots:
+        yield None
+        return
+    count = SIMULATOR_SLOTS if count is None else count
+    folder = Path(SLOT_FOLDER if folder is None else folder)
+    while (taken := free_slot(count, folder)) is None:
+        time.sleep(SLOT_POLL_SECONDS)
+    index, handle = taken
+    try:
+        yield index
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+def free_slot(count, folder):
+    """(index, locked file) of the first free slot of `count` in folder, or None."""
+    if count < 1:
+        raise ValueError("a pool needs at least one slot")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    for index in range(count):
+        handle = open(Path(folder) / f"slot{index}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return index, handle
+    return None
+
+
 def run_ngspice(folder, name, text=None):
     """Run name.sp in batch mode in the folder, keep name.log and return the log.
 
@@ -94,7 +144,8 @@ def run_ngspice(folder, name, text=None):
     deck = folder / f"{name}.sp"
     if text is not None:
         deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    with simulator_slot():
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or FAILURE.search(log):

@@ -23,6 +23,24 @@ Tree output set by leakage
    code-30 delay by 30 ps and the operating point converged slowly. A weak keeper now holds each
    tree output.
 
+DCO bench
+---------
+
+Edge scatter on the buffered output
+   The DCO bench read two cycles on ``out`` after 5.2 cycles from a ``uic`` start, and took 4 to 5
+   CPU minutes for each of its twelve supply and temperature points. At 50 time points a cycle the
+   buffered edges are too fast to interpolate, so single periods on ``out`` scattered by 0.2% and
+   the band overlap moved by up to 2 points from one band pair to the next. The period is now read
+   on the ring node ``ring3``, whose single periods scatter by 0.02%, after one settling cycle from
+   supply, enable, ring and band-plate voltages set at the start. ``out`` must still swing rail to
+   rail in the measured cycle. Each point then takes about a third of the time points.
+
+Band 7 read beside band 8
+   With the lower and upper eight bands in one deck, the band 7 maximum read up to 600 ppm off,
+   which biased the 7 to 8 overlap (the smallest at six of the twelve points) by up to 0.6 points.
+   The two halves now run in decks of their own. Against runs with eight times finer steps over 14
+   cycles the overlap now reads within 0.2 points.
+
 Retime cell
 -----------
 
@@ -78,6 +96,15 @@ Calibration bench run time
    sweeps at N = 11 to 15 up to 2.3 times slower, so ``clk_b`` is now the complement of the one
    source through the same clock buffer. One corner takes 5 to 8 CPU minutes with the extracted
    cell. The chosen codes at tt and ss_hot are those of the full sweeps at every N.
+
+Calibration bench under a broken helper
+   With H2 clocked on the wrong edge, ``din`` falls far from where the helper deck places it, the
+   first sweep at most moduli reads no crossing, and the bench fell back to one sweep of all 32
+   codes. Each corner then took about 20 CPU minutes on one core, and those runs come last in
+   sign-off. The DTC, helper-window, setup and launch runs now go side by side, a sweep that misses
+   plans the next modulus from where ``din`` was seen to fall, and a long read is split into up to
+   three sweeps in code order, each with its own reset and the same instances. A corner under that
+   fault takes 6 to 9 minutes of wall time, and a clean corner reads the same codes as before.
 
 Extracted retiming flop
    The drawn wiring adds about 2.3 fF to each master latch node and 5 to 7 fF to each local clock.
@@ -157,6 +184,20 @@ Model started at a predicted frequency
    attempt's tt waves, this alone took the step error from 81.5% to 30.6%. The model now starts at
    the frequency the transistor DCO holds before the filter's first word reaches it, and uses the
    TDC thresholds measured at the corner.
+
+Ten-cycle run started at code 0
+   The ten-cycle run now starts from the block presets instead of the settled codes, and its
+   open-loop run is made at DTC code 0. At ff_cold that edge reached the retiming flop about 150 ps
+   before ``clk_b``, inside its setup region, so ``fb`` came 329 ps after ``clk_b`` instead of
+   304 ps. The run then started 3.15 steps late instead of 4 and the step error rose to 33.9%. The
+   ``clk_b`` to ``fb`` delay is now read only from an edge at least a fifth of a period clear of
+   the sampling point. Otherwise a short loosened open-loop run at the code about half a period
+   away gives it (303.8 ps against 304.2 ps at default tolerances).
+
+Deck names in the loop bench
+   Every loop deck was written as ``locked.sp``, because the deck writer reused its name argument
+   as a loop variable, so a start deck and its main deck overwrote each other's logs. Each deck
+   now carries its own name.
 
 Step agreement, two attempts
    The first attempt gave 81.5% at tt, 23.0% at ss_hot and 35.6% at ff_cold. The second, with

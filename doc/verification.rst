@@ -24,8 +24,9 @@ a measure finds nothing.
        the two crossings are each held for one divided cycle, ``din`` is read from the waveform and
        the calibration rule picks the code. The codes left out cannot hold a crossing, because
        ``din`` depends only on the divdel phase and the delays grow with the code. The sweep falls
-       back to all 32 codes, as the logic does, where the readings do not settle the choice. The
-       margin is taken from the edge times against the retiming flop's measured sampling point.
+       back to all 32 codes, as the logic does, where the readings do not settle the choice, in up to
+       three sweeps in code order that run side by side. The margin is taken from the edge times
+       against the retiming flop's measured sampling point.
      - ``margin_ui``, ``dtc_step_min_ps`` and diagnostics
    * - model
      - ``benches/model_bench.py``
@@ -62,10 +63,15 @@ not part of sign-off.
 Loop run
 --------
 
-The loop bench first measures the blocks at the corner. The DCO is run at both ends of every band
-and at nine fine words of the band whose range holds 800 MHz nearest its middle, the TDC bench gives
-the step and the offset, the retime bench the 32 DTC delays and the divider bench deck the delay
-from a clock edge to the divided edge at every modulus. The filter gains follow from these.
+The loop bench first measures the blocks at the corner. The DCO is run at the four corner codes
+(band 0 and band 15, each at both fine-word ends), a period linear in band and fine word is fitted
+to them, and only the bands whose estimated range comes within 5% of 800 MHz are run at both ends.
+The bench fails if a measured end lies more than 5% from its estimate. Nine fine words are then run
+in the band whose range holds 800 MHz nearest its middle. The TDC bench gives the step and the
+offset, the retime bench the 32 DTC delays and the divider bench deck the delay from a clock edge to
+the divided edge at every modulus. The filter gains follow from these. The cold start and the whole
+loop run every band at both ends. Runs that do not depend on each other go side by side, at most
+three at a time, and the chain that leads to the ten-cycle run is served first.
 
 The whole transistor loop takes 37 to 49 CPU minutes a corner, so sign-off uses the two runs at every
 corner. ``METSYNC_LOOP=whole`` selects the whole transistor loop instead, which ``make loop`` and
@@ -74,7 +80,7 @@ corner. ``METSYNC_LOOP=whole`` selects the whole transistor loop instead, which 
 The settling run holds a behavioural oscillator and divider fitted to the blocks at the corner,
 and every other block on transistors. The oscillator is an XSPICE ``d_osc`` whose control is 512
 times the band plus the fine word, each control pin read as a bit against half of ``vdda``, with
-every band's ends and the measured fine curve scaled between them, and it drives the loads through
+the measured bands' ends and the measured fine curve scaled between them, and it drives the loads through
 kit clock buffers. The divider is a Verilog model that shares the logic's co-simulation, because
 Icarus serves one co-simulation in an ngspice process, and its clock bridge is delayed so that
 ``div_out`` follows a DCO edge by the divider bench's delay.
@@ -90,12 +96,16 @@ set to ``xtrtol=2`` in this run only, which gave the same settled word as the de
 saves about a third of the CPU time. ``METSYNC_LOOP=cold-start`` runs the whole logic from reset
 instead (table writes, band search, calibration on the transistor helpers, phase walk and lock).
 
-The ten-cycle run has every block on transistors and starts from the settled band, fine word and
-DTC code. The operating point is found with loosened tolerances up to 1 ps, and the run itself
-continues from those node voltages at default tolerances, because the loosened tolerances moved the
-DCO frequency at a fixed word by up to 0.8 MHz from cycle to cycle. An open-loop run of the same
-deck gives the DCO frequency over the cycles that follow the first ten after start, and the fine
-word is corrected from it. The reference is then placed so that the first ``fb`` edge lags by four
+The ten-cycle run has every block on transistors and runs beside the settling run. It starts
+from the block presets: the band and fine word from the DCO points, and the DTC code from the
+calibration rule on helper readings predicted from an open-loop run at code 0. The settled codes
+are logged beside them. The operating point is found with loosened tolerances up to 1 ps, and the
+run itself continues from those node voltages at default tolerances, because the loosened
+tolerances moved the DCO frequency at a fixed word by up to 0.8 MHz from cycle to cycle. The
+open-loop run gives the DCO frequency over the cycles that follow the first ten after start, and
+the fine word is corrected from it. The ``clk_b`` to ``fb`` delay that places the reference is read
+only from an edge at least a fifth of a DCO period clear of the retiming flop's sampling point,
+and otherwise from a short loosened open-loop run at the code about half a period away. The reference is then placed so that the first ``fb`` edge lags by four
 TDC steps at the corrected frequency. The filter first acts on the second reference edge after
 reset, and the ten reference periods from that edge are judged. ``locked`` is 1 when the settling
 run held lock and each of the ten periods holds exactly 16 DCO cycles, counted between reference
