@@ -16,6 +16,7 @@ FAILURE = re.compile(r"error|timestep too small|simulation interrupted|aborted",
 # slots, shared between processes through lock files. The loop bench keeps its own limit of
 # three and stays out of the pool, because its runs set the length of sign-off.
 SIMULATOR_SLOTS = 16
+GIVE_WAY = 10
 SLOT_FOLDER = Path(__file__).resolve().parents[1] / "build" / "simulators"
 SLOT_POLL_SECONDS = 0.5
 shared_slots = True
@@ -158,6 +159,9 @@ def bench_main(bench, figures):
 
     Nothing is printed on stdout when the run or a measure fails, so a partial
     result never reaches the sign-off table."""
+    # Every bench but the loop's runs at a lower priority. Sign-off starts every run at once,
+    # and the loop runs are the longest, so they keep their cores and the others fill in.
+    os.nice(GIVE_WAY)
     try:
         values = figures()
     except (RuntimeError, ValueError, OSError, KeyError, IndexError) as error:
