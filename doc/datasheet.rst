@@ -196,8 +196,8 @@ Results
 
 The retime cell is simulated as extracted from its layout (capacitance only) in every figure
 below, and every other block as a schematic with estimated wire loads. The figures come from the
-whole ``signoff run`` of both configurations on this code, at the corner named, except where a
-run is named. The model figures are estimates from the edge-by-edge and linear models, whose
+whole ``signoff run`` of both configurations at commit 0ecd3c8 on 21 December 2026, at the corner
+named, except where a run is named. The model figures are estimates from the edge-by-edge and linear models, whose
 parameters come from block simulations made by the same bench at the same corner. A row marked
 pending is not met yet, and its reason stands in ``signoff/pending``.
 
@@ -213,20 +213,20 @@ pending is not met yet, and its reason stands in ``signoff/pending``.
    * - dco_range_low
      - 400 MHz or less
      - 12 points: tt, ss_hot, ff_cold at -40 and 125 C, 1.71 and 1.89 V
-     - 354.0 MHz worst (ff, -40 C, 1.89 V)
-     - 46.0 MHz
+     - 354.1 MHz worst (ff, -40 C, 1.89 V)
+     - 45.9 MHz
      - dco bench, transistors
    * - dco_range_high
      - 800 MHz or more
      - the same 12 points
-     - 877.6 MHz worst (ss, 125 C, 1.71 V)
-     - 77.6 MHz
+     - 878.1 MHz worst (ss, 125 C, 1.71 V)
+     - 78.1 MHz
      - the same
    * - dco_band_overlap
      - 10% or more of the smaller fine range
      - the same 12 points
-     - 19.5% worst (ss, -40 C, 1.71 V)
-     - 9.5 points
+     - 21.6% worst (ss, -40 C, 1.71 V)
+     - 11.6 points
      - the same
    * - retime_margin
      - 0.25 DCO period or more, N = 8 to 16
@@ -239,7 +239,7 @@ pending is not met yet, and its reason stands in ``signoff/pending``.
    * - retime_margin_mismatch
      - 0.25 DCO period or more, N = 8 to 16
      - tt, six mismatch samples
-     - 0.401 worst (sample 3); samples 1 to 6 gave 0.422, 0.410, 0.401, 0.445, 0.423, 0.420.
+     - 0.401 worst (sample 3); samples 1 to 6 gave 0.422, 0.410, 0.401, 0.445, 0.426, 0.420.
        Schematic cell, previous bench: 0.397 worst
      - 0.151 period
      - the same
@@ -258,21 +258,21 @@ pending is not met yet, and its reason stands in ``signoff/pending``.
    * - relock
      - 5 us or less, every N step from 8 to 16
      - tt, ss_hot, ff_cold
-     - 4.42 us (tt), 4.28 us (ss_hot), 4.52 us (ff_cold)
-     - 0.48 us
+     - 4.36 us (tt), 4.38 us (ss_hot), 4.56 us (ff_cold)
+     - 0.44 us
      - model with the bit-exact logic, over 72 steps, start phases, a count error of one either
        way and a table made at another temperature and supply
    * - bandwidth_low, bandwidth_high
      - 1.2 to 3.5 MHz
      - tt, ss_hot, ff_cold
-     - 2.235 to 2.917 MHz (tt), 1.885 to 2.421 MHz (ss_hot), 2.289 to 2.802 MHz (ff_cold)
-     - 0.69 MHz low, 0.58 MHz high
+     - 2.262 to 2.904 MHz (tt), 1.925 to 2.476 MHz (ss_hot), 1.739 to 2.042 MHz (ff_cold)
+     - 0.54 MHz low, 0.60 MHz high
      - model, over N with the DCO gain read one count off either way
    * - peaking
      - 2 dB or less
      - tt, ss_hot, ff_cold
-     - 1.53 dB (tt), 1.69 dB (ss_hot), 1.50 dB (ff_cold)
-     - 0.31 dB
+     - 1.54 dB (tt), 1.66 dB (ss_hot), 1.74 dB (ff_cold)
+     - 0.26 dB
      - model
    * - jitter (stretch 10 ps)
      - 15 ps rms or less, 10 kHz to 25 MHz at 800 MHz
@@ -283,23 +283,23 @@ pending is not met yet, and its reason stands in ``signoff/pending``.
    * - lock_typical
      - locked
      - tt
-     - locked; the settling run held lock (worst phase -1.02 steps), and ten transistor cycles held
+     - locked; the settling run held lock (worst phase -0.44 steps), and ten transistor cycles held
        16 DCO cycles in every reference period with the right correction
      - 
      - loop bench, settling run and ten transistor cycles
    * - lock_corners
      - locked
      - tt, ss_hot, ff_cold
-     - locked at all three; settling-run worst phase -1.02 steps (tt), -0.70 (ss_hot), -1.38
+     - locked at all three; settling-run worst phase -0.44 steps (tt), 0.40 (ss_hot), -0.86
        (ff_cold)
      - 
      - the same
    * - ref_spur
      - -35 dBc or less
      - tt, ss_hot, ff_cold
-     - -65.8 dBc (tt), -58.2 dBc (ss_hot), -67.1 dBc (ff_cold); largest tone below 50 MHz -24.5 to
+     - -64.1 dBc (tt), -57.9 dBc (ss_hot), -67.5 dBc (ff_cold); largest tone below 50 MHz -26.4 to
        -28.1 dBc at 10 MHz, which is the decaying phase step in a ten-cycle window
-     - 23.2 dB
+     - 22.9 dB
      - ten transistor cycles, on ``clk_out``
    * - power
      - 22 mW or less, helpers off
@@ -310,10 +310,9 @@ pending is not met yet, and its reason stands in ``signoff/pending``.
    * - step_agreement
      - 20% or less
      - tt, ss_hot, ff_cold
-     - missed at tt: 20.21% (tt), 7.17% (ss_hot), 17.03% (ff_cold), pending after the second
-       attempt. First attempt 81.5% (tt), 23.0% (ss_hot), 35.6%
-       (ff_cold)
-     - 
+     - 14.65% (tt), 19.98% (ss_hot), 10.18% (ff_cold), met at the third attempt. Second attempt
+       20.21% (tt), 7.17% (ss_hot), 17.03% (ff_cold), first 81.5%, 23.0%, 35.6%
+     - 0.02 points
      - ten transistor cycles against the model from the same start
    * - logic_bench, logic_cases, logic_reset
      - no failure, 6 cases or more, no unknown output
@@ -334,19 +333,19 @@ pending is not met yet, and its reason stands in ``signoff/pending``.
    * - Source
      - ps rms
    * - DCO fine step
-     - 5.42
+     - 5.39
    * - TDC quantisation, from the measured code widths
-     - 4.88
+     - 4.93
    * - DCO thermal and flicker noise
-     - 1.68
+     - 1.66
    * - Reference at -140 dBc/Hz
-     - 0.81
+     - 0.82
    * - Retiming flop and TDC thermal noise
-     - 0.23
+     - 0.24
    * - Total
      - 7.53
 
-The DCO phase noise is estimated at -106.4 dBc/Hz at 1 MHz from 800 MHz at ss_hot (-107.8 dBc/Hz
+The DCO phase noise is estimated at -106.3 dBc/Hz at 1 MHz from 800 MHz at ss_hot (-107.6 dBc/Hz
 at tt), from the impulse sensitivity of 16 charge kicks in one transient and ``.noise`` of each ring
 device at bias points over the cycle. NMOS flicker noise dominates, with a 1/f^3 corner of 1.7 MHz.
 ngspice devices are silent in transient, so no random jitter is taken from a transient run.
@@ -356,10 +355,10 @@ ngspice devices are silent in transient, so no random jitter is taken from a tra
 Supply
 ------
 
-The DCO runs unregulated from ``vdda`` and moves about 1.0 GHz/V at 800 MHz (1024 MHz/V at tt,
-923 MHz/V at ss_hot, 1035 MHz/V at ff_cold). The loop holds lock through a ``vdda`` step of
+The DCO runs unregulated from ``vdda`` and moves about 1.0 GHz/V at 800 MHz (1017 MHz/V at tt,
+915 MHz/V at ss_hot, 1031 MHz/V at ff_cold). The loop holds lock through a ``vdda`` step of
 1.37 mV (ff_cold; 1.76 mV at tt, 2.54 mV at ss_hot), and the reference spur row holds with up to
-1.6 mV of 50 MHz ripple on ``vdda`` (1.63 mV at ff_cold, 1.65 mV at tt, 1.84 mV at ss_hot). These
+1.6 mV of 50 MHz ripple on ``vdda`` (1.64 mV at ff_cold, 1.66 mV at tt, 1.84 mV at ss_hot). These
 figures come from the model with the measured supply sensitivity. ``vdda`` must therefore come from
 a quiet, well-decoupled supply, and a regulated or starved ring is later work.
 

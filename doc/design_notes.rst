@@ -199,7 +199,7 @@ Deck names in the loop bench
    as a loop variable, so a start deck and its main deck overwrote each other's logs. Each deck
    now carries its own name.
 
-Step agreement, two attempts
+Step agreement, three attempts
    The first attempt gave 81.5% at tt, 23.0% at ss_hot and 35.6% at ff_cold. The second, with
    the ten-cycle run at default tolerances and the model started at the held frequency with the
    measured TDC thresholds, gave 20.21% at tt, 7.17% at ss_hot and 17.03% at ff_cold in the
@@ -207,4 +207,30 @@ Step agreement, two attempts
    fourth cycle the transistor phase error was 0.32 steps and read +1, where the model's was
    0.09 steps and read 0. The TDC bench's 44-point sweep places that threshold only somewhere
    between +0.30 and +1.17 steps, so a finer sweep near zero, through the loop's own reference
-   buffer and ``fb`` driver, is the next attempt.
+   buffer and ``fb`` driver, was the planned next attempt.
+
+   The third attempt came with the ten-cycle run started from the block presets beside the
+   settling run, the ``clk_b`` to ``fb`` delay read at a code clear of the sampling point, and the
+   DCO points read with the new start of the DCO bench, which move the preset word and the gain
+   slightly. No setting of the comparison was changed. It gave 14.65% at tt, 19.98% at ss_hot
+   and 10.18% at ff_cold, so the row is met at every corner, but at ss_hot only by 0.02 points.
+   The finer TDC sweep was not built. The figure still turns on single TDC readings near a
+   threshold, so it is the row with the least margin.
+
+Sign-off runs
+-------------
+
+Out of memory with parallel simulations
+   Once the loop, retime and model benches ran their independent simulations side by side, the
+   first sign-off run started about 45 ngspice processes at once. Each holds 0.3 to 0.8 GB with the
+   kit's models, and the kernel ended three of the loop's start runs, so every loop run failed. Every
+   bench run but the loop's now holds one of 16 simulator slots, shared between processes through
+   lock files, and the loop keeps its own limit of three a corner. The next run peaked at 18.2 GB of
+   the machine's 23 GB.
+
+Loop runs slowed by the others
+   Sign-off starts every run at once, and with about 40 simulations on 8 cores the loop's chain of
+   DCO points, open-loop run and ten-cycle run took 31 minutes of wall time at ff_cold for 35 CPU
+   minutes of work. The other benches now run at a lower scheduling priority (nice 10), so the loop
+   runs keep their cores and the others fill in the rest. The ff_cold loop run then took 19.5
+   minutes for the same work, and the loop configuration's rows 28 minutes in all.

@@ -130,3 +130,45 @@ the TDC bench measured at the corner. The model's parameters come from the block
 same bench. The RMS difference is divided by the RMS of the transistor trajectory over the same
 eleven readings, not by the step, because the response decays within a few cycles and a fixed
 divisor would pass a model with twice the loop gain.
+
+Sign-off run
+------------
+
+``make test`` runs pytest, then the divider run beside ``signoff run`` of both configurations.
+Sign-off starts every bench run of a configuration at once. Every run except the loop bench's
+holds one of 16 simulator slots, shared between processes through lock files under ``build/``, and
+runs at a lower scheduling priority (nice 10). The loop bench keeps its own limit of three
+simulations a corner. On 8 cores the whole of ``make test`` took 39 minutes at commit 0ecd3c8: 28
+minutes for the loop configuration's rows, then 10 for its planted faults, and memory peaked at
+17.7 GB.
+
+Planted faults
+--------------
+
+Each fault is a patch under ``tests/faults/`` that sign-off applies to a copy of the project. Its
+first lines say that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+     - Figure under the fault (commit 0ecd3c8)
+   * - ``logic_din_first_cycle.patch``
+     - the calibration reads ``din`` at the end of the first of the two reference cycles that each
+       code is held
+     - ``logic_bench``
+     - 16 failures
+   * - ``circuit_tdc_stage_length.patch``
+     - one TDC delay-line device drawn at l = 1.5 um instead of 0.15 um
+     - ``jitter`` (a model row)
+     - 19.79 ps at ss_hot against 15 ps
+   * - ``helper_h2_clock_edge.patch``
+     - H2 clocked on the falling edge of the delayed ``divdel``
+     - ``retime_margin``
+     - 0.059 (tt), 0.077 (ss_hot), 0.008 (ff_cold) against 0.25
+   * - ``layout_h1_clock_via.patch`` (retime cell configuration)
+     - the via1 cuts on H1's clock track left out
+     - LVS
+     - H1's clock net split

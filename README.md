@@ -29,31 +29,31 @@ in every case.
 
 The retime cell is drawn and extracted, and every figure below simulates its extracted netlist with
 every other block as a schematic with estimated wire loads. The figures come from the whole
-`signoff run` of both configurations on this code, and the datasheet gives each row with its run
-and margin. The loop rows come from the specification's two-run form at N = 16 (800 MHz): a
+`signoff run` of both configurations at commit 0ecd3c8 on 21 December 2026, and the datasheet gives
+each row with its run and margin. The loop rows come from the specification's two-run form at N = 16 (800 MHz): a
 settling run with a behavioural DCO and divider and every other block on transistors, started from
 preset codes with a phase error, then ten reference cycles on transistors alone. The model figures
 are estimates from block simulations at the same corner.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Lowest DCO frequency, `dco_range_low` | 400 MHz or less | 354.0 MHz | ff, -40 C, 1.89 V | dco bench, 12 points |
-| Highest DCO frequency, `dco_range_high` | 800 MHz or more | 877.6 MHz | ss, 125 C, 1.71 V | dco bench, 12 points |
-| Band overlap, `dco_band_overlap` | 10% or more | 19.5% | ss, -40 C, 1.71 V | dco bench, 12 points |
+| Lowest DCO frequency, `dco_range_low` | 400 MHz or less | 354.1 MHz | ff, -40 C, 1.89 V | dco bench, 12 points |
+| Highest DCO frequency, `dco_range_high` | 800 MHz or more | 878.1 MHz | ss, 125 C, 1.71 V | dco bench, 12 points |
+| Band overlap, `dco_band_overlap` | 10% or more | 21.6% | ss, -40 C, 1.71 V | dco bench, 12 points |
 | Retiming margin, `retime_margin` | 0.25 DCO period or more | 0.399 (0.415 schematic) | tt, N = 16 | retime bench, calibration on transistors, extracted cell |
 | Retiming margin under mismatch, `retime_margin_mismatch` | 0.25 DCO period or more | 0.401 | tt, six samples | retime bench, extracted cell |
 | Smallest DTC step, `dtc_step` | 94 ps or more | 109.2 ps | ff_cold | retime bench |
 | H1 against the retiming flop, `h1_offset` | 20 ps or less | 0.07 ps | ss_hot | retime cell alone, extracted |
 | Retime cell area | reported | 593.6 um² | | layout, 46.5 um by 12.8 um |
-| Relock after any N step, `relock` | 5 us or less | 4.52 us | ff_cold | model |
-| Bandwidth, `bandwidth_low`, `bandwidth_high` | 1.2 to 3.5 MHz | 1.885 to 2.917 MHz | ss_hot, tt | model |
-| Peaking, `peaking` | 2 dB or less | 1.69 dB | ss_hot | model |
+| Relock after any N step, `relock` | 5 us or less | 4.56 us | ff_cold | model |
+| Bandwidth, `bandwidth_low`, `bandwidth_high` | 1.2 to 3.5 MHz | 1.739 to 2.904 MHz | ff_cold, tt | model |
+| Peaking, `peaking` | 2 dB or less | 1.74 dB | ff_cold | model |
 | Integrated jitter, `jitter` | 15 ps rms or less (10 stretch) | 7.53 ps | ss_hot | model, estimated from device noise |
 | Lock at tt, `lock_typical` | locked | locked | tt | loop bench, two runs |
 | Lock at every corner, `lock_corners` | locked | locked at all three | tt, ss_hot, ff_cold | loop bench, two runs |
 | Power, `power` | 22 mW or less | 7.66 mW | tt | ten transistor cycles |
-| Reference spur, `ref_spur` | -35 dBc or less | -58.2 dBc | ss_hot | ten transistor cycles, on `clk_out` |
-| Model agreement, `step_agreement` | 20% or less | 20.21%, missed (pending) | tt (7.17% at ss_hot, 17.03% at ff_cold) | ten transistor cycles against the model |
+| Reference spur, `ref_spur` | -35 dBc or less | -57.9 dBc | ss_hot | ten transistor cycles, on `clk_out` |
+| Model agreement, `step_agreement` | 20% or less | 19.98% | ss_hot (14.65% at tt, 10.18% at ff_cold) | ten transistor cycles against the model |
 | Logic bench, `logic_bench`, `logic_cases`, `logic_reset` | no failure, 6 cases, no unknown output | 0 failures in 17 cases, 0 unknown | tt | cocotb on Icarus |
 
 The retime cell passes DRC in the kit's KLayout deck and in Magic's full rules and matches its
@@ -64,8 +64,9 @@ because the ring is unregulated (datasheet, Supply).
 ![Lock transient at tt](doc/lock_transient.png)
 
 The lock transient above comes from an earlier whole transistor loop at tt, before the retime cell
-was drawn (`make loop` makes it again). The DCO tuning curves come from `benches/dco_bench.py --plot` at tt,
-and the phase noise by source from the model bench at ss_hot.
+was drawn (`make loop` makes it again). The DCO tuning curves come from `benches/dco_bench.py --plot`
+at tt with an earlier version of the DCO bench, and the phase noise by source from the model bench
+at ss_hot.
 
 ![DCO tuning curves at tt](doc/dco_tuning.png)
 
@@ -84,7 +85,7 @@ Two commands do all the set-up on a fresh machine. Each one makes a Python envir
 | Command | What it does |
 |---|---|
 | `make loop` | Runs the whole closed transistor loop at the typical corner (about 45 CPU minutes) and copies its lock transient to `doc/lock_transient.png` |
-| `make test` | Runs pytest, the divider run with slips at tt, draws the retime cell, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs) |
+| `make test` | Runs pytest, the divider run with slips at tt, draws the retime cell, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs, about 40 minutes on 8 cores) |
 
 `make loop-corners` runs the whole transistor loop at tt, ss_hot and ff_cold and leaves each
 corner's output in `build/loop/`. Sign-off itself runs the loop in the specification's two-run form
