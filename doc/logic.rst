@@ -45,7 +45,7 @@ every output bit in every cycle.
      - Counter window and clear
    * - ``locked``
      - out
-     - Lock status
+     - Lock status, asserted only in tracking and in manual mode
 
 Registers
 ---------
@@ -73,7 +73,7 @@ steps with the sign of the saturation. The integrator never holds.
    * - ``kp``
      - 12
      - 1/256 LSB per TDC step
-     - Proportional gain, doubled for the first 16 cycles after enable
+     - Proportional gain, doubled for the first 16 cycles after enable except in manual mode
    * - ``ki``
      - 12
      - 1/4096 LSB per TDC step
@@ -95,7 +95,8 @@ LSB per TDC step. ``g`` is ``N * Kdco / f**2`` divided by the TDC step.
 
 The filter runs in two gears. Until lock is declared it uses 3/2 of KP and twice KI (each limited to
 4095), which keeps the relock short. From lock on it uses KP and KI, which set the bandwidth and
-peaking. The gains reach the filter through a register, one cycle after they change. With the
+peaking. The gains reach the filter through a register, one cycle after they change, and a manual
+start loads KP and KI into that register as it enters manual mode. With the
 default GAIN_P of 40 and GAIN_I of 24 the tracking loop has a closed-loop bandwidth of 1.9 to
 2.8 MHz over corners and N, and the acquisition gear is close to normalised gains of 0.23 and 0.012.
 The normalised gains of 0.25 and 1/64 first planned gave 3.4 to 5.5 MHz with one cycle of latency,
@@ -108,6 +109,11 @@ Lock is declared after 16 successive cycles within two TDC steps. Loss of lock i
 lock is declared, and is declared on four successive saturated readings or on two saturated readings
 within 64 cycles, because a single retiming slip moves ``fb`` by a whole DCO period but saturates one
 reading.
+
+The ``locked`` output and ``STATUS.locked`` are 0 in every state but tracking and manual mode. The
+sequencer reads the detector itself, which also runs in acquisition, so lock declared there is
+reported one cycle later, when tracking begins. Lock declared in the cycle in which the relock
+timeout expires is never reported.
 
 Sequencer
 ---------
@@ -124,15 +130,52 @@ code ``fb`` may jump between DCO edges and break the ramp. The loop then locks a
 reset TDC_SCALE.
 
 The TDC step is read from two ramps. The fine word is offset by +4 and then -4 LSB from the locked
-word, and each ramp is timed across the whole TDC span. Combining the two cancels the residual
-frequency error. The gains are then computed and the loop locks again:
+word, and each ramp is timed across the whole TDC span, ``up`` and ``down`` cycles. Combining the two
+cancels the residual frequency error. The gains are then computed and the loop locks again.
 
-``kp = GAIN_P * 64 * 511 * N / (kc * TDC_SCALE)``, and ``ki`` the same with GAIN_I,
+Gains
+-----
 
-where ``kc`` is the band's 64-cycle count difference. Both are rounded and limited to 1 to 4095,
-one multiply a cycle, during calibration. Lock is not declared in acquisition while this is under
-way, so the lock that follows the ramp, and every relock, is qualified with the gains from the
-measured TDC_SCALE.
+The ramp and the filter gains both use the DCO's local gain at the band and frequency in use, never
+the band's average. The period is close to linear in the fine word, so the gain at a frequency ``f``
+in a band with table entries ``f_low`` and ``f_high`` is the average times ``f**2/(f_low*f_high)``.
+That ratio runs from about 0.9 to 1.1 across a band. The logic takes ``f`` as the locked frequency,
+``64*N`` counts in table units, held between the band's two entries. In lock this is the frequency
+itself whatever the fine word, and it does not depend on the table rescaling, so the gains follow
+from the table, N and band alone. The local width in quarter counts is
+
+``kl = 4 * kc * f**2 / (f_low * f_high)``,
+
+where ``kc`` is the band's 64-cycle count difference. It is formed by two rounded divisions,
+``u = 64 * kc * f / f_high`` and then ``kl = u * f / (16 * f_low)``, and is at least 1. A band whose
+high entry does not exceed its low entry counts as one count wide, with ``kl = 4``. The TDC scale
+and the gains then follow:
+
+``TDC_SCALE = 4 * 7.5 * 64 * 511 * (up + down) * N / (up * down * RAMP_OFFSET * kl)``,
+
+``kp = GAIN_P * 4 * 64 * 511 * N / (kl * TDC_SCALE)``, and ``ki`` the same with GAIN_I.
+
+Each is rounded, and the gains are limited to 1 to 4095. Because the ramp is read at the same
+frequency, the error of the local gain cancels in the gains of the cold start, and TDC_SCALE
+describes the TDC alone. ``tracking_gains`` in ``model/logic.py`` gives KP and KI for a band table
+loaded by ``table_writes``, a TDC_SCALE value, N and band.
+
+The rule holds as far as the period is linear in the word. On a plant model whose period is
+straight between the band ends, cold starts at N = 8 and 15 in the logic testbench gave TDC_SCALE
+within 5% of the true step and KP at N = 16 within 5% of the value set by the plant's own local
+gain (case ``gains_across_start_n``). A plant model whose bands bow 1.6% above that line at mid-range moved
+TDC_SCALE 13% high at N = 8 (case ``cold_start_8``).
+
+One engine computes all three with a 32-bit serial divider, one quotient bit a cycle, and every
+numerator and denominator stays below 2**32. The local width is found once a relock has settled
+band and N, and serves the ramp and every later write of GAIN_P, GAIN_I or TDC_SCALE until the next
+relock. It and the gains take 79 reference cycles from the start of calibration, so they run beside
+the sweep. Lock is not declared in acquisition until the filter runs the new gains, two cycles after
+the engine writes them, so the lock that follows the ramp, and every relock, is qualified with the
+gains from the measured TDC_SCALE.
+
+Relock
+------
 
 On an N write the divider is held in reset while ``n`` changes. The target is moved into the
 table's frame by the ratio of the table count at the last locked fine word to the last N, which
@@ -153,8 +196,14 @@ The calibration runs with the fine word frozen and the helpers on. It holds each
 reference cycles and reads ``din`` through two synchronising flops in the second. A crossing is
 recorded at the first code that reads 0 after a 1. With two falling crossings b1 and b2 the code is
 (b1 + b2 - 1)/2 rounded down, on the lowest pair. With one crossing b the code is b - 10 for
-b >= 16 and b + 10 otherwise. With none the sweep is repeated once, then the code is parked at 16
-and ``STATUS.cal_failed`` is set. The helpers and the fixed delay are then powered down.
+b >= 16 and b + 10 otherwise. The helpers and the fixed delay are then powered down.
+
+With no crossing the calibration has failed. The sweep is not repeated, because a second sweep would
+take the relock past its timeout. The code is the last good code for the same N, which is the code
+of the last successful calibration at that N since reset, or 16 where there is none.
+``STATUS.cal_failed`` is set until the next calibration starts, and the sequencer goes on to the
+phase walk at once. In the logic testbench (cocotb on Icarus against the plant model) relocks with
+``din`` stuck at 0 and at 1 took 180 to 214 reference cycles.
 
 Phase walk
 ----------
@@ -170,6 +219,11 @@ in the acquisition gear, with the proportional gain doubled for its first 16 cyc
 Manual mode
 -----------
 
-``CONTROL.manual`` closes the filter at once on the MANUAL band, DTC code and fine word with the KP
-and KI registers, and never relocks on loss of lock. The transistor loop bench uses it to start its
-ten-cycle run in lock.
+Manual mode is tracking with written codes. A CONTROL write with ``manual`` set enables the bias
+and the DCO, takes the divider out of reset with N from DIVIDE, and drives the MANUAL band and DTC
+code. The filter starts from MANUAL_FTW on the next cycle and runs KP and KI as written from its
+first cycle, with neither the start-up doubling of kp nor the acquisition gear. A filter that was
+already running, in tracking or in manual mode, stops for one cycle and restarts from MANUAL_FTW.
+Lock is reported but never acted on, so there is no relock on loss of lock, and a DIVIDE write takes
+effect at the next CONTROL write. The transistor loop bench writes every register first and CONTROL last,
+so that its ten-cycle run starts in lock with the logic's own tracking gains.

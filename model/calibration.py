@@ -18,12 +18,14 @@ def falling_crossings(din):
     return crossings
 
 
-def calibrated_code(din):
+def calibrated_code(din, fallback=PARK_CODE):
     """(code, failed) as the calibration sets them.
 
     Two crossings b1 < b2 lie one DCO period apart and the code is their midpoint,
     (b1 + b2 - 1) // 2. With one crossing the period exceeds 15.5 codes, so the code
-    moves 10 codes away from it, towards the middle of the range.
+    moves 10 codes away from it, towards the middle of the range. With none the sweep
+    has failed and the fallback stands, which the logic takes from the last good code
+    for the same N.
     """
     crossings = falling_crossings(din)
     if len(crossings) == 2:
@@ -34,7 +36,9 @@ def calibrated_code(din):
         if crossing >= CODES // 2:
             return crossing - SINGLE_CROSSING_OFFSET, False
         return crossing + SINGLE_CROSSING_OFFSET, False
-    return PARK_CODE, True
+    if not 0 <= fallback < CODES:
+        raise ValueError(f"fallback code {fallback} is outside 0 to {CODES - 1}")
+    return fallback, True
 
 
 def din_readings(divdel_times, sampling_edges, window):

@@ -1,5 +1,7 @@
 """Bit-exact copy of rtl/metsync_logic.sv, one call a reference cycle."""
 
+import math
+
 from model.calibration import CODES, PARK_CODE, SINGLE_CROSSING_OFFSET
 from model.loop_filter import LockDetect, LoopFilter
 
@@ -20,8 +22,11 @@ DIVIDE_STEPS = 16
 
 # kp = GAIN_P * GAIN_SCALE * n / (kc * tdc_scale), with kc the 64-cycle count across a band
 GAIN_SCALE = SEARCH_WINDOW * FTW_MAX
-# the ramp gives 7.5 (up + down) / (up down RAMP_OFFSET) TDC steps a cycle for each LSB
-RAMP_SCALE = 15 * SEARCH_WINDOW * FTW_MAX // (2 * RAMP_OFFSET)
+# The engine works with the local width in quarter counts, so both of its scales carry a 4.
+# The ramp gives 7.5 (up + down) / (up down RAMP_OFFSET) TDC steps a cycle for each LSB.
+LOCAL_FRACTION = 4
+LOCAL_GAIN_SCALE = LOCAL_FRACTION * GAIN_SCALE
+RAMP_SCALE = LOCAL_FRACTION * 15 * SEARCH_WINDOW * FTW_MAX // (2 * RAMP_OFFSET)
 RECIPROCAL_N = {n: round(65536 / n) for n in range(8, 17)}
 
 IDLE, BIAS, SEARCH, RECOUNT, SELECT, CAL, WALK, ACQUIRE, TRACK, RAMP, MANUAL = range(11)
@@ -97,9 +102,62 @@ def table_writes(band_low_hz, band_high_hz):
 
 
 def gain_registers(gain_p, gain_i, kc, tdc_scale, n):
-    """(kp, ki) as the logic computes them from the table and TDC scale."""
+    """(kp, ki) for a fine-word gain of kc counts across the whole fine range.
+
+    These are the logic's registers only where the local gain equals the band's average;
+    tracking_gains gives them for a band table.
+    """
     return tuple(clamp(divide(gain * GAIN_SCALE * n + (kc * tdc_scale >> 1), kc * tdc_scale), 1, 4095)
                  for gain in (gain_p, gain_i))
+
+
+def local_target(low, high, n):
+    """The locked frequency, 64 n counts, held inside the band."""
+    target = n * SEARCH_WINDOW
+    if target < low:
+        return low
+    if target > high:
+        return high
+    return target
+
+
+def local_width(low, high, n):
+    """Fine-word gain at the locked frequency f in quarter counts, 4 kc f**2 / (low high).
+
+    The period is close to linear in the fine word, so the gain at f is the band's average
+    times f**2 / (low high). A band without width counts as one count wide at its average.
+    """
+    kc = high - low if high > low else 1
+    if high <= low:
+        return LOCAL_FRACTION * kc
+    target = local_target(low, high, n)
+    first = divide((kc * target << 6) + (high >> 1), high)
+    return max(divide(first * target + (low << 3), low << 4), 1)
+
+
+def engine_gains(gain_p, gain_i, width, tdc_scale, n):
+    """(kp, ki) from a local width in quarter counts, as the sequencer's engine divides them."""
+    denominator = width * tdc_scale
+    return tuple(clamp(divide(gain * n * LOCAL_GAIN_SCALE + (denominator >> 1), denominator), 1, GAIN_MAX)
+                 for gain in (gain_p, gain_i))
+
+
+def tracking_gains(band_low_hz, band_high_hz, tdc_scale, n, band, gain_p=RESET["GAIN_P"], gain_i=RESET["GAIN_I"]):
+    """KP and KI as the logic computes them in tracking at N in a band, from the table that
+    table_writes loads and a TDC_SCALE register value."""
+    if len(band_low_hz) != BANDS or len(band_high_hz) != BANDS:
+        raise ValueError(f"the table needs {BANDS} bands, got {len(band_low_hz)} and {len(band_high_hz)}")
+    if not 0 <= band < BANDS:
+        raise ValueError(f"band {band} is outside 0 to {BANDS - 1}")
+    for frequency in (band_low_hz[band], band_high_hz[band]):
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise ValueError(f"band {band} end {frequency} Hz is not a positive frequency")
+    for name, value in (("DIVIDE", n), ("TDC_SCALE", tdc_scale), ("GAIN_P", gain_p), ("GAIN_I", gain_i)):
+        if (isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= 0xFFFF
+                or not Registers.accepted(ADDRESS[name], value)):
+            raise ValueError(f"{name} = {value!r} is refused by the register block")
+    low, high = table_entry(band_low_hz[band]), table_entry(band_high_hz[band])
+    return engine_gains(gain_p, gain_i, local_width(low, high, n), tdc_scale, n)
 
 
 def clamp(value, low, high):
@@ -330,6 +388,8 @@ class BandSearch:
         self.numerator = 0
         self.denominator = 0
         self.kc = 1
+        self.band_low = 0
+        self.band_high = 0
         self.done = 0
         self.target_ready = 0
         self.div_start = 0
@@ -353,6 +413,7 @@ class BandSearch:
         quotient = self.divider.result
         self.divider.step(self.div_start, self.numerator, self.denominator)
         self.kc = band_width(table, self.band)
+        self.band_low, self.band_high = table[2 * self.band], table[2 * self.band + 1]
         self.div_start = 0
         self.done = 0
         self.target_ready = 0
@@ -517,15 +578,13 @@ class RetimeCal:
         self.previous = 0
         self.first = 0
         self.crossings = 0
-        self.second_pass = 0
+        self.good_codes = {}
         self.failed = 0
         self.done = 0
 
-    def restart(self):
-        self.timer = 0
-        self.code = 0
-        self.previous = 0
-        self.crossings = 0
+    def fallback(self, n):
+        """Last good code for N, or the park code where there is none."""
+        return self.good_codes.get(n, PARK_CODE)
 
     def finish(self, code):
         self.code = code
@@ -537,6 +596,7 @@ class RetimeCal:
         reading = self.sync[1]
         self.sync = [s["din"], self.sync[0]]
         self.done = 0
+        n = s["n_active"]
 
         if not s["cal_active"]:
             self.state = self.IDLE
@@ -544,9 +604,11 @@ class RetimeCal:
         elif s["cal_start"]:
             self.state = self.SWEEP
             self.helper_en = 1
-            self.second_pass = 0
             self.failed = 0
-            self.restart()
+            self.timer = 0
+            self.code = 0
+            self.previous = 0
+            self.crossings = 0
         elif self.state == self.SWEEP:
             timer = self.timer
             self.timer = timer + 1
@@ -556,26 +618,28 @@ class RetimeCal:
                 code = (timer - 3) // 2
                 crossing = code >= 1 and self.previous == 1 and reading == 0
                 self.previous = reading
+                found = None
                 if crossing and self.crossings == 1:
-                    self.finish((self.first + code - 1) // 2)
-                    return
-                if crossing:
+                    found = (self.first + code - 1) // 2
+                elif code == CODES - 1 and (self.crossings or crossing):
+                    first = code if crossing else self.first
+                    found = first - SINGLE_CROSSING_OFFSET if first >= CODES // 2 else first + SINGLE_CROSSING_OFFSET
+                if crossing and not self.crossings:
                     self.first = code
                     self.crossings = 1
-                if code == CODES - 1:
-                    if self.crossings == 1:
-                        offset = -SINGLE_CROSSING_OFFSET if self.first >= CODES // 2 else SINGLE_CROSSING_OFFSET
-                        self.finish(self.first + offset)
-                    elif not self.second_pass:
-                        self.second_pass = 1
-                        self.restart()
-                    else:
-                        self.failed = 1
-                        self.finish(PARK_CODE)
+                if found is not None:
+                    if 8 <= n <= 16:
+                        self.good_codes[n] = found
+                    self.finish(found)
+                elif code == CODES - 1:
+                    # one sweep only, so that the relock keeps its timeout
+                    self.failed = 1
+                    self.finish(self.fallback(n))
 
 
 class Sequencer:
-    G_IDLE, G_SCALE_A, G_SCALE_B, G_SCALE_C, G_SCALE_WAIT, G_GAIN_A, G_GAIN_B, G_GAIN_WAIT = range(8)
+    (G_IDLE, G_LOCAL_A, G_LOCAL_B, G_LOCAL_C, G_LOCAL_WAIT, G_SCALE_A, G_SCALE_B, G_SCALE_C, G_SCALE_WAIT,
+     G_GAIN_A, G_GAIN_B, G_GAIN_WAIT) = range(12)
     WALKING = (SELECT, CAL, WALK, ACQUIRE)
 
     def __init__(self):
@@ -618,9 +682,13 @@ class Sequencer:
         self.g_state = self.G_IDLE
         self.g_pending_gains = 0
         self.g_pending_scale = 0
+        self.g_pending_local = 0
         self.g_div_start = 0
         self.q_use = 0
         self.g_second = 0
+        self.g_scale = 0
+        self.g_target = 0
+        self.local_width = LOCAL_FRACTION
         self.g_product = 0
         self.g_factor = 0
         self.g_numerator = 0
@@ -628,6 +696,7 @@ class Sequencer:
         self.scale_we = 0
         self.scale_value = 0
         self.gains_we = 0
+        self.gains_landing = 0
         self.kp_value = 0
         self.ki_value = 0
         self.divider = SerialDivide()
@@ -652,8 +721,10 @@ class Sequencer:
         self.recounts = min(self.recounts + 1, 255)
 
     def gains_busy(self):
-        """Lock is not qualified in acquisition until the gains in use are the new ones."""
-        pending = self.g_state != self.G_IDLE or self.g_pending_gains or self.g_pending_scale
+        """Lock is not qualified in acquisition until the filter runs the new gains, two cycles
+        after gains_we."""
+        pending = (self.g_state != self.G_IDLE or self.g_pending_gains or self.g_pending_scale
+                   or self.g_pending_local or self.gains_we or self.gains_landing)
         return int(self.state == ACQUIRE and bool(pending))
 
     def step(self, s):
@@ -670,8 +741,9 @@ class Sequencer:
         if s["control_pulse"]:
             control = s["control"]
             if control & 4:
+                # a running filter stops for one cycle, so that it restarts from MANUAL_FTW
                 self.state = MANUAL
-                self.filter_en = 1
+                self.filter_en = 1 - self.filter_en
                 self.bias_en = 1
                 self.dco_en = 1
                 self.div_rst = 0
@@ -722,6 +794,7 @@ class Sequencer:
                 self.state = CAL
                 self.cal_start = 1
                 self.div_rst = 0
+                self.g_pending_local = 1
                 self.g_pending_gains = 1
             else:
                 moved = False
@@ -758,6 +831,8 @@ class Sequencer:
                 self.go_recount(s)
         elif state == RAMP:
             self.ramp(ones)
+        elif state == MANUAL:
+            self.filter_en = 1
 
         if state in self.WALKING and not moved:
             self.relock_timer = (self.relock_timer + 1) & 0xFF
@@ -866,7 +941,7 @@ class Sequencer:
                 self.ramp_phase = 3
 
     def engine(self, s):
-        """kp and ki from the gains, band width and TDC scale, and the scale from a ramp.
+        """Local width, then the TDC scale from a ramp, then kp and ki.
 
         Every product is registered before the next uses it, one multiply a cycle.
         """
@@ -875,27 +950,56 @@ class Sequencer:
         self.divider.step(self.g_div_start, self.g_numerator, self.g_denominator)
         self.g_div_start = 0
         self.scale_we = 0
+        self.gains_landing = self.gains_we
         self.gains_we = 0
         pulse = s["gains_pulse"] and self.state in (ACQUIRE, TRACK)
-        kc = s["kc"]
+        kc, low, high = s["kc"], s["band_low"], s["band_high"]
         state = self.g_state
 
         if state == self.G_IDLE:
-            if self.g_pending_scale:
-                self.g_state = self.G_SCALE_A
-                self.g_pending_scale = 0
-                self.g_pending_gains = 0
-            elif self.g_pending_gains:
-                self.g_state = self.G_GAIN_A
+            if self.g_pending_local or self.g_pending_scale or self.g_pending_gains:
+                if self.g_pending_local:
+                    self.g_state = self.G_LOCAL_A
+                elif self.g_pending_scale:
+                    self.g_state = self.G_SCALE_A
+                else:
+                    self.g_state = self.G_GAIN_A
+                self.g_scale = self.g_pending_scale
                 self.g_second = 0
                 self.q_use = s["tdc_scale"]
+                self.g_pending_local = 0
+                self.g_pending_scale = 0
                 self.g_pending_gains = 0
+        elif state == self.G_LOCAL_A:
+            self.g_target = local_target(low, high, self.n_active)
+            self.g_state = self.G_LOCAL_B
+        elif state == self.G_LOCAL_B:
+            if high <= low:
+                self.local_width = LOCAL_FRACTION * kc
+                self.g_second = 0
+                self.g_state = self.G_SCALE_A if self.g_scale else self.G_GAIN_A
+            else:
+                self.g_numerator = (kc * self.g_target << 6) + (high >> 1)
+                self.g_denominator = high
+                self.g_div_start = 1
+                self.g_state = self.G_LOCAL_C
+        elif state == self.G_LOCAL_C:
+            if done:
+                self.g_numerator = result * self.g_target + (low << 3)
+                self.g_denominator = low << 4
+                self.g_div_start = 1
+                self.g_state = self.G_LOCAL_WAIT
+        elif state == self.G_LOCAL_WAIT:
+            if done:
+                self.local_width = max(result, 1)
+                self.g_second = 0
+                self.g_state = self.G_SCALE_A if self.g_scale else self.G_GAIN_A
         elif state == self.G_SCALE_A:
             self.g_product = self.ramp_up * self.ramp_down
             self.g_factor = (self.ramp_up + self.ramp_down) * self.n_active
             self.g_state = self.G_SCALE_B
         elif state == self.G_SCALE_B:
-            self.g_denominator = self.g_product * kc
+            self.g_denominator = self.g_product * self.local_width
             self.g_product = self.g_factor * RAMP_SCALE
             self.g_state = self.G_SCALE_C
         elif state == self.G_SCALE_C:
@@ -910,20 +1014,20 @@ class Sequencer:
                 self.g_second = 0
                 self.g_state = self.G_GAIN_A
         elif state == self.G_GAIN_A:
-            self.g_denominator = kc * self.q_use
+            self.g_denominator = self.local_width * self.q_use
             self.g_factor = (s["gain_i"] if self.g_second else s["gain_p"]) * self.n_active
             self.g_state = self.G_GAIN_B
         elif state == self.G_GAIN_B:
-            self.g_numerator = self.g_factor * GAIN_SCALE + (self.g_denominator >> 1)
+            self.g_numerator = self.g_factor * LOCAL_GAIN_SCALE + (self.g_denominator >> 1)
             self.g_div_start = 1
             self.g_state = self.G_GAIN_WAIT
         elif done:
             if not self.g_second:
-                self.kp_value = clamp(result, 1, 4095)
+                self.kp_value = clamp(result, 1, GAIN_MAX)
                 self.g_second = 1
                 self.g_state = self.G_GAIN_A
             else:
-                self.ki_value = clamp(result, 1, 4095)
+                self.ki_value = clamp(result, 1, GAIN_MAX)
                 self.gains_we = 1
                 self.g_state = self.G_IDLE
         if pulse:
@@ -956,6 +1060,10 @@ class Logic:
     def filter_word(self):
         return clamp((self.filter.integrator + 2048) >> 12, 0, FTW_MAX)
 
+    def locked(self):
+        """Lock as reported, only in tracking and in manual mode."""
+        return int(self.detector.locked and self.seq.state in (TRACK, MANUAL))
+
     def comb(self):
         regs, search, cal, seq = self.regs, self.search, self.cal, self.seq
         manual = seq.state in (IDLE, MANUAL)
@@ -979,7 +1087,7 @@ class Logic:
             0: regs.control, 1: regs.n, 2: regs.gain_p, 3: regs.gain_i, 4: regs.tdc_scale,
             5: regs.table_index, 6: self.search.table[table_address(regs.table_index)],
             7: (regs.manual_code << 4) | regs.manual_band, 8: regs.manual_ftw, 9: regs.kp, 10: regs.ki,
-            16: (int(self.detector.locked) | self.cal.failed << 1 | regs.refused << 2
+            16: (self.locked() | self.cal.failed << 1 | regs.refused << 2
                  | seq.scale_failed << 3 | seq.state << 8),
             17: comb["band"] | comb["dtc_code"] << 4,
             18: comb["ftw"],
@@ -997,7 +1105,7 @@ class Logic:
                     div_rst=seq.div_rst, slip=seq.slip, slip_dir=seq.slip_dir,
                     helper_en=self.cal.helper_en, dco_en=seq.dco_en, bias_en=seq.bias_en,
                     cnt_win=self.search.cnt_win, cnt_clr=self.search.cnt_clr,
-                    locked=int(self.detector.locked), reg_rdata=self.regs.rdata)
+                    locked=self.locked(), reg_rdata=self.regs.rdata)
 
     def cycle(self, therm, din, cnt, reg_write=None, reg_addr=None, reg_wdata=0):
         """One reference cycle: therm read on the falling edge, the rest on the rising edge.
@@ -1022,7 +1130,7 @@ class Logic:
         s = dict(
             din=din & 1, cnt=cnt & 0xFFF, ones=reading,
             ftw=comb["ftw"], band=comb["band"], filter_word=self.filter_word(),
-            kc=search.kc,
+            kc=search.kc, band_low=search.band_low, band_high=search.band_high, n_active=seq.n_active,
             control=regs.control, n=regs.n, target64=regs.n * SEARCH_WINDOW,
             gain_p=regs.gain_p, gain_i=regs.gain_i, tdc_scale=regs.tdc_scale,
             control_pulse=regs.control_pulse, n_pulse=regs.n_pulse, gains_pulse=regs.gains_pulse,
@@ -1040,17 +1148,19 @@ class Logic:
         filter_enable = seq.filter_en
         detect_enable = filter_enable and not seq.gains_busy()
         kp, ki = self.filter_kp, self.filter_ki
-        if seq.state in (IDLE, TRACK, MANUAL):
+        if seq.state in (IDLE, TRACK, MANUAL) or (regs.control_pulse and regs.control & 4):
             gear = regs.kp, regs.ki
         else:
             gear = acquisition_gains(regs.kp, regs.ki)
         ftw_init = regs.manual_ftw if regs.control & 4 else seq.seq_word
+        boost = seq.state != MANUAL
 
         regs.step(reg_write, reg_addr & 0x1F, reg_wdata & 0xFFFF, reg_addr & 0x1F, status, s)
         search.step(s, table_port)
         cal.step(s)
         seq.step(s)
         self.filter.kp, self.filter.ki, self.filter.ftw_init = kp, ki, ftw_init
+        self.filter.boost = boost
         if filter_enable:
             self.filter.update(self.sample)
         else:

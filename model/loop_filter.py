@@ -33,11 +33,14 @@ def decode(therm, sat_value):
 
 
 class LoopFilter:
-    def __init__(self, kp, ki, sat_value=20, ftw_init=256):
+    """With boost off, as in manual mode, kp is never doubled."""
+
+    def __init__(self, kp, ki, sat_value=20, ftw_init=256, boost=True):
         self.kp = kp
         self.ki = ki
         self.sat_value = sat_value
         self.ftw_init = ftw_init
+        self.boost = boost
         self.reset()
 
     def reset(self):
@@ -49,7 +52,7 @@ class LoopFilter:
     def update(self, therm):
         error, saturated, step = decode(therm, self.sat_value)
 
-        kp = 2 * self.kp if self.cycles < BOOST_CYCLES else self.kp
+        kp = 2 * self.kp if self.boost and self.cycles < BOOST_CYCLES else self.kp
         proportional = kp * step * KP_TO_FRACTION
         half = 1 << (FRACTION_BITS - 1)
         word = (self.integrator + proportional + half) >> FRACTION_BITS

@@ -21,6 +21,8 @@ module band_search (
     output logic [3:0]  band,
     output logic [8:0]  word,
     output logic [11:0] kc,
+    output logic [11:0] band_low,
+    output logic [11:0] band_high,
     output logic        done,
     output logic        target_ready,
     output logic        cnt_win,
@@ -310,6 +312,8 @@ module band_search (
       numerator <= '0;
       denominator <= '0;
       kc <= 12'd1;
+      band_low <= '0;
+      band_high <= '0;
       done <= 1'b0;
       target_ready <= 1'b0;
       div_start <= 1'b0;
@@ -317,6 +321,8 @@ module band_search (
       cnt_clr <= 1'b0;
     end else begin
       kc <= width;
+      band_low <= low;
+      band_high <= table_mem[{band, 1'b1}];
       div_start <= 1'b0;
       done <= 1'b0;
       target_ready <= 1'b0;

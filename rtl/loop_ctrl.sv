@@ -47,6 +47,7 @@ module loop_ctrl #(
       .ref_clk(ref_clk),
       .rst_n(rst_n),
       .enable(closed),
+      .boost_en(1'b1),
       .therm(therm),
       .kp(12'(KP)),
       .ki(12'(KI)),

@@ -4,6 +4,7 @@ module loop_filter (
     input  logic              ref_clk,
     input  logic              rst_n,
     input  logic              enable,
+    input  logic              boost_en,
     input  logic [15:0]       therm,
     input  logic [11:0]       kp,
     input  logic [11:0]       ki,
@@ -75,7 +76,7 @@ module loop_filter (
   assign saturated = (ones == 5'd0) || (ones == 5'd16);
 
   // multiples of the gains, from static inputs
-  assign boost = !boost_count[4];
+  assign boost = boost_en && !boost_count[4];
   assign kp_boosted = boost ? {kp, 1'b0} : {1'b0, kp};
 
   always_comb begin
@@ -148,7 +149,7 @@ module loop_filter (
     end else begin
       integrator <= integrator_for[ones];
       ftw <= candidate[ones];
-      if (boost) boost_count <= boost_count + 5'd1;
+      if (!boost_count[4]) boost_count <= boost_count + 5'd1;
     end
   end
 

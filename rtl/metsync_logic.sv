@@ -72,6 +72,8 @@ module metsync_logic (
   logic [3:0]  bs_band;
   logic [8:0]  bs_word;
   logic [11:0] kc;
+  logic [11:0] band_low;
+  logic [11:0] band_high;
   logic        bs_done;
   logic        bs_target_ready;
 
@@ -84,6 +86,7 @@ module metsync_logic (
   logic [8:0]  ftw_init;
   logic signed [5:0] error;
   logic        saturated;
+  logic        lock_detected;
   logic        lock_lost;
   logic [4:0]  reading;
   logic signed [5:0] reading_error;
@@ -117,8 +120,9 @@ module metsync_logic (
   end
 
   // gear shift, with 3/2 of kp and twice ki until lock is declared. The filter's
-  // gains come from flops to keep the adder off its half-cycle path.
-  assign tracking = state == IDLE || state == TRACK || state == MANUAL;
+  // gains come from flops to keep the adder off its half-cycle path, and a manual
+  // start loads KP and KI on its way in, so that its first cycle already runs them.
+  assign tracking = state == IDLE || state == TRACK || state == MANUAL || (control_pulse && control[2]);
   assign kp_acquire = 13'(kp) + 13'(kp >> 1);
   assign ki_acquire = {ki, 1'b0};
 
@@ -134,6 +138,10 @@ module metsync_logic (
       filter_ki <= ki_acquire[12] ? 12'd4095 : ki_acquire[11:0];
     end
   end
+
+  // Lock is reported only in tracking, where manual mode counts as tracking with written
+  // codes. The sequencer sees the detector itself, which also runs in acquisition.
+  assign locked = lock_detected && (state == TRACK || state == MANUAL);
 
   assign reading_error = $signed({1'b0, reading}) - 6'sd8;
   assign reading_saturated = reading == 5'd0 || reading == 5'd16;
@@ -196,8 +204,10 @@ module metsync_logic (
       .bs_target_ready(bs_target_ready),
       .bs_word(bs_word),
       .kc(kc),
+      .band_low(band_low),
+      .band_high(band_high),
       .cal_done(cal_done),
-      .locked(locked),
+      .locked(lock_detected),
       .lock_lost(lock_lost),
       .ones(reading),
       .ftw(ftw),
@@ -252,6 +262,8 @@ module metsync_logic (
       .band(bs_band),
       .word(bs_word),
       .kc(kc),
+      .band_low(band_low),
+      .band_high(band_high),
       .done(bs_done),
       .target_ready(bs_target_ready),
       .cnt_win(cnt_win),
@@ -263,6 +275,7 @@ module metsync_logic (
       .rst_n(rst_n),
       .active(state == CAL),
       .start(cal_start),
+      .n(div_n),
       .din(din),
       .code(cal_code),
       .helper_en(helper_en),
@@ -274,6 +287,7 @@ module metsync_logic (
       .ref_clk(ref_clk),
       .rst_n(rst_n),
       .enable(filter_en),
+      .boost_en(state != MANUAL),
       .therm(therm),
       .kp(filter_kp),
       .ki(filter_ki),
@@ -291,7 +305,7 @@ module metsync_logic (
       .enable(filter_en && !gains_busy),
       .error(reading_error),
       .saturated(reading_saturated),
-      .locked(locked),
+      .locked(lock_detected),
       .lock_lost(lock_lost)
   );
 

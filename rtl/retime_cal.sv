@@ -5,6 +5,7 @@ module retime_cal (
     input  logic       rst_n,
     input  logic       active,
     input  logic       start,
+    input  logic [4:0] n,
     input  logic       din,
     output logic [4:0] code,
     output logic       helper_en,
@@ -25,7 +26,13 @@ module retime_cal (
   logic       previous;
   logic [4:0] first;
   logic       crossed;
-  logic       second_pass;
+  logic [4:0] good_code[9];
+  logic [8:0] good_valid;
+  logic       known_n;
+  logic [3:0] slot;
+  logic [4:0] fallback;
+  logic [4:0] found;
+  logic       found_valid;
 
   // din of code c is sampled at the end of its second cycle and leaves the
   // synchroniser two cycles later, when timer is 2c + 3
@@ -33,6 +40,27 @@ module retime_cal (
   assign timer_next = timer + 7'd1;
   assign reading_code = 5'((timer - 7'd3) >> 1);
   assign crossing = reading_code != 5'd0 && previous && !reading;
+
+  // last good code for each N, which a failed sweep falls back on
+  assign known_n = n >= 5'd8 && n <= 5'd16;
+  assign slot = known_n ? 4'(n - 5'd8) : 4'd0;
+  assign fallback = known_n && good_valid[slot] ? good_code[slot] : PARK_CODE;
+
+  // code found by the reading in hand
+  always_comb begin
+    found_valid = 1'b0;
+    found = PARK_CODE;
+    if (crossing && crossed) begin
+      found_valid = 1'b1;
+      found = 5'((6'(first) + 6'(reading_code) - 6'd1) >> 1);
+    end else if (reading_code == 5'd31 && (crossed || crossing)) begin
+      // one crossing: the period is longer than the sweep
+      found_valid = 1'b1;
+      if (crossing) found = reading_code - OFFSET;
+      else if (first >= 5'd16) found = first - OFFSET;
+      else found = first + OFFSET;
+    end
+  end
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -44,7 +72,8 @@ module retime_cal (
       previous <= 1'b0;
       first <= '0;
       crossed <= 1'b0;
-      second_pass <= 1'b0;
+      for (int i = 0; i < 9; i++) good_code[i] <= PARK_CODE;
+      good_valid <= '0;
       failed <= 1'b0;
       done <= 1'b0;
     end else begin
@@ -57,7 +86,6 @@ module retime_cal (
       end else if (start) begin
         sweep <= 1'b1;
         helper_en <= 1'b1;
-        second_pass <= 1'b0;
         failed <= 1'b0;
         timer <= '0;
         code <= '0;
@@ -69,39 +97,27 @@ module retime_cal (
 
         if (timer[0] && timer >= 7'd3) begin
           previous <= reading;
-          if (crossing && crossed) begin
-            code <= 5'((6'(first) + 6'(reading_code) - 6'd1) >> 1);
+          if (crossing && !crossed) begin
+            first <= reading_code;
+            crossed <= 1'b1;
+          end
+
+          // A sweep without a crossing is not repeated, because a second one would take the
+          // relock past its timeout. The last good code for this N stands in.
+          if (found_valid) begin
+            code <= found;
+            if (known_n) begin
+              good_code[slot] <= found;
+              good_valid[slot] <= 1'b1;
+            end
+          end else if (reading_code == 5'd31) begin
+            failed <= 1'b1;
+            code <= fallback;
+          end
+          if (found_valid || reading_code == 5'd31) begin
             helper_en <= 1'b0;
             done <= 1'b1;
             sweep <= 1'b0;
-          end else begin
-            if (crossing) begin
-              first <= reading_code;
-              crossed <= 1'b1;
-            end
-            if (reading_code == 5'd31) begin
-              if (crossed || crossing) begin
-                // one crossing: the period is longer than the sweep
-                if (crossing) code <= reading_code - OFFSET;
-                else if (first >= 5'd16) code <= first - OFFSET;
-                else code <= first + OFFSET;
-                helper_en <= 1'b0;
-                done <= 1'b1;
-                sweep <= 1'b0;
-              end else if (!second_pass) begin
-                second_pass <= 1'b1;
-                timer <= '0;
-                code <= '0;
-                previous <= 1'b0;
-                crossed <= 1'b0;
-              end else begin
-                failed <= 1'b1;
-                code <= PARK_CODE;
-                helper_en <= 1'b0;
-                done <= 1'b1;
-                sweep <= 1'b0;
-              end
-            end
           end
         end
       end

@@ -15,6 +15,8 @@ module sequencer (
     input  logic        bs_target_ready,
     input  logic [8:0]  bs_word,
     input  logic [11:0] kc,
+    input  logic [11:0] band_low,
+    input  logic [11:0] band_high,
     input  logic        cal_done,
     input  logic        locked,
     input  logic        lock_lost,
@@ -53,17 +55,19 @@ module sequencer (
   localparam logic [3:0] IDLE = 4'd0, BIAS = 4'd1, SEARCH = 4'd2, RECOUNT = 4'd3, SELECT = 4'd4,
                          CAL = 4'd5, WALK = 4'd6, ACQUIRE = 4'd7, TRACK = 4'd8, RAMP = 4'd9,
                          MANUAL = 4'd10;
-  localparam logic [2:0] G_IDLE = 3'd0, G_SCALE_A = 3'd1, G_SCALE_B = 3'd2, G_SCALE_C = 3'd3,
-                         G_SCALE_WAIT = 3'd4, G_GAIN_A = 3'd5, G_GAIN_B = 3'd6, G_GAIN_WAIT = 3'd7;
+  localparam logic [3:0] G_IDLE = 4'd0, G_LOCAL_A = 4'd1, G_LOCAL_B = 4'd2, G_LOCAL_C = 4'd3,
+                         G_LOCAL_WAIT = 4'd4, G_SCALE_A = 4'd5, G_SCALE_B = 4'd6, G_SCALE_C = 4'd7,
+                         G_SCALE_WAIT = 4'd8, G_GAIN_A = 4'd9, G_GAIN_B = 4'd10, G_GAIN_WAIT = 4'd11;
   localparam int BIAS_CYCLES = 50;
   localparam int DCO_START_CYCLES = 4;
   localparam int RELOCK_TIMEOUT = 250;
   localparam int WALK_LIMIT = 24;
   localparam int RAMP_OFFSET = 4;
   localparam int RAMP_LIMIT = 255;
-  // kp is GAIN_P * GAIN_SCALE * n / (kc * tdc_scale), and RAMP_SCALE is 7.5 * 64 * 511 / RAMP_OFFSET
-  localparam logic [31:0] GAIN_SCALE = 32'd32704;
-  localparam logic [31:0] RAMP_SCALE = 32'd61320;
+  // kp is GAIN_P * GAIN_SCALE * n / (local_width * tdc_scale), with the local width in quarter
+  // counts, so GAIN_SCALE is 4 * 64 * 511 and RAMP_SCALE is 4 * 7.5 * 64 * 511 / RAMP_OFFSET
+  localparam logic [31:0] GAIN_SCALE = 32'd130816;
+  localparam logic [31:0] RAMP_SCALE = 32'd245280;
 
   logic [7:0]  timer;
   logic [7:0]  relock_timer;
@@ -82,13 +86,18 @@ module sequencer (
   logic [7:0]  ramp_down;
   logic [8:0]  ramp_word;
 
-  logic [2:0]  g_state;
+  logic [3:0]  g_state;
   logic        g_pending_gains;
   logic        g_pending_scale;
+  logic        g_pending_local;
+  logic        g_scale;
   logic        g_div_start;
   logic        g_second;
+  logic        gains_landing;
   logic [15:0] q_use;
-  logic [29:0] g_product;
+  logic [11:0] g_target;
+  logic [15:0] local_width;
+  logic [31:0] g_product;
   logic [13:0] g_factor;
   logic [31:0] numerator;
   logic [31:0] denominator;
@@ -101,6 +110,7 @@ module sequencer (
   logic [8:0]  word_up;
   logic [8:0]  word_down;
   logic [4:0]  in_flight;
+  logic [10:0] target64;
 
   assign saturated = ones == 5'd0 || ones == 5'd16;
   assign late = ones > 5'd8;
@@ -108,13 +118,16 @@ module sequencer (
   assign word_up = ramp_word > 9'(511 - RAMP_OFFSET) ? 9'd511 : ramp_word + 9'(RAMP_OFFSET);
   assign word_down = ramp_word < 9'(RAMP_OFFSET) ? 9'd0 : ramp_word - 9'(RAMP_OFFSET);
   assign in_flight = 5'(walk_recent[0]) + 5'(walk_recent[1]) + 5'(walk_recent[2]) + 5'(walk_recent[3]);
+  assign target64 = {n_active, 6'b0};
 
-  // lock is qualified in acquisition only with the new gains in use
-  assign gains_busy = state == ACQUIRE && (g_state != G_IDLE || g_pending_gains || g_pending_scale);
+  // Lock is qualified in acquisition only with the new gains in use. They reach the
+  // registers a cycle after gains_we and the filter a cycle after that.
+  assign gains_busy = state == ACQUIRE && (g_state != G_IDLE || g_pending_gains || g_pending_scale
+                                           || g_pending_local || gains_we || gains_landing);
 
-  // every numerator here stays below 2**30
+  // every numerator and denominator here stays below 2**32
   serial_divide #(
-      .WIDTH(30)
+      .WIDTH(32)
   ) divider (
       .ref_clk(ref_clk),
       .rst_n(rst_n),
@@ -172,9 +185,13 @@ module sequencer (
       g_state <= G_IDLE;
       g_pending_gains <= 1'b0;
       g_pending_scale <= 1'b0;
+      g_pending_local <= 1'b0;
       g_div_start <= 1'b0;
       g_second <= 1'b0;
+      g_scale <= 1'b0;
       q_use <= '0;
+      g_target <= '0;
+      local_width <= 16'd4;
       g_product <= '0;
       g_factor <= '0;
       numerator <= '0;
@@ -182,6 +199,7 @@ module sequencer (
       scale_we <= 1'b0;
       scale_value <= '0;
       gains_we <= 1'b0;
+      gains_landing <= 1'b0;
       kp_value <= '0;
       ki_value <= '0;
     end else begin
@@ -189,31 +207,75 @@ module sequencer (
       g_div_start <= 1'b0;
       scale_we <= 1'b0;
       gains_we <= 1'b0;
+      gains_landing <= gains_we;
       case (g_state)
+        // The local width is found once a relock has settled band and N, and serves the
+        // ramp and every later write of the gains until the next relock.
         G_IDLE: begin
-          if (g_pending_scale) begin
-            g_state <= G_SCALE_A;
-            g_pending_scale <= 1'b0;
-            g_pending_gains <= 1'b0;
-          end else if (g_pending_gains) begin
-            g_state <= G_GAIN_A;
+          if (g_pending_local || g_pending_scale || g_pending_gains) begin
+            if (g_pending_local) g_state <= G_LOCAL_A;
+            else if (g_pending_scale) g_state <= G_SCALE_A;
+            else g_state <= G_GAIN_A;
+            g_scale <= g_pending_scale;
             g_second <= 1'b0;
             q_use <= tdc_scale;
+            g_pending_local <= 1'b0;
+            g_pending_scale <= 1'b0;
             g_pending_gains <= 1'b0;
           end
         end
+
+        // local width, 4 kc f**2 / (low high) at the locked frequency f held inside the band
+        G_LOCAL_A: begin
+          if (16'(target64) < 16'(band_low)) g_target <= band_low;
+          else if (16'(target64) > 16'(band_high)) g_target <= band_high;
+          else g_target <= 12'(target64);
+          g_state <= G_LOCAL_B;
+        end
+        G_LOCAL_B: begin
+          if (band_high <= band_low) begin
+            local_width <= {2'b0, kc, 2'b0};
+            g_second <= 1'b0;
+            g_state <= g_scale ? G_SCALE_A : G_GAIN_A;
+          end else begin
+            numerator <= ((32'(kc) * 32'(g_target)) << 6) + 32'(band_high >> 1);
+            denominator <= 32'(band_high);
+            g_div_start <= 1'b1;
+            g_state <= G_LOCAL_C;
+          end
+        end
+        // The first quotient, 64 kc f / high, stays below 2**16 because f is at most 1024
+        // inside or above the band, and kc f / high is at most high / 4 below it. A low end
+        // of zero saturates the second divide instead.
+        G_LOCAL_C: begin
+          if (div_done) begin
+            numerator <= 32'(quotient) * 32'(g_target) + 32'({band_low, 3'b0});
+            denominator <= 32'({band_low, 4'b0});
+            g_div_start <= 1'b1;
+            g_state <= G_LOCAL_WAIT;
+          end
+        end
+        G_LOCAL_WAIT: begin
+          if (div_done) begin
+            local_width <= quotient == 16'd0 ? 16'd1 : quotient;
+            g_second <= 1'b0;
+            g_state <= g_scale ? G_SCALE_A : G_GAIN_A;
+          end
+        end
+
+        // TDC scale from the ramp
         G_SCALE_A: begin
-          g_product <= 30'(ramp_up) * 30'(ramp_down);
+          g_product <= 32'(ramp_up) * 32'(ramp_down);
           g_factor <= (14'(ramp_up) + 14'(ramp_down)) * 14'(n_active);
           g_state <= G_SCALE_B;
         end
         G_SCALE_B: begin
-          denominator <= 32'(g_product) * 32'(kc);
-          g_product <= 30'(g_factor) * 30'(RAMP_SCALE);
+          denominator <= g_product * 32'(local_width);
+          g_product <= 32'(g_factor) * RAMP_SCALE;
           g_state <= G_SCALE_C;
         end
         G_SCALE_C: begin
-          numerator <= 32'(g_product) + (denominator >> 1);
+          numerator <= g_product + (denominator >> 1);
           g_div_start <= 1'b1;
           g_state <= G_SCALE_WAIT;
         end
@@ -226,8 +288,10 @@ module sequencer (
             g_state <= G_GAIN_A;
           end
         end
+
+        // kp, then ki
         G_GAIN_A: begin
-          denominator <= 32'(kc) * 32'(q_use);
+          denominator <= 32'(local_width) * 32'(q_use);
           g_factor <= 14'(g_second ? gain_i : gain_p) * 14'(n_active);
           g_state <= G_GAIN_B;
         end
@@ -236,7 +300,7 @@ module sequencer (
           g_div_start <= 1'b1;
           g_state <= G_GAIN_WAIT;
         end
-        default: begin
+        G_GAIN_WAIT: begin
           if (div_done) begin
             if (!g_second) begin
               kp_value <= gain_limit(quotient);
@@ -249,6 +313,7 @@ module sequencer (
             end
           end
         end
+        default: g_state <= G_IDLE;
       endcase
       if (gains_pulse && (state == ACQUIRE || state == TRACK)) g_pending_gains <= 1'b1;
 
@@ -259,8 +324,9 @@ module sequencer (
 
       if (control_pulse) begin
         if (control[2]) begin
+          // a running filter stops for one cycle, so that it restarts from MANUAL_FTW
           state <= MANUAL;
-          filter_en <= 1'b1;
+          filter_en <= !filter_en;
           bias_en <= 1'b1;
           dco_en <= 1'b1;
           div_rst <= 1'b0;
@@ -313,6 +379,7 @@ module sequencer (
               state <= CAL;
               cal_start <= 1'b1;
               div_rst <= 1'b0;
+              g_pending_local <= 1'b1;
               g_pending_gains <= 1'b1;
             end else begin
               relock_tick();
@@ -354,6 +421,7 @@ module sequencer (
             if (lock_lost) go_recount();
           end
           RAMP: ramp_cycle();
+          MANUAL: filter_en <= 1'b1;
           default: ;
         endcase
       end

@@ -11,10 +11,10 @@ from model import calibration  # noqa: E402
 from model import logic  # noqa: E402
 
 
-def sweep(pattern):
+def sweep(pattern, cal=None, n=16):
     """Run the calibration on din readings that follow the applied code; (code, failed, cycles)."""
-    cal = logic.RetimeCal()
-    signals = dict(din=0, cal_active=1, cal_start=1)
+    cal = logic.RetimeCal() if cal is None else cal
+    signals = dict(din=0, cal_active=1, cal_start=1, n_active=n)
     cal.step(signals)
     signals["cal_start"] = 0
     for cycles in range(1, 400):
@@ -46,11 +46,23 @@ def test_single_crossing_moves_ten_codes_inward():
     assert sweep(crossing_pattern(9))[:2] == (19, 0)
 
 
-def test_no_crossing_parks_after_two_sweeps():
+def test_no_crossing_parks_after_one_sweep():
     code, failed, cycles = sweep([0] * 32)
     assert (code, failed) == (16, 1)
-    assert cycles >= 2 * 66
+    assert 64 <= cycles <= 68
     assert sweep([1] * 32)[:2] == (16, 1)
+
+
+def test_failed_sweep_takes_the_last_good_code_for_its_n():
+    cal = logic.RetimeCal()
+    assert sweep(crossing_pattern(5, 20), cal, n=12)[:2] == (12, 0)
+    assert sweep(crossing_pattern(22), cal, n=9)[:2] == (12, 0)
+    assert sweep(crossing_pattern(3, 12), cal, n=9)[:2] == (7, 0)
+    for stuck in (0, 1):
+        assert sweep([stuck] * 32, cal, n=12)[:2] == (12, 1)
+        assert sweep([stuck] * 32, cal, n=9)[:2] == (7, 1)
+        assert sweep([stuck] * 32, cal, n=16)[:2] == (16, 1)
+    assert sweep([0] * 32, logic.RetimeCal(), n=12)[:2] == (16, 1)
 
 
 def test_matches_calibration_rule_on_random_readings():
@@ -60,6 +72,13 @@ def test_matches_calibration_rule_on_random_readings():
         expected = calibration.calibrated_code(pattern)
         code, failed, _ = sweep(pattern)
         assert (code, bool(failed)) == expected, pattern
+
+
+def test_calibration_rule_fallback():
+    assert calibration.calibrated_code([0] * 32, fallback=9) == (9, True)
+    assert calibration.calibrated_code(crossing_pattern(5, 20), fallback=9) == (12, False)
+    with pytest.raises(ValueError):
+        calibration.calibrated_code([0] * 32, fallback=32)
 
 
 def test_tdc_scale_register():
@@ -80,6 +99,100 @@ def test_gain_registers_known_answer():
     assert kp_eight in (178, 179)
     assert logic.gain_registers(255, 1, 1, 1, 16)[0] == 4095
     assert logic.gain_registers(1, 1, 4095, 65535, 8) == (1, 1)
+
+
+def counts_hz(count):
+    """Frequency whose 64-cycle count is exactly count."""
+    return count * logic.F_REF / logic.SEARCH_WINDOW
+
+
+def table_hz(bands):
+    """Band ends in Hz, with every band not given far above the targets."""
+    ends = [(4000, 4001)] * 16
+    for band, pair in bands.items():
+        ends[band] = pair
+    return [counts_hz(low) for low, _ in ends], [counts_hz(high) for _, high in ends]
+
+
+def test_local_width_known_answer():
+    # 500 MHz is 640 counts in a band of 600 to 700 counts: 4 * 100 * 640**2 / (600 * 700) = 390.1
+    assert logic.local_width(600, 700, 10) == 390
+    low, high = table_hz({5: (600, 700)})
+    assert logic.tracking_gains(low, high, 625, 10, 5) == (215, 129)
+    # the band average would give 209 and 126, and the inverted ratio 204
+    assert logic.gain_registers(40, 24, 100, 625, 10) == (209, 126)
+    assert logic.engine_gains(40, 24, 410, 625, 10)[0] == 204
+    assert logic.tracking_gains(low, high, 625, 10, 5, gain_p=80, gain_i=12) == (429, 64)
+
+
+def test_local_width_follows_the_target_across_the_band():
+    widths = [logic.local_width(480, 640, n) for n in (8, 9, 10)]
+    assert widths == sorted(widths) and widths[0] < widths[-1]
+    # 4 * 160 * f**2 / (480 * 640) at 512, 576 and 640 counts
+    assert widths == [546, 691, 853]
+
+
+def test_tie_between_bands_gives_the_same_gains_in_either_order():
+    # one ring, 1/f = k (C - c w), so 1/low - 1/high is the same in both bands; 768 counts
+    # lies at the same share from the middle of each, near the top of one and the bottom of the other
+    first, second = (669, 771), (764, 900)
+    results = []
+    for lower, upper in ((first, second), (second, first)):
+        low, high = table_hz({11: lower, 12: upper})
+        table = [logic.table_entry(hz) for pair in zip(low, high) for hz in pair]
+        assert logic.nearest_band(table, 12 * 64) == 11
+        results.append([logic.tracking_gains(low, high, 625, 12, band) for band in (11, 12)])
+        average = [logic.gain_registers(40, 24, pair[1] - pair[0], 625, 12) for pair in (lower, upper)]
+        assert average[0][0] > 1.25 * average[1][0] or average[1][0] > 1.25 * average[0][0]
+    # local gain at 768 counts, 768**2 (1/669 - 1/771) counts across the fine range
+    ideal = 40 * 64 * 511 * 12 / (768 ** 2 * (1 / 669 - 1 / 771) * 625)
+    for gains in results:
+        for kp, _ in gains:
+            assert abs(kp / ideal - 1) < 0.01
+    assert results[0][0] == results[1][1] and results[0][1] == results[1][0]
+
+
+def test_local_width_outside_the_band_is_taken_at_its_end():
+    # 640 counts below a band of 700 to 800, and above one of 500 to 600
+    assert logic.local_width(700, 800, 10) == 350
+    assert logic.local_width(500, 600, 10) == 480
+    assert logic.local_width(700, 800, 8) == 350
+    low, high = table_hz({3: (700, 800), 4: (500, 600)})
+    assert logic.tracking_gains(low, high, 625, 10, 3) == logic.engine_gains(40, 24, 350, 625, 10)
+    assert logic.tracking_gains(low, high, 625, 10, 4) == logic.engine_gains(40, 24, 480, 625, 10)
+
+
+def test_zero_width_band_clamps_as_the_logic_does():
+    assert logic.local_width(700, 700, 10) == 4
+    assert logic.local_width(700, 650, 10) == 4
+    low, high = table_hz({2: (700, 700), 3: (700, 650)})
+    assert logic.tracking_gains(low, high, 625, 10, 2) == (4095, 4095)
+    assert logic.tracking_gains(low, high, 625, 10, 3) == (4095, 4095)
+    # a low end of zero saturates the divide, and the gains go to their floor
+    assert logic.local_width(0, 700, 10) == 0xFFFF
+    assert logic.engine_gains(40, 24, 0xFFFF, 65535, 16) == (1, 1)
+
+
+@pytest.mark.parametrize("change", [
+    dict(n=7), dict(n=17), dict(tdc_scale=0), dict(tdc_scale=70000), dict(band=16), dict(band=-1),
+    dict(gain_p=0), dict(gain_i=256), dict(n=12.0),
+])
+def test_tracking_gains_refuses_what_the_registers_refuse(change):
+    low, high = table_hz({5: (600, 700)})
+    arguments = dict(tdc_scale=625, n=10, band=5) | change
+    with pytest.raises(ValueError):
+        logic.tracking_gains(low, high, **arguments)
+
+
+def test_tracking_gains_refuses_a_garbled_table():
+    low, high = table_hz({5: (600, 700)})
+    with pytest.raises(ValueError):
+        logic.tracking_gains(low[:15], high, 625, 10, 5)
+    for bad in (float("nan"), -1e6, 0.0):
+        broken = list(low)
+        broken[5] = bad
+        with pytest.raises(ValueError):
+            logic.tracking_gains(broken, high, 625, 10, 5)
 
 
 def test_divide_saturates():

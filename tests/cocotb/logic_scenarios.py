@@ -1,11 +1,13 @@
+import logging
 import random
 from dataclasses import replace
 from pathlib import Path
 
 from logic_pair import ModelPair
 from model import plant
-from model.logic import (ACQUIRE, ADDRESS, CAL, RELOCK_TIMEOUT, RESET, TRACK, WALK, acquisition_gains, field,
-                         gain_registers, table_writes, tdc_scale_register)
+from model.logic import (ACQUIRE, ADDRESS, CAL, MANUAL, RELOCK_TIMEOUT, RESET, SAT_VALUE, STATE_NAMES, TRACK,
+                         WALK, acquisition_gains, field, table_writes, tdc_scale_register, tracking_gains)
+from model.loop_filter import LoopFilter
 from model.params import F_REF, BlockParams
 
 CASE = Path(__file__).resolve().parents[1] / "cases" / "logic_block_params.json"
@@ -208,11 +210,12 @@ async def case_n_steps(pair):
         check(loop.model.seq.recounts == 0, f"recount during the step to N = {n}")
         check(loop.margin() >= MARGIN_MIN_UI, f"retime margin {loop.margin():.2f} UI at N = {n}")
         await loop.run(20)
+    logging.getLogger("cocotb.logic").info(f"longest relock over the N steps: {worst} cycles")
     return worst
 
 
 async def case_no_crossing(pair):
-    """din never falls: two sweeps, then the code parks at 16 and the status bit is set."""
+    """din never falls: one sweep, the code parks at 16 with the status bit set, and the walk follows at once."""
     loop = Loop(pair, load_params())
     loop.din_override = 0
     params = loop.params
@@ -222,11 +225,55 @@ async def case_no_crossing(pair):
     check(started is not None, "calibration never started")
     sweep = await loop.until(lambda outputs: loop.model.seq.state != CAL, 400)
     check(sweep is not None, "calibration never ended")
-    check(sweep >= 2 * 66, f"calibration took {sweep} cycles, short of two sweeps")
+    check(64 <= sweep <= 70, f"calibration took {sweep} cycles, not one sweep")
+    check(loop.model.seq.state == WALK, f"{STATE_NAMES[loop.model.seq.state]} after the failed sweep")
     check(loop.outputs["dtc_code"] == 16, f"code {loop.outputs['dtc_code']} instead of 16")
     check(loop.outputs["helper_en"] == 0, "helpers left on")
     status = await loop.read("STATUS")
     check(field("STATUS", status, "cal_failed") == 1, f"status {status:#06x} lacks cal_failed")
+    count = await loop.lock(RELOCK_TIMEOUT)
+    check(count is not None, "no lock after the failed sweep")
+    check(loop.model.seq.recounts == 0, "recount after the failed sweep")
+
+
+async def stuck_helpers(pair, level):
+    """Relocks over N steps with din held at a level, each on the last good code for its N.
+
+    The codes are first found with working helpers at 16, 12 and 9, so the stuck relocks
+    meet N values with a code and without one.
+    """
+    loop = Loop(pair, load_params())
+    start_ok(loop, await loop.start(16, use_table=True), 16)
+    good = {16: loop.outputs["dtc_code"]}
+    for n in (12, 9):
+        count = await loop.relock(n)
+        check(count is not None and count < RELOCK_TIMEOUT, f"relock to N = {n} took {count} cycles")
+        good[n] = loop.outputs["dtc_code"]
+        await loop.run(20)
+
+    loop.din_override = level
+    times = []
+    for n in (12, 14, 9, 16, 10, 8, 12):
+        count = await loop.relock(n)
+        check(count is not None, f"no relock to N = {n} with din stuck at {level}")
+        times.append((n, count))
+        check(count < RELOCK_TIMEOUT, f"relock to N = {n} took {count} cycles with din stuck at {level}")
+        status = await loop.read("STATUS")
+        check(field("STATUS", status, "cal_failed") == 1, f"status {status:#06x} lacks cal_failed at N = {n}")
+        expected = good.get(n, 16)
+        check(loop.outputs["dtc_code"] == expected,
+              f"code {loop.outputs['dtc_code']} at N = {n}, last good code {expected}")
+        check(loop.model.seq.recounts == 0, f"recount during the stuck relock to N = {n}")
+        await loop.run(20)
+    logging.getLogger("cocotb.logic").info(f"relock cycles with din stuck at {level}: {times}")
+
+
+async def case_stuck_helpers_low(pair):
+    await stuck_helpers(pair, 0)
+
+
+async def case_stuck_helpers_high(pair):
+    await stuck_helpers(pair, 1)
 
 
 async def case_single_crossing(pair):
@@ -419,6 +466,115 @@ async def case_manual(pair):
     check(abs(loop.phase_steps()) <= 2, f"phase {loop.phase_steps():.1f} steps in manual mode")
 
 
+def thermometer(count):
+    return (1 << count) - 1
+
+
+async def manual_start(pair, band, code, ftw, kp, ki, n):
+    """Manual registers with CONTROL last, then a manual start for each of +4 and -4 steps held
+    on the TDC; the fine words from the start word on."""
+    writes = [(ADDRESS["MANUAL"], band | code << 4), (ADDRESS["MANUAL_FTW"], ftw), (ADDRESS["KP"], kp),
+              (ADDRESS["KI"], ki), (ADDRESS["DIVIDE"], n)]
+    for address, value in writes:
+        await pair.cycle(0x00FF, 0, 0, (address, value))
+    words = {}
+    for steps in (4, -4):
+        await pair.cycle(0x00FF, 0, 0, (ADDRESS["CONTROL"], 4))
+        trace = [(await pair.cycle(0x00FF, 0, 0))["ftw"]]
+        reading = thermometer(8 + steps)
+        trace += [(await pair.cycle(reading, 0, 0))["ftw"] for _ in range(8)]
+        check(ftw in trace, f"words {trace} never start from {ftw}")
+        words[steps] = trace[len(trace) - trace[::-1].index(ftw) - 1:]
+        outputs = pair.outputs
+        check((outputs["band"], outputs["dtc_code"], outputs["div_n"], outputs["div_rst"]) == (band, code, n, 0),
+              f"manual outputs {outputs}")
+        check(outputs["dco_en"] and outputs["bias_en"], "manual mode left the DCO or bias off")
+    return words
+
+
+async def case_manual_first_step(pair):
+    """A manual start runs the written KP and KI from its first cycle, with no doubling of kp.
+
+    KP of 128 is half an LSB a step, so a reading of +4 steps moves the word by 2 and the
+    doubled gain would move it by 4. A CONTROL write in manual mode restarts the filter from
+    MANUAL_FTW, and so does one from tracking.
+    """
+    band, code, ftw, kp, ki, n = 9, 21, 300, 128, 200, 12
+    words = await manual_start(pair, band, code, ftw, kp, ki, n)
+    for steps, expected in ((4, 2), (-4, -2)):
+        check(len(words[steps]) >= 4 and words[steps][1] - ftw == expected,
+              f"words {words[steps]} for {steps:+d} steps, a first change of {expected:+d} expected")
+        model = LoopFilter(kp, ki, SAT_VALUE, ftw, boost=False)
+        predicted = [model.update(thermometer(8 + steps)) for _ in range(len(words[steps]) - 1)]
+        check(words[steps][1:] == predicted, f"words {words[steps]} against the filter model's {predicted}")
+
+    loop = Loop(pair, load_params())
+    start_ok(loop, await loop.start(16, use_table=True), 16)
+    words = await manual_start(pair, band, code, ftw, kp, ki, n)
+    check(len(words[4]) >= 4 and words[4][1] - ftw == 2, f"words {words[4]} after tracking")
+
+
+def status_trace(loop, previous):
+    """Checks of one cycle's STATUS snapshot, which holds the state and locked of the cycle before."""
+    status = loop.outputs["reg_rdata"]
+    state = field("STATUS", status, "state")
+    locked = field("STATUS", status, "locked")
+    check(not locked or state in (TRACK, MANUAL), f"locked in {STATE_NAMES[state]}")
+    check(previous is None or locked == previous, f"locked pin {previous} against STATUS.locked {locked}")
+    return loop.outputs["locked"]
+
+
+async def case_lock_trace(pair):
+    """From reset through a cold start, N steps, stuck helpers and drift, locked is 1 only in tracking."""
+    loop = Loop(pair, load_params())
+    pair.read_address = ADDRESS["STATUS"]
+    previous = None
+
+    async def run(cycles, until=None):
+        nonlocal previous
+        for _ in range(cycles):
+            await loop.cycle()
+            previous = status_trace(loop, previous)
+            if until is not None and until():
+                return True
+        return False
+
+    await loop.write("DIVIDE", 16)
+    await loop.cycle((ADDRESS["CONTROL"], 1))
+    previous = None
+    check(await run(COLD_START_LIMIT, lambda: loop.tracking(loop.outputs)), "no lock from reset")
+    for n, din, drift in ((12, None, 0.0), (9, 0, 0.0), (14, 1, 0.0), (16, None, 0.12)):
+        loop.din_override = din
+        loop.plant.drift = drift
+        await loop.cycle((ADDRESS["DIVIDE"], n))
+        previous = None
+        await run(3 * RELOCK_TIMEOUT if drift else RELOCK_TIMEOUT)
+    check(loop.model.seq.recounts >= 1, "the trace never reached a recount")
+
+
+async def case_gains_across_start_n(pair):
+    """On a DCO whose period is linear in the fine word, TDC_SCALE and KP at N = 16 do not
+    depend on the N of the cold start.
+
+    The fine points are dropped, so the plant's period runs straight between the band ends,
+    as the transistor DCO's does to within 0.2%. A gain taken from the band's average moves
+    TDC_SCALE by 12% at N = 15 and KP at N = 16 by 6% after a cold start at N = 8.
+    """
+    params = replace(load_params(), fine_points={})
+    for start in (8, 15):
+        loop = Loop(pair, params, n=start)
+        start_ok(loop, await loop.start(start), start)
+        scale, truth = loop.model.regs.tdc_scale, tdc_scale_register(loop.step_s)
+        check(abs(scale / truth - 1) <= 0.05, f"TDC_SCALE {scale} against {truth} after a cold start at N = {start}")
+        count = await loop.relock(16)
+        check(count is not None and count < RELOCK_TIMEOUT, f"relock to N = 16 took {count} cycles")
+        await loop.run(5)
+        kp, _ = ideal_gains(params, 16, loop.outputs["band"], loop.outputs["ftw"])
+        check(abs(loop.model.regs.kp / kp - 1) <= 0.05,
+              f"KP {loop.model.regs.kp} against {kp} at N = 16 after a cold start at N = {start}")
+        await pair.reset_again()
+
+
 async def case_cold_start_fine_tdc(pair):
     """A TDC step of 24 ps, far from the reset TDC_SCALE: the lock after the ramp uses the measured scale."""
     params = load_params()
@@ -445,8 +601,8 @@ async def case_gear_shift(pair):
     check(count is not None, "no lock at N = 12")
     await loop.run(2)
     band = loop.outputs["band"]
-    kc = model.search.table[2 * band + 1] - model.search.table[2 * band]
-    gains = gain_registers(RESET["GAIN_P"], RESET["GAIN_I"], kc, model.regs.tdc_scale, 12)
+    params = loop.params
+    gains = tracking_gains(params.band_low_hz, params.band_high_hz, model.regs.tdc_scale, 12, band)
     check((model.regs.kp, model.regs.ki) == gains, f"KP, KI {model.regs.kp}, {model.regs.ki} instead of {gains}")
     check((model.filter.kp, model.filter.ki) == gains,
           f"tracking with {model.filter.kp}, {model.filter.ki} instead of {gains}")
@@ -456,7 +612,7 @@ async def case_gear_shift(pair):
 
     await loop.write("GAIN_P", 30)
     await loop.run(80)
-    gains = gain_registers(30, RESET["GAIN_I"], kc, model.regs.tdc_scale, 12)
+    gains = tracking_gains(params.band_low_hz, params.band_high_hz, model.regs.tdc_scale, 12, band, gain_p=30)
     check((model.regs.kp, model.filter.kp) == (gains[0], gains[0]),
           f"KP {model.regs.kp} and filter kp {model.filter.kp} after GAIN_P = 30, {gains[0]} expected")
     check(loop.outputs["locked"] and model.seq.state == TRACK, "a GAIN_P write in tracking dropped lock")
@@ -548,7 +704,12 @@ CASES = {
     "reset_code_on_edge": case_reset_code_on_edge,
     "refused_writes": case_refused_writes,
     "manual": case_manual,
+    "manual_first_step": case_manual_first_step,
+    "stuck_helpers_low": case_stuck_helpers_low,
+    "stuck_helpers_high": case_stuck_helpers_high,
+    "lock_trace": case_lock_trace,
     "cold_start_fine_tdc": case_cold_start_fine_tdc,
+    "gains_across_start_n": case_gains_across_start_n,
     "gear_shift": case_gear_shift,
     "walk_half_period": case_walk_half_period,
     "band_share": case_band_share,

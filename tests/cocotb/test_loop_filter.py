@@ -27,6 +27,7 @@ def random_reading(rng):
 async def start(dut):
     dut.rst_n.value = 0
     dut.enable.value = 0
+    dut.boost_en.value = 1
     dut.therm.value = thermometer(8)
     dut.kp.value = 0
     dut.ki.value = 0
@@ -42,6 +43,7 @@ async def start(dut):
 async def section(dut, filt, readings):
     """Enable the filter with the model's settings and compare every cycle."""
     dut.enable.value = 0
+    dut.boost_en.value = int(filt.boost)
     dut.kp.value = filt.kp
     dut.ki.value = filt.ki
     dut.sat_value.value = filt.sat_value
@@ -87,6 +89,20 @@ async def known_answer(dut):
 
 
 @cocotb.test()
+async def known_answer_without_boost(dut):
+    """The same reading with the boost off, as in manual mode: 3 proportional from the first cycle."""
+    await start(dut)
+    filt = LoopFilter(kp=256, ki=1024, sat_value=20, ftw_init=100, boost=False)
+    await section(dut, filt, [thermometer(11)] * 20)
+
+    filt.reset()
+    for cycle in range(20):
+        assert filt.update(thermometer(11)) == int(100 + 0.75 * cycle + 3 + 0.5)
+    filt = LoopFilter(kp=256, ki=1024, sat_value=20, ftw_init=100, boost=False)
+    assert filt.update(thermometer(5)) == 97
+
+
+@cocotb.test()
 async def random_readings(dut):
     await start(dut)
     rng = random.Random(7)
@@ -96,6 +112,7 @@ async def random_readings(dut):
             ki=rng.randint(0, 4095),
             sat_value=rng.choice([0, 16, 20, 24, 31, rng.randint(0, 31)]),
             ftw_init=rng.choice([0, 511, rng.randint(0, 511)]),
+            boost=rng.random() < 0.7,
         )
         readings = [random_reading(rng) for _ in range(rng.randint(20, 120))]
         await section(dut, filt, readings)

@@ -5,7 +5,7 @@ import cocotb
 
 from logic_pair import Pair
 from model import plant
-from model.logic import ADDRESS, RESET
+from model.logic import ADDRESS, F_REF, RESET, SEARCH_WINDOW, table_writes, tracking_gains
 from model.params import BlockParams
 
 CASE = Path(__file__).resolve().parents[1] / "cases" / "logic_block_params.json"
@@ -81,3 +81,34 @@ async def closed_on_plant(dut):
         outputs = await pair.cycle(reading["therm"], reading["din"], reading["cnt"], script.get(cycle))
         reading = dco.cycle(outputs)
     assert pair.model.regs.kp != RESET["KP"], "gains never computed"
+
+
+@cocotb.test()
+async def garbled_tables(dut):
+    """KP and KI from a band without width, and with the target below and above the band,
+    as tracking_gains gives them."""
+    pair = Pair(dut)
+    await pair.reset()
+    n = 10
+    for ends in ((640, 640), (700, 800), (500, 600), (700, 650)):
+        counts = [(4000, 4001)] * 16
+        counts[5] = ends
+        low = [low * F_REF / SEARCH_WINDOW for low, _ in counts]
+        high = [high * F_REF / SEARCH_WINDOW for _, high in counts]
+        writes = table_writes(low, high) + [(ADDRESS["TDC_SCALE"], 700), (ADDRESS["DIVIDE"], n),
+                                            (ADDRESS["CONTROL"], 3)]
+        for write in writes:
+            await pair.cycle(0x00FF, 0, 32 * n, write)
+        for _ in range(250):
+            await pair.cycle(0x00FF, 0, 32 * n)
+        band = pair.outputs["band"]
+        assert band == 5, f"band {band} chosen for a table with {ends}"
+        gains = []
+        for name in ("KP", "KI"):
+            pair.read_address = ADDRESS[name]
+            await pair.cycle(0x00FF, 0, 32 * n)
+            await pair.cycle(0x00FF, 0, 32 * n)
+            gains.append(pair.outputs["reg_rdata"])
+        expected = tracking_gains(low, high, 700, n, band)
+        assert tuple(gains) == expected, f"KP, KI {gains} for a band of {ends}, {expected} expected"
+        await pair.reset_again()
