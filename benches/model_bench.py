@@ -5,7 +5,7 @@ import os
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +31,7 @@ TDC_MISREAD_LIMIT = 2
 DIVIDER_TAIL_CYCLES = 3
 WINDOW_PERIOD_PS = 1250.0
 PLOT_CORNER = "ss_hot"
+MODEL_WORKERS = 2
 
 
 class ModelBenchError(RuntimeError):
@@ -201,35 +202,108 @@ def retime_timing(header, netlist, folder, period_ps=WINDOW_PERIOD_PS):
 
 # model
 
+def cpu_timed(function, *arguments):
+    start = time.process_time()
+    result = function(*arguments)
+    return result, time.process_time() - start
+
+
+# two workers of about equal length, and the stuck-helper relocks reuse the grid's cold starts
+
+def relock_sweeps(params):
+    cache = {}
+    return edge.relock_cases(params, table_drifts=(0.0,), cache=cache), edge.stuck_relocks(params, cache=cache)
+
+
+def drift_gain_and_supply_sweeps(params):
+    drifts = [drift for drift in edge.TABLE_DRIFTS if drift != 0]
+    return edge.relock_cases(params, table_drifts=drifts), edge.gain_cases(params), supply.largest_step_v(params)
+
+
+def describe(case):
+    keys = ("shift", "start", "n", "count_error", "cold", "band", "ftw", "dtc_code", "kp", "ki")
+    return ", ".join(f"{key} {case[key]}" for key in keys)
+
+
+def nominal_loop(cases):
+    """The loop relocked from N = 16 to 16 with the bands where they are and no table error."""
+    for case in cases:
+        if case["shift"] == 0 and case["start"] == case["n"] == max(N_RANGE) and not case["cold"] \
+                and case["count_error"] == 0:
+            return case["loop"]
+    raise ModelBenchError("no relock from N = 16 to 16 among the gain cases")
+
+
+def run_sweeps(params):
+    """(relock cases, stuck-helper cases, gain cases, vdda step) from two workers."""
+    with ProcessPoolExecutor(max_workers=MODEL_WORKERS) as pool:
+        first = pool.submit(cpu_timed, relock_sweeps, params)
+        second = pool.submit(cpu_timed, drift_gain_and_supply_sweeps, params)
+        (cases, stuck), first_cpu = first.result()
+        (drifted, gain_cases, vdda_step_v), second_cpu = second.result()
+    print(f"relocks with the step's own table and stuck helpers: {first_cpu:.1f} s CPU; relocks with "
+          f"drifted tables, gain sweep and supply step: {second_cpu:.1f} s CPU", file=sys.stderr)
+    return cases + drifted, stuck, gain_cases, vdda_step_v
+
+
 def model_figures(params, folder, corner):
     step, _ = plant.tdc_step_and_offset(params.tdc_thresholds_s)
-    loops = edge.relocked_loops(params)
-    rows = linear.budget_rows(loops.values())
-    sources = jitter.jitter_by_source(params, loops[max(N_RANGE), 0])
-    cases = edge.relock_cases(params)
+    cases, stuck, gain_cases, vdda_step_v = run_sweeps(params)
+
+    rows = edge.gain_rows(gain_cases)
+    print(f"{len(gain_cases)} gain cases, bands moved by {edge.BAND_SHIFTS}, cold starts at {edge.COLD_STARTS}",
+          file=sys.stderr)
+    for name, (value, case) in rows.items():
+        print(f"{name} {value:.3f}: {describe(case)}", file=sys.stderr)
+    loop = nominal_loop(gain_cases)
+    sources = jitter.jitter_by_source(params, loop)
+
     relock = edge.worst_relock(cases)
     print(f"slowest of {len(cases)} relocks: {relock}", file=sys.stderr)
     # a case that never locks is given as the cycle limit, a lower bound that fails the row
     cycles = edge.RELOCK_LIMIT if relock["cycles"] is None else relock["cycles"]
     if relock["cycles"] is None:
         print(f"no relock within {edge.RELOCK_LIMIT} cycles, relock_us is a lower bound", file=sys.stderr)
+
+    stuck_cycles, stuck_within, stuck_worst = edge.stuck_rows(stuck)
+    print(f"slowest of {len(stuck)} relocks with din stuck: {stuck_worst}", file=sys.stderr)
+    if stuck_worst["cycles"] is None:
+        print(f"no stuck relock within {edge.RELOCK_LIMIT} cycles, relock_stuck_us is a lower bound",
+              file=sys.stderr)
+
     figures = {
         "relock_us": f"{cycles / F_REF * 1e6:.3f}",
-        "bw_min_mhz": f"{rows['bw_min_mhz']:.3f}",
-        "bw_max_mhz": f"{rows['bw_max_mhz']:.3f}",
-        "peaking_db": f"{rows['peaking_db']:.3f}",
+        "bw_min_mhz": f"{rows['bw_min_mhz'][0]:.3f}",
+        "bw_max_mhz": f"{rows['bw_max_mhz'][0]:.3f}",
+        "peaking_db": f"{rows['peaking_db'][0]:.3f}",
         "jitter_ps": f"{sources['total'] * 1e12:.3f}",
     }
     for name, value in sources.items():
         if name != "total":
             figures[f"jitter_{name}_ps"] = f"{value * 1e12:.3f}"
     figures["relock_margin_min_ui"] = f"{min(case['margin_ui'] for case in cases):.3f}"
-    figures["vdda_step_mv"] = f"{supply.largest_step_v(params) * 1e3:.2f}"
+    figures["loop_gain_min"] = f"{rows['loop_gain_min'][0]:.4f}"
+    figures["loop_gain_max"] = f"{rows['loop_gain_max'][0]:.4f}"
+    figures["kp_n16_min"] = f"{rows['kp_n16_min'][0]}"
+    figures["kp_n16_max"] = f"{rows['kp_n16_max'][0]}"
+    figures["relock_stuck_us"] = f"{stuck_cycles / F_REF * 1e6:.3f}"
+    figures["relock_stuck_within_5us"] = f"{stuck_within}"
+    figures["relock_stuck_margin_min_ui"] = f"{min(case['margin_ui'] for case in stuck):.3f}"
+    figures["vdda_step_mv"] = f"{vdda_step_v * 1e3:.2f}"
     figures["vdda_ripple_mv"] = f"{supply.ripple_limit_v(params) * 1e3:.3f}"
     figures["tdc_step_ps"] = f"{step * 1e12:.2f}"
     if corner == PLOT_CORNER:
         jitter.plot_phase_noise(params, folder / "phase_noise.png",
-                                f"phase noise at 800 MHz, {corner}, model from block simulations (estimate)")
+                                f"phase noise at 800 MHz, {corner}, model from block simulations (estimate)",
+                                loop=loop)
+
+    # the figures go to the log before a lock flag outside tracking fails the bench
+    try:
+        edge.check_lock_flag(stuck)
+    except edge.LockFlagError:
+        for name, value in figures.items():
+            print(f"{name} = {value}", file=sys.stderr)
+        raise
     return figures
 
 

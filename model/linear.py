@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -116,11 +117,13 @@ def normalised_registers(params, n, band, count_error=0):
 
 
 def logic_registers(params, n, band, count_error=0):
-    """kp and ki as the logic computes them from its band table and TDC scale."""
+    """kp and ki as the logic computes them from its band table and TDC scale, with the local
+    gain at N times the reference and a count error on the band's high entry."""
     step, _ = plant.tdc_step_and_offset(params.tdc_thresholds_s)
-    width = logic.table_entry(params.band_high_hz[band]) - logic.table_entry(params.band_low_hz[band])
-    return logic.gain_registers(logic.RESET["GAIN_P"], logic.RESET["GAIN_I"], width + count_error,
-                                logic.tdc_scale_register(step), n)
+    low = logic.table_entry(params.band_low_hz[band])
+    high = logic.table_entry(params.band_high_hz[band]) + count_error
+    return logic.engine_gains(logic.RESET["GAIN_P"], logic.RESET["GAIN_I"], logic.local_width(low, high, n),
+                              logic.tdc_scale_register(step), n)
 
 
 def logic_band(params, n):
@@ -147,6 +150,14 @@ def loop_at(params, n, count_error=0, registers=logic_registers):
 
 def rule_loops(params, count_errors=(-1, 0, 1), registers=logic_registers, n_values=N_RANGE):
     return [loop_at(params, n, error, registers) for n in n_values for error in count_errors]
+
+
+def normalised_gain(loop):
+    """Proportional gain around the loop, kp times the plant gain, which the logic sets to GAIN_P/256."""
+    gain = loop.kp * loop.plant_gain
+    if not (math.isfinite(gain) and gain > 0):
+        raise ValueError(f"loop gain {gain} is not positive")
+    return gain
 
 
 def budget_rows(loops):

@@ -1,4 +1,5 @@
 import bisect
+import copy
 import math
 
 import numpy as np
@@ -275,3 +276,16 @@ def fine_word(params, band, frequency, drift=0.0):
     words = np.arange(FTW_MAX + 1)
     frequencies = np.array([dco_frequency(params, band, int(word), drift) for word in words])
     return int(words[np.argmin(np.abs(frequencies - frequency))])
+
+
+def moved_bands(params, shift):
+    """A copy of the block parameters with every DCO frequency moved by the share shift."""
+    if not abs(shift) < 0.5:
+        raise ValueError(f"band shift {shift} is not a small share")
+    moved = copy.deepcopy(params)
+    factor = 1 + shift
+    moved.band_low_hz = [hz * factor for hz in params.band_low_hz]
+    moved.band_high_hz = [hz * factor for hz in params.band_high_hz]
+    moved.fine_points = {band: [(ftw, hz * factor) for ftw, hz in points]
+                         for band, points in params.fine_points.items()}
+    return moved.check()

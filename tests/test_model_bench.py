@@ -145,3 +145,49 @@ def test_the_wider_sweep_reads_only_new_delays(monkeypatch, tmp_path):
     monkeypatch.setattr(model_bench, "read_points", fake_tdc(thresholds + 5000.0, []))
     with pytest.raises(model_bench.ModelBenchError):
         model_bench.tdc_thresholds("header", "netlist", tmp_path)
+
+
+def sweep_results(params, flagged=False):
+    from model import linear
+
+    def gain(shift, n, kp, cold=False):
+        loop = linear.locked_loop(params, n, 11 if n == 16 else 5, 256, kp, 70)
+        return dict(shift=shift, start=16, n=n, count_error=0, cold=cold, band=11, ftw=256, dtc_code=16,
+                    kp=kp, ki=70, loop=loop)
+
+    gains = [gain(0.002, 16, 150), gain(0.0, 16, 130, cold=True), gain(0.0, 16, 140), gain(0.0, 8, 90)]
+    relocks = [dict(start=16, target=8, cycles=190, margin_ui=0.41),
+               dict(start=8, target=16, cycles=205, margin_ui=0.38)]
+    stuck = [dict(start=16, target=8, level=level, cycles=cycles, margin_ui=margin, lock_flag_outside=[])
+             for level, cycles, margin in ((0, 240, 0.2), (1, 300, 0.3), (0, None, 0.1))]
+    if flagged:
+        stuck[1]["lock_flag_outside"] = [(44, "acquire")]
+    return relocks, stuck, gains, 0.012
+
+
+def test_figures_take_the_worst_of_every_sweep(monkeypatch, tmp_path):
+    params = model_bench.BlockParams.load(ROOT / "tests" / "cases" / "model_block_params.json")
+    results = sweep_results(params)
+    monkeypatch.setattr(model_bench, "run_sweeps", lambda params: results)
+    monkeypatch.setattr(model_bench.jitter, "jitter_by_source", lambda params, loop: dict(dco=3e-12, total=5e-12))
+    figures = model_bench.model_figures(params, tmp_path, "tt")
+    gains = [case["loop"].kp * case["loop"].plant_gain for case in results[2]]
+    assert float(figures["loop_gain_min"]) == pytest.approx(min(gains), abs=1e-4)
+    assert float(figures["loop_gain_max"]) == pytest.approx(max(gains), abs=1e-4)
+    assert (figures["kp_n16_min"], figures["kp_n16_max"]) == ("130", "150")
+    assert figures["relock_us"] == "4.100"
+    assert figures["relock_stuck_us"] == "20.000"
+    assert figures["relock_stuck_within_5us"] == "1"
+    assert figures["relock_stuck_margin_min_ui"] == "0.100"
+    assert model_bench.nominal_loop(results[2]) is results[2][2]["loop"]
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.nominal_loop(results[2][:2] + results[2][3:])
+
+
+def test_a_lock_flag_outside_tracking_fails_the_bench(monkeypatch, tmp_path, capsys):
+    params = model_bench.BlockParams.load(ROOT / "tests" / "cases" / "model_block_params.json")
+    monkeypatch.setattr(model_bench, "run_sweeps", lambda params: sweep_results(params, flagged=True))
+    monkeypatch.setattr(model_bench.jitter, "jitter_by_source", lambda params, loop: dict(dco=3e-12, total=5e-12))
+    with pytest.raises(RuntimeError, match="acquire"):
+        model_bench.model_figures(params, tmp_path, "tt")
+    assert "relock_stuck_within_5us = 1" in capsys.readouterr().err

@@ -111,3 +111,31 @@ def test_missing_divider_delay_fails(params):
     del params.divider_delay_s[12]
     with pytest.raises(KeyError):
         linear.rule_loops(params)
+
+
+def test_normalised_gain_known_answer(params):
+    # band 12 spans 1.25 to 1.0 ns of period, 0.489 ps a word, so at N = 16 one LSB held a
+    # cycle moves fb 7.83 ps, 0.313 of a 25 ps step, and kp = 128 halves that
+    params.band_low_hz[12], params.band_high_hz[12] = 800e6, 1000e6
+    params.tdc_thresholds_s = list((np.arange(16) - 7.5) * 25e-12)
+    for ftw in (40, 256, 470):
+        loop = linear.locked_loop(params, 16, 12, ftw, 128, 64)
+        assert linear.normalised_gain(loop) == pytest.approx(0.15656, rel=0.005)
+    assert linear.normalised_gain(linear.locked_loop(params, 8, 12, 256, 128, 64)) == pytest.approx(0.07828, rel=0.005)
+    with pytest.raises(ValueError):
+        linear.normalised_gain(linear.Loop(-0.3, 0.5, 0.01))
+
+
+def test_logic_registers_follow_the_logic_tracking_gains(params):
+    from model import logic, plant
+
+    step, _ = plant.tdc_step_and_offset(params.tdc_thresholds_s)
+    scale = logic.tdc_scale_register(step)
+    for n in (8, 12, 16):
+        band = linear.logic_band(params, n)
+        expected = logic.tracking_gains(params.band_low_hz, params.band_high_hz, scale, n, band)
+        assert linear.logic_registers(params, n, band) == expected
+
+    # a high entry read one count high widens the band, so kp falls
+    band = linear.logic_band(params, 16)
+    assert linear.logic_registers(params, 16, band, 1)[0] < linear.logic_registers(params, 16, band, -1)[0]

@@ -201,3 +201,15 @@ def test_h1_offset_moves_the_din_crossing(params, offset_ps):
     shift = crossing(offset_ps * 1e-12) - crossing(0.0)
     # a later h1 setup point meets the sampling edge at a shorter dtc delay
     assert shift == pytest.approx(-offset_ps / 150.0, abs=1)
+
+
+@pytest.mark.parametrize("shift", [0.002, -0.002])
+def test_moved_bands_move_every_frequency(params, shift):
+    params.fine_points = {12: [(100, 800e6)]}
+    moved = plant.moved_bands(params, shift)
+    for band, ftw in ((0, 0), (7, 300), (12, 100), (12, 400), (15, 511)):
+        assert plant.dco_frequency(moved, band, ftw) == pytest.approx(
+            (1 + shift) * plant.dco_frequency(params, band, ftw), rel=1e-12)
+    assert params.band_low_hz[0] != moved.band_low_hz[0] and params.fine_points[12] == [(100, 800e6)]
+    with pytest.raises(ValueError):
+        plant.moved_bands(params, -1.0)
