@@ -623,7 +623,9 @@ SEARCH_STEPS = 3
 # a first sweep stays whole up to 8 codes, the least CPU; once din has fallen away from
 # a plan, sweeps are split finer, because the calibration then waits on each of them
 PART_CODES = (8, 5)
-STEPS_PER_PERIOD = 30
+# the step control strides across the dtc's edges and divdel comes late. at 30 steps a
+# cycle it came 34 to 68 ps later than at 200, which moved the code at n = 16.
+STEPS_PER_PERIOD = 50
 SETUP_BISECTIONS = 9
 SETUP_RANGE = (-50e-12, 450e-12)
 SETUP_MODULUS = 8

@@ -345,6 +345,15 @@ pending is not met yet, and its reason stands in ``signoff/pending``.
    * - Total
      - 7.53
 
+The TDC's delay line is built from inverting stages, and at ss_hot a rising edge crosses a stage
+faster than a falling one. Successive codes are therefore alternately wide and narrow, 69, 29, 54,
+21, 55 and 24 ps for the first six and 13 to 81 ps over the line. The model takes the quantisation
+term from the measured widths of the codes around lock, and it is 4.93 ps against a budget of
+4 ps. A later ``signoff sim`` of the model bench at ss_hot (1.71 V, 125 C), with every parameter
+from that run's own block simulations, measured the same widths within 0.5 ps and gave 4.94 ps.
+Even codes of the same mean step would give 4.28 ps. The total still meets the jitter row and its
+stretch row. A line with compensated or non-inverting stages would even out the codes.
+
 The DCO phase noise is estimated at -106.3 dBc/Hz at 1 MHz from 800 MHz at ss_hot (-107.6 dBc/Hz
 at tt), from the impulse sensitivity of 16 charge kicks in one transient and ``.noise`` of each ring
 device at bias points over the cycle. NMOS flicker noise dominates, with a 1/f^3 corner of 1.7 MHz.
@@ -440,5 +449,14 @@ schematic figures from the same bench with ``--schematic``. The wiring adds abou
 master latch node and 5 to 7 fF to each local clock, which slows regeneration by about half. The
 calibration centres the divided edge between two crossings one DCO period apart, so the later
 sampling point moves the chosen code and leaves the margin near half a period.
+
+The extracted regeneration time constant at ss_hot, 41.5 ps, does not meet its budget of 30 ps.
+The retiming flop and H1 still regenerate, and a ``divdel`` edge near the sampling point delays
+``fb`` by a bounded time. That time grows by 41.5 ps instead of 30 ps for each factor of e closer,
+which is about one TDC step (41.0 ps) at ss_hot. ``fb`` follows ``clk_b`` by 562 ps for an edge
+300 ps before the sampling point, and by 683, 729 and 825 ps for edges 3, 1 and 0.1 ps before it
+(``signoff sim`` of the helper bench at ss_hot on commit 5a8a1ca, extracted cell). The TDC reads
+the added delay as phase error. The calibration places the edge near half a period from the
+sampling point, so only an edge that drifts close to it in service meets the longer delay.
 
 .. image:: retime_layout.png

@@ -234,3 +234,53 @@ Loop runs slowed by the others
    minutes of work. The other benches now run at a lower scheduling priority (nice 10), so the loop
    runs keep their cores and the others fill in the rest. The ff_cold loop run then took 19.5
    minutes for the same work, and the loop configuration's rows 28 minutes in all.
+
+Retime bench
+------------
+
+Sweep time step
+   The calibration sweeps and the launch run limited the time step to a thirtieth of the DCO
+   period (83 ps at N = 8, 42 ps at N = 16), below the 50 steps a DCO cycle that the project's
+   ngspice runs take at least. At that limit the trapezoidal step control took steps of 16 to
+   29 ps through the ``divdel`` edge, and the delay through the DTC read long, by more the longer
+   the code. The same N = 16 sweep run at 30, 50, 100 and 200 steps a cycle put code 14 at 2949,
+   2931, 2918 and 2915 ps after its launching clock edge, and the N = 14 sweep put code 26 at
+   4782, 4742, 4720 and 4713 ps. The divider output moved by less than 2 ps. At 200 steps code 14
+   at N = 16 reaches ``divdel`` 177 ps before ``clk_b`` and ``din`` falls at 151 ps, so the 34 ps
+   error at 30 steps put it past the fall. It read 0 instead of 1, and the calibrated code moved
+   from 9 to 10.
+
+   The retime bench was run by ``signoff sim`` at tt with the extracted cell on commit 5a8a1ca,
+   with the step limit as the only change to the bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Steps a DCO cycle
+        - ``margin_ui``
+        - Codes at N = 8 to 16
+        - Codes read
+        - ngspice CPU
+      * - 30
+        - 0.399 (N = 16)
+        - 9 8 20 17 15 13 12 11 9
+        - 43
+        - 12.1 min
+      * - 50
+        - 0.426 (N = 13)
+        - 9 8 20 17 15 13 12 11 10
+        - 51
+        - 18.5 min
+      * - 100
+        - 0.450 (N = 12)
+        - 10 8 20 17 15 14 12 11 10
+        - 53
+        - 24.1 min
+
+   ``dtc_step_min_ps`` read 146.0 ps in all three, because the tap sweep keeps its own 20 ps limit.
+   The worst margin of 0.399 at 30 steps came from the step limit, not from the circuit. The
+   sweeps and the launch run now take 50 steps a cycle. Their delays still read 17 to 28 ps long
+   against 200 steps, about 0.02 of a period, and the codes at N = 8 and 13 differ from those at
+   100 steps. That is small against the margin row, while 100 steps would cost twice the CPU
+   time of 30. Part of the added time at 50 and 100 steps is one extra sweep, at N = 14 and 13,
+   where ``din`` fell one code past the plan.

@@ -682,6 +682,43 @@ def test_every_deck_carries_the_wire_estimates_beside_the_cell(tmp_path):
         assert sum(1 for line in lines if line and line[-1] == 'retime_cell') == 1
 
 
+def largest_steps(deck):
+    units = {'p': 1e-12, 'n': 1e-9}
+    steps = []
+    for line in deck.splitlines():
+        fields = line.split()
+        if fields[:1] == ['tran']:
+            assert len(fields) == 5, line
+            text = fields[4]
+            steps.append(float(text[:-1]) * units[text[-1]] if text[-1] in units else float(text))
+    assert steps
+    return steps
+
+
+def test_every_deck_takes_fifty_steps_a_dco_cycle(tmp_path):
+    header, netlist = tmp_path / 'header.spice', tmp_path / 'cells.spice'
+    for modulus in bench.MODULI:
+        sweep = bench.Sweep(modulus, [3, 4], 0.87)
+        steps = largest_steps(bench.sweep_deck(header, netlist, 1.8, sweep, 'sweep'))
+        assert max(steps) <= sweep.period / 50 * 1.001
+        assert max(steps) >= sweep.period / 100
+    fastest = PERIOD * 1e-12
+    decks = [bench.launch_deck(header, netlist, 1.8), bench.setup_deck(header, netlist),
+             bench.window_deck(header, netlist, PERIOD),
+             bench.window_deck(header, netlist, PERIOD, bench.CALIBRATION_PROBES),
+             bench.dtc_deck(header, netlist)]
+    for deck in decks:
+        assert max(largest_steps(deck)) <= fastest / 50 * 1.001
+
+
+def test_largest_steps_reads_suffixes_and_needs_a_tran_line():
+    assert largest_steps('tran 2p 5n 0 20p\ntran 10p 1e-07 0 2.5e-11\n') == pytest.approx([20e-12, 25e-12])
+    with pytest.raises(AssertionError):
+        largest_steps('* no analysis\n.end\n')
+    with pytest.raises(AssertionError):
+        largest_steps('tran 10p 1e-07\n')
+
+
 def test_sweep_clock_complement_follows_the_one_source(tmp_path):
     deck = bench.sweep_circuit(tmp_path / 'h', tmp_path / 'n', 1.8, bench.Sweep(11, [3, 4], 0.87))
     assert deck.count('pulse(') == 1
