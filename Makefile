@@ -5,7 +5,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup layout loop loop-corners test pytest divider signoff clean
+.PHONY: setup layout loop loop-corners loop-relock test pytest divider signoff clean
 LOOP_CORNERS := tt ss_hot ff_cold
 
 setup: $(VENV)/.done
@@ -19,18 +19,27 @@ $(VENV)/.done: requirements.txt
 # The whole transistor loop takes 40 to 50 CPU minutes a corner, so CI runs the two-run form.
 # signoff sim exits non-zero here because the whole run has no step comparison, so the verdict
 # is the bench's own locked figure.
-loop: setup
+loop: setup layout
 	mkdir -p build/loop
 	-METSYNC_LOOP=whole signoff sim signoff/metsync.toml loop --corner tt | tee build/loop/tt.txt
 	grep -q "locked=1" build/loop/tt.txt
 	cp build/signoff/metsync.sim.loop/spec/loop/tt/lock_transient.png doc/lock_transient.png
 
-loop-corners: setup
+loop-corners: setup layout
 	mkdir -p build/loop
 	@status=0; for corner in $(LOOP_CORNERS); do \
 	  METSYNC_LOOP=whole signoff sim signoff/metsync.toml loop --corner $$corner | tee build/loop/$$corner.txt; \
 	  grep -q "locked=1" build/loop/$$corner.txt || status=1; \
 	done; exit $$status
+
+# The relock run at tt, through the transistor helpers, takes about an hour of one core. It has
+# no locked row either, so the verdict is its relocked figure, and the bench's notes (the din
+# readings among them) follow the figures in the record.
+loop-relock: setup layout
+	mkdir -p build/loop
+	-METSYNC_LOOP=relock signoff sim signoff/metsync.toml loop --corner tt --out build/loop/relock | tee build/loop/relock.txt
+	cat build/loop/relock/spec/loop/tt/command.log >> build/loop/relock.txt
+	grep -q "relocked=1" build/loop/relock.txt
 
 # the retime cell is drawn by its own script, never committed as GDS
 layout: build/layout/retime_cell.gds

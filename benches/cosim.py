@@ -27,6 +27,12 @@ LOGIC_INPUTS = INPUTS + ["din"] + [f"cnt{i}" for i in range(12)] + DIVIDER_INPUT
 LOGIC_OUTPUTS = OUTPUTS + ["divider_out"]
 SETTLE_INPUTS = INPUTS + DIVIDER_INPUTS
 WRITES_FILE = "register_writes.hex"
+LOCK_WAIT_LIMIT = 256
+
+# manual_top carries the whole logic of the ten-cycle runs, its writes clocked by write_clk and
+# the divider's release by dco_clk
+MANUAL_INPUTS = INPUTS + ["write_clk", "dco_clk"]
+MANUAL_WRITES = 64
 
 # bridge timing
 CLOCK_TO_OUT = "350p"
@@ -66,25 +72,56 @@ def build_settle_logic(workdir, params):
     return compile_top(workdir, "settle_top", sources + [HERE / "loop_top.sv"], params)
 
 
-def build_whole_logic(workdir, writes):
-    """Compile loop_top around metsync_logic and write its register writes.
+def write_register_file(workdir, writes):
+    """Write loop_top's register writes to WRITES_FILE in workdir.
 
-    writes is a list of (address, data), applied one a reference cycle from the first
-    rising edge after reset.
+    writes is a list of (address, data) or (address, data, lock_wait), applied one a
+    reference cycle from the first rising edge after reset. A write with lock_wait waits
+    until `locked` has read 1 at that many successive reference edges.
     """
+    lines = []
+    for write in writes:
+        if len(write) not in (2, 3):
+            raise ValueError(f"register write {write} is not (address, data[, lock_wait])")
+        address, data, lock_wait = (*write, 0)[:3]
+        if not (0 <= address < 32 and 0 <= data < 1 << 16 and 0 <= lock_wait < LOCK_WAIT_LIMIT):
+            raise ValueError(f"register write {write} out of range")
+        lines.append(f"{lock_wait << 22 | 1 << 21 | address << 16 | data:06x}")
+    if not lines:
+        raise ValueError("no register writes")
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    (Path(workdir) / WRITES_FILE).write_text("\n".join(lines) + "\n")
+
+
+def build_whole_logic(workdir, writes):
+    """Compile loop_top around metsync_logic and write its register writes as write_register_file does."""
+    write_register_file(workdir, writes)
+    if not (ROOT / "rtl" / "metsync_logic.sv").exists():
+        raise RuntimeError("rtl/metsync_logic.sv is missing")
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [HERE / "loop_top.sv"]
+    return compile_top(workdir, "loop_top", sources)
+
+
+def build_manual_logic(workdir, writes, start_cycles, release_edges):
+    """Compile manual_top around metsync_logic and write its register writes.
+
+    writes is a list of (address, data), clocked in by the deck's write_clk burst before the
+    reference starts. The core reads zero error until start_cycles - 1 falling reference edges
+    have passed, and the divider is held for release_edges rising DCO edges.
+    """
+    if not 0 < len(writes) <= MANUAL_WRITES:
+        raise ValueError(f"{len(writes)} register writes, 1 to {MANUAL_WRITES} fit")
     lines = []
     for address, data in writes:
         if not (0 <= address < 32 and 0 <= data < 1 << 16):
             raise ValueError(f"register write {address}, {data} out of range")
         lines.append(f"{1 << 21 | address << 16 | data:06x}")
-    if not lines:
-        raise ValueError("no register writes")
-    if not (ROOT / "rtl" / "metsync_logic.sv").exists():
-        raise RuntimeError("rtl/metsync_logic.sv is missing")
+    if not (1 <= start_cycles <= 15 and 1 <= release_edges <= 63):
+        raise ValueError(f"start cycles {start_cycles} or release edges {release_edges} out of range")
     Path(workdir).mkdir(parents=True, exist_ok=True)
     (Path(workdir) / WRITES_FILE).write_text("\n".join(lines) + "\n")
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + [HERE / "loop_top.sv"]
-    return compile_top(workdir, "loop_top", sources)
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [HERE / "manual_top.sv"]
+    return compile_top(workdir, "manual_top", sources, {"START_CYCLES": start_cycles, "RELEASE_EDGES": release_edges})
 
 
 def deck_lines(image, inputs, outputs, prefix="logic", input_names=INPUTS, output_names=OUTPUTS,

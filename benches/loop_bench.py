@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Closed loop at N = 16: the settling run and ten reference cycles on transistors, the same
-with the settling run from a cold start (METSYNC_LOOP=cold-start), or the whole transistor loop
-(METSYNC_LOOP=whole)."""
+with the settling run from a cold start (METSYNC_LOOP=cold-start), the whole transistor loop
+(METSYNC_LOOP=whole), or the relock run through the transistor helpers (METSYNC_LOOP=relock)."""
 
 import contextlib
 import heapq
@@ -59,6 +59,9 @@ FIRST_REF_MARGIN = 1e-9
 START_CYCLES = 2
 STEP_CYCLES = 10
 PHASE_STEP_STEPS = 4
+FINAL_PHASE_STEPS = 1.5
+SPUR_CYCLES = 6
+OPEN_GAIN = 1
 SETTLE_DCO_CYCLES = 10
 FREQUENCY_DCO_CYCLES = 20
 OPEN_LOOP_SPAN = 30e-9
@@ -74,6 +77,13 @@ SETTLE_HOLD_CYCLES = 23
 # cold start from reset: the relock budget and 20 locked cycles
 COLD_START_CYCLES = 400
 LOCK_WATCH = 1e-6
+# relock run: the DIVIDE write waits for 16 cycles of lock, the run ends once the relock has held
+# for 32, and the limit leaves room for a cold start and a relock that both reach the timeout
+RELOCK_WAIT_CYCLES = 16
+RELOCK_HOLD_CYCLES = 32
+RELOCK_LIMIT_CYCLES = 640
+# a din level this close to the threshold, as a share of the supply, is not read as a bit
+DIN_DOUBT = 0.1
 # no ring is simulated, so the time step follows the edges of the transistor blocks
 SETTLE_TMAX = 200e-12
 # behavioural divider: co-simulation delay, output edge, shortest clock bridge delay
@@ -84,6 +94,15 @@ DIVIDER_BUFFER = "sky130_fd_sc_hd__buf_2"
 # The clock bridge takes a DCO edge at the first time point past its threshold, 37 ps after
 # the crossing at tt with the settling run's options, so that much is added to the output path.
 DIVIDER_SAMPLING = 37e-12
+
+# register writes of the ten-cycle runs, clocked before the reference starts
+WRITE_START = 0.2e-9
+WRITE_PERIOD = 100e-12
+WRITE_EDGE = 20e-12
+WRITE_CYCLES = 48
+# The DCO starts 8 ns into these runs at tt, because dco_en rises slowly through its kit buffer,
+# so the divider leaves reset about 20 ns later, once the ring has settled.
+DIVIDER_RELEASE_EDGES = 16
 
 # whole transistor loop
 WHOLE_SETTLE_CYCLES = 75
@@ -364,24 +383,26 @@ def control_nodes():
 
 def loop_deck(workdir, header, netlist, logic, ref_first, stop, ic_lines, probes, behavioural=None,
               options=LOOSE, tmax=TMAX, divider_delay=None, divider_path=None, hold=None, watch=LOCK_WATCH,
-              snapshot=None, initial=None, name="loop"):
+              relocks=0, snapshot=None, initial=None, name="loop"):
     """The loop deck.
 
-    logic is (image, top): loop_ctrl alone ("ctrl"), settle_top with loop_ctrl and the
+    logic is (image, top): loop_ctrl alone ("ctrl"), manual_top with the whole logic in
+    manual mode and its write clock ("manual"), settle_top with loop_ctrl and the
     behavioural divider ("settle"), or loop_top with the whole logic and that divider
     ("whole"). behavioural holds the .model line of dco_fit, which puts the behavioural
     oscillator in place of the DCO, and then the divider in the logic's top stands in for
     its block with its clock delayed so that div_out follows a DCO edge by divider_delay, of
     which divider_path is spent in its output bridge and buffer. With hold, the run ends
-    that long after the lock flag rises past watch, or at stop. With snapshot, the run writes
+    that long after the lock flag rises past watch, or at stop. With relocks, the flag must
+    first fall and rise again that many more times. With snapshot, the run writes
     its node voltages at that time to START_FILE and ends. With initial, the run starts from
     the node voltages in that file instead of an operating point.
     """
     workdir = Path(workdir)
     image, top = logic
-    if top not in ("ctrl", "settle", "whole"):
+    if top not in ("ctrl", "manual", "settle", "whole"):
         raise LoopError(f"unknown logic top {top!r}")
-    if (top != "ctrl") != bool(behavioural):
+    if (top in ("settle", "whole")) != bool(behavioural):
         raise LoopError("the behavioural oscillator and divider go together")
     cell = {name: name for name in CELLS}
     if behavioural:
@@ -392,7 +413,10 @@ def loop_deck(workdir, header, netlist, logic, ref_first, stop, ic_lines, probes
     inputs.update({f"therm{i}": f"therm{i}" for i in range(16)})
     names, outputs, delay = cosim.INPUTS, cosim.OUTPUTS, cosim.CLOCK_TO_OUT
     input_delays, output_edges = {}, {}
-    if top != "ctrl":
+    if top == "manual":
+        inputs.update({"write_clk": "write_clk", "dco_clk": "dco_out"})
+        names = cosim.MANUAL_INPUTS
+    if top in ("settle", "whole"):
         inputs.update({"divider_in": "dco_out", "divider_rst": "div_rst", "divider_slip": "slip",
                        "divider_slip_dir": "slip_dir"})
         inputs.update({f"divider_n{i}": f"n{i}" for i in range(5)})
@@ -427,6 +451,7 @@ def loop_deck(workdir, header, netlist, logic, ref_first, stop, ic_lines, probes
         "* logic reset, released once the supplies have settled",
         f"vreset rst_source 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 100e-12:.6g} {{vdd}})",
         f"rreset rst_source rst_n {REF_SOURCE_R}",
+        *(write_clock_lines() if top == "manual" else []),
         "",
         "* logic, each output through a kit buffer",
         *cosim.deck_lines(image, inputs, bridged, input_names=names, output_names=outputs, delay=delay,
@@ -466,18 +491,7 @@ def loop_deck(workdir, header, netlist, logic, ref_first, stop, ic_lines, probes
         lines.append(f"stop when time > {snapshot:.3g}")
     lines.append(f"tran {tmax / 5:.3g} {stop:.6g} 0 {tmax:.3g}" + (" uic" if initial else ""))
     if hold:
-        lines += [
-            "delete all",
-            f"stop when v(locked) > {simulate.supply_voltage(header) / 2:.4g}",
-            "resume",
-            "let last = time[length(time) - 1]",
-            f"if last < {stop - 1e-9:.6g}",
-            f"let end_time = last + {hold:.6g}",
-            "delete all",
-            "stop when time > $&end_time",
-            "resume",
-            "end",
-        ]
+        lines += held_run(stop, hold, simulate.supply_voltage(header) / 2, relocks)
     if snapshot:
         lines += [f"wrnodev {START_FILE}", "quit", ".endc", ".end", ""]
     else:
@@ -485,6 +499,30 @@ def loop_deck(workdir, header, netlist, logic, ref_first, stop, ic_lines, probes
     deck = workdir / f"{name}.sp"
     deck.write_text("\n".join(lines))
     return deck
+
+
+def write_clock_lines():
+    """The burst on write_clk that clocks manual_top's register writes, ended well before the
+    divider leaves reset."""
+    points = ["0 0"]
+    for cycle in range(WRITE_CYCLES):
+        rise = WRITE_START + cycle * WRITE_PERIOD
+        fall = rise + WRITE_PERIOD / 2
+        points += [f"{rise:.4g} 0", f"{rise + WRITE_EDGE:.4g} {{vdd}}", f"{fall:.4g} {{vdd}}",
+                   f"{fall + WRITE_EDGE:.4g} 0"]
+    return ["* register write clock of the bench top", f"vwrite write_clk 0 pwl({' '.join(points)})"]
+
+
+def held_run(stop, hold, half, relocks=0):
+    """Control lines, after the first tran stop, that end the run hold after the lock flag
+    rises, or after it has then fallen and risen again relocks times, or at stop."""
+    running = ["let last = time[length(time) - 1]", f"if last < {stop - 1e-9:.6g}"]
+    lines = ["delete all", f"stop when v(locked) > {half:.4g}", "resume"]
+    for stage in [f"stop when v(locked) < {half:.4g}", f"stop when v(locked) > {half:.4g}"] * relocks:
+        lines += [*running, "delete all", stage, "resume", "end"]
+    lines += [*running, f"let end_time = last + {hold:.6g}", "delete all", "stop when time > $&end_time", "resume",
+              "end"]
+    return lines
 
 
 def divider_clock_delay(target, path):
@@ -774,13 +812,70 @@ def start_snapshot(workdir, header, netlist, vdd):
     return workdir / START_FILE, seconds
 
 
+MANUAL_PROBES = PROBES + tuple(f"v(therm{i})" for i in range(16)) + tuple(f"v(ftw{i})" for i in range(9)) \
+    + tuple(f"v(band{i})" for i in range(4)) + tuple(f"v(code{i})" for i in range(5)) + ("v(dco_en)",)
+
+
+def tracking_registers(blocks, n=N):
+    """KP and KI that the logic computes in tracking at the preset band, from the band table
+    and TDC scale that the bench top writes."""
+    low = [low * 1e6 for low, _ in blocks["band_ends_mhz"]]
+    high = [high * 1e6 for _, high in blocks["band_ends_mhz"]]
+    scale = logic.tdc_scale_register(blocks["tdc_step"])
+    return logic.tracking_gains(low, high, scale, n, blocks["band"], gain_p=logic.RESET["GAIN_P"],
+                                gain_i=logic.RESET["GAIN_I"])
+
+
+def manual_writes(band_ends_mhz, band, word, code, kp, ki, tdc_scale):
+    """Register writes of a run with the whole logic in manual mode: band table, TDC scale,
+    divide ratio, codes and gains, then CONTROL with the manual bit, which enables the bias and
+    the DCO.
+
+    Every run writes the same registers in the same order, so that the DCO starts at the same
+    time in each, because the reference is placed from the edges of another run.
+    """
+    address = logic.ADDRESS
+    writes = logic.table_writes([low * 1e6 for low, _ in band_ends_mhz], [high * 1e6 for _, high in band_ends_mhz])
+    writes += [
+        (address["TDC_SCALE"], tdc_scale),
+        (address["DIVIDE"], N),
+        (address["MANUAL"], code << 4 | band),
+        (address["MANUAL_FTW"], word),
+        (address["KP"], kp),
+        (address["KI"], ki),
+        (address["CONTROL"], 1 << logic.REGISTERS["CONTROL"][1]["manual"][0]),
+    ]
+    refused = [write for write in writes if not logic.Registers.accepted(*write)]
+    if refused:
+        raise LoopError(f"the logic refuses the register writes {refused}")
+    # one write a cycle after the reset cycle, and one cycle for the sequencer to act on CONTROL
+    if len(writes) + 2 > WRITE_CYCLES:
+        raise LoopError(f"{len(writes)} register writes do not fit in {WRITE_CYCLES} write clock cycles")
+    return writes
+
+
+def open_writes(presets, code):
+    """Writes of an open-loop run at the preset band and word, with the least gains the
+    registers take, which move the word by less than a tenth of an LSB a reading."""
+    return manual_writes(presets["band_ends_mhz"], presets["band"], presets["word"], code, OPEN_GAIN, OPEN_GAIN,
+                         logic.RESET["TDC_SCALE"])
+
+
+def manual_run(workdir, header, netlist, writes, ref_first, stop, vdd, options, initial, probes=MANUAL_PROBES):
+    """A loop run with the whole logic in manual mode, from the node voltages in initial."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    simulate.copy_kit_cells(KIT_CELLS, workdir)
+    image = cosim.build_manual_logic(workdir, writes, START_CYCLES, DIVIDER_RELEASE_EDGES)
+    deck = loop_deck(workdir, header, netlist, (image, "manual"), ref_first, stop, ic_lines(vdd), probes,
+                     options=options, initial=initial)
+    return run_ngspice(deck, probes)
+
+
 def open_at_presets(workdir, header, netlist, presets, initial, vdd, options=STEP_OPTIONS):
     """Open-loop transistor run at the preset band and fine word with the DTC at code 0."""
-    params = {"BAND": presets["band"], "FTW_INIT": presets["word"], "DTC_CODE": 0, "N_DIV": N, "KP": 0, "KI": 0,
-              "SAT": SAT_STEPS}
     ref_first = first_reference_edge(PRE_REF_DELAY)
-    waves, seconds = transistor_run(workdir, header, netlist, params, ref_first, RESET_RELEASE + OPEN_LOOP_SPAN,
-                                    vdd, options, initial=initial)
+    waves, seconds = manual_run(workdir, header, netlist, open_writes(presets, 0), ref_first,
+                                RESET_RELEASE + OPEN_LOOP_SPAN, vdd, options, initial)
     return {"waves": waves, "ref_first": ref_first, "cpu": seconds}
 
 
@@ -789,15 +884,24 @@ def clock_check(workdir, header, netlist, presets, dtc_delays, initial, vdd):
     for its clk_b to fb delay. With LOOSE that delay came within 0.5 ps of the one at default
     tolerances."""
     code = opposite_code(dtc_delays)
-    params = {"BAND": presets["band"], "FTW_INIT": presets["word"], "DTC_CODE": code, "N_DIV": N, "KP": 0, "KI": 0,
-              "SAT": SAT_STEPS}
-    waves, seconds = transistor_run(workdir, header, netlist, params, first_reference_edge(PRE_REF_DELAY),
-                                    RESET_RELEASE + OPEN_LOOP_SPAN, vdd, LOOSE, initial=initial)
+    waves, seconds = manual_run(workdir, header, netlist, open_writes(presets, code),
+                                first_reference_edge(PRE_REF_DELAY), RESET_RELEASE + OPEN_LOOP_SPAN, vdd, LOOSE,
+                                initial)
     return {"waves": waves, "code": code, "cpu": seconds}
 
 
+def dco_start(waves, vdd):
+    """First rising DCO edge after dco_en rises."""
+    enabled = edges(waves, "v(dco_en)", vdd)[0]
+    dco = edges(waves, "v(dco_out)", vdd)
+    if dco[-1] <= enabled:
+        raise LoopError("no DCO edge after dco_en rises")
+    return float(dco[dco > enabled][0])
+
+
 def ten_cycles(workdir, header, netlist, blocks, opened, initial, vdd, note, checked=None, options=STEP_OPTIONS):
-    """Ten reference cycles on transistors from the block presets, with a four-step phase error.
+    """The two ten-cycle runs on transistors, from the block presets with fb PHASE_STEP_STEPS TDC
+    steps late and as many early, run side by side.
 
     The open-loop run at the preset word corrects the fine word, gives the DTC code from the
     calibration rule on predicted readings and places the reference. Where code 0 reached the
@@ -806,7 +910,10 @@ def ten_cycles(workdir, header, netlist, blocks, opened, initial, vdd, note, che
     """
     band, word = blocks["band"], blocks["word"]
     step, offset = blocks["tdc_step"], blocks["tdc_offset"]
-    kp, ki, plant = filter_gains(blocks["gain_hz"], step)
+    kp, ki = tracking_registers(blocks)
+    plant = N * blocks["gain_hz"] / F_TARGET**2 / step
+    note(f"tracking gains of the logic KP {kp}, KI {ki}, plant {plant:.3f} steps/LSB, so loop gains "
+         f"{kp / 256 * plant:.3f} and {ki / 4096 * plant:.4f}")
 
     # The frequency after settling is corrected once, and the first fb edge is moved to the
     # corrected frequency to place the reference. A second open-loop run at the corrected word
@@ -828,48 +935,82 @@ def ten_cycles(workdir, header, netlist, blocks, opened, initial, vdd, note, che
     buffer_delay = edges(waves, "v(ref)", vdd)[0] - opened["ref_first"]
     corrected = corrected_word(word, frequency, blocks["gain_hz"])
     expected = frequency + (corrected - word) * blocks["gain_hz"]
-    ref_delay = reference_delay(shifted_edge(first_fb, frequency, expected), offset, step, buffer_delay)
+    started = dco_start(waves, vdd)
+    moved = started + shifted_edge(first_fb - started, frequency, expected)
+    late = first_reference_edge(reference_delay(moved, offset, step, buffer_delay, PHASE_STEP_STEPS))
     note(f"open loop at band {band}, fine word {word}: {frequency / 1e6:.3f} MHz, corrected to {corrected}; "
          f"dtc code {code} from predicted readings {''.join(map(str, din))}; "
          f"open-loop run CPU time {opened['cpu']:.0f} s, clk_b to fb {clock_delay * 1e12:.1f} ps")
-    params = {"BAND": band, "FTW_INIT": corrected, "DTC_CODE": code, "N_DIV": N, "KP": kp, "KI": ki,
-              "SAT": SAT_STEPS}
-    frequency = expected
+    writes = manual_writes(blocks["band_ends_mhz"], band, corrected, code, kp, ki, logic.tdc_scale_register(step))
+
+    # Both runs pair the first fb edge with the same reference edge, the early one's placed
+    # later by twice the step.
+    def run(steps):
+        name = "late" if steps > 0 else "early"
+        return step_run(workdir / name, header, netlist, blocks, writes, (band, corrected, code),
+                        late + (PHASE_STEP_STEPS - steps) * step, vdd, note, options, initial)
+
+    early = background(CHAIN, run, -PHASE_STEP_STEPS)
+    runs = {PHASE_STEP_STEPS: run(PHASE_STEP_STEPS), -PHASE_STEP_STEPS: early.result()}
+
+    record = {steps: {"counts": run["details"]["counts"], "phase": run["details"]["phase_error_steps"],
+                      "therm": np.array(run["therm"]), "ftw": np.array(run["ftw"])} for steps, run in runs.items()}
+    passed, checks = measure.correction_check(record, N, kp, ki, SAT_STEPS, FINAL_PHASE_STEPS)
+    for steps, check in sorted(checks.items(), reverse=True):
+        failed = [name[:-3] for name, value in check.items() if name.endswith("_ok") and not value]
+        verdict = "passed" if check["passed"] else "failed " + ", ".join(failed)
+        note(f"ten-cycle run from {steps:+d} steps: first word change {check['first_change']:+d} LSB against "
+             f"{check['predicted_change']:+d} from the bit-exact filter, final phase {check['final_phase']:.2f} steps, "
+             f"wrong counts {check['wrong_counts']}, {verdict}")
+    latest = runs[PHASE_STEP_STEPS]
+    return {"passed": passed, "checks": checks, "runs": runs, "details": latest["details"], "power": latest["power"],
+            "spur": measure.worst_spur(run["spur"] for run in runs.values()), "plant": plant, "kp": kp, "ki": ki,
+            "word": corrected, "codes": (band, corrected, code),
+            "cpu": opened["cpu"] + sum(run["cpu"] for run in runs.values()), "waves": latest["waves"],
+            "start": latest["start"], "frequency": latest["frequency"], "clock_to_fb": latest["clock_to_fb"]}
+
+
+def step_run(workdir, header, netlist, blocks, writes, codes, ref_first, vdd, note, options, initial):
+    """One ten-cycle run and its readings: the trajectory, the TDC code and fine word at each
+    reference edge, the DCO frequency before the filter acts, power and spur."""
+    step, offset = blocks["tdc_step"], blocks["tdc_offset"]
+    band, word, code = codes
 
     # the filter first acts on the reading of the second reference edge after reset
-    ref_first = first_reference_edge(ref_delay)
     start = ref_first + (START_CYCLES - 1) * T_REF
     # the last judged edge needs half a period past it, the reference buffer and a DCO period
     stop = start + (STEP_CYCLES + 0.5) * T_REF + offset + 3e-9
-    waves, seconds = transistor_run(workdir / "step", header, netlist, params, ref_first, stop, vdd, options,
-                                    STEP_PROBES, initial=initial)
-    note(f"ten-cycle run CPU time {seconds:.0f} s")
-
+    waves, seconds = manual_run(workdir, header, netlist, writes, ref_first, stop, vdd, options, initial)
     ref = edges(waves, "v(ref)", vdd)
     fb = edges(waves, "v(fb)", vdd)
     dco = edges(waves, "v(dco_out)", vdd)
+    details = measure.step_trajectory(ref, fb, dco, N, step, offset, start, STEP_CYCLES)
+    times = details["ref_times"]
+    held = (word_at(waves, "band", 4, times[0], vdd), word_at(waves, "code", 5, times[0], vdd))
+    if held != (band, code):
+        raise LoopError(f"{workdir.name} run holds band {held[0]} and dtc code {held[1]}, not the written "
+                        f"{band} and {code}")
+    therm = [word_at(waves, "therm", 16, edge + T_REF / 2, vdd) for edge in times]
+    ftw = [word_at(waves, "ftw", 9, edge + T_REF / 4, vdd) for edge in times]
 
     # The model's oscillator starts at the frequency that the transistor DCO holds at the
     # preset word in this run, read before the first word from the filter reaches it. The
     # open-loop prediction was 0.16 to 0.26 MHz off, which the loop cannot remove within ten
     # cycles.
-    held_frequency = measure.settled_frequency(dco, 0.0, SETTLE_DCO_CYCLES, FREQUENCY_DCO_CYCLES, end=start + T_REF)
-    note(f"dco at fine word {corrected} before the filter acts: {held_frequency / 1e6:.3f} MHz, "
-         f"{(held_frequency - frequency) / blocks['gain_hz']:+.2f} LSB from the open-loop prediction")
-    passed, details = measure.step_check(ref, fb, dco, N, step, offset, start + buffer_delay, STEP_CYCLES)
-    readings = [word_at(waves, "therm", 16, edge + T_REF / 2, vdd) for edge in details["ref_times"]]
-    words = [word_at(waves, "ftw", 9, edge + T_REF / 4, vdd) for edge in details["ref_times"]]
-    note("ten-cycle run TDC errors " + " ".join(f"{bin(reading).count('1') - 8:+d}" for reading in readings)
-         + ", fine words " + " ".join(map(str, words)))
-    t0 = details["ref_times"][0]
-    t1 = t0 + STEP_CYCLES * T_REF
+    frequency = measure.settled_frequency(dco, 0.0, SETTLE_DCO_CYCLES, FREQUENCY_DCO_CYCLES, end=start + T_REF)
+    note(f"ten-cycle run {workdir.name}: CPU time {seconds:.0f} s, dco at fine word {word} before the filter acts "
+         f"{frequency / 1e6:.3f} MHz; TDC errors " + " ".join(f"{bin(value).count('1') - 8:+d}" for value in therm)
+         + ", fine words " + " ".join(map(str, ftw)))
+
+    # The spur is read over the last SPUR_CYCLES periods, after the step has decayed, and the
+    # window holds an even number of periods so that a limit cycle at half the reference shows.
+    # The bench prints the higher spur of the two runs and the louder tone below the reference.
     power = measure.average_power(waves["time"], [waves["i(vboard_vdda)"], waves["i(vboard_vddd)"]],
-                                  [vdd, vdd], t0, t1)
-    spur = measure.reference_spur(edges(waves, "v(clk_out)", vdd), F_REF, t0, t1)
-    return {"passed": passed, "details": details, "power": power, "spur": spur, "plant": plant,
-            "kp": kp, "ki": ki, "word": corrected, "codes": (band, corrected, code), "cpu": opened["cpu"] + seconds,
-            "waves": workdir / "step" / "waves.txt", "start": start, "frequency": held_frequency,
-            "clock_to_fb": clock_to_fb(waves, vdd)}
+                                  [vdd, vdd], times[0], times[0] + STEP_CYCLES * T_REF)
+    spur_start = times[STEP_CYCLES - SPUR_CYCLES]
+    spur = measure.reference_spur(edges(waves, "v(clk_out)", vdd), F_REF, spur_start, spur_start + SPUR_CYCLES * T_REF)
+    return {"details": details, "therm": therm, "ftw": ftw, "frequency": frequency, "power": power, "spur": spur,
+            "cpu": seconds, "waves": workdir / "waves.txt", "start": start, "clock_to_fb": clock_to_fb(waves, vdd)}
 
 
 # settling run: behavioural oscillator and divider, the other blocks on transistors, the whole logic
@@ -921,18 +1062,18 @@ def word_at(waves, prefix, width, when, vdd):
     return sum(int(bit) << position for position, bit in enumerate(bits))
 
 
-STEP_PROBES = PROBES + tuple(f"v(therm{i})" for i in range(16)) + tuple(f"v(ftw{i})" for i in range(9))
 SETTLE_PROBES = PROBES + tuple(f"v(ftw{i})" for i in range(9)) + tuple(f"v(band{i})" for i in range(4)) \
     + tuple(f"v(code{i})" for i in range(5)) + ("v(locked)", "v(helper_en)", "v(vdda)", "v(vddd)")
+RELOCK_PROBES = SETTLE_PROBES + ("v(din)", "v(div_rst)", "v(xretime.divdel)")
 
 
 def behavioural_run(workdir, header, netlist, logic, models, divider_delay, path, ref_first, stop, hold=None,
-                    watch=LOCK_WATCH):
+                    watch=LOCK_WATCH, relocks=0, probes=SETTLE_PROBES):
     simulate.copy_kit_cells(KIT_CELLS, workdir)
-    deck = loop_deck(workdir, header, netlist, logic, ref_first, stop, [], SETTLE_PROBES, models,
+    deck = loop_deck(workdir, header, netlist, logic, ref_first, stop, [], probes, models,
                      options=SETTLE_OPTIONS, tmax=SETTLE_TMAX, divider_delay=divider_delay, divider_path=path,
-                     hold=hold, watch=watch)
-    return run_ngspice(deck, SETTLE_PROBES)
+                     hold=hold, watch=watch, relocks=relocks)
+    return run_ngspice(deck, probes)
 
 
 def settled_word(waves, ref, vdd, cycles=LOCK_CYCLES):
@@ -1045,6 +1186,8 @@ def settling_run(workdir, header, netlist, blocks, divider, path, vdd, note, col
         logic, ref_first, watch = (image, "whole"), first_reference_edge(PRE_REF_DELAY), LOCK_WATCH
         stop = ref_first + COLD_START_CYCLES * T_REF
     else:
+        if "retime_timing" not in blocks:
+            blocks = {**blocks, "retime_timing": in_slot(helper_timing, header, netlist, workdir / "timing")}
         code, ref_first, cpu = preset_start(workdir, header, netlist, blocks, models, divider[N], path, vdd, note)
         kp, ki, _ = filter_gains(blocks["gain_hz"], blocks["tdc_step"])
         params = {"BAND": blocks["band"], "FTW_INIT": blocks["word"], "DTC_CODE": code, "N_DIV": N, "KP": kp,
@@ -1091,6 +1234,247 @@ def logic_model():
     return logic
 
 
+def helper_timing(header, netlist, workdir):
+    """Setup time, H1 offset, din window and clk_b to fb delay of the retime cell at the corner,
+    in seconds, from the helper window deck as the model bench runs it."""
+    import model_bench
+    try:
+        return model_bench.retime_timing(Path(header).resolve(), Path(netlist).resolve(), Path(workdir))
+    except (retime_bench.BenchError, model_bench.ModelBenchError) as error:
+        raise LoopError(f"retime cell timing: {error}") from None
+
+
+def din_timing(blocks):
+    """(lead, window) in seconds: how long before a rising clk_b edge H1 takes divdel, and the
+    width of the din window, from blocks["retime_timing"]."""
+    timing = blocks.get("retime_timing")
+    if not timing:
+        raise LoopError("the retime cell's timing at the corner is missing, so no code can be predicted")
+    try:
+        lead = float(timing["setup_s"]) + float(timing["h1_offset_s"])
+        window = float(timing["window_s"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise LoopError(f"garbled retime cell timing: {error!r}") from None
+    if not (np.isfinite(lead) and np.isfinite(window) and window > 0):
+        raise LoopError(f"garbled retime cell timing: lead {lead} s, window {window} s")
+    return lead, window
+
+
+# relock run: the whole logic relocks at N = 16 through the transistor helpers
+
+def relock_writes(blocks, logic):
+    """The cold start's writes, then a DIVIDE write of N that waits for RELOCK_WAIT_CYCLES of lock."""
+    return register_writes(blocks, logic) + [(logic.ADDRESS["DIVIDE"], N, RELOCK_WAIT_CYCLES)]
+
+
+def flag_edges(waves, name, vdd, after):
+    """(rising, falling) crossings of a logic output after `after`, either empty where there are none."""
+    found = []
+    for rising in (True, False):
+        try:
+            times = edges(waves, name, vdd, rising)
+        except ValueError as error:
+            if not str(error).startswith("no "):
+                raise
+            times = np.array([])
+        found.append(times[times > after])
+    return found
+
+
+def lock_write(ref, rises, falls, wait):
+    """(flag rise, write edge) for the first rise of the lock flag that holds until a write that
+    waits `wait` cycles is taken, or None.
+
+    loop_top counts the reference edges at which `locked` reads 1 and the logic takes the write
+    at the edge after the count reaches wait. The flag rises just after the edge that set
+    `locked`, so the write comes wait + 1 edges after that edge, and the flag must not fall
+    before the edge that completes the count.
+    """
+    for rise in rises:
+        index = int(np.searchsorted(ref, rise)) - 1
+        if index < 0 or rise - ref[index] > T_REF / 4:
+            raise LoopError(f"the lock flag rose at {rise * 1e9:.2f} ns, not just after a reference edge")
+        if index + wait + 1 >= len(ref):
+            return None
+        if not np.any((falls > rise) & (falls < ref[index + wait])):
+            return float(rise), float(ref[index + wait + 1])
+    return None
+
+
+def helper_sweeps(waves, ref, vdd):
+    """[(on, off, [(code, din), ...])] for every interval with helper_en high after LOCK_WATCH.
+
+    The logic holds each code for two reference cycles and samples din into its synchroniser
+    at the rising reference edge that ends the second, so a code's reading is din at the last
+    reference edge before which that code was held with helper_en high. din is read at the
+    reference crossing because both reach the logic through bridges of the same delay. A level
+    within DIN_DOUBT of the supply from the threshold is read as None.
+    """
+    rises, falls = flag_edges(waves, "v(helper_en)", vdd, LOCK_WATCH)
+    level = waves["v(din)"] - waves["v(vss_chip)"]
+    sweeps = []
+    for on in rises:
+        later = falls[falls > on]
+        off = float(later[0]) if len(later) else float(waves["time"][-1])
+        readings = []
+        for edge in ref[(ref > on) & (ref < off)]:
+            before = edge - T_REF / 4
+            if before < on:
+                continue
+            code = word_at(waves, "code", 5, before, vdd)
+            value = float(np.interp(edge, waves["time"], level))
+            bit = None if abs(value - vdd / 2) < DIN_DOUBT * vdd else int(value > vdd / 2)
+            if readings and readings[-1][0] == code:
+                readings[-1] = (code, bit)
+            else:
+                readings.append((code, bit))
+        sweeps.append((float(on), off, readings))
+    return sweeps
+
+
+def rule_code(readings):
+    """The code that the calibration rule takes from a sweep read in order from code 0, or None
+    where a reading is unclear or the codes do not run 0, 1, 2 and so on."""
+    bits = [bit for _, bit in readings]
+    if not bits or None in bits or [code for code, _ in readings] != list(range(len(bits))):
+        return None
+    # codes the sweep did not reach repeat the last reading, which adds no crossing
+    padded = (bits + [bits[-1]] * calibration.CODES)[:calibration.CODES]
+    return calibration.calibrated_code(padded)[0]
+
+
+def divdel_margins(waves, start, setup, vdd):
+    """Distances in DCO periods of every rising divdel edge after start from the retiming flop's
+    sampling point, which lies setup before a rising clk_b crossing.
+
+    divdel is v(xretime.divdel), the retime cell's net from the last mux stage to the D input of
+    the retiming flop. clk_b is v(dco_out_b) at the cell's port, whose rising crossing is the
+    falling DCO edge on which the flop samples. The retime bench takes its margin the same way.
+    """
+    divdel = edges(waves, "v(xretime.divdel)", vdd)
+    divdel = divdel[divdel > start]
+    sampling = edges(waves, "v(dco_out_b)", vdd)
+    if not len(divdel) or len(sampling) < 2:
+        raise LoopError("no divdel or clk_b edges after the relock")
+    period = float(np.median(np.diff(sampling)))
+    try:
+        return [retime_bench.sampling_margin(edge, sampling, setup, period) for edge in divdel]
+    except retime_bench.BenchError as error:
+        raise LoopError(f"divdel margin: {error}") from None
+
+
+def relock_record(waves, blocks, vdd, note, wait=RELOCK_WAIT_CYCLES, cycles=LOCK_CYCLES):
+    """Figures of the relock run.
+
+    relocked is 1 only where the DIVIDE write was taken, the lock flag then fell, the helpers
+    swept, the flag rose again and held to the end of the run, and the last `cycles` reference
+    periods, every one after that rise, held lock.
+    """
+    ref = edges(waves, "v(ref)", vdd)
+    rises, falls = flag_edges(waves, "v(locked)", vdd, LOCK_WATCH)
+    sweeps = helper_sweeps(waves, ref, vdd)
+    figures = {"relocked": 0}
+    for on, off, readings in sweeps:
+        code = rule_code(readings)
+        note(f"din sweep from {on * 1e6:.3f} to {off * 1e6:.3f} us, code:din "
+             + " ".join(f"{code}:{'x' if bit is None else bit}" for code, bit in readings)
+             + ("" if code is None else f", calibration rule code {code}"))
+
+    found = lock_write(ref, rises, falls, wait)
+    if found is None:
+        note(f"the lock flag never held for {wait} cycles, so the DIVIDE write was not taken")
+        return figures
+    first, write = found
+    note(f"lock flag at {first * 1e6:.3f} us, DIVIDE write taken at the reference edge at {write * 1e6:.3f} us")
+    dropped = falls[falls > write]
+    if not len(dropped):
+        note("the lock flag did not fall after the DIVIDE write")
+        return figures
+    holding = [rise for rise in rises if rise > dropped[0] and not np.any(falls > rise)]
+    if not holding:
+        note(f"no lock held to the end of the run after the relock, which ended at {waves['time'][-1] * 1e6:.3f} us")
+        return figures
+    relock = holding[0]
+    others = [edge for edge in np.concatenate((rises, falls)) if dropped[0] < edge < relock]
+    if others:
+        note(f"{len(others)} lock flag edges between the relock's start and its lock")
+    figures["relock_us"] = f"{(relock - write) * 1e6:.3f}"
+    code = word_at(waves, "code", 5, waves["time"][-1], vdd)
+    figures["relock_code"] = str(code)
+
+    setup = float(blocks["retime_timing"]["setup_s"])
+    margins = divdel_margins(waves, relock, setup, vdd)
+    figures["relock_margin_ui"] = f"{min(margins):.3f}"
+    note(f"divdel against the sampling point {setup * 1e12:.1f} ps before clk_b over {len(margins)} edges after the "
+         f"relock: least {min(margins):.3f}, median {np.median(margins):.3f}, largest {max(margins):.3f} of a period")
+
+    swept = [readings for on, _, readings in sweeps if write < on < relock]
+    if not swept:
+        note("no calibration sweep between the DIVIDE write and the relock")
+        return figures
+    if rule_code(swept[0]) not in (None, code):
+        note(f"the relock sweep's readings give code {rule_code(swept[0])} by the rule, and the logic holds {code}")
+    t0 = ref[-1] - (cycles + 2) * T_REF
+    if t0 < relock:
+        note(f"the run ended {(ref[-1] - relock) / T_REF:.0f} reference cycles after the relock")
+        return figures
+    fb = edges(waves, "v(fb)", vdd)
+    dco = edges(waves, "v(dco_out)", vdd)
+    held, details = measure.lock_check(ref, fb, dco, N, blocks["tdc_step"], blocks["tdc_offset"], t0, cycles=cycles)
+    note(f"after the relock: worst phase {details['worst_phase_steps']:.2f} steps, wrong counts "
+         f"{details['wrong_counts']}")
+    figures["relocked"] = int(held)
+    return figures
+
+
+def relock_run(workdir, header, netlist, blocks, divider, path, vdd, note):
+    """The relock run and its figures.
+
+    The logic is written its table and locks from it at N = 16, and once lock has held for
+    RELOCK_WAIT_CYCLES a DIVIDE write of 16 starts a relock: the verification count, the
+    calibration sweep on the transistor helpers, the phase walk and lock. The run ends once
+    that lock has held for RELOCK_HOLD_CYCLES, or at RELOCK_LIMIT_CYCLES. N stays at 16 because
+    the behavioural oscillator and divider are fitted at 800 MHz only.
+    """
+    workdir.mkdir(parents=True, exist_ok=True)
+    if len(blocks["measured_bands"]) != BANDS:
+        raise LoopError("the relock run needs the ends of every band")
+    models = behavioural_models(dco_table(blocks["band_ends_mhz"], blocks["fine_mhz"], blocks["band"]))
+    late = path + DIVIDER_LEAST_DELAY - divider[N]
+    if late > 0:
+        note(f"divider output path {path * 1e12:.0f} ps, so the divider runs {late * 1e12:.0f} ps late")
+    image = cosim.build_whole_logic(workdir, relock_writes(blocks, logic_model()))
+    ref_first = first_reference_edge(PRE_REF_DELAY)
+    waves, seconds = behavioural_run(workdir, header, netlist, (image, "whole"), models, divider[N], path, ref_first,
+                                     ref_first + RELOCK_LIMIT_CYCLES * T_REF, hold=RELOCK_HOLD_CYCLES * T_REF,
+                                     relocks=1, probes=RELOCK_PROBES)
+    note(f"relock run CPU time {seconds:.0f} s, {waves['time'][-1] * 1e6:.3f} us simulated")
+    return relock_record(waves, blocks, vdd, note)
+
+
+def relock_bench(workdir, header, netlist, vdd, note):
+    """The blocks at the corner in two lanes of one simulation each, then the relock run."""
+    def other_blocks():
+        tdc = in_slot(measure_tdc_block, header, netlist, workdir / "tdc", note)
+        dtc = in_slot(measure_dtc_delays, header, netlist, workdir / "dtc")
+        divider = in_slot(divider_delays, header, netlist, workdir / "divider")
+        path = in_slot(divider_path_delay, header, netlist, workdir / "relock" / "path", vdd)
+        timing = in_slot(helper_timing, header, netlist, workdir / "timing")
+        return {**tdc, "dtc_delays": dtc, "retime_timing": timing}, divider, path
+
+    try:
+        dco, (others, divider, path) = parallel((measure_dco, header, netlist, workdir, note), (other_blocks,))
+    except BaseException:
+        SLOTS.cancel()
+        raise
+    blocks = {**dco, **others}
+    timing = blocks["retime_timing"]
+    note(f"retime cell: setup {timing['setup_s'] * 1e12:.1f} ps, H1 offset {timing['h1_offset_s'] * 1e12:.1f} ps, "
+         f"din window {timing['window_s'] * 1e12:.1f} ps; divider bench delay at N of {N}: {divider[N] * 1e12:.0f} ps")
+    note(f"CPU time of the block measurements {children_cpu():.0f} s")
+    return relock_run(workdir / "relock", header, netlist, blocks, divider, path, vdd, note)
+
+
 # model comparison
 
 def block_params(blocks, divider, clock_to_fb_s, corner, vdd, temp):
@@ -1114,17 +1498,36 @@ def block_params(blocks, divider, clock_to_fb_s, corner, vdd, temp):
     ).check()
 
 
-def model_trajectory(params, result, codes, step, offset):
-    """The model's phase error from the start of the transistor run, in TDC steps of the bench's
-    straight-line fit, as the transistor run's is."""
+def model_trajectory(params, codes, kp, ki, held_hz, start_steps, step, offset, cycles=STEP_CYCLES + 1):
+    """The model's phase error in TDC steps of the bench's straight-line fit, started as a
+    ten-cycle run is: at its codes, with the DCO at the frequency that the transistor DCO held
+    there before the filter acted, fb start_steps TDC steps late, and the filter running kp and
+    ki without the start-up doubling."""
     from model import edge, plant
 
-    band, _, code = codes
-    phase = result["details"]["phase_error_steps"]
-    drift = result["frequency"] / plant.dco_frequency(params, band, result["word"]) - 1
-    return edge.step_response(params, N, band, result["word"], code, offset + phase[0] * step, len(phase),
-                              kp=result["kp"], ki=result["ki"], sat_value=SAT_STEPS, drift=drift,
-                              tdc_step_s=step, tdc_offset_s=offset)
+    band, word, code = codes
+    drift = held_hz / plant.dco_frequency(params, band, word) - 1
+    return edge.step_response(params, N, band, word, code, offset + start_steps * step, cycles, kp=kp, ki=ki,
+                              sat_value=SAT_STEPS, drift=drift, boost=False, tdc_step_s=step, tdc_offset_s=offset)
+
+
+def step_comparison(params, result, step, offset, note):
+    """step_error_pct of the half difference of the late and early runs over readings 1 to 10,
+    the same for the transistors and the model started from the same states."""
+    runs = result["runs"]
+    transistor, model = {}, {}
+    for steps, run in sorted(runs.items(), reverse=True):
+        transistor[steps] = run["details"]["phase_error_steps"]
+        model[steps] = model_trajectory(params, result["codes"], result["kp"], result["ki"], run["frequency"], steps,
+                                        step, offset, len(transistor[steps]))
+        note(f"run from {steps:+d} steps, phase error in TDC steps, transistors: "
+             + " ".join(f"{value:.2f}" for value in transistor[steps])
+             + "; model: " + " ".join(f"{value:.2f}" for value in model[steps]))
+    late, early = PHASE_STEP_STEPS, -PHASE_STEP_STEPS
+    halves = [measure.half_difference(trajectory[late], trajectory[early]) for trajectory in (transistor, model)]
+    note("half difference over readings 1 to 10, transistors: " + " ".join(f"{value:.2f}" for value in halves[0])
+         + "; model: " + " ".join(f"{value:.2f}" for value in halves[1]))
+    return measure.step_error_pct(*halves)
 
 
 def clock_to_fb(waves, vdd):
@@ -1198,10 +1601,10 @@ def children_cpu():
 
 
 def two_runs(workdir, header, netlist, vdd, note, cold_start=False):
-    """Ten cycles on transistors and the settling run, side by side from the block presets, then
-    the model comparison. Returns the ten-cycle result and the blocks.
+    """The two ten-cycle runs on transistors and the settling run, side by side from the block
+    presets, then the model comparison. Returns the ten-cycle result and the blocks.
 
-    The ten-cycle run, its open-loop run and the DCO presets before them take the simulation
+    The ten-cycle runs, their open-loop run and the DCO presets before them take the simulation
     slots first, because together they take longest.
     """
     chain_started = threading.Event()
@@ -1233,17 +1636,18 @@ def two_runs(workdir, header, netlist, vdd, note, cold_start=False):
         return delays
 
     def blocks_of():
-        return {**dco.result(), **tdc.result(), "dtc_delays": dtc.result()}
+        return {**dco.result(), **tdc.result(), "dtc_delays": dtc.result(), "retime_timing": timing.result()}
 
     def block_cpu():
-        for future in (dco, tdc, dtc, divider, path):
+        for future in (dco, tdc, dtc, timing, divider, path):
             future.result()
         # every loop run counts its own CPU time, and the rest of the finished runs are the blocks'
         note(f"CPU time of the block measurements, divider bench and output path "
              f"{children_cpu() - SLOTS.counted_cpu:.0f} s")
 
     def ten_chain():
-        # the slot is held from the open-loop run to the end of the ten cycles
+        # the slot is held from the open-loop run to the end of the late run, and the early run
+        # takes the next free one
         try:
             initial, seconds = start.result()
             note(f"start snapshot CPU time {seconds:.0f} s")
@@ -1273,6 +1677,7 @@ def two_runs(workdir, header, netlist, vdd, note, cold_start=False):
         dco = background(CHAIN, measure_dco, header, netlist, workdir, note, cold_start)
         start = background(CHAIN, start_snapshot, workdir / "start", header, netlist, vdd)
         tdc = background(BLOCKS, after_chain_start, measure_tdc_block, header, netlist, workdir / "tdc", note)
+        timing = background(BLOCKS, after_chain_start, helper_timing, header, netlist, workdir / "timing")
         divider = background(SETTLE, divider_bench)
         path = background(SETTLE, after_chain_start, divider_path_delay, header, netlist, workdir / "settle" / "path",
                           vdd)
@@ -1288,7 +1693,7 @@ def two_runs(workdir, header, netlist, vdd, note, cold_start=False):
             result["cpu"] += check["cpu"]
         except (LoopError, RuntimeError, ValueError) as error:
             note(f"clk_b to fb check run failed: {error}")
-        note(f"CPU time of the ten-cycle run with its open-loop runs {result['cpu']:.0f} s")
+        note(f"CPU time of the two ten-cycle runs with their open-loop runs {result['cpu']:.0f} s")
         holding, codes, _ = settled.result()
         divider, blocks = divider.result(), blocks.result()
     except BaseException:
@@ -1303,9 +1708,7 @@ def two_runs(workdir, header, netlist, vdd, note, cold_start=False):
     try:
         params = block_params(blocks, divider, result["clock_to_fb"], os.environ.get("SIGNOFF_CORNER", ""), vdd,
                               float(os.environ.get("SIGNOFF_TEMP", "27")))
-        model = model_trajectory(params, result, result["codes"], blocks["tdc_step"], blocks["tdc_offset"])
-        result["step_error"] = measure.step_error_pct(result["details"]["phase_error_steps"], model)
-        note("model phase error in TDC steps: " + " ".join(f"{value:.2f}" for value in model))
+        result["step_error"] = step_comparison(params, result, blocks["tdc_step"], blocks["tdc_offset"], note)
     except Exception as error:
         note(f"model comparison failed: {error!r}")
     return result, blocks
@@ -1323,16 +1726,23 @@ def main():
         print(f"loop bench: environment: {error}", file=sys.stderr)
         return 2
     mode = os.environ.get("METSYNC_LOOP", "two-run")
-    if mode not in ("two-run", "cold-start", "whole"):
-        print(f"loop bench: METSYNC_LOOP must be two-run, cold-start or whole, not {mode!r}", file=sys.stderr)
+    if mode not in ("two-run", "cold-start", "whole", "relock"):
+        print(f"loop bench: METSYNC_LOOP must be two-run, cold-start, whole or relock, not {mode!r}", file=sys.stderr)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
 
     note = note_line
     started = time.monotonic()
     try:
+        if mode == "relock":
+            figures = relock_bench(workdir, header, netlist, vdd, note)
+            note(f"CPU time of the bench {children_cpu():.0f} s, wall time {time.monotonic() - started:.0f} s")
+            for name, value in figures.items():
+                print(f"{name} = {value}")
+            return 0
         if mode == "whole":
             blocks = measure_blocks(header, netlist, workdir, note)
+            blocks["retime_timing"] = in_slot(helper_timing, header, netlist, workdir / "timing")
             note(f"CPU time of the block measurements {children_cpu():.0f} s")
             result = whole_loop(workdir, header, netlist, blocks, vdd, note)
             title = f"whole transistor loop at {corner}, N = {N}"
@@ -1364,11 +1774,21 @@ def main():
 
 
 def predicted_code(pre, blocks, vdd, least=2):
-    """(code, readings): the calibration rule on helper readings predicted from open-loop edges."""
+    """(code, readings): the calibration rule on helper readings predicted from open-loop edges.
+
+    H1 takes divdel its lead (the retiming flop's setup time and H1's offset) before a rising
+    clk_b edge, so a reading is 1 where the next clk_b edge comes within the din window after
+    the delayed divided edge plus that lead. Both come from the retime cell at the corner.
+    """
+    lead, window = din_timing(blocks)
     divided = after_reset(edges(pre, "v(div_out)", vdd), least=least)
     sampling = edges(pre, "v(dco_out_b)", vdd)
     period = float(np.median(np.diff(sampling)))
-    din = calibration.din_readings(divided[0] + blocks["dtc_delays"], sampling, DIN_WINDOW * period)
+    if not (window < period and abs(lead) < period / 2):
+        raise LoopError(f"helper lead {lead * 1e12:.0f} ps and window {window * 1e12:.0f} ps do not fit a "
+                        f"{period * 1e12:.0f} ps period")
+    delayed = divided[0] + np.asarray(blocks["dtc_delays"], dtype=float)
+    din = calibration.din_readings(delayed + lead, sampling, window)
     code, failed = calibration.calibrated_code(din)
     if failed:
         raise LoopError(f"no crossing in the DTC sweep: {din}")

@@ -7,8 +7,10 @@
 // Delays stay out of the Verilog, because Icarus cannot step back when ngspice
 // rejects a time step, and the deck's bridges carry them instead. The register
 // writes come from register_writes.hex in the run folder, one a line as
-// {valid, address[4:0], data[15:0]}, and are applied one a reference cycle from
-// the first rising edge after reset.
+// {lock_wait[7:0], valid, address[4:0], data[15:0]}, and are applied one a
+// reference cycle from the first rising edge after reset. An entry with a
+// nonzero lock_wait is held until `locked` has been 1 at that many successive
+// rising edges, so a relock can be started once lock has held.
 module loop_top (
     input  logic [ 8:0] divider_in,
     input  logic [30:0] ctrl_in,
@@ -23,8 +25,9 @@ module loop_top (
   logic [15:0] therm;
   logic        din;
   logic [11:0] cnt;
-  logic [21:0] writes[WRITES];
+  logic [29:0] writes[WRITES];
   logic [8:0]  index;
+  logic [7:0]  locked_cycles;
   logic        reg_write;
   logic [4:0]  reg_addr;
   logic [15:0] reg_wdata;
@@ -59,11 +62,18 @@ module loop_top (
   end
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) index <= '0;
-    else if (index < 9'(WRITES) && writes[index[7:0]][21]) index <= index + 9'd1;
+    if (!rst_n) locked_cycles <= '0;
+    else if (!locked) locked_cycles <= '0;
+    else if (locked_cycles != 8'hff) locked_cycles <= locked_cycles + 8'd1;
   end
 
-  assign reg_write = rst_n && index < 9'(WRITES) && writes[index[7:0]][21];
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) index <= '0;
+    else if (reg_write) index <= index + 9'd1;
+  end
+
+  assign reg_write = rst_n && index < 9'(WRITES) && writes[index[7:0]][21]
+      && locked_cycles >= writes[index[7:0]][29:22];
   assign reg_addr = writes[index[7:0]][20:16];
   assign reg_wdata = writes[index[7:0]][15:0];
 

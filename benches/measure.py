@@ -154,13 +154,9 @@ def lock_check(ref_edges, fb_edges, dco_edges, n, tdc_step_s, tdc_offset_s, wind
     return locked, details
 
 
-def step_check(ref_edges, fb_edges, dco_edges, n, tdc_step_s, tdc_offset_s, first_edge, cycles=10):
-    """(passed, details) for a run started in lock with a phase error.
-
-    From the reference edge nearest first_edge on, every one of `cycles` reference periods must
-    hold exactly n DCO cycles, and the phase error must end nearer zero than it started by at
-    least one TDC step, having moved towards zero.
-    """
+def step_trajectory(ref_edges, fb_edges, dco_edges, n, tdc_step_s, tdc_offset_s, first_edge, cycles=10):
+    """The reference edges from the one nearest first_edge over `cycles` periods, the DCO cycles
+    in each period and the phase error at each edge in TDC steps."""
     if tdc_step_s <= 0:
         raise ValueError("TDC step must be positive")
     ref_edges = _increasing("reference edges", ref_edges, least=2)
@@ -176,20 +172,81 @@ def step_check(ref_edges, fb_edges, dco_edges, n, tdc_step_s, tdc_offset_s, firs
 
     counts = reference_counts(ref, dco_edges)
     phase = (fb - ref - tdc_offset_s) / tdc_step_s
-    initial, final = phase[0], phase[-1]
-    if abs(initial) < 1:
-        raise ValueError(f"start phase {initial:.2f} steps is too small to show a correction")
-    towards = np.sign(initial) * (initial - final) >= 1 and abs(final) <= abs(initial) - 1
-    passed = int(np.all(counts == n) and towards)
-    details = {
+    return {
         "ref_times": ref,
         "counts": counts,
         "phase_error_steps": phase,
         "worst_phase_steps": float(phase[np.argmax(np.abs(phase))]),
         "wrong_counts": int(np.sum(counts != n)),
-        "correction_ok": int(towards),
     }
-    return passed, details
+
+
+def _run_record(start, run):
+    if set(run) != {"counts", "phase", "therm", "ftw"}:
+        raise ValueError(f"run from {start:+g} steps holds {sorted(run)}, not counts, phase, therm and ftw")
+    phase = np.asarray(run["phase"], dtype=float)
+    counts, therm, ftw = (np.asarray(run[name]) for name in ("counts", "therm", "ftw"))
+    if phase.ndim != 1 or len(phase) < 2 or therm.shape != phase.shape or ftw.shape != phase.shape \
+            or counts.shape != (len(phase) - 1,):
+        raise ValueError(f"run from {start:+g} steps: readings, words and counts do not match")
+    if not np.all(np.isfinite(phase)):
+        raise ValueError(f"run from {start:+g} steps: non-finite phase error")
+    for name, values, top in (("counts", counts, None), ("therm", therm, 0xFFFF), ("ftw", ftw, 511)):
+        if values.dtype.kind not in "iu" or np.any(values < 0) or (top is not None and np.any(values > top)):
+            raise ValueError(f"run from {start:+g} steps: {name} out of range")
+    return counts, phase, therm, ftw
+
+
+def correction_check(runs, n, kp, ki, sat_value, final_limit=1.5):
+    """(passed, details) of runs started at opposite phase errors with the filter closed.
+
+    runs maps the designed start phase in TDC steps to the run's counts (DCO cycles in each
+    reference period), phase (phase error at each reading, in TDC steps), therm (TDC code at
+    each reading) and ftw (fine word after each reference edge, the first one before the filter
+    acts on a reading). Each run needs n DCO cycles in every period, a start on its designed
+    side, a first word change of the sign of the start phase and within one LSB of the change
+    that the bit-exact filter makes from the first reading, and a final phase within
+    final_limit steps. A late fb raises the word.
+    """
+    from model.loop_filter import BOOST_CYCLES, LoopFilter
+
+    for name, value, top in (("kp", kp, 4095), ("ki", ki, 4095), ("saturation value", sat_value, 31)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 < value <= top:
+            raise ValueError(f"{name} {value!r} is not a register value")
+    starts = sorted(runs)
+    if len(starts) != 2 or not starts[0] < 0 < starts[1]:
+        raise ValueError(f"need one run started early and one late, not {starts}")
+    details = {}
+    for start in starts:
+        counts, phase, therm, ftw = _run_record(start, runs[start])
+        loop = LoopFilter(kp, ki, sat_value, ftw_init=int(ftw[0]))
+        loop.cycles = BOOST_CYCLES
+        predicted = loop.update(int(therm[0])) - int(ftw[0])
+        change = int(ftw[1]) - int(ftw[0])
+        side = np.sign(start)
+        checks = {
+            "counts_ok": bool(np.all(counts == n)),
+            "start_ok": bool(np.sign(phase[0]) == side),
+            "sign_ok": bool(change != 0 and np.sign(change) == side),
+            "size_ok": abs(change - predicted) <= 1,
+            "final_ok": bool(abs(phase[-1]) <= final_limit),
+        }
+        details[start] = {**checks, "passed": all(checks.values()), "first_change": change,
+                          "predicted_change": predicted, "final_phase": float(phase[-1]),
+                          "wrong_counts": int(np.sum(counts != n))}
+    passed = all(run["passed"] for run in details.values())
+    return int(passed), details
+
+
+def half_difference(plus, minus, first=1):
+    """(plus - minus) / 2 of two phase trajectories, from reading `first` on."""
+    plus = np.asarray(plus, dtype=float)
+    minus = np.asarray(minus, dtype=float)
+    if plus.ndim != 1 or plus.shape != minus.shape or len(plus) < first + 2:
+        raise ValueError("trajectories must be matching vectors that reach past the first reading")
+    if not (np.all(np.isfinite(plus)) and np.all(np.isfinite(minus))):
+        raise ValueError("trajectory holds non-finite values")
+    return (plus[first:] - minus[first:]) / 2
 
 
 def settled_frequency(edges, start, settle_cycles=10, least_cycles=20, end=math.inf):
@@ -290,6 +347,17 @@ def reference_spur(edges, f_ref, t0, t1):
         raise ValueError("spectrum window too short for tones below the reference")
     loudest = int(np.argmax(below))
     return float(spur), float(frequencies[loudest]), float(below[loudest])
+
+
+def worst_spur(readings):
+    """The highest spur and the loudest tone below the reference over reference_spur readings
+    of several runs, as (spur, tone frequency, tone level)."""
+    readings = list(readings)
+    if not readings or any(len(reading) != 3 or not np.all(np.isfinite(reading)) for reading in readings):
+        raise ValueError(f"spur readings {readings} are missing or garbled")
+    spur = max(reading[0] for reading in readings)
+    loudest = max(readings, key=lambda reading: reading[2])
+    return float(spur), float(loudest[1]), float(loudest[2])
 
 
 def dco_frequency_per_cycle(dco_edges, ref_edges):

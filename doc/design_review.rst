@@ -168,13 +168,13 @@ single-block runs at tt. The whole loop was not rerun for that review.
        A slip in H1, H2, the fixed delay or the synchronisers changed no signed-off figure.
      - The calibration chooses the code from ``din`` as the transistor helpers give it, in the retime
        bench at N = 8 to 16 at every corner and under mismatch, and in the loop's settling run.
-     - retime_margin and retime_margin_mismatch rows (retime bench on transistors at every corner and six mismatch samples); loop settling run, which calibrates through the transistor helpers; logic bench fault ``logic_din_first_cycle``
+     - retime_margin and retime_margin_mismatch rows (retime bench on transistors at every corner and six mismatch samples); the relock run (``make loop-relock``), in which the logic calibrates through the transistor helpers in the loop; logic bench fault ``logic_din_first_cycle``. The settling run takes its code from a prediction and does not calibrate through the helpers.
    * - D2
      - Breaks the retime row in service
      - The retiming flop and H1 were dynamic C2MOS flops. At tt ``fb`` sat between the rails for
        ``divdel`` offsets of 37.0 to 37.6 ps, and a 150 to 320 ps drift brings the edge that close.
      - Static master-slave flops with regenerating latches, H1 still an exact copy.
-     - ``benches/retime_helper.sp`` (time constant 25.2 ps at ss_hot, H1 offset under 0.1 ps); the h1_offset row of the drawn cell, which waits for the layout
+     - ``benches/retime_helper.sp`` and the h1_offset row of the drawn cell (time constant 41.5 ps at ss_hot on the extracted cell, against its 30 ps budget, stated in the datasheet; H1 offset 0.07 ps)
    * - D3
      - Loses lock on an ordinary supply step
      - The unstarved ring moves 1.03 GHz/V at 800 MHz, so a 10 mV step on ``vdda`` saturates the TDC
@@ -196,3 +196,115 @@ single-block runs at tt. The whole loop was not rerun for that review.
      - DCO cycles are counted per reference period, and the spur is read on ``clk_out`` from a
        windowed spectrum with the largest tone below 50 MHz printed beside it.
      - ``tests/test_measure.py`` (a loop at the wrong frequency, a 25 MHz tone on the edge times); loop bench figures ``ref_spur_dbc`` and ``tone_below_ref_dbc`` on ``clk_out``
+
+The self-calibrating loop was reviewed from its netlists, benches, logic and model, with model runs
+at three corners and short transistor runs, and the repairs were read once more with a small
+quantised loop model (G1 to G5). The supply-step finding E1 is later work and stands on the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 38 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - Loses lock on an ordinary supply step
+     - At tt and N = 16 a 2 mV step on ``vdda`` drops lock and costs a full relock with band search.
+       The loop holds a frequency step of about 1.8 MHz, and the unregulated ring moves about
+       1 GHz/V.
+     - None yet. A supply-compensated DCO and a wider tracking range come after the specification
+       is closed, so that a 50 mV step holds lock at every corner.
+     - pending rows ``vdda_step_held`` and ``vdda_step_transistors``; the datasheet's ``vdda``
+       requirement (steps below 1.37 mV, 50 MHz ripple below 1.6 mV)
+   * - E2
+     - Misleading figure
+     - The step comparison started the model at the transistor run's own first reading, so
+       reading 0 agreed by construction, and the model ran the bench's gains in the filter's
+       start-up boost.
+     - Two runs start from the same presets at +4 and -4 TDC steps with the logic's tracking gains.
+       The comparison takes half their difference over readings 1 to 10, for transistors and model
+       alike, and the model starts at the placed step, never at a reading.
+     - step_agreement row; ``tests/test_loop_bench.py`` (identical runs give 0%, reading 0 is left
+       out, twice the kp fails)
+   * - E3
+     - Weak margin, misleading rows
+     - The filter and the TDC ramp used the band's average gain, so kp moved by 16 to 23% when a
+       0.06% change of the band ends flipped the band at a tie, and TDC_SCALE depended on the
+       cold-start band.
+     - The local gain at the locked frequency, the average times f^2/(f_low f_high), scales the
+       filter and the ramp alike, in the logic and its model.
+     - model bandwidth and peaking rows over cold-start N, target N, count errors and band ends moved
+       by 0.2% either way, with the loop-gain spread printed; ``tests/test_logic.py`` (local gain
+       against a known table, a tie in both band orders); logic bench case ``gains_across_start_n``
+   * - E4
+     - Lets an open loop pass
+     - The ten-cycle runs held only the filter, lock detector and a bench control block with the
+       bench's gains, and their check passed with kp = ki = 1.
+     - The whole logic runs in manual mode, its registers written before the run with the tracking
+       gains that the logic computes. Runs start at +4 and -4 steps, and the check needs N DCO
+       cycles a reference period, opposite corrections of the right sign, a first word change
+       within one LSB of the bit-exact filter's and a final phase within 1.5 steps.
+     - lock_typical and lock_corners rows; ``tests/test_measure.py`` (an open loop, a wrong sign and
+       twice the first change fail)
+   * - E5
+     - The technique is unverified in the loop
+     - No loop run calibrated through the transistor helpers, while the record said the settling
+       run did. The settling run's code rule ignored the flop's setup time.
+     - A relock run at tt writes the table, locks at N = 16 and relocks on a DIVIDE write of 16, and
+       the logic calibrates from ``din`` of the transistor helpers. The predicted code of the other
+       runs places the edge against the sampling point set by the measured setup time.
+     - ``make loop-relock`` and its record in the datasheet; ``tests/test_loop_bench.py``
+       (predicted code with the setup time)
+   * - E6
+     - A calibration failure stalls relock
+     - With stuck helpers a failed sweep was repeated, the relock timed out in acquisition and
+       looped, and only 6 to 12 of 72 relocks a corner locked within 5 us. ``locked`` pulsed for
+       one cycle in RECOUNT.
+     - A failed sweep is not repeated. It sets the status bit, takes the last good code for its N
+       (16 where none exists) and goes on to the phase walk. ``locked`` is 0 outside tracking.
+     - logic bench cases ``stuck_helpers_low``, ``stuck_helpers_high`` and ``lock_trace``; model
+       bench figures ``relock_stuck_us`` and ``relock_stuck_within_5us`` over 144 relocks a corner
+   * - E7
+     - The main job fails on a fresh clone
+     - ``make loop`` stopped at once, because the extracted retime cell was not drawn.
+     - ``make loop`` and ``make loop-corners`` draw the cell first.
+     - a fresh-clone run of ``make loop``, recorded in the datasheet
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 43 27 25
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - Manual mode started with the DCO and bias off and doubled kp for 16 cycles, so a one-LSB
+       check of the first word change failed a correct loop.
+     - The bench top writes every register before the first reference edge, and manual mode runs
+       the written gains from its first cycle with no boost.
+     - logic bench case ``manual_first_step``; the ten-cycle check
+   * - G2
+     - Readings 1 to 20 compare the limit cycle around a TDC threshold, where a 0.02 MHz start
+       error gives a median of 17 to 30%.
+     - Half the difference of the +4 and -4 runs over readings 1 to 10.
+     - step_agreement row
+   * - G3
+     - A repeated failed sweep left 82 of the 250-cycle timeout for a walk and acquisition that
+       need 110.
+     - The sweep is not repeated, in the plan and in ``retime_cal``.
+     - logic bench cases ``stuck_helpers_low``, ``stuck_helpers_high`` and ``no_crossing``
+   * - G4
+     - A relock run that steps N calibrates at a modulus that the behavioural divider and DCO are
+       not fitted to.
+     - The relock run stays at N = 16, started by a DIVIDE write of 16 while locked.
+     - ``make loop-relock``
+   * - G5
+     - 35 MHz/V is not enough at ff_cold, where the loop holds only 1.41 MHz.
+     - The need is stated per corner: the held frequency step over the supply sensitivity reaches
+       50 mV with margin.
+     - pending rows ``vdda_step_held`` and ``vdda_step_transistors``

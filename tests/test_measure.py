@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path[:0] = [str(Path(__file__).resolve().parents[1] / "benches"), str(Path(__file__).resolve().parents[1])]
 import measure
 import plot_lock
 
@@ -234,48 +234,166 @@ def test_phase_error_sequence():
 
 # ten cycles from a phase step
 
-def test_step_check_decaying_step():
+def test_step_trajectory_reads_from_the_start_edge():
     ref, fb, dco = loop_edges(4 * 0.6 ** np.arange(40))
-    passed, details = measure.step_check(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[2], cycles=10)
-    assert passed == 1
-    assert details["correction_ok"] == 1
+    details = measure.step_trajectory(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[2], cycles=10)
     assert details["phase_error_steps"][0] == pytest.approx(4 * 0.6**2, abs=1e-6)
     assert len(details["counts"]) == 10 and len(details["phase_error_steps"]) == 11
+    assert details["wrong_counts"] == 0 and details["ref_times"][0] == ref[2]
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_step_check_growing_error_fails(sign):
+def test_step_trajectory_keeps_the_sign_and_the_worst(sign):
     ref, fb, dco = loop_edges(sign * (3 + 0.3 * np.arange(40)))
-    passed, details = measure.step_check(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[0], cycles=10)
-    assert passed == 0
-    assert details["correction_ok"] == 0
+    details = measure.step_trajectory(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[0], cycles=10)
     assert details["worst_phase_steps"] == pytest.approx(sign * 6.0, abs=1e-6)
+    # the same edges read with the wrong sign of the TDC offset move by twice the offset
+    moved = measure.step_trajectory(ref, fb, dco, N, TDC_STEP, -TDC_OFFSET, ref[0], cycles=10)
+    assert moved["phase_error_steps"][0] - sign * 3 == pytest.approx(2 * TDC_OFFSET / TDC_STEP, abs=1e-6)
 
 
-def test_step_check_negative_step_corrects_upwards():
-    ref, fb, dco = loop_edges(-4 * 0.6 ** np.arange(40))
-    assert measure.step_check(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[0], cycles=10)[0] == 1
-    # the same trajectory read with the wrong sign of the TDC offset no longer starts near -4
-    moved = measure.step_check(ref, fb, dco, N, TDC_STEP, -TDC_OFFSET, ref[0], cycles=10)[1]
-    assert moved["phase_error_steps"][0] > 0
-
-
-def test_step_check_wrong_count_fails():
+def test_step_trajectory_counts_a_missing_dco_edge():
     ref, fb, dco = loop_edges(4 * 0.6 ** np.arange(40), drop_dco_in_cycle=5)
-    passed, details = measure.step_check(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[0], cycles=10)
-    assert passed == 0
-    assert details["wrong_counts"] == 1
+    details = measure.step_trajectory(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[0], cycles=10)
+    assert details["wrong_counts"] == 1 and details["counts"][5] == N - 1
 
 
-def test_step_check_cannot_judge():
+def test_step_trajectory_cannot_judge():
     ref, fb, dco = loop_edges(4 * 0.6 ** np.arange(40))
     with pytest.raises(ValueError):
-        measure.step_check(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[-3], cycles=10)
+        measure.step_trajectory(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[-3], cycles=10)
     with pytest.raises(ValueError):
-        measure.step_check(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[0] + 7e-9, cycles=10)
-    ref, fb, dco = loop_edges(np.full(40, 0.3))
+        measure.step_trajectory(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[0] + 7e-9, cycles=10)
     with pytest.raises(ValueError):
-        measure.step_check(ref, fb, dco, N, TDC_STEP, TDC_OFFSET, ref[0], cycles=10)
+        measure.step_trajectory(ref, np.delete(fb, 4), dco, N, TDC_STEP, TDC_OFFSET, ref[0], cycles=10)
+
+
+# the correction check of the two ten-cycle runs
+
+KP, KI, SAT = 160, 96, 20
+PLANT_STEPS_PER_LSB = 0.25
+
+
+def quantised_run(start, kp=KP, ki=KI, plant=PLANT_STEPS_PER_LSB, drift=0.0, cycles=10, open_loop=False, sign=1):
+    """A quantised PI loop with one cycle of latency and TDC thresholds half a step from zero.
+
+    ftw[k] is the word after reference edge k and runs the DCO over the period that follows,
+    so a late fb (positive phase) must raise the word. drift is a frequency error in steps a
+    cycle.
+    """
+    from model.loop_filter import BOOST_CYCLES, LoopFilter
+
+    loop = LoopFilter(kp, ki, SAT, ftw_init=256)
+    loop.cycles = BOOST_CYCLES
+    phase, ftw, therm = [float(start)], [256], []
+    for _ in range(cycles + 1):
+        count = int(np.clip(np.floor(phase[-1] + 8.5), 0, 16))
+        therm.append((1 << count) - 1)
+        word = 256 if open_loop else 256 + sign * (loop.update(therm[-1]) - 256)
+        phase.append(phase[-1] + drift - plant * (ftw[-1] - 256))
+        ftw.append(word)
+    return {"counts": np.full(cycles, N), "phase": np.array(phase[:cycles + 1]),
+            "therm": np.array(therm), "ftw": np.array(ftw[:cycles + 1])}
+
+
+def quantised_pair(**options):
+    return {4: quantised_run(4, **options), -4: quantised_run(-4, **options)}
+
+
+def test_a_closed_pair_passes():
+    pair = quantised_pair(drift=0.1)
+    passed, details = measure.correction_check(pair, N, KP, KI, SAT)
+    assert passed == 1
+    # 160/256 LSB a step, so a reading of 4 moves the word by 2.5 LSB, rounded half up
+    assert details[4]["first_change"] == details[4]["predicted_change"] == 3
+    assert details[-4]["first_change"] == details[-4]["predicted_change"] == -2
+    assert all(abs(run["final_phase"]) <= 1.5 for run in details.values())
+
+
+def test_an_open_loop_fails():
+    pair = quantised_pair(open_loop=True, drift=0.3)
+    passed, details = measure.correction_check(pair, N, KP, KI, SAT)
+    assert passed == 0
+    assert not details[4]["sign_ok"] and not details[4]["size_ok"] and not details[4]["final_ok"]
+
+
+def test_a_still_open_loop_fails_without_drift():
+    passed, details = measure.correction_check(quantised_pair(open_loop=True), N, KP, KI, SAT)
+    assert passed == 0 and details[4]["first_change"] == 0 and abs(details[4]["final_phase"]) == 4
+
+
+def test_a_wrong_sign_fails():
+    passed, details = measure.correction_check(quantised_pair(sign=-1), N, KP, KI, SAT)
+    assert passed == 0
+    assert not details[4]["sign_ok"] and not details[-4]["sign_ok"]
+
+
+def test_twice_the_predicted_change_fails():
+    pair = quantised_pair(kp=2 * KP)
+    passed, details = measure.correction_check(pair, N, KP, KI, SAT)
+    assert passed == 0
+    assert details[4]["first_change"] == 5 and details[4]["predicted_change"] == 3
+    assert not details[4]["size_ok"] and not details[-4]["size_ok"]
+
+
+def test_one_failing_run_fails_the_pair_in_either_order():
+    for bad in (4, -4):
+        pair = quantised_pair()
+        pair[bad] = quantised_run(bad, open_loop=True)
+        passed, details = measure.correction_check(pair, N, KP, KI, SAT)
+        assert passed == 0 and not details[bad]["passed"] and details[-bad]["passed"]
+
+
+def test_a_wrong_count_fails():
+    pair = quantised_pair()
+    pair[-4]["counts"][3] = N + 1
+    passed, details = measure.correction_check(pair, N, KP, KI, SAT)
+    assert passed == 0 and details[-4]["wrong_counts"] == 1 and details[4]["counts_ok"]
+
+
+def test_a_start_on_the_wrong_side_fails():
+    pair = quantised_pair()
+    pair[4], pair[-4] = quantised_run(-4), quantised_run(4)
+    passed, details = measure.correction_check(pair, N, KP, KI, SAT)
+    assert passed == 0 and not details[4]["start_ok"] and not details[-4]["start_ok"]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda pair: pair.pop(-4),
+    lambda pair: pair.update({-2: pair[4]}),
+    lambda pair: pair[4].pop("therm"),
+    lambda pair: pair[4].update(ftw=pair[4]["ftw"][:-1]),
+    lambda pair: pair[4].update(counts=pair[4]["counts"][:-1]),
+    lambda pair: pair[4]["phase"].__setitem__(5, np.nan),
+    lambda pair: pair[4].update(ftw=pair[4]["ftw"] + 0.5),
+    lambda pair: pair[4].update(ftw=pair[4]["ftw"] + 300),
+    lambda pair: pair[-4].update(therm=-pair[-4]["therm"]),
+])
+def test_garbled_or_missing_runs_raise(garble):
+    pair = quantised_pair()
+    garble(pair)
+    with pytest.raises(ValueError):
+        measure.correction_check(pair, N, KP, KI, SAT)
+
+
+@pytest.mark.parametrize("kp, ki, sat", [(0, KI, SAT), (KP, 4096, SAT), (KP, KI, 0), (160.0, KI, SAT), (None, KI, SAT)])
+def test_garbled_gains_raise(kp, ki, sat):
+    with pytest.raises(ValueError):
+        measure.correction_check(quantised_pair(), N, kp, ki, sat)
+
+
+def test_half_difference_cancels_a_shared_drift():
+    plus, minus = quantised_run(4, drift=0.2)["phase"], quantised_run(-4, drift=0.2)["phase"]
+    half = measure.half_difference(plus, minus)
+    assert len(half) == 10 and half[0] == pytest.approx((plus[1] - minus[1]) / 2)
+    still = measure.half_difference(quantised_run(4)["phase"], quantised_run(-4)["phase"])
+    assert np.max(np.abs(half - still)) < 1.0
+    with pytest.raises(ValueError):
+        measure.half_difference(plus, minus[:-1])
+    with pytest.raises(ValueError):
+        measure.half_difference(plus[:2], minus[:2])
+    with pytest.raises(ValueError):
+        measure.half_difference(np.where(np.arange(11) == 3, np.inf, plus), minus)
 
 
 # settled frequency
@@ -431,6 +549,18 @@ def test_reference_spur_short_window_raises():
         measure.reference_spur(edges, F_REF, 1.5e-6, 1.55e-6)
     with pytest.raises(ValueError):
         measure.reference_spur(edges[:1000], F_REF, 1.0e-6, 1.5e-6)
+
+
+def test_worst_spur_takes_the_highest_in_either_order():
+    quiet, loud = (-48.0, 25e6, -31.0), (-41.0, 10e6, -37.0)
+    for readings in ((quiet, loud), (loud, quiet)):
+        assert measure.worst_spur(readings) == (-41.0, 25e6, -31.0)
+    with pytest.raises(ValueError):
+        measure.worst_spur([])
+    with pytest.raises(ValueError):
+        measure.worst_spur([quiet, (-40.0, 10e6)])
+    with pytest.raises(ValueError):
+        measure.worst_spur([quiet, (-np.inf, 10e6, -30.0)])
 
 
 def test_dco_frequency_per_cycle():
