@@ -79,9 +79,11 @@ signoff: setup layout
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# the divider run takes two minutes, so it runs beside sign-off
-test: pytest
-	$(MAKE) --no-print-directory -j2 divider signoff
+# The divider run takes two minutes on its own, but beside sign-off it waited more than its
+# 30 minutes for a simulator slot, so it runs beside pytest before sign-off starts.
+test: setup
+	$(MAKE) --no-print-directory -j2 pytest divider
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build
