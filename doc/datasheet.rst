@@ -12,7 +12,15 @@ Operation
 The TDC compares the reference edge with the retimed divided edge ``fb``. The logic samples the
 thermometer code on the falling reference edge and writes the fine word on the next rising edge, so
 the loop latency is one reference cycle. The PI filter's gains are set from the measured DCO gain
-and TDC step, which holds the loop shape over corners. The DCO and its clock buffers run from
+and TDC step, which holds the loop shape over corners. The DCO gain is taken locally at the locked
+frequency f, as the band's average gain from its two table counts times f^2/(f_low f_high), because
+the period is close to linear in the fine word, and the TDC ramp's known frequency offset uses the
+same local gain, so TDC_SCALE depends on the TDC alone.
+
+The calibration sweeps the DTC code after every N write and loss of lock. A sweep that finds no
+usable crossing sets ``STATUS.cal_failed``, takes the last good code for that N (16 where none
+exists) and goes on to the phase walk without a second sweep, so a stuck helper costs no relock
+time. The DCO and its clock buffers run from
 ``vdda`` and every other block from ``vddd``.
 
 .. list-table:: Operating conditions
@@ -94,8 +102,9 @@ flag. Unused addresses read 0.
      - 0
      - R/W
      - ``start`` begins the cold start, ``use_table`` skips band search and the TDC ramp and uses
-       the written table and TDC_SCALE, ``manual`` closes the filter at once on the MANUAL codes.
-       Writing 0 stops the loop.
+       the written table and TDC_SCALE, ``manual`` closes the filter at once on the MANUAL codes
+       with KP and KI as written from its first cycle, without the start-up boost. Writing 0 stops
+       the loop.
    * - 1
      - DIVIDE
      - [4:0]
@@ -163,8 +172,8 @@ flag. Unused addresses read 0.
      - [0] locked, [1] cal_failed, [2] refused, [3] scale_failed, [11:8] state
      - 0
      - R
-     - State: 0 idle, 1 bias, 2 search, 3 recount, 4 select, 5 calibration, 6 walk, 7 acquire,
-       8 track, 9 ramp, 10 manual
+     - ``locked`` is 1 only in track and manual. State: 0 idle, 1 bias, 2 search, 3 recount,
+       4 select, 5 calibration, 6 walk, 7 acquire, 8 track, 9 ramp, 10 manual
    * - 17
      - CODES
      - [3:0] band, [8:4] DTC code

@@ -217,6 +217,37 @@ Step agreement, three attempts
    The finer TDC sweep was not built. The figure still turns on single TDC readings near a
    threshold, so it is the row with the least margin.
 
+Ten-cycle runs started a DCO cycle apart
+   With the whole logic in manual mode the DCO starts about 8 ns into the run, because
+   ``dco_en`` comes from the CONTROL write and takes about 2.4 ns through its kit buffer. The
+   divider's reset release at 25 ns then fell about 150 ps from a DCO edge, and in the first tt
+   run the ten-cycle runs' divider started one DCO cycle earlier than in the open-loop run that
+   placed the reference. Both runs started near -35 and -43 TDC steps instead of +4 and -4, the
+   check failed them (``locked = 0``) and the step error read 68.1%. The bench top now releases
+   the divider on the 16th rising DCO edge, so every run of the deck starts it on the same edge.
+
+Step agreement, fourth attempt
+   The comparison now takes half the difference of runs started at +4 and -4 TDC steps, over
+   readings 1 to 10, with the logic's tracking gains and the model started at the placed step,
+   never at a transistor reading. In the loop bench runs at tt and ss_hot it gave 2.79% and 2.67%.
+   Reading 1 comes before the first correction reaches the DCO, so it mostly checks the
+   placement of the start and holds about a third of the divisor's sum of squares at tt. The rule
+   is applied as specified and was not tuned.
+
+TDC_SCALE on a curved fine characteristic
+   The local-gain rule assumes a period linear in the fine word. The logic bench's test-case DCO
+   has fine curves that bow 0.9% above a straight period at mid-band, so at N = 8 its local gain
+   is 11.2% above the rule's, and the cold start at N = 8 reads TDC_SCALE 704 against 625, 12.6%
+   against the case's 12% bound. The transistor DCO bows the other way, 0.27% below a straight
+   period in band 14 at tt, and with the fine points dropped the same cold starts read within 5%.
+   The case stays in and misses, and the logic bench row stands on the pending list.
+
+Relock run past the bench time-out
+   The first ``make loop-relock`` at tt was ended by the loop bench's 110-minute time-out at about
+   8.9 us of its 9.5 us, because its deck took 6952 CPU seconds for 242,949 time points on a
+   loaded machine. A copy of the same deck, run to its end without the time-out and read by the
+   bench's own code, relocked. The loop bench's time-out is now 180 minutes.
+
 Sign-off runs
 -------------
 
@@ -234,6 +265,12 @@ Loop runs slowed by the others
    minutes of work. The other benches now run at a lower scheduling priority (nice 10), so the loop
    runs keep their cores and the others fill in the rest. The ff_cold loop run then took 19.5
    minutes for the same work, and the loop configuration's rows 28 minutes in all.
+
+Divider run beside sign-off
+   The divider run with slips takes about two minutes alone, and ran beside sign-off because it
+   holds no locked row. Once the loop bench ran two ten-cycle runs a corner, sign-off kept every
+   simulator slot busy for longer, the divider run waited past its 30-minute time-out, and ``make
+   test`` failed. It now runs beside pytest, before sign-off starts.
 
 Retime bench
 ------------

@@ -86,8 +86,10 @@ Icarus serves one co-simulation in an ngspice process, and its clock bridge is d
 ``div_out`` follows a DCO edge by the divider bench's delay.
 
 The run starts from preset codes and voltages with a phase error. A short behavioural open-loop
-run places the DTC code by the calibration rule and the reference so that the first ``fb`` edge
-lags by four TDC steps. The logic that acts in the run is the PI filter and the lock detector of
+run places the DTC code by the calibration rule, on helper readings predicted with the retiming
+flop's setup time, the H1 offset and the ``din`` window that the retime bench's window deck
+measures at the corner, and places the reference so that the first ``fb`` edge lags by four TDC
+steps. The logic that acts in the run is the PI filter and the lock detector of
 the product (``settle_top`` in ``benches/loop_top.sv``), preset to the band, fine word and DTC code.
 The run ends 23 reference cycles after the lock flag rises, 44 to 45 cycles at every corner. It
 holds lock when the flag is set at both ends of the last 20 reference periods and each of them
@@ -96,45 +98,101 @@ set to ``xtrtol=2`` in this run only, which gave the same settled word as the de
 saves about a third of the CPU time. ``METSYNC_LOOP=cold-start`` runs the whole logic from reset
 instead (table writes, band search, calibration on the transistor helpers, phase walk and lock).
 
-The ten-cycle run has every block on transistors and runs beside the settling run. It starts
-from the block presets: the band and fine word from the DCO points, and the DTC code from the
-calibration rule on helper readings predicted from an open-loop run at code 0. The settled codes
-are logged beside them. The operating point is found with loosened tolerances up to 1 ps, and the
-run itself continues from those node voltages at default tolerances, because the loosened
-tolerances moved the DCO frequency at a fixed word by up to 0.8 MHz from cycle to cycle. The
-open-loop run gives the DCO frequency over the cycles that follow the first ten after start, and
-the fine word is corrected from it. The ``clk_b`` to ``fb`` delay that places the reference is read
-only from an edge at least a fifth of a DCO period clear of the retiming flop's sampling point,
-and otherwise from a short loosened open-loop run at the code about half a period away. The reference is then placed so that the first ``fb`` edge lags by four
-TDC steps at the corrected frequency. The filter first acts on the second reference edge after
-reset, and the ten reference periods from that edge are judged. ``locked`` is 1 when the settling
-run held lock and each of the ten periods holds exactly 16 DCO cycles, counted between reference
-edges moved to midway between DCO edges, with the phase error ending at least one TDC step nearer
-zero than it started.
+The ten-cycle runs have every block on transistors and run beside the settling run. They hold the
+whole logic (``benches/manual_top.sv`` around ``metsync_logic``) in manual mode through
+``d_cosim``. A short write clock from the deck, 48 cycles of 100 ps from 0.2 ns, clocks the core's
+register port before the reference starts: the band table from the DCO points, TDC_SCALE from the
+TDC step, DIVIDE, the MANUAL band and DTC code, MANUAL_FTW, and KP and KI, the tracking gains that
+the logic computes for this table, band and N (``tracking_gains`` of the bit-exact model). The
+CONTROL write that enters manual mode comes last and enables bias and DCO. The core's clock is then
+handed to the reference while both are low. Manual mode runs the written gains from its first
+cycle, without the start-up boost or the acquisition gear. The divider leaves reset on the 16th
+rising DCO edge after the DCO starts, so that every run of the deck starts it on the same edge.
 
-``power_mw`` is the power drawn from both board supplies over the ten periods. ``ref_spur_dbc`` is
-the 50 MHz sideband of the ``clk_out`` edge-time error over the same periods, from a Hann-windowed
-spectrum read as narrow-band phase modulation. The largest tone below 50 MHz is printed beside it
-(``tone_below_ref_dbc`` at ``tone_below_ref_mhz``), leaving out the lowest tone and the one next to
-50 MHz. Over ten periods the tones lie 5 MHz apart, and the decaying phase step itself fills the
-lowest of them.
+The band and fine word come from the DCO points, and the DTC code from the calibration rule on
+helper readings predicted from an open-loop run at code 0. The prediction places each sampling
+point the retiming flop's measured setup time before the rising ``clk_b`` crossing. The operating
+point is found with loosened tolerances up to 1 ps, and every run continues from those node
+voltages at default tolerances, because the loosened tolerances moved the DCO frequency at a fixed
+word by up to 0.8 MHz from cycle to cycle. The open-loop run gives the DCO frequency over the
+cycles that follow the first ten after start, and the fine word is corrected from it. The
+``clk_b`` to ``fb`` delay that places the reference is read only from an edge at least a fifth of a
+DCO period clear of the retiming flop's sampling point, and otherwise from a short loosened
+open-loop run at the code about half a period away.
+
+Two runs start from these presets side by side, one with the first ``fb`` edge four TDC steps late
+and one four steps early. The first reading after the start is masked to zero error, as no ``fb``
+edge precedes the first reference edge, and the ten reference periods that follow are judged.
+``locked`` is 1 when the settling run held lock and both runs pass every check:
+
+- each of the ten periods holds exactly 16 DCO cycles, counted between reference edges moved to
+  midway between DCO edges
+- the first fine-word change has the sign that moves ``fb`` toward the reference (a late ``fb``
+  raises the word), and the two runs correct in opposite directions
+- the first fine-word change equals, within one LSB, the change that the bit-exact filter makes at
+  the written KP and KI from the first TDC reading of the same run
+- the phase error ends within 1.5 TDC steps
+
+A loop with the filter open or its gain wrong fails the last two checks, and a loop with the wrong
+sign fails the second.
+
+``power_mw`` is the power drawn from both board supplies over the ten periods of the late run.
+``ref_spur_dbc`` is the 50 MHz sideband of the ``clk_out`` edge-time error over the last six
+periods of each run, after the step has decayed, from a Hann-windowed spectrum read as narrow-band
+phase modulation, and the worse of the two runs is printed. The largest tone below 50 MHz is
+printed beside it (``tone_below_ref_dbc`` at ``tone_below_ref_mhz``), leaving out the lowest tone
+and the one next to 50 MHz. Over six periods the tones lie 8.3 MHz apart, and an even count of periods keeps a
+25 MHz limit cycle on a tone.
+
+Relock run
+----------
+
+The settling run and the ten-cycle runs take their DTC code from a prediction, so neither shows the
+calibration working in the loop. ``make loop-relock`` does (``METSYNC_LOOP=relock``, tt only). It is
+the settling-run form with the whole logic in ``loop_top``: the band table and TDC_SCALE are written,
+the logic locks at N = 16 from the table, and once ``locked`` has read 1 at 16 successive reference
+edges a DIVIDE write of 16 starts a relock. The logic then counts, sweeps the DTC code with
+``helper_en`` high and reads ``din`` from the transistor retime cell, walks the phase and locks
+again. The run stays at N = 16 because the behavioural divider and oscillator are fitted at
+800 MHz only, and it ends 32 cycles after the second lock or at 640 reference cycles.
+
+``relocked`` is 1 only when the write was taken, the flag fell, the helpers swept, the flag rose
+again and held to the end, and the last 20 periods pass the lock check. ``relock_us`` runs from the
+reference edge that takes the write to the rising lock flag. ``relock_margin_ui`` is the least
+distance, over every rising edge of the retime cell's ``divdel`` after the relock, from the retiming
+flop's sampling point, which lies the measured setup time before the rising crossing of ``clk_b``,
+in DCO periods. The ``din`` reading of each code in both sweeps is printed with the code that the
+calibration rule takes from them.
+
+The deck takes 100 to 120 CPU minutes for about 9.5 us, so the loop bench's time-out is 180
+minutes. It is not part of sign-off, and its record is kept in the datasheet.
 
 Step agreement
 --------------
 
-``step_error_pct`` compares the phase error of the ten-cycle run with the edge-by-edge model from
-the same start: the same band, fine word, DTC code, filter registers and first phase error. The
-model's DCO starts at the frequency that the transistor DCO holds at the start word in the same
-run, read before the filter's first word reaches it, and the model's TDC uses the thresholds that
-the TDC bench measured at the corner. The model's parameters come from the blocks measured in the
-same bench. The RMS difference is divided by the RMS of the transistor trajectory over the same
-eleven readings, not by the step, because the response decays within a few cycles and a fixed
-divisor would pass a model with twice the loop gain.
+``step_error_pct`` compares the two ten-cycle runs with the edge-by-edge model run from the same
+settled states: the same band, fine word and DTC code, KP and KI as written, no boost, the start
+phase of +4 or -4 TDC steps as placed, and the frequency that the transistor DCO holds at the start
+word in each run, read before the filter's first word reaches it. The model's TDC uses the
+thresholds that the TDC bench measured at the corner, and its other parameters come from the blocks
+measured in the same bench. The model is never started from a transistor reading.
+
+The comparison takes half the difference of the late and early runs, (e+4 - e-4)/2, over readings 1
+to 10, for the transistors and the model alike. A frequency error that both runs share cancels, and
+reading 0 is left out because both start from it. After about six cycles each reading sits within
+half a step of a TDC threshold, so more cycles would compare the limit cycle rather than the step.
+The RMS difference of the two half differences is divided by the RMS of the transistor half
+difference, not by the step, because the response decays within a few cycles and a fixed divisor
+would pass a model with twice the loop gain. Reading 1 comes before the first correction reaches
+the DCO, so it checks the placement of the start and holds about a third of the divisor's sum of
+squares.
 
 Sign-off run
 ------------
 
-``make test`` runs pytest, then the divider run beside ``signoff run`` of both configurations.
+``make test`` runs pytest beside the divider run, then ``signoff run`` of both configurations.
+The divider run once ran beside sign-off and waited past its 30-minute time-out for a simulator
+slot.
 Sign-off starts every bench run of a configuration at once. Every run except the loop bench's
 holds one of 16 simulator slots, shared between processes through lock files under ``build/``, and
 runs at a lower scheduling priority (nice 10). The loop bench keeps its own limit of three

@@ -84,11 +84,14 @@ Two commands do all the set-up on a fresh machine. Each one makes a Python envir
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the whole closed transistor loop at the typical corner (about 45 CPU minutes) and copies its lock transient to `doc/lock_transient.png` |
+| `make loop` | Draws the retime cell, runs the whole closed transistor loop at the typical corner (about 45 CPU minutes) and copies its lock transient to `doc/lock_transient.png` |
 | `make test` | Runs pytest, the divider run with slips at tt, draws the retime cell, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs, about 40 minutes on 8 cores) |
 
 `make loop-corners` runs the whole transistor loop at tt, ss_hot and ff_cold and leaves each
-corner's output in `build/loop/`. Sign-off itself runs the loop in the specification's two-run form
+corner's output in `build/loop/`. `make loop-relock` runs the relock through the transistor helpers
+at tt (about an hour of one core): the logic locks at N = 16 from its written table, a DIVIDE write
+of 16 starts a relock, and the calibration reads `din` from the transistor retime cell. Its record
+goes to `build/loop/relock.txt`. Sign-off itself runs the loop in the specification's two-run form
 (below), because the whole loop takes 40 to 50 CPU minutes a corner.
 
 `make layout` draws the retime cell into `build/layout/retime_cell.gds` with KLayout's Python
