@@ -206,7 +206,9 @@ Results
 The retime cell is simulated as extracted from its layout (capacitance only) in every figure
 below, and every other block as a schematic with estimated wire loads. The figures come from the
 whole ``signoff run`` of both configurations at commit 0ecd3c8 on 21 December 2026, at the corner
-named, except where a run is named. The model figures are estimates from the edge-by-edge and linear models, whose
+named, except where a run is named. The loop, logic and model rows come from the sign-off run of
+commit 29e0c37 on 21 December 2026, and the retime rows at 50 time steps a cycle are named with
+their run. The model figures are estimates from the edge-by-edge and linear models, whose
 parameters come from block simulations made by the same bench at the same corner. A row marked
 pending is not met yet, and its reason stands in ``signoff/pending``.
 
@@ -292,42 +294,47 @@ pending is not met yet, and its reason stands in ``signoff/pending``.
    * - lock_typical
      - locked
      - tt
-     - locked; the settling run held lock (worst phase -0.44 steps), and ten transistor cycles held
-       16 DCO cycles in every reference period with the right correction
+     - locked; the settling run held lock (worst phase 0.43 steps), and both ten-cycle runs held
+       16 DCO cycles in every reference period, corrected in opposite directions with first word
+       changes of +2 and -2 LSB, equal to the bit-exact filter's, and ended at -0.38 and -0.32
+       steps
      - 
      - loop bench, settling run and ten transistor cycles
    * - lock_corners
      - locked
      - tt, ss_hot, ff_cold
-     - locked at all three; settling-run worst phase -0.44 steps (tt), 0.40 (ss_hot), -0.86
-       (ff_cold)
+     - locked at all three (first word changes +4 and -3 LSB at ss_hot, final phase -0.30
+       and -0.48 steps); settling-run worst phase 0.43 steps (tt), 0.47 (ss_hot), 0.53 (ff_cold); at ff_cold first word
+       changes +2 and -2 LSB, final phase -0.32 and -0.29 steps
      - 
      - the same
    * - ref_spur
      - -35 dBc or less
      - tt, ss_hot, ff_cold
-     - -64.1 dBc (tt), -57.9 dBc (ss_hot), -67.5 dBc (ff_cold); largest tone below 50 MHz -26.4 to
-       -28.1 dBc at 10 MHz, which is the decaying phase step in a ten-cycle window
-     - 22.9 dB
-     - ten transistor cycles, on ``clk_out``
+     - -61.43 dBc (tt), -64.87 dBc (ss_hot), -68.22 dBc (ff_cold); largest tone below 50 MHz -43.46
+       dBc (tt), -42.13 dBc (ss_hot) and -45.18 dBc (ff_cold) at 16.7 MHz
+     - 26.4 dB
+     - the last six periods of both ten-cycle runs, worse run, on ``clk_out``
    * - power
      - 22 mW or less, helpers off
      - tt
-     - 7.66 mW (6.39 at ss_hot, 9.54 at ff_cold)
+     - 7.66 mW (6.38 at ss_hot, 9.54 at ff_cold)
      - 14.3 mW
      - ten transistor cycles at default tolerances
    * - step_agreement
      - 20% or less
      - tt, ss_hot, ff_cold
-     - 14.65% (tt), 19.98% (ss_hot), 10.18% (ff_cold), met at the third attempt. Second attempt
-       20.21% (tt), 7.17% (ss_hot), 17.03% (ff_cold), first 81.5%, 23.0%, 35.6%
-     - 0.02 points
-     - ten transistor cycles against the model from the same start
+     - 2.79% (tt), 2.67% (ss_hot), 3.59% (ff_cold), fourth attempt, the half difference of
+       runs at +4 and -4 steps over readings 1 to 10. Third attempt, with a single run compared
+       from its own first reading, 14.65%, 19.98%, 10.18%
+     - 16.4 points
+     - two ten-cycle runs against the model started from the same settled states
    * - logic_bench, logic_cases, logic_reset
      - no failure, 6 cases or more, no unknown output
      - tt
-     - 0 failures in 17 cases, 0 unknown outputs
-     - 11 cases
+     - 1 failure in 22 cases (``cold_start_8``, TDC_SCALE 12.6% off on the test-case DCO, pending),
+       0 unknown outputs
+     - missed by one case
      - cocotb logic bench on Icarus
    * - flow_setup, flow_hold, flow_route
      - no negative slack, no violation

@@ -28,9 +28,10 @@ in every case.
 ## Results
 
 The retime cell is drawn and extracted, and every figure below simulates its extracted netlist with
-every other block as a schematic with estimated wire loads. The figures come from the whole
-`signoff run` of both configurations at commit 0ecd3c8 on 21 December 2026, and the datasheet gives
-each row with its run and margin. The loop rows come from the specification's two-run form at N = 16 (800 MHz): a
+every other block as a schematic with estimated wire loads. The loop and logic rows come from the
+sign-off run of commit 29e0c37 on 21 December 2026, and the other rows from the whole `signoff run`
+of both configurations at commit 0ecd3c8 on the same day. The datasheet gives each row with its run
+and margin. The loop rows come from the specification's two-run form at N = 16 (800 MHz): a
 settling run with a behavioural DCO and divider and every other block on transistors, started from
 preset codes with a phase error, then ten reference cycles on transistors alone. The model figures
 are estimates from block simulations at the same corner.
@@ -49,12 +50,16 @@ are estimates from block simulations at the same corner.
 | Bandwidth, `bandwidth_low`, `bandwidth_high` | 1.2 to 3.5 MHz | 1.739 to 2.904 MHz | ff_cold, tt | model |
 | Peaking, `peaking` | 2 dB or less | 1.74 dB | ff_cold | model |
 | Integrated jitter, `jitter` | 15 ps rms or less (10 stretch) | 7.53 ps | ss_hot | model, estimated from device noise |
-| Lock at tt, `lock_typical` | locked | locked | tt | loop bench, two runs |
-| Lock at every corner, `lock_corners` | locked | locked at all three | tt, ss_hot, ff_cold | loop bench, two runs |
+| Lock at tt, `lock_typical` | locked | locked | tt | loop bench: settling run, and two ten-cycle runs with the whole logic in manual mode at +4 and -4 steps |
+| Lock at every corner, `lock_corners` | locked | locked at all three | tt, ss_hot, ff_cold | the same |
 | Power, `power` | 22 mW or less | 7.66 mW | tt | ten transistor cycles |
-| Reference spur, `ref_spur` | -35 dBc or less | -57.9 dBc | ss_hot | ten transistor cycles, on `clk_out` |
-| Model agreement, `step_agreement` | 20% or less | 19.98% | ss_hot (14.65% at tt, 10.18% at ff_cold) | ten transistor cycles against the model |
-| Logic bench, `logic_bench`, `logic_cases`, `logic_reset` | no failure, 6 cases, no unknown output | 0 failures in 17 cases, 0 unknown | tt | cocotb on Icarus |
+| Reference spur, `ref_spur` | -35 dBc or less | -61.43 dBc | tt (-64.87 at ss_hot, -68.22 at ff_cold) | last six periods of both ten-cycle runs, on `clk_out` |
+| Model agreement, `step_agreement` | 20% or less | 3.59% | ff_cold (2.79% at tt, 2.67% at ss_hot) | half difference of the +4 and -4 runs over readings 1 to 10, against the model from the same settled states |
+| Logic bench, `logic_bench`, `logic_cases`, `logic_reset` | no failure, 6 cases, no unknown output | 1 failure in 22 cases (pending), 0 unknown | tt | cocotb on Icarus; `cold_start_8` misses on the test-case DCO |
+
+The retime sweeps now take 50 time steps a DCO cycle instead of 30, which read the DTC delay long.
+A retime bench run at tt with the extracted cell gave a margin of 0.426 at N = 13 with 50 steps,
+against 0.399 with 30 (design notes, Sweep time step).
 
 The retime cell passes DRC in the kit's KLayout deck and in Magic's full rules and matches its
 schematic in LVS. The flow rows wait for the flow script and stand on the pending list with the
