@@ -343,6 +343,17 @@ pending is not met yet, and its reason stands in ``signoff/pending``.
      - 
      - OpenROAD flow
 
+The relock through the transistor helpers was run once at tt (``make loop-relock``, commit
+d726878, schematic blocks, extracted retime cell, behavioural DCO and divider fitted at 800 MHz).
+The make target was ended by the loop bench's time-out at about 8.9 us of its 9.5 us, and the
+figures below come from a copy of the same deck run to its end and read by the bench's own code.
+The logic locked at 5.161 us, took a DIVIDE write of 16 at 5.501 us and locked again 3.40 us (170
+reference cycles) later. Both sweeps read ``din`` 1 at codes 4 to 6 (4 to 5 in the cold start) and
+12 to 14, crossings at 7 and 15 (6 and 15), and the logic chose code 10 each time. ``divdel`` then
+lay 0.456 to 0.496 of a DCO period from the sampling point over 32 edges, against 0.399 at N = 16
+in the retime bench at tt. The model's 16 to 16 relock on a saved parameter set took 171 to 177
+cycles with the same code.
+
 .. list-table:: Jitter by source at 800 MHz, ss_hot, 10 kHz to 25 MHz (model estimate)
    :header-rows: 1
 
