@@ -1088,7 +1088,7 @@ def predicted_blocks(setup, h1_offset=0.0, window=400e-12):
     (400e-12, 10, (5, 17)),
 ])
 def test_predicted_code_moves_the_crossings_by_the_helper_lead(setup, code, crossings):
-    # divdel of code c at 46.05 + 0.1 c ns passes clk_b less the lead at 46.875 and 48.125 ns
+    # divdel of code c at 46.05 + 0.1 c ns passes clk_b less its setup lead at 46.875 and 48.125 ns
     found, din = loop_bench.predicted_code(predicted_waves(), predicted_blocks(setup), 1.8, least=1)
     assert found == code
     assert calibration.falling_crossings(din) == list(crossings)
