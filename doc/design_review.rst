@@ -272,7 +272,7 @@ pending list.
      - The main job fails on a fresh clone
      - ``make loop`` stopped at once, because the extracted retime cell was not drawn.
      - ``make loop`` and ``make loop-corners`` draw the cell first.
-     - a fresh-clone run of ``make loop``, recorded in the datasheet
+     - a fresh-clone run of ``make loop``, not yet recorded on this code
 
 .. list-table::
    :header-rows: 1
