@@ -242,9 +242,10 @@ pending is not met yet, and its reason stands in ``signoff/pending``.
    * - retime_margin
      - 0.25 DCO period or more, N = 8 to 16
      - tt, ss_hot, ff_cold
-     - 0.399 (tt, N = 16), 0.438 (ss_hot, N = 12), 0.467 (ff_cold, N = 15). Schematic cell, same
-       bench: 0.415 (tt), 0.437 (ss_hot)
-     - 0.149 period
+     - 0.426 (tt, N = 13), 0.446 (ss_hot, N = 16), 0.459 (ff_cold, N = 15) at 50 time steps a
+       DCO cycle (sign-off run of commit 29e0c37). At 30 steps (commit 0ecd3c8): 0.399, 0.438,
+       0.467. Schematic cell, 30 steps: 0.415 (tt), 0.437 (ss_hot)
+     - 0.176 period
      - retime bench with the calibration on transistors; schematic figures from ``signoff sim``
        with ``--schematic``
    * - retime_margin_mismatch
