@@ -632,6 +632,7 @@ SETUP_MODULUS = 8
 SETUP_PERIOD = 1.25e-9
 SETUP_EDGE = 2e-9
 CLEAN_LEVEL = 0.2
+MOST_UNDECIDED = 10
 SWEEP_OPTIONS = 'method=trap klu'
 PROBES = ('v(clk)', 'v(clk_b)', 'v(divout)', 'v(xcell.divdel)', 'v(din)', 'v(fb)')
 
@@ -650,27 +651,41 @@ class Irregular(BenchError):
     """din does not fall once a dco period over the codes read."""
 
 
-def din_per_code(time, din, read_times, supply, clean=CLEAN_LEVEL):
-    """din read at each time, as 0 or 1. A level within clean * supply of neither
-    rail, or a read outside the record, is an error."""
+def din_levels(time, din, read_times, supply):
+    """Level of din at each read time. A read outside the record is an error."""
     time = np.asarray(time, dtype=float)
     din = np.asarray(din, dtype=float)
     if time.ndim != 1 or time.shape != din.shape or len(time) < 2:
         raise BenchError('din waveform missing or garbled')
-    if not np.all(np.isfinite(din)) or supply <= 0:
+    if not np.all(np.isfinite(din)) or not np.all(np.isfinite(time)) or not supply > 0:
         raise BenchError('din waveform is not finite')
-    bits = []
+    levels = []
     for when in read_times:
         if not time[0] <= when <= time[-1]:
             raise BenchError(f'din read at {when * 1e9:.3f} ns lies outside the record')
-        level = float(np.interp(when, time, din))
+        levels.append(float(np.interp(when, time, din)))
+    return levels
+
+
+def din_per_code(time, din, read_times, supply, clean=CLEAN_LEVEL):
+    """din read at each time as 0 or 1, or None where the level lies within
+    clean * supply of neither rail. The logic's synchroniser resolves such a
+    level to either bit, so it is left undecided here."""
+    bits = []
+    for level in din_levels(time, din, read_times, supply):
         if level > (1 - clean) * supply:
             bits.append(1)
         elif level < clean * supply:
             bits.append(0)
         else:
-            raise BenchError(f'din is {level:.2f} V at {when * 1e9:.3f} ns, between the rails')
+            bits.append(None)
     return bits
+
+
+def undecided_reads(readings):
+    """din level of each code whose reading lay between the rails."""
+    return {code: reading[4] for code, reading in readings.items()
+            if len(reading) > 4 and reading[4] is not None}
 
 
 def rule_code(crossings):
@@ -679,6 +694,25 @@ def rule_code(crossings):
     for code in crossings:
         din[code - 1] = 1
     return calibration.calibrated_code(din)
+
+
+def resolved_choices(readings, most=MOST_UNDECIDED):
+    """(code, failed) that the calibration sets from every code read, for each way
+    the undecided reads may resolve. Keys are the bits given to the undecided
+    codes in ascending code order, and () when there are none."""
+    missing = [code for code in range(calibration.CODES) if code not in readings]
+    if missing:
+        raise BenchError(f'codes {missing} were not read')
+    undecided = sorted(undecided_reads(readings))
+    if len(undecided) > most:
+        raise BenchError(f'din lay between the rails at {len(undecided)} codes, more than {most}')
+    din = [readings[code][0] for code in range(calibration.CODES)]
+    choices = {}
+    for bits in itertools.product((0, 1), repeat=len(undecided)):
+        for code, bit in zip(undecided, bits):
+            din[code] = bit
+        choices[bits] = calibration.calibrated_code(din)
+    return choices
 
 
 def falling_interval(readings, period):
@@ -789,14 +823,14 @@ def edge_at(code, readings, taps):
     read on either side along the measured tap delays (ps), scaled to the delays
     read. Returns (edge, delay, sampling edges of the sweep that read the lower code)."""
     if code in readings:
-        _, delay, edge, sampling = readings[code]
+        delay, edge, sampling = readings[code][1:4]
         return edge, delay, sampling
     below = [known for known in readings if known < code]
     above = [known for known in readings if known > code]
     if not below or not above:
         raise BenchError(f'code {code} lies outside the codes read')
     low, high = max(below), min(above)
-    _, low_delay, low_edge, sampling = readings[low]
+    low_delay, low_edge, sampling = readings[low][1:4]
     scale = (readings[high][1] - low_delay) / ((taps[high] - taps[low]) * 1e-12)
     if not scale > 0:
         raise BenchError(f'divdel delays at codes {low} and {high} do not grow')
@@ -825,6 +859,18 @@ def least_margin(margins):
             raise BenchError(f'bad margin {value!r} at {key}')
     key = min(margins, key=margins.get)
     return margins[key], key
+
+
+def worst_choice(choices, readings, taps, setup, period):
+    """The least margin over the (code, failed) pairs that the resolutions choose,
+    and that pair."""
+    if not choices:
+        raise BenchError('no calibration choice')
+    margins = {}
+    for code, failed in sorted(set(choices.values())):
+        edge, _, sampling = edge_at(code, readings, taps)
+        margins[code, failed] = sampling_margin(edge, sampling, setup, period)
+    return least_margin(margins)
 
 
 def predicted_delays(taps, measured):
@@ -1075,8 +1121,11 @@ def measure_setup(header, netlist, workdir):
     return parse_setup(text, SETUP_PERIOD)
 
 
-def levels_at(time, wave, times, supply, clean=CLEAN_LEVEL):
-    return din_per_code(time, wave, times, supply, clean)
+def levels_at(time, wave, times, supply, name, clean=CLEAN_LEVEL):
+    bits = din_per_code(time, wave, times, supply, clean)
+    if None in bits:
+        raise BenchError(f'{name} is between the rails at {times[bits.index(None)] * 1e9:.3f} ns')
+    return bits
 
 
 def rising(waves, name, half, after=0.0):
@@ -1118,9 +1167,13 @@ class SweepResult:
                 raise BenchError(f'n = {sweep.modulus}: code {sweep.codes[index + 1]} is set too close '
                                  'to its divided edge')
         # the pulse must have left the dtc before the code changes
-        if any(levels_at(waves['time'], waves['v(xcell.divdel)'], sweep.updates[:-1], supply)):
+        if any(levels_at(waves['time'], waves['v(xcell.divdel)'], sweep.updates[:-1], supply, 'divdel')):
             raise BenchError(f'n = {sweep.modulus}: divdel is high when the code changes')
-        self.din = din_per_code(waves['time'], waves['v(din)'], sweep.reads, supply)
+        levels = din_levels(waves['time'], waves['v(din)'], sweep.reads, supply)
+        bits = din_per_code(waves['time'], waves['v(din)'], sweep.reads, supply)
+        # a read between the rails plans the next sweeps against half the supply
+        self.din = [int(level > half) if bit is None else bit for bit, level in zip(bits, levels)]
+        self.undecided = {index: level for index, (bit, level) in enumerate(zip(bits, levels)) if bit is None}
         self.delays = divdel_delays(self.launches, self.divdel)
 
 
@@ -1147,9 +1200,9 @@ class Bench:
         self.header, self.netlist, self.vdd, self.workdir = header, netlist, vdd, workdir
 
     def read(self, modulus, codes, phase, name, rank=0, size=None):
-        """Reading of each code, (din, delay, divdel edge, sampling edges). Plans
-        longer than size codes are split into sweeps that run at once, each from its
-        own reset."""
+        """Reading of each code, (din, delay, divdel edge, sampling edges, din level),
+        where the level is None unless din lay between the rails. Plans longer than
+        size codes are split into sweeps that run at once, each from its own reset."""
         if not codes:
             return {}
         parts = sweep_parts(codes, size or PART_CODES[min(rank, 1)])
@@ -1168,7 +1221,7 @@ class Bench:
         for part, result in zip(parts, results):
             for index, code in enumerate(part):
                 readings[code] = (result.din[index], result.delays[index], result.divdel[index],
-                                  result.sampling)
+                                  result.sampling, result.undecided.get(index))
         return readings
 
 
@@ -1249,7 +1302,11 @@ def calibrate_at(modulus, phase, planner, bench, note, readings=None, rank=1, se
     settle it, every code not yet read is read, in order as the logic steps them,
     and the calibration rule applied to all 32. Without search, no code is read
     around the expected falls when the readings hold no crossing, and every code is
-    read at once. A reading is (din, delay, divdel edge, sampling edges).
+    read at once. A reading is (din, delay, divdel edge, sampling edges, din level).
+
+    Once din has been read between the rails, every code is read too, and the
+    choice is returned for each way those reads may resolve, keyed as in
+    resolved_choices.
     """
     readings = dict(readings or {})
     attempt = 1 if readings else 0
@@ -1257,11 +1314,18 @@ def calibrate_at(modulus, phase, planner, bench, note, readings=None, rank=1, se
     try:
         while True:
             if readings:
+                choice = None
                 try:
-                    return readings, planner.judge(readings)
+                    choice = planner.judge(readings)
                 except Undecided as reason:
                     note(f'n = {modulus}: {reason}')
                     undecided = reason
+                between = undecided_reads(readings)
+                if between:
+                    note(f'n = {modulus}: din between the rails at codes {sorted(between)}')
+                    break
+                if choice is not None:
+                    return readings, {(): choice}
                 if not search and falling_interval(readings, planner.period) is None:
                     break
             codes = sorted(planner.codes(readings, undecided) - set(readings))
@@ -1276,7 +1340,7 @@ def calibrate_at(modulus, phase, planner, bench, note, readings=None, rank=1, se
     note(f'n = {modulus}: reading every code')
     missing = [code for code in range(calibration.CODES) if code not in readings]
     readings.update(bench.read(modulus, missing, phase, f'sweep_n{modulus}_all', rank))
-    return readings, calibration.calibrated_code([readings[code][0] for code in range(calibration.CODES)])
+    return readings, resolved_choices(readings)
 
 
 def lost(readings, planner):
@@ -1340,17 +1404,25 @@ def calibrate(header, netlist, vdd, workdir, taps, fall_offset, setup, note=lamb
 
         margins, chosen, read = {}, {}, 0
         for modulus, (phase, planner, job) in jobs.items():
-            readings, (code, failed) = job.result()
+            readings, choices = job.result()
             for text in notes[modulus]:
                 note(text)
             read += len(readings)
             # the margin needs the divdel edge at the chosen code, which lies between the
             # crossings read; the tap delays between them are scaled to the delays read there
-            edge, delay, sampling = edge_at(code, readings, taps)
-            margin = sampling_margin(edge, sampling, setup, planner.period)
+            margin, (code, failed) = worst_choice(choices, readings, taps, setup, planner.period)
+            _, delay, _ = edge_at(code, readings, taps)
             margins[modulus] = margin
             chosen[modulus] = (code, delay)
-            din = ' '.join(f'{known}:{readings[known][0]}' for known in sorted(readings))
+            between = undecided_reads(readings)
+            if between:
+                levels = ', '.join(f'{known} ({level:.2f} V)' for known, level in sorted(between.items()))
+                ways = ', '.join(f'as {"".join(map(str, bits))} code {way}'
+                                 + (' after a failed calibration' if lapse else '')
+                                 for bits, (way, lapse) in choices.items())
+                note(f'n = {modulus}: din between the rails at codes {levels}; read {ways}')
+            din = ' '.join(f'{known}:{"?" if known in between else readings[known][0]}'
+                           for known in sorted(readings))
             note(f'n = {modulus}: din {din}, code {code}{" after a failed calibration" if failed else ""}, '
                  f'margin {margin:.3f} period, update at {phase:.2f} of the cycle')
     return margins, chosen, read

@@ -337,17 +337,34 @@ def test_din_per_code_reads_clean_levels():
     assert bench.din_per_code(time, din, [0.5e-9, 2e-9, 4e-9], 1.8) == [0, 1, 0]
 
 
-def test_din_per_code_rejects_mid_rail_missing_and_garbled():
+def test_din_per_code_leaves_a_mid_rail_read_undecided():
     time = [0.0, 1e-9, 2e-9]
     din = [0.0, 0.9, 1.8]
-    with pytest.raises(bench.BenchError):
-        bench.din_per_code(time, din, [1e-9], 1.8)
-    with pytest.raises(bench.BenchError):
-        bench.din_per_code(time, din, [3e-9], 1.8)
-    with pytest.raises(bench.BenchError):
-        bench.din_per_code(time, din[:2], [0.5e-9], 1.8)
-    with pytest.raises(bench.BenchError):
-        bench.din_per_code(time, [0.0, float('nan'), 1.8], [0.5e-9], 1.8)
+    assert bench.din_levels(time, din, [1e-9, 0.5e-9], 1.8) == pytest.approx([0.9, 0.45])
+    # clean below 0.36 V and above 1.44 V
+    reads = [0.1e-9, 0.39e-9, 0.41e-9, 1e-9, 1.59e-9, 1.61e-9, 1.9e-9]
+    assert bench.din_per_code(time, din, reads, 1.8) == [0, 0, None, None, None, 1, 1]
+    # the same levels on a falling din
+    assert bench.din_per_code(time, din[::-1], reads, 1.8) == [1, 1, None, None, None, 0, 0]
+
+
+def test_din_per_code_rejects_missing_and_garbled():
+    time = [0.0, 1e-9, 2e-9]
+    din = [0.0, 0.9, 1.8]
+    for broken in ((time, din, [3e-9], 1.8), (time, din, [-1e-12], 1.8), (time, din[:2], [0.5e-9], 1.8),
+                   (time, [0.0, float('nan'), 1.8], [0.5e-9], 1.8), ([0.0, float('nan'), 2e-9], din, [0.5e-9], 1.8),
+                   ([], [], [0.5e-9], 1.8), (time, din, [0.5e-9], 0.0), ([time], [din], [0.5e-9], 1.8)):
+        with pytest.raises(bench.BenchError):
+            bench.din_per_code(*broken)
+        with pytest.raises(bench.BenchError):
+            bench.din_levels(*broken)
+
+
+def test_levels_at_rejects_a_level_between_the_rails():
+    time = [0.0, 1e-9, 2e-9]
+    assert bench.levels_at(time, [0.0, 0.0, 1.8], [0.5e-9, 2e-9], 1.8, 'divdel') == [0, 1]
+    with pytest.raises(bench.BenchError, match='divdel is between the rails at 1.000 ns'):
+        bench.levels_at([0.0, 0.9e-9, 1e-9, 1.1e-9, 2e-9], [0.0, 0.0, 0.9, 0.0, 0.0], [0.5e-9, 1e-9], 1.8, 'divdel')
 
 
 def test_sampling_margin_uses_the_setup_point_not_the_clock():
@@ -475,9 +492,31 @@ def test_sweep_result_rejects_missing_and_extra_edges():
     glitch, _, _ = synthetic_waves(sweep, delays, [1, 0, 0, 1], extra_divdel=[divdel[1] + 3e-9])
     with pytest.raises(bench.BenchError):
         bench.SweepResult(sweep, glitch, 1.8)
-    late = dict(waves, **{'v(din)': np.where(waves['time'] > divdel[1] + 1e-9, 0.9, waves['v(din)'])})
+    garbled = dict(waves, **{'v(din)': np.where(waves['time'] > divdel[1] + 1e-9, np.nan, waves['v(din)'])})
     with pytest.raises(bench.BenchError):
-        bench.SweepResult(sweep, late, 1.8)
+        bench.SweepResult(sweep, garbled, 1.8)
+    with pytest.raises(bench.BenchError):
+        bench.SweepResult(sweep, dict(waves, **{'v(din)': waves['v(din)'][:-1]}), 1.8)
+    # divdel must be low when the code changes, not merely below half the supply
+    divdel_wave = np.where(np.abs(waves['time'] - sweep.updates[1]) < 50e-12, 0.8, waves['v(xcell.divdel)'])
+    stuck = dict(waves, **{'v(xcell.divdel)': divdel_wave})
+    with pytest.raises(bench.BenchError):
+        bench.SweepResult(sweep, stuck, 1.8)
+
+
+def test_sweep_result_leaves_mid_rail_reads_undecided():
+    sweep = bench.Sweep(16, [0, 1, 2, 3], 0.87)
+    delays = [1.0e-9 + 150e-12 * code for code in range(4)]
+    waves, _, divdel = synthetic_waves(sweep, delays, [1, 0, 0, 1])
+    # din sits at 1.0 V through the read of the second code and 0.7 V through the third
+    din = waves['v(din)'].copy()
+    din[(waves['time'] > divdel[1] + 1e-9) & (waves['time'] <= divdel[2] + 1e-9)] = 1.0
+    din[(waves['time'] > divdel[2] + 1e-9) & (waves['time'] <= divdel[3] + 1e-9)] = 0.7
+    result = bench.SweepResult(sweep, dict(waves, **{'v(din)': din}), 1.8)
+    assert result.undecided == pytest.approx({1: 1.0, 2: 0.7})
+    # the planning bits take such levels against half the supply
+    assert result.din == [1, 1, 0, 1]
+    assert bench.SweepResult(sweep, waves, 1.8).undecided == {}
 
 
 def test_sweep_plan_launches_from_the_divider_count():
@@ -786,8 +825,9 @@ class FakeLine:
     """din and delays of every code at each modulus, from a window that ends at a
     fixed time before the sampling edge, read as the sweeps would."""
 
-    def __init__(self, fall=1.62e-9, window=350e-12, broken=None, gap=None):
+    def __init__(self, fall=1.62e-9, window=350e-12, broken=None, gap=None, levels=None, sampled=False):
         self.fall, self.window, self.broken, self.gap = fall, window, broken, gap
+        self.levels, self.sampled = levels or {}, sampled
         self.sweeps, self.sizes = [], []
         self.lock = threading.Lock()
 
@@ -806,8 +846,17 @@ class FakeLine:
         if self.broken is not None and self.broken in codes:
             raise bench.BenchError('ngspice failed')
         delays, din = self.delays(modulus), self.din(modulus)
-        return {code: (din[code], delays[code], 1e-6 + delays[code], np.array([1e-6 + delays[code] + 0.4e-9]))
-                for code in codes}
+        readings = {code: (din[code], delays[code], 1e-6 + delays[code], np.array([1e-6 + delays[code] + 0.4e-9]))
+                    for code in codes}
+        if self.sampled:
+            # launches at 1 us, clk_b rising half a period after each clock edge
+            period = 1 / (modulus * bench.REFERENCE_HZ)
+            sampling = 1e-6 + period / 2 + period * np.arange(-1, 8)
+            readings = {code: reading[:3] + (sampling,) for code, reading in readings.items()}
+        for code, level in self.levels.get(modulus, {}).items():
+            if code in readings:
+                readings[code] = (int(level > 0.9),) + readings[code][1:4] + (level,)
+        return readings
 
 
 def planner_at(modulus, line, fall_offset=None):
@@ -822,9 +871,9 @@ def test_calibrate_at_settles_from_the_first_readings():
     line = FakeLine()
     planner = planner_at(16, line)
     first = line.read(16, sorted(planner.codes({})), 0.92, 'sweep_n16_0')
-    readings, choice = bench.calibrate_at(16, 0.92, planner, line, lambda text: None, first)
+    readings, choices = bench.calibrate_at(16, 0.92, planner, line, lambda text: None, first)
     # din falls between codes 5 and 6 and a period later between 14 and 15
-    assert choice == bench.calibration.calibrated_code(line.din(16)) == (10, False)
+    assert choices == {(): bench.calibration.calibrated_code(line.din(16))} == {(): (10, False)}
     assert len(line.sweeps) == 1
     assert readings == first
 
@@ -834,8 +883,8 @@ def test_calibrate_at_reads_every_code_when_no_crossing_is_found():
     line = FakeLine(fall=1.62e-9 + 0.625e-9, window=1.1e-9)
     planner = planner_at(16, FakeLine())
     notes = []
-    readings, choice = bench.calibrate_at(16, 0.92, planner, line, notes.append)
-    assert choice == bench.calibration.calibrated_code(line.din(16))
+    readings, choices = bench.calibrate_at(16, 0.92, planner, line, notes.append)
+    assert choices == {(): bench.calibration.calibrated_code(line.din(16))}
     assert sorted(readings) == list(range(32))
     assert any('no crossing read yet' in text for text in notes)
     # later sweeps run behind the first sweeps, and no code is read twice
@@ -852,10 +901,10 @@ def test_calibrate_at_takes_every_code_again_after_irregular_readings():
     first = {code: (din[code], delays[code], 0.0, None) for code in (5, 6)}
     first.update({9: (1, delays[9], 0.0, None), 10: (0, delays[10], 0.0, None)})
     notes = []
-    readings, choice = bench.calibrate_at(16, 0.92, planner, line, notes.append, first)
+    readings, choices = bench.calibrate_at(16, 0.92, planner, line, notes.append, first)
     assert any('do not repeat' in text for text in notes)
     assert [codes for _, codes, name, _ in line.sweeps] == [list(range(32))]
-    assert choice == bench.calibration.calibrated_code(din)
+    assert choices == {(): bench.calibration.calibrated_code(din)}
     assert readings[10][0] == din[10]
 
 
@@ -874,6 +923,7 @@ def test_bench_read_joins_the_parts_of_a_long_plan(monkeypatch):
             self.delays = [1e-9 + 150e-12 * code for code in sweep.codes]
             self.divdel = [2e-6 + delay for delay in self.delays]
             self.sampling = np.array([sweep.codes[0] * 1e-9])
+            self.undecided = {1: 0.7}
 
     def fake_sweep(header, netlist, vdd, workdir, sweep, name, rank=0):
         runs.append((name, sweep.codes, rank))
@@ -890,6 +940,8 @@ def test_bench_read_joins_the_parts_of_a_long_plan(monkeypatch):
     # each reading keeps the sampling edges of its own sweep
     assert readings[14][3][0] == pytest.approx(10e-9)
     assert readings[22][3][0] == pytest.approx(16e-9)
+    # a level between the rails stays with its own code
+    assert bench.undecided_reads(readings) == {4: 0.7, 11: 0.7, 17: 0.7}
     runs.clear()
     assert sorted(circuit.read(12, [5, 4], 0.87, 'sweep_n12_0')) == [4, 5]
     assert runs == [('sweep_n12_0', [4, 5], 0)]
@@ -922,8 +974,8 @@ def test_calibrate_at_without_search_reads_the_rest_at_once():
     line = FakeLine(fall=1.62e-9 + 0.625e-9, window=1.1e-9)
     planner = planner_at(16, FakeLine())
     first = line.read(16, sorted(planner.codes({})), 0.92, 'sweep_n16_0')
-    readings, choice = bench.calibrate_at(16, 0.92, planner, line, lambda text: None, first, search=False)
-    assert choice == bench.calibration.calibrated_code(line.din(16))
+    readings, choices = bench.calibrate_at(16, 0.92, planner, line, lambda text: None, first, search=False)
+    assert choices == {(): bench.calibration.calibrated_code(line.din(16))}
     assert [name for _, _, name, _ in line.sweeps] == ['sweep_n16_0', 'sweep_n16_all']
     assert sorted(readings) == list(range(32))
 
@@ -962,3 +1014,101 @@ def test_lost_readings_hold_no_crossing():
     # crossings that do not repeat at the period are left to the judgement
     irregular = {**readings_of([4, 5], EVEN, din), 8: (1, EVEN[8]), 9: (0, EVEN[9])}
     assert not bench.lost(irregular, planner)
+
+
+# din between the rails
+
+def test_resolved_choices_take_each_undecided_read_both_ways():
+    din = falling_din(EVEN, 1.62e-9, 1.25e-9)
+    readings = {code: (din[code], EVEN[code], 0.0, None, None) for code in range(32)}
+    assert bench.resolved_choices(readings) == {(): (8, False)}
+    # code 5 reads 0 in truth; read as 1 it moves the first crossing to code 6
+    readings[5] = (1, EVEN[5], 0.0, None, 1.2)
+    assert bench.resolved_choices(readings) == {(0,): (8, False), (1,): (9, False)}
+    readings[13] = (0, EVEN[13], 0.0, None, 0.5)
+    assert bench.resolved_choices(readings) == {(0, 0): (8, False), (0, 1): (9, False),
+                                                (1, 0): (9, False), (1, 1): (9, False)}
+
+
+def test_resolved_choices_keep_a_failed_resolution():
+    din = [0] * 32
+    readings = {code: (din[code], EVEN[code]) for code in range(32)}
+    readings[3] = (0, EVEN[3], 0.0, None, 0.8)
+    assert bench.resolved_choices(readings) == {(0,): (16, True), (1,): (14, False)}
+
+
+def test_resolved_choices_need_every_code_and_few_undecided_reads():
+    din = falling_din(EVEN, 1.62e-9, 1.25e-9)
+    readings = {code: (din[code], EVEN[code], 0.0, None, None) for code in range(32)}
+    with pytest.raises(bench.BenchError):
+        bench.resolved_choices({code: readings[code] for code in range(31)})
+    for code in range(10):
+        readings[code] = readings[code][:4] + (0.9,)
+    assert len(bench.resolved_choices(readings)) == 1024
+    readings[10] = readings[10][:4] + (0.9,)
+    with pytest.raises(bench.BenchError):
+        bench.resolved_choices(readings)
+
+
+def test_worst_choice_takes_the_lower_margin_in_either_order():
+    # sampling points at 10.6 ns + k * 1.25 ns, divdel 150 ps later each code
+    sampling = 10.6e-9 + 1.25e-9 * np.arange(-2, 6)
+    readings = {code: (0, 1e-9 + 150e-12 * code, 10e-9 + 150e-12 * code, sampling) for code in range(32)}
+    # code 8 lies 0.6 ns from a sampling point and code 11 0.2 ns
+    for choices in ({(0,): (8, False), (1,): (11, False)}, {(0,): (11, False), (1,): (8, False)}):
+        margin, choice = bench.worst_choice(choices, readings, line_delays(), 0.0, 1.25e-9)
+        assert margin == pytest.approx(0.16)
+        assert choice == (11, False)
+    margin, choice = bench.worst_choice({(): (8, False)}, readings, line_delays(), 0.0, 1.25e-9)
+    assert (margin, choice) == (pytest.approx(0.48), (8, False))
+    # the setup point, not the clock, sets the margin
+    assert bench.worst_choice({(): (11, False)}, readings, line_delays(), 100e-12, 1.25e-9)[0] == \
+        pytest.approx(0.08)
+    with pytest.raises(bench.BenchError):
+        bench.worst_choice({}, readings, line_delays(), 0.0, 1.25e-9)
+    with pytest.raises(bench.BenchError):
+        bench.worst_choice({(): (8, False)}, {7: readings[7]}, line_delays(), 0.0, 1.25e-9)
+
+
+@pytest.mark.parametrize('level, extra, path', [(1.0, [], 'din between the rails at codes [5]'),
+                                                (0.8, [], 'din between the rails at codes [5]'),
+                                                (0.8, [4], 'do not repeat')])
+def test_calibrate_at_reads_every_code_after_a_read_between_the_rails(level, extra, path):
+    # code 5 reads 1 in truth. Taken at 0.8 V as 0 beside code 4, it gives crossings that do not repeat.
+    line = FakeLine(levels={16: {5: level}})
+    planner = planner_at(16, line)
+    first = line.read(16, sorted(planner.codes({}) | set(extra)), 0.92, 'sweep_n16_0')
+    assert 5 in first
+    notes = []
+    readings, choices = bench.calibrate_at(16, 0.92, planner, line, notes.append, first)
+    assert choices == {(0,): (9, False), (1,): (10, False)}
+    assert sorted(readings) == list(range(32))
+    assert bench.undecided_reads(readings) == {5: level}
+    assert any(path in text for text in notes)
+    assert 'n = 16: reading every code' in notes
+    assert line.sweeps[-1][2] == 'sweep_n16_all'
+
+
+def test_calibrate_gives_the_worst_margin_over_the_resolutions(monkeypatch):
+    def run(line):
+        monkeypatch.setattr(bench, 'Bench', lambda *args: line)
+        notes = []
+        margins, chosen, _ = bench.calibrate('h', 'n', 1.8, Path('.'), line_delays(first=500.0, step=150.0),
+                                             1.25e-9 - line.fall, 60e-12, notes.append,
+                                             (line.delays(8)[0], 0.0))
+        return margins, chosen, notes
+
+    margins, chosen, notes = run(FakeLine(sampled=True))
+    assert not any('between the rails' in text for text in notes)
+    # divdel at code 10 comes 2.246 ns after its launch, 431 ps past the sampling point at 1.815 ns
+    assert chosen[16][0] == 10
+    assert margins[16] == pytest.approx(0.431 / 1.25, abs=1e-3)
+
+    worst, worst_chosen, worst_notes = run(FakeLine(sampled=True, levels={16: {5: 1.0}}))
+    # read as 0, code 5 moves the choice to code 9, 281 ps past that sampling point
+    assert worst_chosen[16][0] == 9
+    assert worst[16] == pytest.approx(0.281 / 1.25, abs=1e-3)
+    assert 'n = 16: din between the rails at codes 5 (1.00 V); read as 0 code 9, as 1 code 10' in worst_notes
+    assert any(text.startswith('n = 16: din ') and ' 5:? ' in text for text in worst_notes)
+    assert {modulus: margin for modulus, margin in worst.items() if modulus != 16} == \
+        {modulus: margin for modulus, margin in margins.items() if modulus != 16}
