@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -12,14 +13,19 @@ FAILURE = re.compile(r"error|timestep too small|simulation interrupted|aborted",
 
 # An ngspice run with the kit's models holds 0.3 to 0.8 GB. Sign-off starts about thirty bench
 # runs at once, several of which run up to three simulations side by side, and that ran the
-# 23 GB machine out of memory. Every run of the project therefore holds one of SIMULATOR_SLOTS
-# slots, shared between processes through lock files. The loop bench keeps its own limit of
-# three and stays out of the pool, because its runs set the length of sign-off.
-SIMULATOR_SLOTS = 16
-GIVE_WAY = 10
+# 23 GB machine out of memory. Every run of the project therefore holds a slot of a pool shared
+# between processes through lock files. The loop bench keeps its own limit of three and stays
+# out of the pools, because its runs set the length of sign-off.
+# The retime runs are the most CPU and have the longest time-out, so they run at a lower priority
+# in a pool of their own. When they shared one pool and the model and dco runs also gave way, the
+# loop runs took every core, and a model run's band ends waited 42 minutes and timed out.
+SIMULATOR_SLOTS = 8
+POOLS = {"retime": ("retime", 10)}
+GIVE_WAY = {"retime": 10}
 SLOT_FOLDER = Path(__file__).resolve().parents[1] / "build" / "simulators"
 SLOT_POLL_SECONDS = 0.5
 shared_slots = True
+pool = ("", SIMULATOR_SLOTS)
 
 
 def signoff_paths():
@@ -104,20 +110,63 @@ def simulator_slot(count=None, folder=None):
     """Hold one of the machine's simulator slots while the block runs.
 
     A slot is an exclusive lock on one of `count` files, so it is given back when its holder
-    ends in any way. Without shared_slots the block runs at once."""
+    ends in any way. Waiters take slots in the order they asked, so that no bench starves
+    behind a stream of short runs. Without shared_slots the block runs at once."""
     if not shared_slots:
         yield None
         return
-    count = SIMULATOR_SLOTS if count is None else count
-    folder = Path(SLOT_FOLDER if folder is None else folder)
-    while (taken := free_slot(count, folder)) is None:
-        time.sleep(SLOT_POLL_SECONDS)
+    count = pool[1] if count is None else count
+    folder = Path(SLOT_FOLDER / pool[0] if folder is None else folder)
+    with queue_ticket(folder) as ticket:
+        while not (first_in_queue(ticket, folder) and (taken := free_slot(count, folder))):
+            time.sleep(SLOT_POLL_SECONDS)
     index, handle = taken
     try:
         yield index
     finally:
         fcntl.flock(handle, fcntl.LOCK_UN)
         handle.close()
+
+
+@contextlib.contextmanager
+def queue_ticket(folder):
+    """A locked ticket file in the slot folder's queue, named by the time it was taken.
+
+    The ticket is locked before it gets its name, so a ticket that can be locked by anyone
+    else belongs to a waiter that has ended."""
+    queue = Path(folder) / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
+    name = f"{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    draft = queue / f".{name}"
+    handle = open(draft, "a")
+    fcntl.flock(handle, fcntl.LOCK_EX)
+    ticket = queue / name
+    draft.rename(ticket)
+    try:
+        yield ticket
+    finally:
+        ticket.unlink(missing_ok=True)
+        handle.close()
+
+
+def first_in_queue(ticket, folder):
+    """True when no live ticket in the queue is older than this one. Tickets of waiters that
+    have ended are removed."""
+    for other in sorted((Path(folder) / "queue").glob("[0-9]*")):
+        if other.name >= ticket.name:
+            return True
+        try:
+            handle = open(other, "a")
+        except FileNotFoundError:
+            continue
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return False
+        finally:
+            handle.close()
+        other.unlink(missing_ok=True)
+    return True
 
 
 def free_slot(count, folder):
@@ -159,9 +208,9 @@ def bench_main(bench, figures):
 
     Nothing is printed on stdout when the run or a measure fails, so a partial
     result never reaches the sign-off table."""
-    # Every bench but the loop's runs at a lower priority. Sign-off starts every run at once,
-    # and the loop runs are the longest, so they keep their cores and the others fill in.
-    os.nice(GIVE_WAY)
+    global pool
+    pool = POOLS.get(bench, pool)
+    os.nice(GIVE_WAY.get(bench, 0))
     try:
         values = figures()
     except (RuntimeError, ValueError, OSError, KeyError, IndexError) as error:
