@@ -116,7 +116,10 @@ LOOSE = "bypass=1 reltol=5e-3 abstol=1e-10 vntol=1e-5"
 # at default tolerances and its frequency at one word moved by up to 0.8 MHz from one reference
 # cycle to the next, which set most of the step error. Their operating point fails, so a LOOSE
 # run writes the node voltages just after it and the run starts from those.
-STEP_OPTIONS = ""
+# trtol goes back to the usual 7, which XSPICE had cut to 1, and halves the run's CPU time. The
+# DCO then reads 0.08% slower, which each run measures before the filter acts. At tt the step
+# error went from 2.79% to 7.00%, and the trajectories moved by up to 0.35 TDC steps.
+STEP_OPTIONS = "xtrtol=7"
 SNAPSHOT_TIME = 1e-12
 START_FILE = "start.ic"
 # XSPICE cuts trtol to 1 wherever an A device is present. With 2 the settling run at tt took
