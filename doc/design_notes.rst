@@ -106,6 +106,17 @@ Calibration bench under a broken helper
    three sweeps in code order, each with its own reset and the same instances. A corner under that
    fault takes 6 to 9 minutes of wall time, and a clean corner reads the same codes as before.
 
+Mid-rail read under a broken helper
+   In the sign-off run at 29e0c37 the H2 clock-edge fault was not caught. At ss_hot the first
+   sweep at N = 8 read ``din`` at 0.42 V, the bench stopped, and a corner without a figure is no
+   catch. The logic reads ``din`` through a synchroniser, which resolves such a level either way.
+   The bench now marks the read as undecided, reads every code at that N, applies the calibration
+   rule with each undecided bit taken both ways and keeps the worst margin. Under the fault the
+   retime bench (``signoff sim`` on a patched copy) gave 0.061 at tt, 0.087 at ss_hot and 0.004 at
+   ff_cold, all under the 0.25 row, in 15 to 18 minutes of wall time and 1900 to 2270 ngspice CPU
+   seconds a corner. The clean run at ss_hot read no undecided level and gave 0.446 at N = 16, as
+   before.
+
 Extracted retiming flop
    The drawn wiring adds about 2.3 fF to each master latch node and 5 to 7 fF to each local clock.
    The retiming flop then samples 263 ps before ``clk_b`` at ss_hot, beyond the 250 ps range of the
@@ -265,6 +276,28 @@ Loop runs slowed by the others
    minutes of work. The other benches now run at a lower scheduling priority (nice 10), so the loop
    runs keep their cores and the others fill in the rest. The ff_cold loop run then took 19.5
    minutes for the same work, and the loop configuration's rows 28 minutes in all.
+
+Ten-cycle run time
+   Each ten-cycle run with the whole logic took 1121 to 1421 CPU seconds, and the two runs and
+   their open-loop run made up 60% of a loop run's CPU time. XSPICE cuts trtol to 1 wherever an
+   A device is present, so the runs now set ``xtrtol=7``. At tt each run took 571 to 584 CPU
+   seconds against 1121 to 1129 at 29e0c37, and the loop run 2911 against 4145. The DCO read
+   800.00 MHz against 800.05 at the same word before the filter acts, so the corrected word moved
+   from 179 to 181. Both runs still pass the correction check, and ``step_error_pct`` went from
+   2.79% to 7.00%. The transistor trajectories decay a little more slowly, by up to 0.35 TDC
+   steps at readings 6 to 9, and most of the error comes from readings 8 to 10, where the model's
+   half difference holds at 0.28 steps and the transistors' falls to -0.05. The figure is
+   from the loop bench run by ``signoff sim`` at tt on the schematic blocks with the extracted
+   retime cell.
+
+Model run starved of cores
+   In the sign-off run at 29e0c37 the loop configuration's runs took 83 minutes, and the model run
+   at ss_hot timed out at 45 minutes. Its band-end run alone had waited 42 minutes. The loop runs
+   (up to nine simulations at nice 0) took nearly every core, and the model, dco and retime runs
+   at nice 10 shared what was left and one pool of 16 slots. The retime runs' sweeps kept that
+   pool full, and a free slot went to whichever waiter polled first. Only the retime runs now give
+   way, in a pool of ten slots of their own, the model, dco and divider runs share a pool of eight
+   at the loop's priority, and waiters take slots in the order they asked.
 
 Divider run beside sign-off
    The divider run with slips takes about two minutes alone, and ran beside sign-off because it

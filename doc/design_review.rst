@@ -272,7 +272,10 @@ pending list.
      - The main job fails on a fresh clone
      - ``make loop`` stopped at once, because the extracted retime cell was not drawn.
      - ``make loop`` and ``make loop-corners`` draw the cell first.
-     - a fresh-clone run of ``make loop``, not yet recorded on this code
+     - ``make loop`` from a fresh clone of 97c6226 with an empty home folder set up the Python
+       environment, drew the cell and locked at tt (worst phase -0.98 steps, 7.648 mW, -74.98 dBc,
+       3461 CPU seconds for the whole loop run and 4594 for the bench), in 82 minutes of wall time
+       on a machine shared with other runs
 
 .. list-table::
    :header-rows: 1
