@@ -297,7 +297,9 @@ Model run starved of cores
    at nice 10 shared what was left and one pool of 16 slots. The retime runs' sweeps kept that
    pool full, and a free slot went to whichever waiter polled first. Only the retime runs now give
    way, in a pool of ten slots of their own, the model, dco and divider runs share a pool of eight
-   at the loop's priority, and waiters take slots in the order they asked.
+   at the loop's priority, and waiters take slots in the order they asked. In the next run, on a
+   machine that other work also loaded, the model runs' TDC sweeps still took 28 to 29 minutes of
+   wall time, so the model bench's time-out is now 90 minutes, as the retime bench's.
 
 Divider run beside sign-off
    The divider run with slips takes about two minutes alone, and ran beside sign-off because it
