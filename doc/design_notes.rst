@@ -246,12 +246,23 @@ Step agreement, fourth attempt
    is applied as specified and was not tuned.
 
 TDC_SCALE on a curved fine characteristic
-   The local-gain rule assumes a period linear in the fine word. The logic bench's test-case DCO
-   has fine curves that bow 0.9% above a straight period at mid-band, so at N = 8 its local gain
-   is 11.2% above the rule's, and the cold start at N = 8 reads TDC_SCALE 704 against 625, 12.6%
-   against the case's 12% bound. The transistor DCO bows the other way, 0.27% below a straight
-   period in band 14 at tt, and with the fine points dropped the same cold starts read within 5%.
-   The case stays in and misses, and the logic bench row stands on the pending list.
+   The local-gain rule assumes a period linear in the fine word. In the logic bench's test-case
+   DCO the period runs about 1.5% below that line at mid-band, so at N = 8 its local gain is 11.2%
+   above the rule's, and the cold start at N = 8 read TDC_SCALE 704 against 625, 12.6% against the
+   case's 12% bound. The transistor DCO's period in band 14 at tt stays within 0.27% of a straight
+   line, and with the fine points dropped the same cold starts read within 5%. The case stayed in
+   as a miss until the fit below.
+
+TDC_SCALE from a fitted local gain
+   The 32-cycle verification count of a relock was first taken as the third point of the band. It
+   is there in every relock, but in the model one count at N = 8 moved the fitted gain by 3.6%,
+   and with the table 2% away from the DCO the fit was up to 36% off, because a uniform drift
+   reads as a bow. The ramp now takes the word at which the loop has just locked, whose frequency
+   is 64 N counts to within a fraction of an LSB, fits the period through it and the band ends as
+   a quadratic in the word, and uses the slope there. The ramp runs only after a table counted in
+   the same cold start, and the gains keep the rule. The cold starts at N = 8 and 16 now read
+   TDC_SCALE 614 and 610 against 625. A new case, a cold start at N = 15, where the rule reads the
+   gain 16% high, reads 625 where the rule gave 540.
 
 Relock run past the bench time-out
    The first ``make loop-relock`` at tt was ended by the loop bench's 110-minute time-out at about

@@ -236,10 +236,12 @@ pending list.
        0.06% change of the band ends flipped the band at a tie, and TDC_SCALE depended on the
        cold-start band.
      - The local gain at the locked frequency, the average times f^2/(f_low f_high), scales the
-       filter and the ramp alike, in the logic and its model.
+       filter, in the logic and its model. The ramp fits the period through the band ends and the
+       locked word, so TDC_SCALE also holds on a curved fine characteristic.
      - model bandwidth and peaking rows over cold-start N, target N, count errors and band ends moved
        by 0.2% either way, with the loop-gain spread printed; ``tests/test_logic.py`` (local gain
-       against a known table, a tie in both band orders); logic bench case ``gains_across_start_n``
+       against a known table, a tie in both band orders, the ramp's fit on bowed periods); logic
+       bench cases ``gains_across_start_n``, ``cold_start_8`` and ``cold_start_15``
    * - E4
      - Lets an open loop pass
      - The ten-cycle runs held only the filter, lock detector and a bench control block with the

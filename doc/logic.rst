@@ -148,31 +148,56 @@ from the table, N and band alone. The local width in quarter counts is
 
 where ``kc`` is the band's 64-cycle count difference. It is formed by two rounded divisions,
 ``u = 64 * kc * f / f_high`` and then ``kl = u * f / (16 * f_low)``, and is at least 1. A band whose
-high entry does not exceed its low entry counts as one count wide, with ``kl = 4``. The TDC scale
-and the gains then follow:
+high entry does not exceed its low entry counts as one count wide, with ``kl = 4``.
 
-``TDC_SCALE = 4 * 7.5 * 64 * 511 * (up + down) * N / (up * down * RAMP_OFFSET * kl)``,
+The rule holds as far as the period is linear in the word, so the ramp, which sets TDC_SCALE once
+for good, takes a third point of the band. The ramp follows the first lock of a cold start, within
+about 50 us of the table's counts, and the loop is then locked at a word ``a`` that runs at ``f``
+to within a fraction of an LSB. With the period taken as a quadratic in the word through
+``(0, f_low)``, ``(a, f)`` and ``(511, f_high)``, the ramp's width in quarter counts is the slope at
+``a``:
+
+``kr = 4 * f * (b * (f - f_low) / (a * f_low) + a * (f_high - f) / (b * f_high))``, with ``b = 511 - a``.
+
+It is formed from two rounded divisions, ``qa = 2**11 * f * b / (a * f_low)`` and
+``qb = 2**11 * f * a / (b * f_high)``, as ``kr = (qa * (f - f_low) + qb * (f_high - f)) / 2**9``,
+rounded. On a straight period it equals ``kl`` but for rounding. It is used only with ``a`` from
+128 to 383, ``f`` strictly between the two entries and ``f_high`` below ``2 * f_low``, and
+``kr = kl`` otherwise. A table entry one count off moves ``kr`` by about 4% at most inside that
+range, and by 8.6% at word 64. The bound on ``f_high`` keeps every product below 2**32. The TDC
+scale and the gains then follow:
+
+``TDC_SCALE = 4 * 7.5 * 64 * 511 * (up + down) * N / (up * down * RAMP_OFFSET * kr)``,
 
 ``kp = GAIN_P * 4 * 64 * 511 * N / (kl * TDC_SCALE)``, and ``ki`` the same with GAIN_I.
 
-Each is rounded, and the gains are limited to 1 to 4095. Because the ramp is read at the same
-frequency, the error of the local gain cancels in the gains of the cold start, and TDC_SCALE
-describes the TDC alone. ``tracking_gains`` in ``model/logic.py`` gives KP and KI for a band table
-loaded by ``table_writes``, a TDC_SCALE value, N and band.
+Each is rounded, and the gains are limited to 1 to 4095. TDC_SCALE describes the TDC alone, and the
+gains carry only the error of ``kl``. ``tracking_gains`` in ``model/logic.py`` gives KP and KI for a
+band table loaded by ``table_writes``, a TDC_SCALE value, N and band, and ``ramp_width`` gives
+``kr``.
 
-The rule holds as far as the period is linear in the word. On a plant model whose period is
-straight between the band ends, cold starts at N = 8 and 15 in the logic testbench gave TDC_SCALE
-within 5% of the true step and KP at N = 16 within 5% of the value set by the plant's own local
-gain (case ``gains_across_start_n``). A plant model whose bands bow 1.6% above that line at mid-range moved
-TDC_SCALE 13% high at N = 8 (case ``cold_start_8``).
+The gains keep ``kl`` because a relock works from a table counted long before. A drift of the whole
+table against the DCO cannot be told from a bow through one new point, and with the table 2% below
+the DCO of the logic testbench's plant model the fit moved by up to 26%, where ``kl`` moved by 2.7%.
 
-One engine computes all three with a 32-bit serial divider, one quotient bit a cycle, and every
+On a plant model whose period is straight between the band ends, cold starts at N = 8 and 15 in
+the logic testbench gave TDC_SCALE within 5% of the true step and KP at N = 16 within 5% of the
+value set by the plant's own local gain (case ``gains_across_start_n``). On the plant model of the
+other cases, whose period runs about 1.5% below a straight line at mid-range, the local gain at the
+locked word is 11% above ``kl`` at N = 8 and 14% below it at N = 15. There the cold starts at N = 8,
+15 and 16 read TDC_SCALE 614, 625 and 610 against 625 (cases ``cold_start_8``, ``cold_start_15`` and
+``cold_start_16``), where ``kl`` gave 704, 540 and 587. The rest of the error is the ramp's, which
+is timed to a whole cycle over 11 to 21 cycles, and at N = 8 on the straight period it alone puts
+TDC_SCALE 4.9% high.
+
+One engine computes them all with a 32-bit serial divider, one quotient bit a cycle, and every
 numerator and denominator stays below 2**32. The local width is found once a relock has settled
-band and N, and serves the ramp and every later write of GAIN_P, GAIN_I or TDC_SCALE until the next
-relock. It and the gains take 79 reference cycles from the start of calibration, so they run beside
-the sweep. Lock is not declared in acquisition until the filter runs the new gains, two cycles after
-the engine writes them, so the lock that follows the ramp, and every relock, is qualified with the
-gains from the measured TDC_SCALE.
+band and N, and serves every later write of GAIN_P, GAIN_I or TDC_SCALE until the next relock. It
+and the gains take 79 reference cycles from the start of calibration, so they run beside the sweep.
+The ramp's fit has a multiplier of its own and takes 46 cycles after the ramp. Lock is not declared
+in acquisition until the filter runs the new gains, two cycles after the engine writes them, so the
+lock that follows the ramp, and every relock, is qualified with the gains from the measured
+TDC_SCALE.
 
 Relock
 ------

@@ -27,6 +27,10 @@ GAIN_SCALE = SEARCH_WINDOW * FTW_MAX
 LOCAL_FRACTION = 4
 LOCAL_GAIN_SCALE = LOCAL_FRACTION * GAIN_SCALE
 RAMP_SCALE = LOCAL_FRACTION * 15 * SEARCH_WINDOW * FTW_MAX // (2 * RAMP_OFFSET)
+FIT_WORD_LOW = 128
+FIT_WORD_HIGH = 383
+FIT_SHIFT = 11
+WORD_MASK = 0xFFFFFFFF
 RECIPROCAL_N = {n: round(65536 / n) for n in range(8, 17)}
 
 IDLE, BIAS, SEARCH, RECOUNT, SELECT, CAL, WALK, ACQUIRE, TRACK, RAMP, MANUAL = range(11)
@@ -133,6 +137,36 @@ def local_width(low, high, n):
     target = local_target(low, high, n)
     first = divide((kc * target << 6) + (high >> 1), high)
     return max(divide(first * target + (low << 3), low << 4), 1)
+
+
+def fit_usable(low, high, n, word):
+    """The locked word can serve as a third point of the band: the word in the middle half of
+    the fine range, the locked frequency strictly inside the band, and a band narrower than an
+    octave."""
+    target = local_target(low, high, n)
+    return FIT_WORD_LOW <= word <= FIT_WORD_HIGH and low < target < high and high < 2 * low
+
+
+def ramp_width(low, high, n, word):
+    """Fine-word gain in quarter counts at a word where the loop is locked at N, for the TDC ramp.
+
+    The word runs at f = 64 N counts to within a fraction of an LSB, so with the band ends it is
+    a third point of the band. The period is taken as a quadratic in the word through the three,
+    and its slope there is 4 f (b (f - low) / (a low) + a (high - f) / (b high)), with a the word
+    and b = 511 - a. Where the fit is not usable this is the local_width rule.
+    """
+    for name, value, top in (("band end", low, 4095), ("band end", high, 4095), ("fine word", word, FTW_MAX)):
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top:
+            raise ValueError(f"{name} {value!r} is outside 0 to {top}")
+    if isinstance(n, bool) or not isinstance(n, int) or not 8 <= n <= 16:
+        raise ValueError(f"N = {n!r} is outside 8 to 16")
+    if not fit_usable(low, high, n, word):
+        return local_width(low, high, n)
+    target = local_target(low, high, n)
+    rest = FTW_MAX - word
+    first = divide((target * rest << FIT_SHIFT) + (word * low >> 1), word * low)
+    second = divide((target * word << FIT_SHIFT) + (rest * high >> 1), rest * high)
+    return (first * (target - low) + second * (high - target) + 256) >> (FIT_SHIFT - 2)
 
 
 def engine_gains(gain_p, gain_i, width, tdc_scale, n):
@@ -639,7 +673,8 @@ class RetimeCal:
 
 class Sequencer:
     (G_IDLE, G_LOCAL_A, G_LOCAL_B, G_LOCAL_C, G_LOCAL_WAIT, G_SCALE_A, G_SCALE_B, G_SCALE_C, G_SCALE_WAIT,
-     G_GAIN_A, G_GAIN_B, G_GAIN_WAIT) = range(12)
+     G_GAIN_A, G_GAIN_B, G_GAIN_WAIT, G_FIT_A, G_FIT_B, G_FIT_C, G_FIT_D, G_FIT_E, G_FIT_F, G_FIT_G, G_FIT_H,
+     G_FIT_I, G_FIT_J, G_FIT_K, G_FIT_SUM) = range(24)
     WALKING = (SELECT, CAL, WALK, ACQUIRE)
 
     def __init__(self):
@@ -689,6 +724,9 @@ class Sequencer:
         self.g_scale = 0
         self.g_target = 0
         self.local_width = LOCAL_FRACTION
+        self.ramp_width = LOCAL_FRACTION
+        self.fit_left = 0
+        self.fit_right = 0
         self.g_product = 0
         self.g_factor = 0
         self.g_numerator = 0
@@ -941,7 +979,7 @@ class Sequencer:
                 self.ramp_phase = 3
 
     def engine(self, s):
-        """Local width, then the TDC scale from a ramp, then kp and ki.
+        """Local width, then the ramp's width and the TDC scale from a ramp, then kp and ki.
 
         Every product is registered before the next uses it, one multiply a cycle.
         """
@@ -961,7 +999,7 @@ class Sequencer:
                 if self.g_pending_local:
                     self.g_state = self.G_LOCAL_A
                 elif self.g_pending_scale:
-                    self.g_state = self.G_SCALE_A
+                    self.g_state = self.G_FIT_A
                 else:
                     self.g_state = self.G_GAIN_A
                 self.g_scale = self.g_pending_scale
@@ -977,7 +1015,7 @@ class Sequencer:
             if high <= low:
                 self.local_width = LOCAL_FRACTION * kc
                 self.g_second = 0
-                self.g_state = self.G_SCALE_A if self.g_scale else self.G_GAIN_A
+                self.g_state = self.G_FIT_A if self.g_scale else self.G_GAIN_A
             else:
                 self.g_numerator = (kc * self.g_target << 6) + (high >> 1)
                 self.g_denominator = high
@@ -993,13 +1031,52 @@ class Sequencer:
             if done:
                 self.local_width = max(result, 1)
                 self.g_second = 0
-                self.g_state = self.G_SCALE_A if self.g_scale else self.G_GAIN_A
+                self.g_state = self.G_FIT_A if self.g_scale else self.G_GAIN_A
+        elif state == self.G_FIT_A:
+            word = self.ramp_word
+            if not (FIT_WORD_LOW <= word <= FIT_WORD_HIGH and low < self.g_target < high and high < 2 * low):
+                self.ramp_width = self.local_width
+                self.g_state = self.G_SCALE_A
+            else:
+                self.fit_left, self.fit_right = word, low
+                self.g_state = self.G_FIT_B
+        elif state == self.G_FIT_B:
+            self.g_denominator = self.fit_left * self.fit_right
+            self.fit_left, self.fit_right = FTW_MAX - self.ramp_word, self.g_target
+            self.g_state = self.G_FIT_C
+        elif state in (self.G_FIT_C, self.G_FIT_H):
+            self.g_numerator = self.fit_left * self.fit_right
+            self.g_state = self.G_FIT_D if state == self.G_FIT_C else self.G_FIT_I
+        elif state in (self.G_FIT_D, self.G_FIT_I):
+            self.g_numerator = ((self.g_numerator << FIT_SHIFT) + (self.g_denominator >> 1)) & WORD_MASK
+            self.g_div_start = 1
+            self.g_state = self.G_FIT_E if state == self.G_FIT_D else self.G_FIT_J
+        elif state in (self.G_FIT_E, self.G_FIT_J):
+            if done:
+                span = self.g_target - low if state == self.G_FIT_E else high - self.g_target
+                self.fit_left, self.fit_right = result, span & 0xFFF
+                self.g_state = self.G_FIT_F if state == self.G_FIT_E else self.G_FIT_K
+        elif state == self.G_FIT_F:
+            self.g_product = self.fit_left * self.fit_right
+            self.fit_left, self.fit_right = FTW_MAX - self.ramp_word, high
+            self.g_state = self.G_FIT_G
+        elif state == self.G_FIT_G:
+            self.g_denominator = self.fit_left * self.fit_right
+            self.fit_left, self.fit_right = self.ramp_word, self.g_target
+            self.g_state = self.G_FIT_H
+        elif state == self.G_FIT_K:
+            self.g_numerator = self.fit_left * self.fit_right
+            self.g_state = self.G_FIT_SUM
+        elif state == self.G_FIT_SUM:
+            total = (self.g_product + self.g_numerator + 256) & WORD_MASK
+            self.ramp_width = (total >> (FIT_SHIFT - 2)) & 0xFFFF
+            self.g_state = self.G_SCALE_A
         elif state == self.G_SCALE_A:
             self.g_product = self.ramp_up * self.ramp_down
             self.g_factor = (self.ramp_up + self.ramp_down) * self.n_active
             self.g_state = self.G_SCALE_B
         elif state == self.G_SCALE_B:
-            self.g_denominator = self.g_product * self.local_width
+            self.g_denominator = self.g_product * self.ramp_width
             self.g_product = self.g_factor * RAMP_SCALE
             self.g_state = self.G_SCALE_C
         elif state == self.G_SCALE_C:

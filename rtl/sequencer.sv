@@ -55,9 +55,12 @@ module sequencer (
   localparam logic [3:0] IDLE = 4'd0, BIAS = 4'd1, SEARCH = 4'd2, RECOUNT = 4'd3, SELECT = 4'd4,
                          CAL = 4'd5, WALK = 4'd6, ACQUIRE = 4'd7, TRACK = 4'd8, RAMP = 4'd9,
                          MANUAL = 4'd10;
-  localparam logic [3:0] G_IDLE = 4'd0, G_LOCAL_A = 4'd1, G_LOCAL_B = 4'd2, G_LOCAL_C = 4'd3,
-                         G_LOCAL_WAIT = 4'd4, G_SCALE_A = 4'd5, G_SCALE_B = 4'd6, G_SCALE_C = 4'd7,
-                         G_SCALE_WAIT = 4'd8, G_GAIN_A = 4'd9, G_GAIN_B = 4'd10, G_GAIN_WAIT = 4'd11;
+  localparam logic [4:0] G_IDLE = 5'd0, G_LOCAL_A = 5'd1, G_LOCAL_B = 5'd2, G_LOCAL_C = 5'd3,
+                         G_LOCAL_WAIT = 5'd4, G_SCALE_A = 5'd5, G_SCALE_B = 5'd6, G_SCALE_C = 5'd7,
+                         G_SCALE_WAIT = 5'd8, G_GAIN_A = 5'd9, G_GAIN_B = 5'd10, G_GAIN_WAIT = 5'd11,
+                         G_FIT_A = 5'd12, G_FIT_B = 5'd13, G_FIT_C = 5'd14, G_FIT_D = 5'd15,
+                         G_FIT_E = 5'd16, G_FIT_F = 5'd17, G_FIT_G = 5'd18, G_FIT_H = 5'd19,
+                         G_FIT_I = 5'd20, G_FIT_J = 5'd21, G_FIT_K = 5'd22, G_FIT_SUM = 5'd23;
   localparam int BIAS_CYCLES = 50;
   localparam int DCO_START_CYCLES = 4;
   localparam int RELOCK_TIMEOUT = 250;
@@ -68,6 +71,9 @@ module sequencer (
   // counts, so GAIN_SCALE is 4 * 64 * 511 and RAMP_SCALE is 4 * 7.5 * 64 * 511 / RAMP_OFFSET
   localparam logic [31:0] GAIN_SCALE = 32'd130816;
   localparam logic [31:0] RAMP_SCALE = 32'd245280;
+  localparam int FIT_WORD_LOW = 128;
+  localparam int FIT_WORD_HIGH = 383;
+  localparam int FIT_SHIFT = 11;
 
   logic [7:0]  timer;
   logic [7:0]  relock_timer;
@@ -86,7 +92,7 @@ module sequencer (
   logic [7:0]  ramp_down;
   logic [8:0]  ramp_word;
 
-  logic [3:0]  g_state;
+  logic [4:0]  g_state;
   logic        g_pending_gains;
   logic        g_pending_scale;
   logic        g_pending_local;
@@ -97,12 +103,20 @@ module sequencer (
   logic [15:0] q_use;
   logic [11:0] g_target;
   logic [15:0] local_width;
+  logic [15:0] ramp_width;
   logic [31:0] g_product;
   logic [13:0] g_factor;
   logic [31:0] numerator;
   logic [31:0] denominator;
   logic [15:0] quotient;
   logic        div_done;
+  logic [15:0] fit_left;
+  logic [11:0] fit_right;
+  logic [27:0] fit_product;
+  logic [11:0] span_below;
+  logic [11:0] span_above;
+  logic [8:0]  word_rest;
+  logic        fit_usable;
 
   logic        saturated;
   logic        late;
@@ -137,6 +151,20 @@ module sequencer (
       .quotient(quotient),
       .done(div_done)
   );
+
+  // The fit has a multiplier of its own with registered operands, which keeps it off the
+  // engine's longest paths.
+  assign fit_product = 28'(fit_left) * 28'(fit_right);
+
+  // The fit is used only with the locked word in the middle half of the fine range, where a
+  // table count one off moves it by about 4% at most, and for a band narrower than an octave,
+  // which keeps every product below 2**32.
+  assign span_below = g_target - band_low;
+  assign span_above = band_high - g_target;
+  assign word_rest = 9'd511 - ramp_word;
+  assign fit_usable = ramp_word >= 9'(FIT_WORD_LOW) && ramp_word <= 9'(FIT_WORD_HIGH)
+                      && g_target > band_low && g_target < band_high
+                      && 13'(band_high) < {band_low, 1'b0};
 
   function automatic logic [11:0] gain_limit(logic [15:0] value);
     if (value == 16'd0) gain_limit = 12'd1;
@@ -192,6 +220,9 @@ module sequencer (
       q_use <= '0;
       g_target <= '0;
       local_width <= 16'd4;
+      ramp_width <= 16'd4;
+      fit_left <= '0;
+      fit_right <= '0;
       g_product <= '0;
       g_factor <= '0;
       numerator <= '0;
@@ -214,7 +245,7 @@ module sequencer (
         G_IDLE: begin
           if (g_pending_local || g_pending_scale || g_pending_gains) begin
             if (g_pending_local) g_state <= G_LOCAL_A;
-            else if (g_pending_scale) g_state <= G_SCALE_A;
+            else if (g_pending_scale) g_state <= G_FIT_A;
             else g_state <= G_GAIN_A;
             g_scale <= g_pending_scale;
             g_second <= 1'b0;
@@ -236,7 +267,7 @@ module sequencer (
           if (band_high <= band_low) begin
             local_width <= {2'b0, kc, 2'b0};
             g_second <= 1'b0;
-            g_state <= g_scale ? G_SCALE_A : G_GAIN_A;
+            g_state <= g_scale ? G_FIT_A : G_GAIN_A;
           end else begin
             numerator <= ((32'(kc) * 32'(g_target)) << 6) + 32'(band_high >> 1);
             denominator <= 32'(band_high);
@@ -259,8 +290,81 @@ module sequencer (
           if (div_done) begin
             local_width <= quotient == 16'd0 ? 16'd1 : quotient;
             g_second <= 1'b0;
-            g_state <= g_scale ? G_SCALE_A : G_GAIN_A;
+            g_state <= g_scale ? G_FIT_A : G_GAIN_A;
           end
+        end
+
+        // The ramp follows a table counted in the same start, and the locked word a runs at
+        // f = 64 N to within a fraction of an LSB, so it is a third point of the band. With b = 511 - a the width is
+        // 4 f (b (f - low) / (a low) + a (high - f) / (b high)), the slope at a of a period
+        // quadratic in the word, or the rule where the fit is not usable.
+        G_FIT_A: begin
+          if (!fit_usable) begin
+            ramp_width <= local_width;
+            g_state <= G_SCALE_A;
+          end else begin
+            fit_left <= 16'(ramp_word);
+            fit_right <= band_low;
+            g_state <= G_FIT_B;
+          end
+        end
+        G_FIT_B: begin
+          denominator <= 32'(fit_product);
+          fit_left <= 16'(word_rest);
+          fit_right <= g_target;
+          g_state <= G_FIT_C;
+        end
+        G_FIT_C: begin
+          numerator <= 32'(fit_product);
+          g_state <= G_FIT_D;
+        end
+        G_FIT_D: begin
+          numerator <= (numerator << FIT_SHIFT) + (denominator >> 1);
+          g_div_start <= 1'b1;
+          g_state <= G_FIT_E;
+        end
+        G_FIT_E: begin
+          if (div_done) begin
+            fit_left <= quotient;
+            fit_right <= span_below;
+            g_state <= G_FIT_F;
+          end
+        end
+        G_FIT_F: begin
+          g_product <= 32'(fit_product);
+          fit_left <= 16'(word_rest);
+          fit_right <= band_high;
+          g_state <= G_FIT_G;
+        end
+        G_FIT_G: begin
+          denominator <= 32'(fit_product);
+          fit_left <= 16'(ramp_word);
+          fit_right <= g_target;
+          g_state <= G_FIT_H;
+        end
+        G_FIT_H: begin
+          numerator <= 32'(fit_product);
+          g_state <= G_FIT_I;
+        end
+        G_FIT_I: begin
+          numerator <= (numerator << FIT_SHIFT) + (denominator >> 1);
+          g_div_start <= 1'b1;
+          g_state <= G_FIT_J;
+        end
+        G_FIT_J: begin
+          if (div_done) begin
+            fit_left <= quotient;
+            fit_right <= span_above;
+            g_state <= G_FIT_K;
+          end
+        end
+        G_FIT_K: begin
+          numerator <= 32'(fit_product);
+          g_state <= G_FIT_SUM;
+        end
+        G_FIT_SUM: begin
+          ramp_width <= 16'((g_product + numerator + 32'd256) >> (FIT_SHIFT - 2));
+          g_state <= G_SCALE_A;
         end
 
         // TDC scale from the ramp
@@ -270,7 +374,7 @@ module sequencer (
           g_state <= G_SCALE_B;
         end
         G_SCALE_B: begin
-          denominator <= g_product * 32'(local_width);
+          denominator <= g_product * 32'(ramp_width);
           g_product <= 32'(g_factor) * RAMP_SCALE;
           g_state <= G_SCALE_C;
         end

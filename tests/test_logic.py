@@ -320,3 +320,75 @@ def test_register_read_follows_the_address():
     assert outputs["reg_rdata"] == 16
     model.read_address = logic.ADDRESS["GAIN_P"]
     assert model.cycle(0x00FF, 0, 0)["reg_rdata"] == 40
+
+
+def test_ramp_width_known_answer_on_a_straight_period():
+    # 576 counts lies at word 340.7 of a band of 480 to 640 counts whose period is straight:
+    # 4 * 576 * (170 * 96 / (341 * 480) + 341 * 64 / (170 * 640)) = 691.9, and the rule gives 691.2
+    assert logic.ramp_width(480, 640, 9, 341) == 692
+    assert logic.local_width(480, 640, 9) == 691
+
+
+def bowed_width(low, high, target, word):
+    """Slope at word of a period quadratic in the word through both band ends and (word, target),
+    in quarter counts at the target."""
+    first, last = 1 / low, 1 / high
+    straight = first + (last - first) * word / logic.FTW_MAX
+    curvature = (1 / target - straight) / (word * (word - logic.FTW_MAX))
+    slope = (last - first) / logic.FTW_MAX + curvature * (2 * word - logic.FTW_MAX)
+    return -4 * logic.FTW_MAX * target ** 2 * slope
+
+
+def test_ramp_width_follows_a_bowed_period():
+    # 576 counts at word 300 puts the period 2.3% below the straight line there, and the
+    # local gain 5.7% below the rule's
+    truth = bowed_width(480, 640, 576, 300)
+    assert abs(truth - 651.7) < 0.1
+    assert abs(logic.ramp_width(480, 640, 9, 300) - truth) <= 1
+    assert logic.local_width(480, 640, 9) - truth > 35
+    # the same point bowed the other way, at word 380, sits above the rule
+    truth = bowed_width(480, 640, 576, 380)
+    assert abs(logic.ramp_width(480, 640, 9, 380) - truth) <= 1
+    assert truth - logic.local_width(480, 640, 9) > 35
+
+
+def test_ramp_width_takes_the_rule_where_the_fit_is_not_usable():
+    rule = logic.local_width(480, 640, 9)
+    for word in (0, 127, 384, 511):
+        assert logic.ramp_width(480, 640, 9, word) == rule
+    assert logic.ramp_width(480, 640, 9, 128) != rule
+    assert logic.ramp_width(480, 640, 9, 383) != rule
+    # target outside the band, swapped ends, no width, and a band of an octave
+    assert logic.ramp_width(600, 700, 9, 300) == logic.local_width(600, 700, 9)
+    assert logic.ramp_width(640, 480, 9, 300) == logic.local_width(640, 480, 9) == 4
+    assert logic.ramp_width(576, 576, 9, 300) == 4
+    assert logic.ramp_width(400, 800, 9, 300) == logic.local_width(400, 800, 9)
+    assert logic.ramp_width(401, 800, 9, 300) != logic.local_width(401, 800, 9)
+
+
+@pytest.mark.parametrize("arguments", [
+    (480, 640, 9, -1), (480, 640, 9, 512), (480, 640, 9, 300.0), (480, 640, 9, None),
+    (-1, 640, 9, 300), (480, 4096, 9, 300), (480, 640, 7, 300), (480, 640, 17, 300), (480, 640, True, 300),
+])
+def test_ramp_width_refuses_garbled_inputs(arguments):
+    with pytest.raises(ValueError):
+        logic.ramp_width(*arguments)
+
+
+@pytest.mark.parametrize("low, high, n, word", [(480, 640, 9, 341), (480, 640, 9, 300), (480, 640, 9, 380),
+                                                (480, 640, 9, 100), (700, 800, 12, 200), (600, 700, 9, 300)])
+def test_engine_fits_the_ramp_width_as_the_rule_states(low, high, n, word):
+    sequencer = logic.Sequencer()
+    sequencer.n_active = n
+    sequencer.ramp_word = word
+    sequencer.g_target = logic.local_target(low, high, n)
+    sequencer.local_width = logic.local_width(low, high, n)
+    sequencer.g_state = sequencer.G_FIT_A
+    signals = dict(kc=high - low, band_low=low, band_high=high, gains_pulse=0, tdc_scale=625, gain_p=40,
+                   gain_i=24)
+    for _ in range(60):
+        sequencer.engine(signals)
+        if sequencer.g_state == sequencer.G_SCALE_A:
+            break
+    assert sequencer.g_state == sequencer.G_SCALE_A
+    assert sequencer.ramp_width == logic.ramp_width(low, high, n, word)

@@ -185,6 +185,13 @@ async def case_cold_start_8(pair):
     await cold_start(loop, 8)
 
 
+async def case_cold_start_15(pair):
+    """The fine curve bends the other way at 750 MHz, where the f**2/(f_low*f_high) rule reads the
+    local gain 16% high; TDC_SCALE still comes out right."""
+    loop = Loop(pair, load_params())
+    await cold_start(loop, 15)
+
+
 def every_step(values=range(8, 17), first=16):
     """N values from first that step once between every ordered pair (an Euler circuit)."""
     remaining = {n: [m for m in values if m != n] for n in values}
@@ -693,6 +700,7 @@ async def case_band_share(pair):
 CASES = {
     "cold_start_16": case_cold_start_16,
     "cold_start_8": case_cold_start_8,
+    "cold_start_15": case_cold_start_15,
     "n_steps": case_n_steps,
     "no_crossing": case_no_crossing,
     "single_crossing": case_single_crossing,
