@@ -333,9 +333,9 @@ pending is not met yet, and its reason stands in ``signoff/pending``.
    * - logic_bench, logic_cases, logic_reset
      - no failure, 6 cases or more, no unknown output
      - tt
-     - 1 failure in 22 cases (``cold_start_8``, TDC_SCALE 12.6% off on the test-case DCO, pending),
-       0 unknown outputs
-     - missed by one case
+     - 0 failures in 23 cases, 0 unknown outputs (``signoff sim``, with the ramp's fitted local
+       gain; ``cold_start_8`` reads TDC_SCALE 614 against 625)
+     - 
      - cocotb logic bench on Icarus
    * - flow_setup, flow_hold, flow_route
      - no negative slack, no violation

@@ -55,7 +55,7 @@ are estimates from block simulations at the same corner.
 | Power, `power` | 22 mW or less | 7.66 mW | tt | ten transistor cycles |
 | Reference spur, `ref_spur` | -35 dBc or less | -61.43 dBc | tt (-64.87 at ss_hot, -68.22 at ff_cold) | last six periods of both ten-cycle runs, on `clk_out` |
 | Model agreement, `step_agreement` | 20% or less | 3.59% | ff_cold (2.79% at tt, 2.67% at ss_hot) | half difference of the +4 and -4 runs over readings 1 to 10, against the model from the same settled states |
-| Logic bench, `logic_bench`, `logic_cases`, `logic_reset` | no failure, 6 cases, no unknown output | 1 failure in 22 cases (pending), 0 unknown | tt | cocotb on Icarus; `cold_start_8` misses on the test-case DCO |
+| Logic bench, `logic_bench`, `logic_cases`, `logic_reset` | no failure, 6 cases, no unknown output | 0 failures in 23 cases, 0 unknown | tt | cocotb on Icarus, run by `signoff sim` on the fitted ramp gain (design notes, TDC_SCALE from a fitted local gain) |
 
 The retime sweeps now take 50 time steps a DCO cycle instead of 30, which read the DTC delay long.
 A retime bench run at tt with the extracted cell gave a margin of 0.426 at N = 13 with 50 steps,
