@@ -310,7 +310,9 @@ Model run starved of cores
    way, in a pool of ten slots of their own, the model, dco and divider runs share a pool of eight
    at the loop's priority, and waiters take slots in the order they asked. In the next run, on a
    machine that other work also loaded, the model runs' TDC sweeps still took 28 to 29 minutes of
-   wall time, so the model bench's time-out is now 90 minutes, as the retime bench's.
+   wall time, so the model bench's time-out is now 90 minutes. The retime runs start with the
+   others but get their cores only once the loop runs end, about 50 minutes in, so their time-out
+   is now 150 minutes.
 
 Divider run beside sign-off
    The divider run with slips takes about two minutes alone, and ran beside sign-off because it
