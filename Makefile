@@ -32,7 +32,7 @@ loop-corners: setup layout
 	  grep -q "locked=1" build/loop/$$corner.txt || status=1; \
 	done; exit $$status
 
-# The relock run at tt, through the transistor helpers, takes about an hour of one core. It has
+# The relock run at tt, through the transistor helpers, takes about two hours of one core. It has
 # no locked row either, so the verdict is its relocked figure, and the bench's notes (the din
 # readings among them) follow the figures in the record.
 loop-relock: setup layout

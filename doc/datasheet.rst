@@ -344,11 +344,11 @@ pending is not met yet, and its reason stands in ``signoff/pending``.
      - 
      - OpenROAD flow
 
-The relock through the transistor helpers was run once at tt (``make loop-relock``, commit
-d726878, schematic blocks, extracted retime cell, behavioural DCO and divider fitted at 800 MHz).
-The make target was ended by the loop bench's time-out at about 8.9 us of its 9.5 us, and the
-figures below come from a copy of the same deck run to its end and read by the bench's own code.
-The logic locked at 5.161 us, took a DIVIDE write of 16 at 5.501 us and locked again 3.40 us (170
+The relock through the transistor helpers was run at tt by ``make loop-relock`` on a fresh clone of
+97c6226 (schematic blocks, extracted retime cell, behavioural DCO and divider fitted at 800 MHz).
+The target ended with ``relocked = 1`` after 7488 CPU seconds, 6838 of them in the 9.541 us run, and
+179.7 minutes of wall time on a machine shared with other runs. An earlier run at d726878 had been
+ended by the bench's time-out and gave the same figures from a copy of its deck. The logic locked at 5.161 us, took a DIVIDE write of 16 at 5.501 us and locked again 3.40 us (170
 reference cycles) later. Both sweeps read ``din`` 1 at codes 4 to 6 (4 to 5 in the cold start) and
 12 to 14, crossings at 7 and 15 (6 and 15), and the logic chose code 10 each time. ``divdel`` then
 lay 0.456 to 0.496 of a DCO period from the sampling point over 32 edges, against 0.399 at N = 16

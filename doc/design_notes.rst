@@ -268,7 +268,9 @@ Relock run past the bench time-out
    The first ``make loop-relock`` at tt was ended by the loop bench's 110-minute time-out at about
    8.9 us of its 9.5 us, because its deck took 6952 CPU seconds for 242,949 time points on a
    loaded machine. A copy of the same deck, run to its end without the time-out and read by the
-   bench's own code, relocked. The loop bench's time-out is now 180 minutes.
+   bench's own code, relocked. The loop bench's time-out is now 180 minutes. The next run of the
+   target, on a fresh clone of 97c6226 beside other work, relocked in 179.7 minutes of wall time,
+   so the time-out is now 240 minutes.
 
 Sign-off runs
 -------------

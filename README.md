@@ -96,7 +96,7 @@ Two commands do all the set-up on a fresh machine. Each one makes a Python envir
 
 `make loop-corners` runs the whole transistor loop at tt, ss_hot and ff_cold and leaves each
 corner's output in `build/loop/`. `make loop-relock` runs the relock through the transistor helpers
-at tt (about an hour of one core): the logic locks at N = 16 from its written table, a DIVIDE write
+at tt (about two CPU hours, 7488 CPU seconds on a fresh clone of 97c6226): the logic locks at N = 16 from its written table, a DIVIDE write
 of 16 starts a relock, and the calibration reads `din` from the transistor retime cell. Its record
 goes to `build/loop/relock.txt`. Sign-off itself runs the loop in the specification's two-run form
 (below), because the whole loop takes 40 to 50 CPU minutes a corner.
