@@ -164,7 +164,7 @@ flop's sampling point, which lies the measured setup time before the rising cros
 in DCO periods. The ``din`` reading of each code in both sweeps is printed with the code that the
 calibration rule takes from them.
 
-The deck takes 100 to 120 CPU minutes for about 9.5 us, so the loop bench's time-out is 180
+The deck takes 100 to 120 CPU minutes for about 9.5 us, so the loop bench's time-out is 240
 minutes. It is not part of sign-off, and its record is kept in the datasheet.
 
 Step agreement
@@ -193,12 +193,12 @@ Sign-off run
 ``make test`` runs pytest beside the divider run, then ``signoff run`` of both configurations.
 The divider run once ran beside sign-off and waited past its 30-minute time-out for a simulator
 slot.
-Sign-off starts every bench run of a configuration at once. Every run except the loop bench's
-holds one of 16 simulator slots, shared between processes through lock files under ``build/``, and
-runs at a lower scheduling priority (nice 10). The loop bench keeps its own limit of three
-simulations a corner. On 8 cores the whole of ``make test`` took 39 minutes at commit 0ecd3c8: 28
-minutes for the loop configuration's rows, then 10 for its planted faults, and memory peaked at
-17.7 GB.
+Sign-off starts every bench run of a configuration at once. Every simulation outside the loop
+bench holds a slot of a pool shared between processes through lock files under ``build/``, and
+waiters take slots in the order they asked. The retime runs use a pool of ten at a lower scheduling
+priority (nice 10), and the model, dco and divider runs a pool of eight at the loop's priority. The
+loop bench keeps its own limit of three simulations a corner. The retime runs therefore get their
+cores only once the loop runs end, and their time-out is 150 minutes, that of the model runs 90.
 
 Planted faults
 --------------
@@ -212,21 +212,22 @@ first lines say that it is a deliberate test bug.
    * - Patch
      - Slip
      - Caught by
-     - Figure under the fault (commit 0ecd3c8)
+     - Figure under the fault
    * - ``logic_din_first_cycle.patch``
      - the calibration reads ``din`` at the end of the first of the two reference cycles that each
        code is held
      - ``logic_bench``
-     - 16 failures
+     - 22 of 23 cases fail, ``signoff sim`` on a patched copy with the fitted ramp gain
    * - ``circuit_tdc_stage_length.patch``
      - one TDC delay-line device drawn at l = 1.5 um instead of 0.15 um
      - ``jitter`` (a model row)
-     - 19.79 ps at ss_hot against 15 ps
+     - 19.79 ps at ss_hot against 15 ps, sign-off run at 0ecd3c8
    * - ``helper_h2_clock_edge.patch``
      - H2 clocked on the falling edge of the delayed ``divdel``
      - ``retime_margin``
-     - 0.059 (tt), 0.077 (ss_hot), 0.008 (ff_cold) against 0.25
+     - 0.061 (tt), 0.087 (ss_hot), 0.004 (ff_cold) against 0.25, ``signoff sim`` on a patched
+       copy with the retime bench of 107ee81
    * - ``layout_h1_clock_via.patch`` (retime cell configuration)
      - the via1 cuts on H1's clock track left out
      - LVS
-     - H1's clock net split
+     - H1's clock net split, sign-off run at 0ecd3c8
