@@ -205,10 +205,9 @@ Results
 
 The retime cell is simulated as extracted from its layout (capacitance only) in every figure
 below, and every other block as a schematic with estimated wire loads. The figures come from the
-whole ``signoff run`` of both configurations at commit 0ecd3c8 on 21 December 2026, at the corner
-named, except where a run is named. The loop, logic and model rows come from the sign-off run of
-commit 29e0c37 on 21 December 2026, and the retime rows at 50 time steps a cycle are named with
-their run. The model figures are estimates from the edge-by-edge and linear models, whose
+whole ``signoff run`` of both configurations at commit 0692fbb on 21 December 2026, at the corner
+named, except where a run is named. The logic rows come from ``signoff sim`` of the logic bench at
+commit fd74fe9, whose fitted ramp gain followed that run. The model figures are estimates from the edge-by-edge and linear models, whose
 parameters come from block simulations made by the same bench at the same corner. A row marked
 pending is not met yet, and its reason stands in ``signoff/pending``.
 
@@ -243,17 +242,17 @@ pending is not met yet, and its reason stands in ``signoff/pending``.
      - 0.25 DCO period or more, N = 8 to 16
      - tt, ss_hot, ff_cold
      - 0.426 (tt, N = 13), 0.446 (ss_hot, N = 16), 0.459 (ff_cold, N = 15) at 50 time steps a
-       DCO cycle (sign-off run of commit 29e0c37). At 30 steps (commit 0ecd3c8): 0.399, 0.438,
-       0.467. Schematic cell, 30 steps: 0.415 (tt), 0.437 (ss_hot)
+       DCO cycle. At 30 steps (commit 0ecd3c8): 0.399, 0.438, 0.467. Schematic cell, 30 steps:
+       0.415 (tt), 0.437 (ss_hot)
      - 0.176 period
      - retime bench with the calibration on transistors; schematic figures from ``signoff sim``
        with ``--schematic``
    * - retime_margin_mismatch
      - 0.25 DCO period or more, N = 8 to 16
      - tt, six mismatch samples
-     - 0.401 worst (sample 3); samples 1 to 6 gave 0.422, 0.410, 0.401, 0.445, 0.426, 0.420.
-       Schematic cell, previous bench: 0.397 worst
-     - 0.151 period
+     - 0.406 worst (sample 1); samples 1 to 6 gave 0.406, 0.423, 0.434, 0.430, 0.454, 0.455.
+       At 30 steps (commit 0ecd3c8): 0.401 worst
+     - 0.156 period
      - the same
    * - dtc_step
      - 94 ps or more
@@ -270,65 +269,68 @@ pending is not met yet, and its reason stands in ``signoff/pending``.
    * - relock
      - 5 us or less, every N step from 8 to 16
      - tt, ss_hot, ff_cold
-     - 4.36 us (tt), 4.38 us (ss_hot), 4.56 us (ff_cold)
-     - 0.44 us
+     - 4.36 us (tt), 4.36 us (ss_hot), 4.54 us (ff_cold)
+     - 0.46 us
      - model with the bit-exact logic, over 72 steps, start phases, a count error of one either
        way and a table made at another temperature and supply
    * - bandwidth_low, bandwidth_high
      - 1.2 to 3.5 MHz
      - tt, ss_hot, ff_cold
-     - 2.262 to 2.904 MHz (tt), 1.925 to 2.476 MHz (ss_hot), 1.739 to 2.042 MHz (ff_cold)
-     - 0.54 MHz low, 0.60 MHz high
-     - model, over N with the DCO gain read one count off either way
+     - 2.177 to 2.472 MHz (tt), 2.201 to 2.471 MHz (ss_hot), 2.158 to 2.492 MHz (ff_cold)
+     - 0.96 MHz low, 1.01 MHz high
+     - model, worst over cold starts at N = 8, 12 and 16, every target N, a count error of one
+       either way and band ends moved by -0.2%, 0 and +0.2%. The normalised loop gain spans
+       0.1605 to 0.1792 against its design value of about 0.156
    * - peaking
      - 2 dB or less
      - tt, ss_hot, ff_cold
-     - 1.54 dB (tt), 1.66 dB (ss_hot), 1.74 dB (ff_cold)
-     - 0.26 dB
-     - model
+     - 1.561 dB (tt), 1.595 dB (ss_hot), 1.546 dB (ff_cold)
+     - 0.41 dB
+     - model, over the same sweep
    * - jitter (stretch 10 ps)
      - 15 ps rms or less, 10 kHz to 25 MHz at 800 MHz
      - ss_hot
-     - 7.53 ps rms (also meets the stretch row)
-     - 7.47 ps
+     - 7.54 ps rms (also meets the stretch row)
+     - 7.46 ps
      - model, estimated from simulated sensitivities and device noise
    * - lock_typical
      - locked
      - tt
      - locked; the settling run held lock (worst phase 0.43 steps), and both ten-cycle runs held
        16 DCO cycles in every reference period, corrected in opposite directions with first word
-       changes of +2 and -2 LSB, equal to the bit-exact filter's, and ended at -0.38 and -0.32
+       changes of +2 and -2 LSB, equal to the bit-exact filter's, and ended at -0.26 and -0.17
        steps
      - 
      - loop bench, settling run and ten transistor cycles
    * - lock_corners
      - locked
      - tt, ss_hot, ff_cold
-     - locked at all three (first word changes +4 and -3 LSB at ss_hot, final phase -0.30
-       and -0.48 steps); settling-run worst phase 0.43 steps (tt), 0.47 (ss_hot), 0.53 (ff_cold); at ff_cold first word
-       changes +2 and -2 LSB, final phase -0.32 and -0.29 steps
+     - locked at all three (first word changes +4 and -2 LSB at ss_hot, final phase 0.02 and
+       -0.10 steps; +2 and -2 LSB at ff_cold, final phase 0.36 and 0.08 steps); settling-run worst
+       phase 0.43 steps (tt), 0.47 (ss_hot), 0.53 (ff_cold)
      - 
      - the same
    * - ref_spur
      - -35 dBc or less
      - tt, ss_hot, ff_cold
-     - -61.43 dBc (tt), -64.87 dBc (ss_hot), -68.22 dBc (ff_cold); largest tone below 50 MHz -43.46
-       dBc (tt), -42.13 dBc (ss_hot) and -45.18 dBc (ff_cold) at 16.7 MHz
-     - 26.4 dB
+     - -60.48 dBc (tt), -61.24 dBc (ss_hot), -55.59 dBc (ff_cold); largest tone below 50 MHz -42.96
+       dBc (tt), -38.72 dBc (ss_hot) and -46.20 dBc (ff_cold) at 16.7 MHz
+     - 20.6 dB
      - the last six periods of both ten-cycle runs, worse run, on ``clk_out``
    * - power
      - 22 mW or less, helpers off
      - tt
-     - 7.66 mW (6.38 at ss_hot, 9.54 at ff_cold)
+     - 7.66 mW (6.39 at ss_hot, 9.55 at ff_cold)
      - 14.3 mW
-     - ten transistor cycles at default tolerances
+     - ten transistor cycles
    * - step_agreement
      - 20% or less
      - tt, ss_hot, ff_cold
-     - 2.79% (tt), 2.67% (ss_hot), 3.59% (ff_cold), fourth attempt, the half difference of
-       runs at +4 and -4 steps over readings 1 to 10. Third attempt, with a single run compared
-       from its own first reading, 14.65%, 19.98%, 10.18%
-     - 16.4 points
+     - 7.00% (tt), 6.45% (ss_hot), 4.17% (ff_cold), the half difference of runs at +4 and -4
+       steps over readings 1 to 10, with trtol 7 in the ten-cycle runs. At default tolerances
+       (commit 29e0c37): 2.79%, 2.67%, 3.59%. Third attempt, with a single run compared from its
+       own first reading, 14.65%, 19.98%, 10.18%
+     - 13.0 points
      - two ten-cycle runs against the model started from the same settled states
    * - logic_bench, logic_cases, logic_reset
      - no failure, 6 cases or more, no unknown output

@@ -199,6 +199,10 @@ waiters take slots in the order they asked. The retime runs use a pool of ten at
 priority (nice 10), and the model, dco and divider runs a pool of eight at the loop's priority. The
 loop bench keeps its own limit of three simulations a corner. The retime runs therefore get their
 cores only once the loop runs end, and their time-out is 150 minutes, that of the model runs 90.
+At commit 0692fbb ``.ci/run`` on a clean clone took 104 minutes on 8 cores, which other work shared
+for most of the run: 5 for set-up, pytest and the divider run, 75 for the loop configuration's rows
+and 24 for its planted faults. The rows' runs took about 400 CPU minutes, of which the loop runs
+took 166 and the retime runs 170, so the 45-minute budget is not met.
 
 Planted faults
 --------------

@@ -28,9 +28,9 @@ in every case.
 ## Results
 
 The retime cell is drawn and extracted, and every figure below simulates its extracted netlist with
-every other block as a schematic with estimated wire loads. The loop and logic rows come from the
-sign-off run of commit 29e0c37 on 21 December 2026, and the other rows from the whole `signoff run`
-of both configurations at commit 0ecd3c8 on the same day. The datasheet gives each row with its run
+every other block as a schematic with estimated wire loads. The rows come from the whole `signoff
+run` of both configurations at commit 0692fbb on 21 December 2026, and the logic row from `signoff
+sim` of the logic bench at commit fd74fe9, whose fitted ramp gain followed that run. The datasheet gives each row with its run
 and margin. The loop rows come from the specification's two-run form at N = 16 (800 MHz): a
 settling run with a behavioural DCO and divider and every other block on transistors, started from
 preset codes with a phase error, then ten reference cycles on transistors alone. The model figures
@@ -41,20 +41,20 @@ are estimates from block simulations at the same corner.
 | Lowest DCO frequency, `dco_range_low` | 400 MHz or less | 354.1 MHz | ff, -40 C, 1.89 V | dco bench, 12 points |
 | Highest DCO frequency, `dco_range_high` | 800 MHz or more | 878.1 MHz | ss, 125 C, 1.71 V | dco bench, 12 points |
 | Band overlap, `dco_band_overlap` | 10% or more | 21.6% | ss, -40 C, 1.71 V | dco bench, 12 points |
-| Retiming margin, `retime_margin` | 0.25 DCO period or more | 0.399 (0.415 schematic) | tt, N = 16 | retime bench, calibration on transistors, extracted cell |
-| Retiming margin under mismatch, `retime_margin_mismatch` | 0.25 DCO period or more | 0.401 | tt, six samples | retime bench, extracted cell |
+| Retiming margin, `retime_margin` | 0.25 DCO period or more | 0.426 | tt, N = 13 | retime bench, calibration on transistors, extracted cell |
+| Retiming margin under mismatch, `retime_margin_mismatch` | 0.25 DCO period or more | 0.406 | tt, six samples | retime bench, extracted cell |
 | Smallest DTC step, `dtc_step` | 94 ps or more | 109.2 ps | ff_cold | retime bench |
 | H1 against the retiming flop, `h1_offset` | 20 ps or less | 0.07 ps | ss_hot | retime cell alone, extracted |
 | Retime cell area | reported | 593.6 um² | | layout, 46.5 um by 12.8 um |
-| Relock after any N step, `relock` | 5 us or less | 4.56 us | ff_cold | model |
-| Bandwidth, `bandwidth_low`, `bandwidth_high` | 1.2 to 3.5 MHz | 1.739 to 2.904 MHz | ff_cold, tt | model |
-| Peaking, `peaking` | 2 dB or less | 1.74 dB | ff_cold | model |
-| Integrated jitter, `jitter` | 15 ps rms or less (10 stretch) | 7.53 ps | ss_hot | model, estimated from device noise |
+| Relock after any N step, `relock` | 5 us or less | 4.54 us | ff_cold | model |
+| Bandwidth, `bandwidth_low`, `bandwidth_high` | 1.2 to 3.5 MHz | 2.158 to 2.492 MHz | ff_cold | model, worst over cold-start N, target N, count errors and band ends |
+| Peaking, `peaking` | 2 dB or less | 1.595 dB | ss_hot | model |
+| Integrated jitter, `jitter` | 15 ps rms or less (10 stretch) | 7.54 ps | ss_hot | model, estimated from device noise |
 | Lock at tt, `lock_typical` | locked | locked | tt | loop bench: settling run, and two ten-cycle runs with the whole logic in manual mode at +4 and -4 steps |
 | Lock at every corner, `lock_corners` | locked | locked at all three | tt, ss_hot, ff_cold | the same |
 | Power, `power` | 22 mW or less | 7.66 mW | tt | ten transistor cycles |
-| Reference spur, `ref_spur` | -35 dBc or less | -61.43 dBc | tt (-64.87 at ss_hot, -68.22 at ff_cold) | last six periods of both ten-cycle runs, on `clk_out` |
-| Model agreement, `step_agreement` | 20% or less | 3.59% | ff_cold (2.79% at tt, 2.67% at ss_hot) | half difference of the +4 and -4 runs over readings 1 to 10, against the model from the same settled states |
+| Reference spur, `ref_spur` | -35 dBc or less | -55.59 dBc | ff_cold (-60.48 at tt, -61.24 at ss_hot) | last six periods of both ten-cycle runs, on `clk_out` |
+| Model agreement, `step_agreement` | 20% or less | 7.00% | tt (6.45% at ss_hot, 4.17% at ff_cold) | half difference of the +4 and -4 runs over readings 1 to 10, against the model from the same settled states |
 | Logic bench, `logic_bench`, `logic_cases`, `logic_reset` | no failure, 6 cases, no unknown output | 0 failures in 23 cases, 0 unknown | tt | cocotb on Icarus, run by `signoff sim` on the fitted ramp gain (design notes, TDC_SCALE from a fitted local gain) |
 
 The retime sweeps now take 50 time steps a DCO cycle instead of 30, which read the DTC delay long.
@@ -92,7 +92,7 @@ Two commands do all the set-up on a fresh machine. Each one makes a Python envir
 | Command | What it does |
 |---|---|
 | `make loop` | Draws the retime cell, runs the whole closed transistor loop at the typical corner (about 45 CPU minutes) and copies its lock transient to `doc/lock_transient.png` |
-| `make test` | Runs pytest, the divider run with slips at tt, draws the retime cell, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs, about 40 minutes on 8 cores) |
+| `make test` | Runs pytest, the divider run with slips at tt, draws the retime cell, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs; 104 minutes on 8 cores at commit 0692fbb, with other work on the machine) |
 
 `make loop-corners` runs the whole transistor loop at tt, ss_hot and ff_cold and leaves each
 corner's output in `build/loop/`. `make loop-relock` runs the relock through the transistor helpers
