@@ -201,8 +201,8 @@ loop bench keeps its own limit of three simulations a corner. The retime runs th
 cores only once the loop runs end, and their time-out is 150 minutes, that of the model runs 90.
 At commit 0692fbb ``.ci/run`` on a clean clone took 104 minutes on 8 cores, which other work shared
 for most of the run: 5 for set-up, pytest and the divider run, 75 for the loop configuration's rows
-and 24 for its planted faults. The rows' runs took about 400 CPU minutes, of which the loop runs
-took 166 and the retime runs 170, so the 45-minute budget is not met.
+and 24 for its planted faults. The rows' runs took about 390 CPU minutes, of which the loop runs
+took 165 and the retime runs 160, so the 45-minute budget is not met.
 
 Planted faults
 --------------
