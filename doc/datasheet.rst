@@ -207,7 +207,7 @@ The retime cell is simulated as extracted from its layout (capacitance only) in 
 below, and every other block as a schematic with estimated wire loads. The figures come from the
 whole ``signoff run`` of both configurations at commit 0692fbb on 21 December 2026, at the corner
 named, except where a run is named. The logic rows come from ``signoff sim`` of the logic bench at
-commit fd74fe9, whose fitted ramp gain followed that run. The model figures are estimates from the edge-by-edge and linear models, whose
+commit 10d6b1f, whose fitted ramp gain followed that run. The model figures are estimates from the edge-by-edge and linear models, whose
 parameters come from block simulations made by the same bench at the same corner. A row marked
 pending is not met yet, and its reason stands in ``signoff/pending``.
 

@@ -30,7 +30,7 @@ in every case.
 The retime cell is drawn and extracted, and every figure below simulates its extracted netlist with
 every other block as a schematic with estimated wire loads. The rows come from the whole `signoff
 run` of both configurations at commit 0692fbb on 21 December 2026, and the logic row from `signoff
-sim` of the logic bench at commit fd74fe9, whose fitted ramp gain followed that run. The datasheet gives each row with its run
+sim` of the logic bench at commit 10d6b1f, whose fitted ramp gain followed that run. The datasheet gives each row with its run
 and margin. The loop rows come from the specification's two-run form at N = 16 (800 MHz): a
 settling run with a behavioural DCO and divider and every other block on transistors, started from
 preset codes with a phase error, then ten reference cycles on transistors alone. The model figures
