@@ -269,7 +269,10 @@ pending list.
      - A failed sweep is not repeated. It sets the status bit, takes the last good code for its N
        (16 where none exists) and goes on to the phase walk. ``locked`` is 0 outside tracking.
      - logic bench cases ``stuck_helpers_low``, ``stuck_helpers_high`` and ``lock_trace``; model
-       bench figures ``relock_stuck_us`` and ``relock_stuck_within_5us`` over 144 relocks a corner
+       bench figures ``relock_stuck_us`` and ``relock_stuck_within_5us`` over 144 relocks a corner.
+       In the sign-off run at 0692fbb 144 of 144 relocked within 5 us at ss_hot and ff_cold, but
+       142 at tt. The slowest took 10.4 us, because N = 9 had no good code yet and code 16 put
+       ``divdel`` 0.008 of a period from the sampling point. This stays open.
    * - E7
      - The main job fails on a fresh clone
      - ``make loop`` stopped at once, because the extracted retime cell was not drawn.
