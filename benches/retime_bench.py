@@ -671,8 +671,12 @@ def din_per_code(time, din, read_times, supply, clean=CLEAN_LEVEL):
     """din read at each time as 0 or 1, or None where the level lies within
     clean * supply of neither rail. The logic's synchroniser resolves such a
     level to either bit, so it is left undecided here."""
+    return bits_of(din_levels(time, din, read_times, supply), supply, clean)
+
+
+def bits_of(levels, supply, clean=CLEAN_LEVEL):
     bits = []
-    for level in din_levels(time, din, read_times, supply):
+    for level in levels:
         if level > (1 - clean) * supply:
             bits.append(1)
         elif level < clean * supply:
@@ -1170,7 +1174,7 @@ class SweepResult:
         if any(levels_at(waves['time'], waves['v(xcell.divdel)'], sweep.updates[:-1], supply, 'divdel')):
             raise BenchError(f'n = {sweep.modulus}: divdel is high when the code changes')
         levels = din_levels(waves['time'], waves['v(din)'], sweep.reads, supply)
-        bits = din_per_code(waves['time'], waves['v(din)'], sweep.reads, supply)
+        bits = bits_of(levels, supply)
         # a read between the rails plans the next sweeps against half the supply
         self.din = [int(level > half) if bit is None else bit for bit, level in zip(bits, levels)]
         self.undecided = {index: level for index, (bit, level) in enumerate(zip(bits, levels)) if bit is None}

@@ -143,7 +143,10 @@ def fit_usable(low, high, n, word):
     """The locked word can serve as a third point of the band: the word in the middle half of
     the fine range, the locked frequency strictly inside the band, and a band narrower than an
     octave."""
-    target = local_target(low, high, n)
+    return fit_usable_at(low, high, local_target(low, high, n), word)
+
+
+def fit_usable_at(low, high, target, word):
     return FIT_WORD_LOW <= word <= FIT_WORD_HIGH and low < target < high and high < 2 * low
 
 
@@ -1034,7 +1037,7 @@ class Sequencer:
                 self.g_state = self.G_FIT_A if self.g_scale else self.G_GAIN_A
         elif state == self.G_FIT_A:
             word = self.ramp_word
-            if not (FIT_WORD_LOW <= word <= FIT_WORD_HIGH and low < self.g_target < high and high < 2 * low):
+            if not fit_usable_at(low, high, self.g_target, word):
                 self.ramp_width = self.local_width
                 self.g_state = self.G_SCALE_A
             else:
