@@ -25,12 +25,17 @@ loop: setup layout
 	grep -q "locked=1" build/loop/tt.txt
 	cp build/signoff/metsync.sim.loop/spec/loop/tt/lock_transient.png doc/lock_transient.png
 
-loop-corners: setup layout
-	mkdir -p build/loop
+# the corners run side by side, one core each: make -j3 loop-corners
+loop-corners: $(LOOP_CORNERS:%=build/loop/%.txt)
 	@status=0; for corner in $(LOOP_CORNERS); do \
-	  METSYNC_LOOP=whole signoff sim signoff/metsync.toml loop --corner $$corner | tee build/loop/$$corner.txt; \
-	  grep -q "locked=1" build/loop/$$corner.txt || status=1; \
+	  grep -q "locked=1" build/loop/$$corner.txt || { echo "loop at $$corner did not lock"; status=1; }; \
 	done; exit $$status
+
+build/loop/%.txt: setup layout
+	mkdir -p build/loop
+	-METSYNC_LOOP=whole signoff sim signoff/metsync.toml loop --corner $* --out build/loop/$* | tee $@.part
+	cat build/loop/$*/spec/loop/$*/command.log >> $@.part
+	mv $@.part $@
 
 # The relock run at tt, through the transistor helpers, takes about two hours of one core. It has
 # no locked row either, so the verdict is its relocked figure, and the bench's notes (the din
