@@ -125,7 +125,8 @@ The band is chosen by where the target lies as a share of its fine range, and th
 middle is taken. Bands that do not hold the target rank after, by their distance from it. The
 distance and width are shifted right until the width fits 7 bits, so shares are resolved to 1/64 or
 better, and four lanes of four bands are compared over three cycles and merged in two, the lower band
-kept on a tie. The fine word is interpolated, and the retiming is calibrated before the TDC step is measured, because with the reset
+kept on a tie. Each lane's next band is registered a cycle ahead of its comparison, with its metric
+formed from the table in that cycle. The fine word is interpolated, and the retiming is calibrated before the TDC step is measured, because with the reset
 code ``fb`` may jump between DCO edges and break the ramp. The loop then locks a first time at the
 reset TDC_SCALE.
 
@@ -190,11 +191,16 @@ locked word is 11% above ``kl`` at N = 8 and 14% below it at N = 15. There the c
 is timed to a whole cycle over 11 to 21 cycles, and at N = 8 on the straight period it alone puts
 TDC_SCALE 4.9% high.
 
-One engine computes them all with a 32-bit serial divider, one quotient bit a cycle, and every
-numerator and denominator stays below 2**32. The local width is found once a relock has settled
+One engine computes them all with two multipliers and a 32-bit serial divider, one quotient bit a
+cycle, and every numerator and denominator stays below 2**32. The 16 by 12 bit multiplier serves
+the local width, the ramp's fit and the ramp's product, and its product may pass through an adder in
+the same cycle. The 16 by 16 bit multiplier forms the two wide denominators and only loads a
+register, which keeps its longer carry chain off the adders. The divider reads its denominator in
+every step, so the engine holds it from the start of a division until the quotient is ready. The
+local width is found once a relock has settled
 band and N, and serves every later write of GAIN_P, GAIN_I or TDC_SCALE until the next relock. It
 and the gains take 79 reference cycles from the start of calibration, so they run beside the sweep.
-The ramp's fit has a multiplier of its own and takes 46 cycles after the ramp. Lock is not declared
+The ramp's fit takes 46 cycles after the ramp. Lock is not declared
 in acquisition until the filter runs the new gains, two cycles after the engine writes them, so the
 lock that follows the ramp, and every relock, is qualified with the gains from the measured
 TDC_SCALE.
@@ -252,3 +258,49 @@ already running, in tracking or in manual mode, stops for one cycle and restarts
 Lock is reported but never acted on, so there is no relock on loss of lock, and a DIVIDE write takes
 effect at the next CONTROL write. The transistor loop bench writes every register first and CONTROL last,
 so that its ten-cycle run starts in lock with the logic's own tracking gains.
+
+Synthesis
+---------
+
+Band search and the engine share their multipliers and working registers between steps that never
+overlap, so the cycle counts and every output are those of the model. The band search multiplier
+takes operands that were loaded in the step before, which keeps the table reads off its path. The
+counts below come from generic synthesis of ``rtl/*.sv`` with top ``metsync_logic`` (Yosys 0.69,
+``read_slang``, ``synth`` and ``stat``), per module before flattening and for the flattened top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Cells
+     - Flip-flops
+   * - ``band_search``
+     - 11,436
+     - 713
+   * - ``sequencer``
+     - 6,955
+     - 326
+   * - ``loop_filter``
+     - 5,849
+     - 40
+   * - ``serial_divide``, in band search and in the sequencer
+     - 389 and 464
+     - 47 and 55
+   * - ``regs``
+     - 571
+     - 107
+   * - ``retime_cal``
+     - 414
+     - 79
+   * - ``lock_detect``
+     - 74
+     - 14
+   * - ``metsync_logic``, its own logic
+     - 211
+     - 29
+   * - ``metsync_logic``, flattened
+     - 25,962
+     - 1,410
+
+The loop filter forms the word for all 17 ones counts ahead of the falling-edge sample, because only
+half a cycle separates the sample from the word, and that sets its size.

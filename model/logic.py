@@ -414,10 +414,9 @@ class BandSearch:
         self.error = 0
         self.product = 0
         self.offset = 0
-        self.end_low = 0
         self.end_width = 1
+        self.scale_n = 0
         self.step_size = 0
-        self.metric = [(0, 0, 1)] * BANDS
         self.lanes = [(0, (0, 0, 1))] * 4
         self.following = [(0, (0, 0, 1))] * 4
         self.pairs = [(0, (0, 0, 1))] * 2
@@ -456,8 +455,6 @@ class BandSearch:
         self.target_ready = 0
         cnt = s["cnt"]
         next_table = None
-        if state in (self.CHOOSE, self.CHOOSE_A, self.CHOOSE_B):
-            metrics = [band_metric(table, band, self.target) for band in range(BANDS)]
 
         if not s["bs_active"]:
             self.state = self.IDLE
@@ -472,7 +469,6 @@ class BandSearch:
                 self.start_count(self.TABLE, 1)
             elif s["bs_mode"] == 1:
                 if s["rescale"]:
-                    self.end_low = table[2 * s["last_band"]]
                     self.end_width = band_width(table, s["last_band"])
                     self.state = self.SCALE_A
                 else:
@@ -492,20 +488,24 @@ class BandSearch:
                     next_table = (self.index, cnt)
                 self.count_done(s, cnt)
         elif state == self.SCALE_A:
-            self.count_product = self.end_low + ((self.end_width * s["last_word"] + 256) >> 9)
+            # the width is read at the start, and the low end and N here
+            self.count_product = table[2 * s["last_band"]] + ((self.end_width * s["last_word"] + 256) >> 9)
+            self.scale_n = s["n"]
             self.state = self.SCALE
         elif state == self.SCALE:
-            self.count_product *= RECIPROCAL_N[s["last_n"]]
+            self.count_product *= self.scale_n
             self.state = self.SCALE_B
         elif state == self.SCALE_B:
-            self.target = (s["n"] * self.count_product + 32768) >> 16
+            self.target = (self.count_product * RECIPROCAL_N[s["last_n"]] + 32768) >> 16
             self.state = self.CHOOSE
         elif state == self.CHOOSE:
-            self.choose_step = 0
+            # each metric is formed from the table in the cycle that registers it
+            self.following = [(4 * lane, band_metric(table, 4 * lane, self.target)) for lane in range(4)]
+            self.choose_step = 1
             self.state = self.CHOOSE_A
         elif state == self.CHOOSE_A:
-            self.lanes = [(4 * lane, self.metric[4 * lane]) for lane in range(4)]
-            self.following = [(4 * lane + 1, self.metric[4 * lane + 1]) for lane in range(4)]
+            self.lanes = self.following
+            self.following = [(4 * lane + 1, band_metric(table, 4 * lane + 1, self.target)) for lane in range(4)]
             self.choose_step = 2
             self.state = self.CHOOSE_B
         elif state == self.CHOOSE_B:
@@ -513,7 +513,8 @@ class BandSearch:
             self.lanes = [following if better(following[1], best[1]) else best
                           for best, following in zip(self.lanes, self.following)]
             step = self.choose_step
-            self.following = [(4 * lane + step, self.metric[4 * lane + step]) for lane in range(4)]
+            self.following = [(4 * lane + step, band_metric(table, 4 * lane + step, self.target))
+                              for lane in range(4)]
             if step == 0:
                 self.state = self.CHOOSE_C
             self.choose_step = (step + 1) & 3
@@ -559,11 +560,11 @@ class BandSearch:
                 self.done = 1
                 self.state = self.IDLE
         elif state == self.RATIO_A:
-            self.end_low = table[2 * self.band]
             self.end_width = band_width(table, self.band)
             self.state = self.RATIO_A2
         elif state == self.RATIO_A2:
-            self.count_here = self.end_low + ((self.end_width * self.word + 256) >> 9)
+            # the width is read in RATIO_A and the low end here
+            self.count_here = table[2 * self.band] + ((self.end_width * self.word + 256) >> 9)
             self.state = self.RATIO_B
         elif state == self.RATIO_B:
             self.numerator = s["target64"] * self.count_here + self.count_value
@@ -576,9 +577,6 @@ class BandSearch:
                 self.target_ready = 1
                 self.state = self.CHOOSE
 
-        # the metrics are registered on every edge, and read only while a band is chosen
-        if state in (self.CHOOSE, self.CHOOSE_A, self.CHOOSE_B):
-            self.metric = metrics
         if table_port[0]:
             table[table_port[1]] = table_port[2]
         if next_table is not None:
@@ -728,8 +726,6 @@ class Sequencer:
         self.g_target = 0
         self.local_width = LOCAL_FRACTION
         self.ramp_width = LOCAL_FRACTION
-        self.fit_left = 0
-        self.fit_right = 0
         self.g_product = 0
         self.g_factor = 0
         self.g_numerator = 0
@@ -1036,39 +1032,36 @@ class Sequencer:
                 self.g_second = 0
                 self.g_state = self.G_FIT_A if self.g_scale else self.G_GAIN_A
         elif state == self.G_FIT_A:
-            word = self.ramp_word
-            if not fit_usable_at(low, high, self.g_target, word):
+            if not fit_usable_at(low, high, self.g_target, self.ramp_word):
                 self.ramp_width = self.local_width
                 self.g_state = self.G_SCALE_A
             else:
-                self.fit_left, self.fit_right = word, low
                 self.g_state = self.G_FIT_B
         elif state == self.G_FIT_B:
-            self.g_denominator = self.fit_left * self.fit_right
-            self.fit_left, self.fit_right = FTW_MAX - self.ramp_word, self.g_target
+            self.g_denominator = self.ramp_word * low
             self.g_state = self.G_FIT_C
-        elif state in (self.G_FIT_C, self.G_FIT_H):
-            self.g_numerator = self.fit_left * self.fit_right
-            self.g_state = self.G_FIT_D if state == self.G_FIT_C else self.G_FIT_I
+        elif state == self.G_FIT_C:
+            self.g_numerator = (FTW_MAX - self.ramp_word) * self.g_target
+            self.g_state = self.G_FIT_D
+        elif state == self.G_FIT_H:
+            self.g_numerator = self.ramp_word * self.g_target
+            self.g_state = self.G_FIT_I
         elif state in (self.G_FIT_D, self.G_FIT_I):
             self.g_numerator = ((self.g_numerator << FIT_SHIFT) + (self.g_denominator >> 1)) & WORD_MASK
             self.g_div_start = 1
             self.g_state = self.G_FIT_E if state == self.G_FIT_D else self.G_FIT_J
         elif state in (self.G_FIT_E, self.G_FIT_J):
             if done:
-                span = self.g_target - low if state == self.G_FIT_E else high - self.g_target
-                self.fit_left, self.fit_right = result, span & 0xFFF
                 self.g_state = self.G_FIT_F if state == self.G_FIT_E else self.G_FIT_K
         elif state == self.G_FIT_F:
-            self.g_product = self.fit_left * self.fit_right
-            self.fit_left, self.fit_right = FTW_MAX - self.ramp_word, high
+            # the quotient stays in the divider until its next start
+            self.g_product = result * ((self.g_target - low) & 0xFFF)
             self.g_state = self.G_FIT_G
         elif state == self.G_FIT_G:
-            self.g_denominator = self.fit_left * self.fit_right
-            self.fit_left, self.fit_right = self.ramp_word, self.g_target
+            self.g_denominator = (FTW_MAX - self.ramp_word) * high
             self.g_state = self.G_FIT_H
         elif state == self.G_FIT_K:
-            self.g_numerator = self.fit_left * self.fit_right
+            self.g_numerator = result * ((high - self.g_target) & 0xFFF)
             self.g_state = self.G_FIT_SUM
         elif state == self.G_FIT_SUM:
             total = (self.g_product + self.g_numerator + 256) & WORD_MASK

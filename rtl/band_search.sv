@@ -44,42 +44,18 @@ module band_search (
   logic [6:0]  timer;
   logic [4:0]  index;
   logic [15:0] target;
-  logic [15:0] reciprocal;
   logic        tried;
-  logic [11:0] count_value;
-  logic [12:0] count_first;
-  logic [26:0] count_product;
-  logic [12:0] count_here;
-  logic signed [12:0] error;
-  logic [27:0] product;
-  logic [11:0] offset;
-  logic [11:0] end_low;
-  logic [11:0] end_width;
-  logic signed [21:0] step_size;
-  logic        outside[16];
-  logic [16:0] distance[16];
-  logic [11:0] near_distance[16];
-  logic [11:0] band_span[16];
-  logic [2:0]  span_shift[16];
-  logic [8:0]  scale_word;
-  logic [3:0]  lane_band[4];
+  logic [27:0] scratch;
+  logic signed [18:0] multiplicand;
+  logic [16:0] multiplier;
+  logic [1:0]  lane_step[4];
   logic        lane_outside[4];
-  logic [16:0] lane_distance[4];
-  logic [6:0]  lane_near[4];
-  logic [6:0]  lane_span[4];
-  logic [3:0]  next_band[4];
+  logic [15:0] lane_rank[4];
   logic        next_outside[4];
-  logic [16:0] next_distance[4];
-  logic [6:0]  next_near[4];
-  logic [6:0]  next_span[4];
-  logic [3:0]  pair_band[2];
-  logic        pair_outside[2];
-  logic [16:0] pair_distance[2];
-  logic [6:0]  pair_near[2];
-  logic [6:0]  pair_span[2];
+  logic [15:0] next_rank[4];
+  logic [1:0]  pair_take;
   logic [1:0]  choose_step;
-  logic [31:0] numerator;
-  logic [31:0] denominator;
+  logic [12:0] denominator;
   logic        div_start;
   logic [15:0] quotient;
   logic        div_done;
@@ -88,19 +64,29 @@ module band_search (
   logic [6:0]  window;
   logic [10:0] target64;
   logic [11:0] low;
-  logic [20:0] scaled_end;
-  logic [16:0] offset_next;
-  logic [13:0] reciprocal_n;
   logic [11:0] width;
-  logic [6:0]  short_near[16];
-  logic [6:0]  short_span[16];
-  logic [3:0]  candidate_band[4];
-  logic        lane_take[4];
-  logic        pair_take[2];
-  logic        final_take;
-  logic [17:0] metric_now[16];
+  logic [11:0] last_low;
+  logic [11:0] last_width;
+  logic signed [35:0] full_product;
+  logic [12:0] count_now;
+  logic signed [12:0] error;
+  logic [16:0] offset_next;
+  logic [11:0] offset;
+  logic [13:0] reciprocal_n;
+  logic        candidate_outside[4];
+  logic [15:0] candidate_rank[4];
+  logic        first_outside[4];
+  logic [15:0] first_rank[4];
+  logic        second_outside[4];
+  logic [15:0] second_rank[4];
+  logic        take[4];
+  logic [1:0]  winner_low;
+  logic [1:0]  winner_high;
   logic signed [21:0] step_next;
   logic signed [21:0] corrected;
+  logic        table_count;
+  logic [4:0]  table_index;
+  logic [11:0] table_data;
 
   function automatic logic [11:0] width_of(logic [11:0] bottom, logic [11:0] top);
     width_of = top > bottom ? top - bottom : 12'd1;
@@ -121,18 +107,6 @@ module band_search (
       metric_of = {1'b1, 17'(goal - 16'(top))};
   endfunction
 
-  // Bands that hold the target are compared by their share of the fine range,
-  // d1 / w1 < d2 / w2 taken as d1 w2 < d2 w1. Both are shifted right until the
-  // width fits 7 bits, which keeps the multipliers short, and the distance is
-  // within the width there.
-  function automatic logic ahead(logic outside_a, logic [16:0] distance_a, logic [6:0] near_a,
-                                 logic [6:0] span_a, logic outside_b, logic [16:0] distance_b,
-                                 logic [6:0] near_b, logic [6:0] span_b);
-    if (outside_a != outside_b) ahead = !outside_a;
-    else if (outside_a) ahead = distance_a < distance_b;
-    else ahead = 14'(near_a) * 14'(span_b) < 14'(near_b) * 14'(span_a);
-  endfunction
-
   function automatic logic [2:0] shift_of(logic [11:0] span);
     if (span >= 12'd2048) shift_of = 3'd5;
     else if (span >= 12'd1024) shift_of = 3'd4;
@@ -142,22 +116,51 @@ module band_search (
     else shift_of = 3'd0;
   endfunction
 
+  // A band without the target ranks by its distance, which is below 2**16. A band
+  // with it ranks by its share of the fine range, the distance and width shifted
+  // right until the width fits 7 bits and packed as {near, span}, and d1 / w1 < d2 / w2
+  // is taken as d1 w2 < d2 w1.
+  function automatic logic ahead(logic outside_a, logic [15:0] rank_a, logic outside_b, logic [15:0] rank_b);
+    logic [6:0] near_a;
+    logic [6:0] near_b;
+    logic [6:0] span_a;
+    logic [6:0] span_b;
+    near_a = 7'(rank_a >> 7);
+    near_b = 7'(rank_b >> 7);
+    span_a = 7'(rank_a);
+    span_b = 7'(rank_b);
+    if (outside_a != outside_b) ahead = !outside_a;
+    else if (outside_a) ahead = rank_a < rank_b;
+    else ahead = 14'(near_a) * 14'(span_b) < 14'(near_b) * 14'(span_a);
+  endfunction
+
   assign table_rdata = table_mem[table_rindex];
 
-  always_comb begin
-    for (int b = 0; b < 16; b++) metric_now[b] = metric_of(target, table_mem[2*b], table_mem[2*b+1]);
+  // a count at cold start lands on the same edge as a bus write, and wins
+  assign table_count = active && !start && state == COUNT && purpose == FOR_TABLE
+                       && timer_next == window + 7'd4;
+  assign table_index = table_count ? index : table_windex;
+  assign table_data = table_count ? cnt : table_wdata;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int i = 0; i < 32; i++) table_mem[i] <= '0;
+    end else if (table_count || table_we) begin
+      table_mem[table_index] <= table_data;
+    end
   end
+
   assign target64 = {n, 6'b0};
   assign window = long_window ? 7'd64 : 7'd32;
   assign timer_next = timer + 7'd1;
   assign low = table_mem[{band, 1'b0}];
   assign width = width_of(low, table_mem[{band, 1'b1}]);
-
-  // 64-cycle count at a fine word, linear between the band ends held in end_low and end_width
-  assign scaled_end = 21'(end_width) * 21'(scale_word) + 21'd256;
+  assign last_low = table_mem[{last_band, 1'b0}];
+  assign last_width = width_of(last_low, table_mem[{last_band, 1'b1}]);
 
   // interpolation runs only across the band, and a target outside gives an end word
   assign offset_next = 17'(target) - 17'(low);
+  assign offset = offset_next[16] ? '0 : offset_next > 17'(width) ? width : offset_next[11:0];
 
   always_comb begin
     case (last_n)
@@ -173,36 +176,68 @@ module band_search (
     endcase
   end
 
-  // band choice: four lanes of four bands scanned over three cycles, then merged in
-  // pairs, the lower band kept on a tie. Each lane's next band is registered a cycle
-  // ahead, to keep the select off the compare.
+  // One multiplier, signed for the correction. Its operands are loaded in the step
+  // before the one that uses the product, which keeps the table reads off its path.
+  assign full_product = 36'(multiplicand) * 36'($signed({1'b0, multiplier}));
+
+  // 64-cycle count at a fine word, linear between the band's ends
+  assign count_now = 13'((full_product + 36'sd256) >>> 9);
+  assign error = 13'(multiplicand);
+
+  // Band choice: four lanes of four bands, each taking one band a cycle, then the
+  // lanes merged in pairs with the lower band kept on a tie. Each lane's next band is
+  // registered a cycle ahead of its comparison, and its metric is formed from the
+  // table in the cycle that registers it. The lanes' comparators serve the merge.
+  for (genvar lane = 0; lane < 4; lane++) begin : lanes
+    logic [11:0] bottom;
+    logic [11:0] top;
+    logic [11:0] span;
+    logic [17:0] metric;
+    logic [2:0]  shift;
+
+    assign bottom = table_mem[{2'(lane), choose_step, 1'b0}];
+    assign top = table_mem[{2'(lane), choose_step, 1'b1}];
+    assign span = width_of(bottom, top);
+    assign metric = metric_of(target, bottom, top);
+    assign shift = shift_of(span);
+    assign candidate_outside[lane] = metric[17];
+    assign candidate_rank[lane] = metric[17] ? metric[15:0] : {2'b0, 7'(metric[11:0] >> shift), 7'(span >> shift)};
+  end
+
+  assign winner_low = {1'b0, pair_take[0]};
+  assign winner_high = {1'b1, pair_take[1]};
+
   always_comb begin
-    for (int b = 0; b < 16; b++) begin
-      short_near[b] = 7'(near_distance[b] >> span_shift[b]);
-      short_span[b] = 7'(band_span[b] >> span_shift[b]);
+    for (int c = 0; c < 4; c++) begin
+      first_outside[c] = next_outside[c];
+      first_rank[c] = next_rank[c];
+      second_outside[c] = lane_outside[c];
+      second_rank[c] = lane_rank[c];
     end
-    for (int lane = 0; lane < 4; lane++) begin
-      candidate_band[lane] = {2'(lane), choose_step};
-      lane_take[lane] = ahead(next_outside[lane], next_distance[lane], next_near[lane], next_span[lane],
-                              lane_outside[lane], lane_distance[lane], lane_near[lane], lane_span[lane]);
+    if (state == CHOOSE_C) begin
+      for (int c = 0; c < 2; c++) begin
+        first_outside[c] = lane_outside[2*c+1];
+        first_rank[c] = lane_rank[2*c+1];
+        second_outside[c] = lane_outside[2*c];
+        second_rank[c] = lane_rank[2*c];
+      end
+    end else if (state == CHOOSE_D) begin
+      first_outside[0] = lane_outside[winner_high];
+      first_rank[0] = lane_rank[winner_high];
+      second_outside[0] = lane_outside[winner_low];
+      second_rank[0] = lane_rank[winner_low];
     end
-    for (int pair = 0; pair < 2; pair++) begin
-      pair_take[pair] = ahead(lane_outside[2*pair+1], lane_distance[2*pair+1], lane_near[2*pair+1],
-                              lane_span[2*pair+1], lane_outside[2*pair], lane_distance[2*pair],
-                              lane_near[2*pair], lane_span[2*pair]);
-    end
-    final_take = ahead(pair_outside[1], pair_distance[1], pair_near[1], pair_span[1],
-                       pair_outside[0], pair_distance[0], pair_near[0], pair_span[0]);
+    for (int c = 0; c < 4; c++) take[c] = ahead(first_outside[c], first_rank[c], second_outside[c], second_rank[c]);
   end
 
   // fine word corrected from the verification count, which has one count of noise
   always_comb begin
     logic signed [31:0] scaled;
-    scaled = 32'(error) * 32'sd2 * $signed({16'b0, reciprocal}) + 32'sd2048;
+    scaled = 32'(full_product) * 32'sd2 + 32'sd2048;
     if (error >= -13'sd1 && error <= 13'sd1) step_next = '0;
     else step_next = 22'(scaled >>> 12);
   end
-  assign corrected = $signed({13'b0, word}) + step_size;
+  assign corrected = $signed({13'b0, word}) + $signed(22'(scratch));
 
   // every numerator here stays below 2**24
   serial_divide #(
@@ -211,8 +246,8 @@ module band_search (
       .ref_clk(ref_clk),
       .rst_n(rst_n),
       .start(div_start),
-      .numerator(numerator),
-      .denominator(denominator),
+      .numerator(32'(scratch)),
+      .denominator(32'(denominator)),
       .quotient(quotient),
       .done(div_done)
   );
@@ -226,60 +261,11 @@ module band_search (
     cnt_win <= 1'b0;
   endtask
 
-  // The metrics of every band, each lane's next band and the pair winners are
-  // registered on every edge, with no enable, because an enable from the state
-  // would fan out to several hundred flops. Their inputs hold still while a band
-  // is chosen.
+  // The scratch register carries the divider's numerator, the interpolation and the
+  // step of the correction. The recount is kept in the denominator, as twice the count
+  // that it divides by.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      for (int b = 0; b < 16; b++) begin
-        outside[b] <= 1'b0;
-        distance[b] <= '0;
-        near_distance[b] <= '0;
-        band_span[b] <= 12'd1;
-        span_shift[b] <= '0;
-      end
-      for (int lane = 0; lane < 4; lane++) begin
-        next_band[lane] <= '0;
-        next_outside[lane] <= 1'b0;
-        next_distance[lane] <= '0;
-        next_near[lane] <= '0;
-        next_span[lane] <= 7'd1;
-      end
-      for (int pair = 0; pair < 2; pair++) begin
-        pair_band[pair] <= '0;
-        pair_outside[pair] <= 1'b0;
-        pair_distance[pair] <= '0;
-        pair_near[pair] <= '0;
-        pair_span[pair] <= 7'd1;
-      end
-    end else begin
-      for (int b = 0; b < 16; b++) begin
-        {outside[b], distance[b]} <= metric_now[b];
-        near_distance[b] <= metric_now[b][11:0];
-        band_span[b] <= width_of(table_mem[2*b], table_mem[2*b+1]);
-        span_shift[b] <= shift_of(width_of(table_mem[2*b], table_mem[2*b+1]));
-      end
-      for (int lane = 0; lane < 4; lane++) begin
-        next_band[lane] <= candidate_band[lane];
-        next_outside[lane] <= outside[candidate_band[lane]];
-        next_distance[lane] <= distance[candidate_band[lane]];
-        next_near[lane] <= short_near[candidate_band[lane]];
-        next_span[lane] <= short_span[candidate_band[lane]];
-      end
-      for (int pair = 0; pair < 2; pair++) begin
-        pair_band[pair] <= pair_take[pair] ? lane_band[2*pair+1] : lane_band[2*pair];
-        pair_outside[pair] <= pair_take[pair] ? lane_outside[2*pair+1] : lane_outside[2*pair];
-        pair_distance[pair] <= pair_take[pair] ? lane_distance[2*pair+1] : lane_distance[2*pair];
-        pair_near[pair] <= pair_take[pair] ? lane_near[2*pair+1] : lane_near[2*pair];
-        pair_span[pair] <= pair_take[pair] ? lane_span[2*pair+1] : lane_span[2*pair];
-      end
-    end
-  end
-
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      for (int i = 0; i < 32; i++) table_mem[i] <= '0;
       state <= IDLE;
       purpose <= FOR_TABLE;
       long_window <= 1'b0;
@@ -288,28 +274,19 @@ module band_search (
       band <= '0;
       word <= 9'd256;
       target <= '0;
-      reciprocal <= '0;
       tried <= 1'b0;
-      count_value <= '0;
-      count_first <= '0;
-      count_product <= '0;
-      offset <= '0;
-      end_low <= '0;
-      scale_word <= '0;
-      end_width <= 12'd1;
-      count_here <= '0;
-      error <= '0;
-      product <= '0;
-      step_size <= '0;
+      scratch <= '0;
+      multiplicand <= '0;
+      multiplier <= '0;
       for (int lane = 0; lane < 4; lane++) begin
-        lane_band[lane] <= '0;
+        lane_step[lane] <= '0;
         lane_outside[lane] <= 1'b0;
-        lane_distance[lane] <= '0;
-        lane_near[lane] <= '0;
-        lane_span[lane] <= 7'd1;
+        lane_rank[lane] <= 16'd1;
+        next_outside[lane] <= 1'b0;
+        next_rank[lane] <= 16'd1;
       end
+      pair_take <= '0;
       choose_step <= '0;
-      numerator <= '0;
       denominator <= '0;
       kc <= 12'd1;
       band_low <= '0;
@@ -326,8 +303,7 @@ module band_search (
       div_start <= 1'b0;
       done <= 1'b0;
       target_ready <= 1'b0;
-
-      if (table_we) table_mem[table_windex] <= table_wdata;
+      choose_step <= '0;
 
       if (!active) begin
         state <= IDLE;
@@ -342,9 +318,8 @@ module band_search (
           start_count(FOR_TABLE, 1'b1);
         end else if (mode == MODE_SELECT) begin
           if (rescale) begin
-            end_low <= table_mem[{last_band, 1'b0}];
-            scale_word <= last_word;
-            end_width <= width_of(table_mem[{last_band, 1'b0}], table_mem[{last_band, 1'b1}]);
+            multiplicand <= 19'(last_width);
+            multiplier <= 17'(last_word);
             state <= SCALE_A;
           end else begin
             target <= 16'(target64);
@@ -364,7 +339,6 @@ module band_search (
               cnt_win <= 1'b0;
               case (purpose)
                 FOR_TABLE: begin
-                  table_mem[index] <= cnt;
                   if (index == 5'd31) begin
                     done <= 1'b1;
                     state <= IDLE;
@@ -376,86 +350,96 @@ module band_search (
                   end
                 end
                 FOR_RECOUNT: begin
-                  count_value <= cnt;
+                  denominator <= {cnt, 1'b0};
                   state <= RATIO_A;
                 end
+                // the divider still holds the reciprocal of the width, because no
+                // division starts between RECIPROCAL and here
                 default: begin
-                  error <= $signed({3'b0, n, 5'b0}) - $signed({1'b0, cnt});
+                  multiplicand <= 19'($signed({3'b0, n, 5'b0}) - $signed({1'b0, cnt}));
+                  multiplier <= 17'(quotient);
                   state <= CORRECT;
                 end
               endcase
             end
           end
           SCALE_A: begin
-            count_first <= 13'(end_low) + 13'(scaled_end >> 9);
+            multiplicand <= 19'(13'(last_low) + count_now);
+            multiplier <= 17'(n);
             state <= SCALE;
           end
           SCALE: begin
-            count_product <= 27'(count_first) * 27'(reciprocal_n);
+            multiplicand <= 19'(full_product);
+            multiplier <= 17'(reciprocal_n);
             state <= SCALE_B;
           end
           SCALE_B: begin
-            target <= 16'((32'(n) * 32'(count_product) + 32'd32768) >> 16);
+            target <= 16'((32'(full_product) + 32'd32768) >> 16);
             state <= CHOOSE;
           end
           CHOOSE: begin
+            for (int lane = 0; lane < 4; lane++) begin
+              next_outside[lane] <= candidate_outside[lane];
+              next_rank[lane] <= candidate_rank[lane];
+            end
             choose_step <= 2'd1;
             state <= CHOOSE_A;
           end
           CHOOSE_A: begin
             for (int lane = 0; lane < 4; lane++) begin
-              lane_band[lane] <= 4'(4 * lane);
-              lane_outside[lane] <= outside[4*lane];
-              lane_distance[lane] <= distance[4*lane];
-              lane_near[lane] <= short_near[4*lane];
-              lane_span[lane] <= short_span[4*lane];
+              lane_step[lane] <= '0;
+              lane_outside[lane] <= next_outside[lane];
+              lane_rank[lane] <= next_rank[lane];
+              next_outside[lane] <= candidate_outside[lane];
+              next_rank[lane] <= candidate_rank[lane];
             end
             choose_step <= 2'd2;
             state <= CHOOSE_B;
           end
           CHOOSE_B: begin
             for (int lane = 0; lane < 4; lane++) begin
-              if (lane_take[lane]) begin
-                lane_band[lane] <= next_band[lane];
+              if (take[lane]) begin
+                lane_step[lane] <= choose_step - 2'd1;
                 lane_outside[lane] <= next_outside[lane];
-                lane_distance[lane] <= next_distance[lane];
-                lane_near[lane] <= next_near[lane];
-                lane_span[lane] <= next_span[lane];
+                lane_rank[lane] <= next_rank[lane];
               end
+              next_outside[lane] <= candidate_outside[lane];
+              next_rank[lane] <= candidate_rank[lane];
             end
-            if (choose_step == 2'd0) state <= CHOOSE_C;
             choose_step <= choose_step + 2'd1;
+            if (choose_step == 2'd0) state <= CHOOSE_C;
           end
-          CHOOSE_C: state <= CHOOSE_D;
+          CHOOSE_C: begin
+            pair_take <= {take[1], take[0]};
+            state <= CHOOSE_D;
+          end
           CHOOSE_D: begin
-            band <= final_take ? pair_band[1] : pair_band[0];
+            band <= take[0] ? {winner_high, lane_step[winner_high]} : {winner_low, lane_step[winner_low]};
             state <= LOAD;
           end
           LOAD: begin
-            numerator <= (32'd511 << 12) + 32'(width >> 1);
-            denominator <= 32'(width);
+            scratch <= (28'd511 << 12) + 28'(width >> 1);
+            denominator <= 13'(width);
             div_start <= 1'b1;
             state <= RECIPROCAL;
           end
           RECIPROCAL: begin
             if (div_done) begin
-              reciprocal <= quotient;
-              if (offset_next[16]) offset <= '0;
-              else if (offset_next > 17'(width)) offset <= width;
-              else offset <= offset_next[11:0];
+              multiplicand <= 19'(offset);
+              multiplier <= 17'(quotient);
               state <= INTERPOLATE;
             end
           end
           INTERPOLATE: begin
-            product <= 28'(offset) * 28'(reciprocal) + 28'd2048;
+            scratch <= 28'(full_product) + 28'd2048;
             state <= INTERPOLATE_B;
           end
           INTERPOLATE_B: begin
-            word <= product[27:12] > 16'd511 ? 9'd511 : product[20:12];
+            word <= scratch[27:12] > 16'd511 ? 9'd511 : scratch[20:12];
             start_count(FOR_VERIFY, 1'b0);
           end
           CORRECT: begin
-            step_size <= step_next;
+            scratch <= 28'(step_next);
             state <= CORRECT_B;
           end
           CORRECT_B: begin
@@ -476,18 +460,17 @@ module band_search (
             end
           end
           RATIO_A: begin
-            end_low <= low;
-            scale_word <= word;
-            end_width <= width;
+            multiplicand <= 19'(width);
+            multiplier <= 17'(word);
             state <= RATIO_A2;
           end
           RATIO_A2: begin
-            count_here <= 13'(end_low) + 13'(scaled_end >> 9);
+            multiplicand <= 19'(13'(low) + count_now);
+            multiplier <= 17'(target64);
             state <= RATIO_B;
           end
           RATIO_B: begin
-            numerator <= 32'(target64) * 32'(count_here) + 32'(count_value);
-            denominator <= {19'b0, count_value, 1'b0};
+            scratch <= 28'(full_product) + 28'(denominator >> 1);
             div_start <= 1'b1;
             state <= RATIO;
           end

@@ -110,9 +110,14 @@ module sequencer (
   logic [31:0] denominator;
   logic [15:0] quotient;
   logic        div_done;
-  logic [15:0] fit_left;
-  logic [11:0] fit_right;
-  logic [27:0] fit_product;
+  logic [15:0] multiplicand;
+  logic [11:0] multiplier;
+  logic [27:0] product;
+  logic [15:0] wide_multiplicand;
+  logic [15:0] wide_multiplier;
+  logic [31:0] wide_product;
+  logic [13:0] factor;
+  logic [15:0] ramp_product;
   logic [11:0] span_below;
   logic [11:0] span_above;
   logic [8:0]  word_rest;
@@ -127,6 +132,7 @@ module sequencer (
   logic [10:0] target64;
 
   assign saturated = ones == 5'd0 || ones == 5'd16;
+  assign scale_value = q_use;
   assign late = ones > 5'd8;
   assign walking = state == SELECT || state == CAL || state == WALK || state == ACQUIRE;
   assign word_up = ramp_word > 9'(511 - RAMP_OFFSET) ? 9'd511 : ramp_word + 9'(RAMP_OFFSET);
@@ -152,9 +158,34 @@ module sequencer (
       .done(div_done)
   );
 
-  // The fit has a multiplier of its own with registered operands, which keeps it off the
-  // engine's longest paths.
-  assign fit_product = 28'(fit_left) * 28'(fit_right);
+  // Two multipliers for the engine, their operands picked by the engine's state. The
+  // narrow one may feed an adder in the same cycle, the wide one only a register. The
+  // fit's quotients are read from the divider, which holds them until its next start.
+  always_comb begin
+    case (g_state)
+      G_LOCAL_B: {multiplicand, multiplier} = {4'b0, kc, g_target};
+      G_LOCAL_C: {multiplicand, multiplier} = {quotient, g_target};
+      G_SCALE_A: {multiplicand, multiplier} = {8'b0, ramp_up, 4'b0, ramp_down};
+      G_FIT_B: {multiplicand, multiplier} = {7'b0, ramp_word, band_low};
+      G_FIT_C: {multiplicand, multiplier} = {7'b0, word_rest, g_target};
+      G_FIT_F: {multiplicand, multiplier} = {quotient, span_below};
+      G_FIT_G: {multiplicand, multiplier} = {7'b0, word_rest, band_high};
+      G_FIT_H: {multiplicand, multiplier} = {7'b0, ramp_word, g_target};
+      default: {multiplicand, multiplier} = {quotient, span_above};
+    endcase
+  end
+  assign product = 28'(multiplicand) * 28'(multiplier);
+  assign {wide_multiplicand, wide_multiplier} = g_state == G_SCALE_B ? {ramp_product, ramp_width}
+                                                                     : {local_width, q_use};
+  assign wide_product = 32'(wide_multiplicand) * 32'(wide_multiplier);
+  assign ramp_product = g_product[15:0];
+
+  // The ramp's width waits in the numerator from the fit to G_SCALE_B, and kp in
+  // g_product until ki is ready, because neither register is in use then.
+  assign ramp_width = 16'(numerator);
+  assign kp_value = 12'(g_product);
+  assign factor = (g_state == G_SCALE_A ? 14'(ramp_up) + 14'(ramp_down) : 14'(g_second ? gain_i : gain_p))
+                  * 14'(n_active);
 
   // The fit is used only with the locked word in the middle half of the fine range, where a
   // table count one off moves it by about 4% at most, and for a band narrower than an octave,
@@ -220,18 +251,13 @@ module sequencer (
       q_use <= '0;
       g_target <= '0;
       local_width <= 16'd4;
-      ramp_width <= 16'd4;
-      fit_left <= '0;
-      fit_right <= '0;
       g_product <= '0;
       g_factor <= '0;
       numerator <= '0;
       denominator <= '0;
       scale_we <= 1'b0;
-      scale_value <= '0;
       gains_we <= 1'b0;
       gains_landing <= 1'b0;
-      kp_value <= '0;
       ki_value <= '0;
     end else begin
       // gain engine, one multiply a cycle
@@ -269,7 +295,7 @@ module sequencer (
             g_second <= 1'b0;
             g_state <= g_scale ? G_FIT_A : G_GAIN_A;
           end else begin
-            numerator <= ((32'(kc) * 32'(g_target)) << 6) + 32'(band_high >> 1);
+            numerator <= (32'(product) << 6) + 32'(band_high >> 1);
             denominator <= 32'(band_high);
             g_div_start <= 1'b1;
             g_state <= G_LOCAL_C;
@@ -280,7 +306,7 @@ module sequencer (
         // of zero saturates the second divide instead.
         G_LOCAL_C: begin
           if (div_done) begin
-            numerator <= 32'(quotient) * 32'(g_target) + 32'({band_low, 3'b0});
+            numerator <= 32'(product) + 32'({band_low, 3'b0});
             denominator <= 32'({band_low, 4'b0});
             g_div_start <= 1'b1;
             g_state <= G_LOCAL_WAIT;
@@ -300,22 +326,18 @@ module sequencer (
         // quadratic in the word, or the rule where the fit is not usable.
         G_FIT_A: begin
           if (!fit_usable) begin
-            ramp_width <= local_width;
+            numerator <= 32'(local_width);
             g_state <= G_SCALE_A;
           end else begin
-            fit_left <= 16'(ramp_word);
-            fit_right <= band_low;
             g_state <= G_FIT_B;
           end
         end
         G_FIT_B: begin
-          denominator <= 32'(fit_product);
-          fit_left <= 16'(word_rest);
-          fit_right <= g_target;
+          denominator <= 32'(product);
           g_state <= G_FIT_C;
         end
         G_FIT_C: begin
-          numerator <= 32'(fit_product);
+          numerator <= 32'(product);
           g_state <= G_FIT_D;
         end
         G_FIT_D: begin
@@ -323,27 +345,17 @@ module sequencer (
           g_div_start <= 1'b1;
           g_state <= G_FIT_E;
         end
-        G_FIT_E: begin
-          if (div_done) begin
-            fit_left <= quotient;
-            fit_right <= span_below;
-            g_state <= G_FIT_F;
-          end
-        end
+        G_FIT_E: if (div_done) g_state <= G_FIT_F;
         G_FIT_F: begin
-          g_product <= 32'(fit_product);
-          fit_left <= 16'(word_rest);
-          fit_right <= band_high;
+          g_product <= 32'(product);
           g_state <= G_FIT_G;
         end
         G_FIT_G: begin
-          denominator <= 32'(fit_product);
-          fit_left <= 16'(ramp_word);
-          fit_right <= g_target;
+          denominator <= 32'(product);
           g_state <= G_FIT_H;
         end
         G_FIT_H: begin
-          numerator <= 32'(fit_product);
+          numerator <= 32'(product);
           g_state <= G_FIT_I;
         end
         G_FIT_I: begin
@@ -351,30 +363,24 @@ module sequencer (
           g_div_start <= 1'b1;
           g_state <= G_FIT_J;
         end
-        G_FIT_J: begin
-          if (div_done) begin
-            fit_left <= quotient;
-            fit_right <= span_above;
-            g_state <= G_FIT_K;
-          end
-        end
+        G_FIT_J: if (div_done) g_state <= G_FIT_K;
         G_FIT_K: begin
-          numerator <= 32'(fit_product);
+          numerator <= 32'(product);
           g_state <= G_FIT_SUM;
         end
         G_FIT_SUM: begin
-          ramp_width <= 16'((g_product + numerator + 32'd256) >> (FIT_SHIFT - 2));
+          numerator <= 32'(16'((g_product + numerator + 32'd256) >> (FIT_SHIFT - 2)));
           g_state <= G_SCALE_A;
         end
 
         // TDC scale from the ramp
         G_SCALE_A: begin
-          g_product <= 32'(ramp_up) * 32'(ramp_down);
-          g_factor <= (14'(ramp_up) + 14'(ramp_down)) * 14'(n_active);
+          g_product <= 32'(product);
+          g_factor <= factor;
           g_state <= G_SCALE_B;
         end
         G_SCALE_B: begin
-          denominator <= g_product * 32'(ramp_width);
+          denominator <= wide_product;
           g_product <= 32'(g_factor) * RAMP_SCALE;
           g_state <= G_SCALE_C;
         end
@@ -387,7 +393,6 @@ module sequencer (
           if (div_done) begin
             q_use <= quotient == 16'd0 ? 16'd1 : quotient;
             scale_we <= 1'b1;
-            scale_value <= quotient == 16'd0 ? 16'd1 : quotient;
             g_second <= 1'b0;
             g_state <= G_GAIN_A;
           end
@@ -395,8 +400,8 @@ module sequencer (
 
         // kp, then ki
         G_GAIN_A: begin
-          denominator <= 32'(local_width) * 32'(q_use);
-          g_factor <= 14'(g_second ? gain_i : gain_p) * 14'(n_active);
+          denominator <= wide_product;
+          g_factor <= factor;
           g_state <= G_GAIN_B;
         end
         G_GAIN_B: begin
@@ -407,7 +412,7 @@ module sequencer (
         G_GAIN_WAIT: begin
           if (div_done) begin
             if (!g_second) begin
-              kp_value <= gain_limit(quotient);
+              g_product <= 32'(gain_limit(quotient));
               g_second <= 1'b1;
               g_state <= G_GAIN_A;
             end else begin

@@ -13,51 +13,53 @@ module serial_divide #(
     output logic        done
 );
 
-  logic [WIDTH-1:0]  remainder;
-  logic [WIDTH+14:0] shifted;
-  logic [15:0] bits;
-  logic [4:0]  count;
-  logic        overflow;
-  logic [WIDTH:0]    difference;
-  logic [HALF:0]     low_difference;
-  logic [WIDTH-HALF:0] high_difference;
-  logic [WIDTH-HALF:0] high_borrowed;
-  logic        fits;
+  logic [WIDTH-1:0]    partial;
+  logic [15:0]         bits;
+  logic [4:0]          count;
+  logic                overflow;
+  logic [WIDTH:0]      trial;
+  logic [WIDTH:0]      divisor;
+  logic                oversized;
+  logic [HALF:0]       low_difference;
+  logic [WIDTH-HALF+1:0] high_difference;
+  logic [WIDTH-HALF+1:0] high_borrowed;
+  logic [WIDTH+1:0]    difference;
+  logic                fits;
 
   assign quotient = overflow ? 16'hffff : bits;
 
+  // Long division: the numerator's low bits leave the top of bits as the quotient
+  // bits enter at the bottom. The denominator is read in every step, so it must be
+  // held from start until done.
+  assign trial = {partial, bits[15]};
+  assign divisor = (WIDTH + 1)'(denominator);
+  assign oversized = 33'(denominator) >> (WIDTH + 1) != '0;
+
   // One subtractor gives both the comparison and the new remainder. Its upper
   // half is formed for both borrows and selected, to halve the carry chain.
-  assign low_difference = {1'b0, remainder[HALF-1:0]} - {1'b0, shifted[HALF-1:0]};
-  assign high_difference = {1'b0, remainder[WIDTH-1:HALF]} - {1'b0, shifted[WIDTH-1:HALF]};
-  assign high_borrowed = {1'b0, remainder[WIDTH-1:HALF]} + {1'b1, ~shifted[WIDTH-1:HALF]};
+  assign low_difference = {1'b0, trial[HALF-1:0]} - {1'b0, divisor[HALF-1:0]};
+  assign high_difference = {1'b0, trial[WIDTH:HALF]} - {1'b0, divisor[WIDTH:HALF]};
+  assign high_borrowed = {1'b0, trial[WIDTH:HALF]} + {1'b1, ~divisor[WIDTH:HALF]};
   assign difference = {low_difference[HALF] ? high_borrowed : high_difference, low_difference[HALF-1:0]};
-  assign fits = shifted[WIDTH+14:WIDTH] == '0 && !difference[WIDTH];
+  assign fits = !oversized && !difference[WIDTH+1];
 
   // one quotient bit a cycle, most significant first
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      remainder <= '0;
-      shifted <= '0;
+      partial <= '0;
       bits <= '0;
       count <= '0;
       overflow <= 1'b0;
       done <= 1'b0;
     end else if (start) begin
-      remainder <= WIDTH'(numerator);
-      shifted <= {WIDTH'(denominator), 15'b0};
-      bits <= '0;
+      partial <= WIDTH'(numerator) >> 16;
+      bits <= numerator[15:0];
       count <= 5'd16;
       overflow <= (numerator >> 16) >= denominator;
       done <= 1'b0;
     end else if (count != 5'd0) begin
-      if (fits) begin
-        remainder <= difference[WIDTH-1:0];
-        bits <= {bits[14:0], 1'b1};
-      end else begin
-        bits <= {bits[14:0], 1'b0};
-      end
-      shifted <= shifted >> 1;
+      partial <= fits ? difference[WIDTH-1:0] : trial[WIDTH-1:0];
+      bits <= {bits[14:0], fits};
       count <= count - 5'd1;
       done <= count == 5'd1;
     end else begin
