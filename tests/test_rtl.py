@@ -26,6 +26,7 @@ BENCHES = {
     "loop_ctrl": (["loop_filter.sv", "lock_detect.sv", "loop_ctrl.sv"], LOOP_CTRL_PRESETS),
     "metsync_logic": (LOGIC_SOURCES, {}),
     "serial_divide": (["serial_divide.sv"], {}),
+    "serial_divide_24": (["serial_divide.sv"], {"WIDTH": 24}),
 }
 
 # the simulator's Python imports the model and the cocotb modules
@@ -37,12 +38,13 @@ for path in (ROOT, COCOTB_DIR):
 @pytest.mark.parametrize("top", sorted(BENCHES))
 def test_rtl(top, tmp_path):
     sources, parameters = BENCHES[top]
+    bench, top = top, top.removesuffix("_24")
     runner = get_runner("icarus")
     runner.build(
         sources=[RTL / name for name in sources],
         hdl_toplevel=top,
         parameters=parameters,
-        build_dir=tmp_path,
+        build_dir=tmp_path / bench,
         always=True,
         timescale=("1ns", "1ps"),
     )
@@ -50,8 +52,8 @@ def test_rtl(top, tmp_path):
     results = runner.test(
         hdl_toplevel=top,
         test_module=f"test_{top}",
-        build_dir=tmp_path,
-        test_dir=tmp_path,
+        build_dir=tmp_path / bench,
+        test_dir=tmp_path / bench,
         seed=1,
         extra_env=environment,
     )

@@ -37,12 +37,15 @@ async def against_model(dut):
     await Timer(1, unit="ns")
     dut.rst_n.value = 1
 
+    # operands wider than the instance's WIDTH are never presented
+    width = int(dut.WIDTH.value)
+    top = 2**width - 1
     rng = random.Random(2)
-    cases = [(100, 7), (7, 100), (65535 * 3, 3), (65536 * 3, 3), (5, 0), (0, 9), (2**32 - 1, 1),
-             (2**32 - 1, 2**31), (2**16 * 1000 - 1, 1000)]
+    cases = [(100, 7), (7, 100), (65535 * 3, 3), (65536 * 3, 3), (5, 0), (0, 9), (top, 1),
+             (top, 2 ** (width - 1)), (2**16 * 200 - 1, 200), (2**16 * 200, 200)]
     for _ in range(300):
-        denominator = rng.randint(1, 2 ** rng.randint(1, 31))
-        cases.append((rng.randint(0, min(2**32 - 1, denominator * 2**rng.randint(0, 17))), denominator))
+        denominator = rng.randint(1, 2 ** rng.randint(1, width - 1))
+        cases.append((rng.randint(0, min(top, denominator * 2**rng.randint(0, 17))), denominator))
     for numerator, denominator in cases:
         result, cycles = await quotient(dut, numerator, denominator)
         assert cycles == DIVIDE_STEPS, f"{numerator} / {denominator} took {cycles} cycles"
