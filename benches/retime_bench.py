@@ -640,11 +640,12 @@ PROBES = ('v(clk)', 'v(clk_b)', 'v(divout)', 'v(xcell.divdel)', 'v(din)', 'v(fb)
 class Undecided(BenchError):
     """The codes read so far do not settle what the calibration chooses. span is
     the range of delay (start, end] still in question, or None when a code is
-    simply missing from the readings."""
+    simply missing from the readings. found counts the crossings read below it."""
 
-    def __init__(self, reason, span=None):
+    def __init__(self, reason, span=None, found=0):
         super().__init__(reason)
         self.span = span
+        self.found = found
 
 
 class Irregular(BenchError):
@@ -774,12 +775,14 @@ def judged_code(readings, first_delay, period):
             if readings[previous][0] == 1 and readings[code][0] == 0:
                 crossings.append(code)
         elif code > previous and not holds_no_fall(interval, previous_delay, readings[code][1], period):
-            raise Undecided(f'codes {previous + 1} to {code} were not read', (previous_delay, readings[code][1]))
+            raise Undecided(f'codes {previous + 1} to {code} were not read', (previous_delay, readings[code][1]),
+                            len(crossings))
         if len(crossings) == 2:
             break
         previous, previous_delay = code, readings[code][1]
     if len(crossings) < 2 and codes[-1] != calibration.CODES - 1:
-        raise Undecided(f'codes past {codes[-1]} were not read', (readings[codes[-1]][1], math.inf))
+        raise Undecided(f'codes past {codes[-1]} were not read', (readings[codes[-1]][1], math.inf),
+                        len(crossings))
     code, failed = rule_code(crossings)
     if not codes[0] <= code <= codes[-1]:
         raise Undecided(f'no code read on both sides of code {code}')
@@ -1244,8 +1247,9 @@ class Planner:
     def codes(self, readings, undecided=None, search=False):
         """Codes to read next: the plan from the delays known so far, and where the
         last judgement left a range of delay open, the codes around both ends of
-        every place in it where din may fall. With search, or when nothing read
-        falls, every code within a few steps of the first two expected falls too."""
+        each place in it where din may fall, up to the second crossing. With search,
+        or when nothing read falls, every code within a few steps of the first two
+        expected falls too."""
         measured = dict(self.measured)
         measured.update({code: reading[1] for code, reading in readings.items()})
         delays = predicted_delays(self.taps, measured)
@@ -1273,9 +1277,14 @@ class Planner:
             interval = falling_interval(readings, self.period) or (fall - PREDICTION_SPREAD, fall + PREDICTION_SPREAD)
             end = min(end, delays[-1] + self.period)
             turn = math.floor((start - interval[1]) / self.period)
-            while interval[0] + turn * self.period < end:
-                for edge in interval:
-                    codes |= codes_around(delays, edge + turn * self.period)
+            # only the falls in the span that can still give one of the two crossings are
+            # read around, because the rule stops at the second
+            falls = 0
+            while interval[0] + turn * self.period < end and falls < 2 - undecided.found:
+                if interval[1] + turn * self.period > start:
+                    for edge in interval:
+                        codes |= codes_around(delays, edge + turn * self.period)
+                    falls += 1
                 turn += 1
         return codes
 

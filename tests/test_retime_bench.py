@@ -670,8 +670,9 @@ def test_planner_reads_around_an_open_span():
     assert planner.codes({}) == {3, 4, 5, 12, 13}
     din = falling_din(EVEN, 1.62e-9, 1.25e-9)
     readings = {code: (din[code], EVEN[code], 0.0, None) for code in (4, 5, 12, 13)}
+    # din falls at 0.35 to 0.5 ns a period earlier, so a span up to 1.45 ns holds no fall to read around
     open_span = bench.Undecided('codes 1 to 4 were not read', (0.97e-9, 1.45e-9))
-    assert planner.codes(readings, open_span) == {0, 1, 4, 5, 12, 13}
+    assert planner.codes(readings, open_span) == planner.codes(readings) == {4, 5, 12, 13}
     assert planner.judge(readings) == (8, False)
     assert planner.fall_offset(readings) == pytest.approx((0.255e-9, 0.0))
     # din seen to fall 0.3 ns later: the middle of the crossings read, give or take half their width
@@ -681,6 +682,39 @@ def test_planner_reads_around_an_open_span():
     # both pairs place the fall in (1.9, 2.0] ns, 0.625 ns + 1.25 ns is the next sampling edge
     assert offset == pytest.approx(0.625e-9 + 1.25e-9 - 1.95e-9)
     assert spread == pytest.approx(50e-12)
+
+
+def test_planner_reads_no_further_than_the_second_crossing():
+    planner = bench.Planner(line_delays(first=500.0, step=150.0), {0: 1.0e-9}, 0.255e-9, 0.0, 1.0e-9, 1.25e-9)
+    # din falls in (1.6, 1.75] ns and every 1.25 ns on, between codes 4 and 5, 12 and 13, 20 and 21
+    din = falling_din(EVEN, 1.62e-9, 1.25e-9)
+    readings = {code: (din[code], EVEN[code], 0.0, None) for code in (4, 5, 11, 12)}
+    with pytest.raises(bench.Undecided) as past:
+        planner.judge(readings)
+    assert past.value.span == pytest.approx((2.8e-9, float('inf')))
+    assert past.value.found == 1
+    # one crossing is read, so only the next fall is read around, never the falls a period later
+    assert planner.codes(readings, past.value) - set(readings) == {13, 14}
+    readings.update({code: (din[code], EVEN[code], 0.0, None) for code in (13, 14)})
+    assert planner.judge(readings) == bench.calibration.calibrated_code(din) == (8, False)
+    # a gap with no crossing below it is read around its first two falls
+    readings = {code: (din[code], EVEN[code], 0.0, None) for code in (0, 1, 20, 21)}
+    with pytest.raises(bench.Undecided) as gap:
+        planner.judge(readings)
+    assert gap.value.span == pytest.approx((1.15e-9, 4.0e-9))
+    assert gap.value.found == 0
+    assert planner.codes(readings, gap.value) - set(readings) == {3, 4, 5, 11, 12, 13}
+
+
+def test_calibrate_at_stops_reading_at_the_second_crossing():
+    line = FakeLine()
+    planner = planner_at(16, line)
+    # din falls between codes 5 and 6 and a period later between 14 and 15, which the first sweep missed
+    first = line.read(16, [4, 5, 6, 12, 13, 14], 0.92, 'sweep_n16_0')
+    readings, choices = bench.calibrate_at(16, 0.92, planner, line, lambda text: None, first)
+    assert choices == {(): bench.calibration.calibrated_code(line.din(16))} == {(): (10, False)}
+    assert [name for _, _, name, _ in line.sweeps] == ['sweep_n16_0', 'sweep_n16_1']
+    assert max(line.sweeps[-1][1]) <= 16
 
 
 def test_planner_reads_between_a_one_and_a_zero():
