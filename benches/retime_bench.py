@@ -402,8 +402,10 @@ class WindowProbes:
 # The calibration bench buffers clk_b as its sweeps do, and reads din after H2's delayed
 # clock has passed both edges of the pulse, as the logic reads it late in the cycle. A
 # 20 ps step with these probes moved the window and the din fall by less than 3 ps from
-# a 10 ps step with 16 coarse probes and 5 bisections.
-CALIBRATION_PROBES = WindowProbes(10, 4, 'sky130_fd_sc_hd__clkbuf_4', 4.5e-9, 5e-9, '20p')
+# a 10 ps step with 16 coarse probes and 5 bisections. Each probe runs 6 ns past the early
+# edge, because din is read 4.5 ns after divdel, which follows that edge by 0.53 ns at ss and
+# -40 C.
+CALIBRATION_PROBES = WindowProbes(10, 4, 'sky130_fd_sc_hd__clkbuf_4', 4.5e-9, 6e-9, '20p')
 
 
 def window_deck(header, netlist, period_ps, probes=None):

@@ -23,6 +23,16 @@ Tree output set by leakage
    code-30 delay by 30 ps and the operating point converged slowly. A weak keeper now holds each
    tree output.
 
+Trailing edge at ss and -40 C
+   At ss, -40 C and 1.71 V (a crossing of the supply and temperature ranges outside the three
+   sign-off corners) the NMOS tree raised its output to about 0.77 V within a few nanoseconds and
+   then crept. The output inverter and its keeper took 8.3 ns after the input fell to switch, so
+   ``divdel`` stayed high for about 13 ns of each 20 ns cycle and the calibration's code changes
+   met it high. Each tree device now has a minimum PMOS beside it on the complementary select,
+   which brings the trailing edge to 0.85 ns there. In a code-0 and code-15 transient of the DTC
+   with the retime cell, the early tree's step grew from 149 to 154 ps at tt, from 191 to 198 ps at
+   ss_hot and from 116 to 120 ps at ff_cold, and the code-0 delay by 50 to 120 ps.
+
 DCO bench
 ---------
 
