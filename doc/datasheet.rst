@@ -357,6 +357,57 @@ lay 0.456 to 0.496 of a DCO period from the sampling point over 32 edges, agains
 in the retime bench at tt. The model's 16 to 16 relock on a saved parameter set took 171 to 177
 cycles with the same code.
 
+Whole transistor loop
+---------------------
+
+The whole loop was run with every block on transistors and the retime cell extracted, from preset
+codes through 2 us at 800 MHz, by ``make -j3 loop-corners`` on a fresh clone of bbc3f4d. The three
+corners ran side by side on a machine shared with other runs, and the target exited 0 after 110
+minutes of wall time. The worst phase is taken over the last 20 of 25 measured reference cycles,
+and the spur over the same 25 cycles on ``clk_out``. The DTC's mux trees gained their PMOS devices
+after this run (metsync design notes, DTC), and the sign-off run's two-run form covers them.
+
+.. list-table:: Whole transistor loop at every corner (transistors, ``make -j3 loop-corners``, bbc3f4d)
+   :header-rows: 1
+
+   * - Corner
+     - Locked
+     - Worst phase
+     - Power
+     - Reference spur
+     - Largest tone below 50 MHz
+     - DTC code
+     - CPU time, closed run and bench
+   * - tt
+     - yes, no wrong count
+     - -0.98 steps
+     - 7.648 mW
+     - -74.98 dBc
+     - -38.54 dBc at 6 MHz
+     - 11
+     - 3653 s, 4581 s
+   * - ss_hot
+     - yes, no wrong count
+     - -0.74 steps
+     - 6.408 mW
+     - -70.66 dBc
+     - -29.95 dBc at 4 MHz
+     - 6
+     - 3084 s, 3925 s
+   * - ff_cold
+     - yes, no wrong count
+     - -1.11 steps
+     - 9.423 mW
+     - -58.65 dBc
+     - -34.06 dBc at 4 MHz
+     - 6
+     - 4072 s, 5172 s
+
+The tones below the reference are read from 25 cycles, a resolution of 2 MHz, while the phase is
+still settling by about a TDC step, and no row holds them.
+
+.. image:: lock_transient.png
+
 .. list-table:: Jitter by source at 800 MHz, ss_hot, 10 kHz to 25 MHz (model estimate)
    :header-rows: 1
 
@@ -400,6 +451,8 @@ The DCO runs unregulated from ``vdda`` and moves about 1.0 GHz/V at 800 MHz (101
 1.6 mV of 50 MHz ripple on ``vdda`` (1.64 mV at ff_cold, 1.66 mV at tt, 1.84 mV at ss_hot). These
 figures come from the model with the measured supply sensitivity. ``vdda`` must therefore come from
 a quiet, well-decoupled supply, and a regulated or starved ring is later work.
+
+.. image:: dco_tuning.png
 
 .. list-table:: Block figures at tt, from the block benches
    :header-rows: 1
