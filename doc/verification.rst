@@ -23,7 +23,8 @@ a measure finds nothing.
      - Divider, DTC and retime cell with the helpers on. At N = 8 to 16 the codes on both sides of
        the two crossings are each held for one divided cycle, ``din`` is read from the waveform and
        the calibration rule picks the code. The codes left out cannot hold a crossing, because
-       ``din`` depends only on the divdel phase and the delays grow with the code. The sweep falls
+       ``din`` depends only on the divdel phase and the delays grow with the code. A second sweep
+       reads only the falls that can still give the first or second crossing. The sweep falls
        back to all 32 codes, as the logic does, where the readings do not settle the choice, in up to
        three sweeps in code order that run side by side. The margin is taken from the edge times
        against the retiming flop's measured sampling point.
@@ -42,6 +43,13 @@ a measure finds nothing.
      - ``benches/divider_bench.py``
      - Every modulus 7 to 17 at 1 GHz and slips in both directions at N = 16
      - ``moduli_ok``, ``slips_ok``, ``pulse_min_ns``
+   * - flow
+     - ``benches/flow_bench.py``
+     - The logic through the stock OpenROAD flow on sky130hd to its final report, timed at the slow
+       and fast corners, then a typical-corner session for power, flops and area and a synthesis
+       with the hierarchy kept for the area by module
+     - ``setup_slack_ns``, ``hold_slack_ns``, ``route_violations`` (routing violations and antenna
+       nets left after repair), ``logic_power_tt_mw`` and the area figures
    * - loop
      - ``benches/loop_bench.py``
      - Block measurements at the corner, the settling run and ten reference cycles on transistors at

@@ -106,7 +106,8 @@ module. The GDS is never committed.
 
 The machine needs ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog, GNU make, Python 3.11, the
 SKY130 PDK under `$PDK_ROOT`, and a Python with the `klayout` module named by `$PYTHON_EXE`.
-Sign-off also runs Magic, netgen and KLayout on the retime cell. The project's sign-off command, `signoff`, must be on the
+Sign-off also runs Magic, netgen and KLayout on the retime cell, and the flow bench takes the logic
+through the OpenROAD flow scripts in `$FLOW_HOME` with Yosys and its slang frontend. The project's sign-off command, `signoff`, must be on the
 path. Only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that every
 failing item is on the pending list.
 
@@ -116,6 +117,7 @@ failing item is on the pending list.
 |---|---|
 | `spice/` | One block a file, hand-written subcircuits with the reasons for their sizes |
 | `layout/` | The script that draws the retime cell, and the one that plots it |
+| `flow/` | The logic's configuration and constraints for the stock OpenROAD flow |
 | `rtl/` | The logic in SystemVerilog: registers, sequencer, band search, retiming calibration, loop filter, lock detector |
 | `benches/` | Bench scripts and decks, the loop deck writer, the settling-run top and the measurement code |
 | `model/` | Edge-by-edge and linear loop model, bit-exact copy of the logic, jitter and supply estimates |
