@@ -477,6 +477,92 @@ a quiet, well-decoupled supply, and a regulated or starved ring is later work.
 The DTC and helper figures come from the retime bench at each corner, and the divider figures from
 the divider run with slips at tt.
 
+Logic implementation
+--------------------
+
+The logic is taken through the kit's stock OpenROAD flow on sky130hd by the flow bench, with the
+slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 5% derate on cells and wires, and
+``ref_clk`` at 50 MHz. The figures below come from one flow run of the logic at a6c6d50 with the
+flow's area-oriented mapping (extracted layout of the routed logic), made with the bench by
+``signoff sim`` and taken from detailed routing on by the bench's own make command in the same run
+folder after its time-out was found too short. The logic has not changed since.
+
+.. list-table:: Routed logic (flow run at a6c6d50, area mapping)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst setup slack, slow corner
+     - -1.141 ns (pending), from ``sequencing.g_target`` through the sequencer's multiplier to
+       ``sequencing.numerator``. The fast corner has +4.310 ns
+   * - Worst hold slack, fast corner
+     - +0.164 ns (+0.224 ns at the slow corner)
+   * - Violations after detailed routing
+     - 0, and no antenna net left after repair
+   * - Cells after synthesis
+     - 23,413
+   * - Flops
+     - 1,410
+   * - Cell area, fill and tap cells left out
+     - 196,989 um² in a core of 771 um by 771 um at 30% utilisation
+   * - Power at tt, inputs held and the clock running
+     - 6.52 mW: 2.86 mW in the flops and 3.66 mW in the clock tree
+   * - Flow time
+     - 62.5 minutes of wall time and about 11,500 CPU seconds with four threads, 40 minutes of it in
+       detailed routing
+
+The setup miss lies on the gain engine's shared 16 by 12 bit multiplier, whose product is added and
+written to the divider's numerator in the same 20 ns cycle. A run with the flow's speed-oriented
+mapping in the sign-off run at 039e035 is the second attempt (verification, Sign-off run). The
+engine runs once after each lock, so a second cycle for the add would cost one reference cycle
+there, and the bit-exact model would follow it.
+
+The power figure holds every input and toggles only the clock, as in lock, where the thermometer
+code moves a few bits a cycle. It is more than six times the 1 mW that the architecture budgets
+for the logic (metsync architecture, Noise and power budget), because every flop is clocked every
+cycle. Clock gating of the band search and the gain engine, which idle in lock, is the remedy, and
+the power row, which holds the transistor blocks, does not count the logic.
+
+.. list-table:: Logic by module (synthesis with the hierarchy kept, typical Liberty)
+   :header-rows: 1
+
+   * - Module
+     - Flops
+     - Cell area
+   * - band_search, with its serial divider
+     - 760
+     - 78,992 um²
+   * - sequencer, with its serial divider
+     - 381
+     - 46,917 um²
+   * - loop_filter
+     - 40
+     - 25,575 um²
+   * - regs
+     - 107
+     - 5,020 um²
+   * - retime_cal
+     - 79
+     - 3,872 um²
+   * - lock_detect
+     - 14
+     - 612 um²
+   * - top level
+     - 29
+     - 
+   * - Total
+     - 1,410
+     - 162,776 um²
+
+The band search holds the band table (32 entries of 12 bits), four lanes that rank the bands by
+their distance to the target, and the recount and verification of a band on relock. The table
+and the lanes are what the architecture asks of it. Before the flow was run, the logic held 2,389
+flops and 43,416 generic cells. Per-band registers that only pipelined table values, five of six
+multipliers in the band search, five of seven in the sequencer and part of each serial divider were
+removed. The model moved with them only for a table write that lands inside a band-search step,
+and over 864 relock cases (every N step, three start phases, count errors of one either way, and
+tables drifted by 0 and 2%) the relock times, tables, bands and gains stayed as they were.
+
 Retime cell layout
 ------------------
 
