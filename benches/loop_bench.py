@@ -1085,26 +1085,40 @@ def settled_word(waves, ref, vdd, cycles=LOCK_CYCLES):
     return int(round(np.mean(words)))
 
 
+def flop_setup(blocks):
+    """How long before a rising clk_b edge the retiming flop takes divdel, from blocks["retime_timing"]."""
+    try:
+        setup = float(blocks["retime_timing"]["setup_s"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise LoopError(f"the retiming flop's setup time at the corner is missing or garbled: {error!r}") from None
+    if not np.isfinite(setup):
+        raise LoopError(f"garbled retiming flop setup time {setup} s")
+    return setup
+
+
 def launching_edge(waves, blocks, code, vdd):
     """(clk_b edge that takes the first divided edge after reset with the DTC at code, its margin,
     the clk_b edges, the period) from an open-loop run at any code.
 
-    The margin is the distance of the delayed divided edge from the nearer clk_b edge.
+    The margin is the distance of the delayed divided edge from the nearer sampling point of the
+    retiming flop, its setup time before each clk_b edge. At ss_hot that is about 250 ps, a fifth
+    of the period, so a distance from the clk_b edges themselves misplaces the flop's window.
     """
     divided = after_reset(edges(waves, "v(div_out)", vdd), least=1)[0]
     sampling = edges(waves, "v(dco_out_b)", vdd)
     period = float(np.median(np.diff(sampling)))
     delayed = divided + blocks["dtc_delays"][code]
-    index = np.searchsorted(sampling, delayed)
+    points = sampling - flop_setup(blocks)
+    index = np.searchsorted(points, delayed)
     if index == 0 or index >= len(sampling):
         raise LoopError(f"no clk_b edges around the delayed divided edge at code {code}")
-    margin = min(sampling[index] - delayed, delayed - sampling[index - 1])
+    margin = min(points[index] - delayed, delayed - points[index - 1])
     return float(sampling[index]), float(margin), sampling, period
 
 
 def clear_clock_to_fb(waves, blocks, code, vdd):
     """Delay from clk_b to the first fb edge after reset in an open-loop run at code, or None
-    where the delayed divided edge came within a fifth of a period of a clk_b edge.
+    where the delayed divided edge came within a fifth of a period of a sampling point.
 
     Near the flop's setup time its output comes late. At ff_cold code 0 reached the flop 150 ps
     before its clock and fb came 25 ps later than at a code placed by the calibration rule.

@@ -482,43 +482,42 @@ Logic implementation
 
 The logic is taken through the kit's stock OpenROAD flow on sky130hd by the flow bench, with the
 slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 5% derate on cells and wires, and
-``ref_clk`` at 50 MHz. The figures below come from one flow run of the logic at a6c6d50 with the
-flow's area-oriented mapping (extracted layout of the routed logic), made with the bench by
-``signoff sim`` and taken from detailed routing on by the bench's own make command in the same run
-folder after its time-out was found too short. The logic has not changed since.
+``ref_clk`` at 50 MHz. The figures below come from the extracted layout of the routed logic in the
+clean-clone sign-off run at 039e035, with the flow's default speed-oriented mapping.
 
-.. list-table:: Routed logic (flow run at a6c6d50, area mapping)
+.. list-table:: Routed logic (sign-off run at 039e035)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Worst setup slack, slow corner
-     - -1.141 ns (pending), from ``sequencing.g_target`` through the sequencer's multiplier to
-       ``sequencing.numerator``. The fast corner has +4.310 ns
+     - -1.091 ns (pending), from ``sequencing.g_target`` through the sequencer's multiplier to
+       ``sequencing.numerator``. The fast corner has +4.364 ns
    * - Worst hold slack, fast corner
-     - +0.164 ns (+0.224 ns at the slow corner)
+     - +0.151 ns (+0.268 ns at the slow corner)
    * - Violations after detailed routing
      - 0, and no antenna net left after repair
    * - Cells after synthesis
-     - 23,413
+     - 19,219
    * - Flops
      - 1,410
    * - Cell area, fill and tap cells left out
-     - 196,989 um² in a core of 771 um by 771 um at 30% utilisation
+     - 197,631 um² at 30% core utilisation
    * - Power at tt, inputs held and the clock running
-     - 6.52 mW: 2.86 mW in the flops and 3.66 mW in the clock tree
+     - 6.53 mW
    * - Flow time
-     - 62.5 minutes of wall time and about 11,500 CPU seconds with four threads, 40 minutes of it in
-       detailed routing
+     - about 55 minutes of wall time beside the transistor runs and 7846 CPU seconds with four
+       threads, 26 minutes of it in detailed routing
 
 The setup miss lies on the gain engine's shared 16 by 12 bit multiplier, whose product is added and
-written to the divider's numerator in the same 20 ns cycle. A run with the flow's speed-oriented
-mapping in the sign-off run at 039e035 is the second attempt (verification, Sign-off run). The
-engine runs once after each lock, so a second cycle for the add would cost one reference cycle
-there, and the bit-exact model would follow it.
+written to the divider's numerator in the same 20 ns cycle. A first flow run with area-oriented
+mapping, on the same logic at a6c6d50, gave -1.141 ns on the same path, +0.164 ns of hold and no
+routing violation. The engine runs once after each lock, so a second cycle for the add would cost
+one reference cycle there, and the bit-exact model would follow it.
 
 The power figure holds every input and toggles only the clock, as in lock, where the thermometer
-code moves a few bits a cycle. It is more than six times the 1 mW that the architecture budgets
+code moves a few bits a cycle. In the area-mapped run it split into 2.86 mW in the flops and 3.66 mW
+in the clock tree. It is more than six times the 1 mW that the architecture budgets
 for the logic (metsync architecture, Noise and power budget), because every flop is clocked every
 cycle. Clock gating of the band search and the gain engine, which idle in lock, is the remedy, and
 the power row, which holds the transistor blocks, does not count the logic.

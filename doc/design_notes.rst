@@ -282,6 +282,16 @@ Relock run past the bench time-out
    target, on a fresh clone of 97c6226 beside other work, relocked in 179.7 minutes of wall time,
    so the time-out is now 240 minutes.
 
+Settling-run code checked against the clock edge
+   After the DTC trees gained their PMOS devices, the sign-off run at 039e035 stopped the
+   settling run at ss_hot: the code that the calibration rule predicted, 4, placed the delayed
+   divided edge 192 ps from a clk_b edge, and the bench required a fifth of a period (250 ps).
+   The rule centres the edge between two crossings, which lie at the retiming flop's sampling
+   point, 250 to 260 ps before each clk_b edge at ss_hot. Measured from the clk_b edges, a
+   well-placed code can therefore come within about 170 ps at that corner. The check now measures
+   from the sampling points, with the setup time from the corner's own helper timing run, and
+   takes the launching clk_b edge as the first whose sampling point follows the delayed edge.
+
 Sign-off runs
 -------------
 

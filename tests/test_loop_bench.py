@@ -291,16 +291,17 @@ def pulse_wave(time, rising, width=0.5e-9, vdd=1.8, edge=10e-12):
     return wave
 
 
-def open_loop_waves(first_divided=45.124e-9, clock_to_fb=150e-12, code=0, delays=None):
+def open_loop_waves(first_divided=45.124e-9, clock_to_fb=150e-12, code=0, delays=None, setup=0.0):
     """An open-loop run: clk_b at 0.625 ns + k 1.25 ns, one divided edge, fb from the clk_b edge
-    that follows it through the DTC at code."""
+    whose sampling point, setup before it, follows the edge through the DTC at code."""
     delays = delays if delays is not None else 1e-9 + 40e-12 * np.arange(32)
     time = np.linspace(0, 60e-9, 120001)
     sampling = 0.625e-9 + 1.25e-9 * np.arange(47)
-    launch = sampling[np.searchsorted(sampling, first_divided + delays[code])]
+    launch = sampling[np.searchsorted(sampling - setup, first_divided + delays[code])]
     return {"time": time, "v(vss_chip)": np.zeros_like(time), "v(dco_out_b)": pulse_wave(time, sampling),
             "v(div_out)": pulse_wave(time, [5e-9, first_divided], width=3e-9),
-            "v(fb)": pulse_wave(time, [launch + clock_to_fb], width=10e-9)}, {"dtc_delays": delays}
+            "v(fb)": pulse_wave(time, [launch + clock_to_fb], width=10e-9)}, \
+        {"dtc_delays": delays, "retime_timing": {"setup_s": setup}}
 
 
 def test_first_fb_follows_the_clk_b_edge_after_the_delayed_edge():
@@ -310,6 +311,23 @@ def test_first_fb_follows_the_clk_b_edge_after_the_delayed_edge():
     assert loop_bench.first_fb_at_code(waves, blocks, 28, 1.8) == pytest.approx(48.275e-9, abs=1e-12)
     waves, blocks = open_loop_waves(code=28)
     assert loop_bench.first_fb_at_code(waves, blocks, 0, 1.8) == pytest.approx(47.025e-9, abs=1e-12)
+
+
+def test_first_fb_is_launched_past_the_sampling_point():
+    # with 0.3 ns of setup code 20 lies 49 ps after a clk_b edge but 349 ps after its sampling
+    # point, so the next edge takes it, while code 10 lies 51 ps before a sampling point
+    waves, blocks = open_loop_waves(code=20, setup=0.3e-9)
+    assert loop_bench.first_fb_at_code(waves, blocks, 20, 1.8) == pytest.approx(48.275e-9, abs=1e-12)
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.first_fb_at_code(waves, blocks, 10, 1.8)
+
+
+@pytest.mark.parametrize("timing", [{}, {"setup_s": "none"}])
+def test_first_fb_without_the_setup_time_fails(timing):
+    waves, blocks = open_loop_waves()
+    blocks["retime_timing"] = timing
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.first_fb_at_code(waves, blocks, 0, 1.8)
 
 
 @pytest.mark.parametrize("code", [20, 25])
