@@ -205,11 +205,14 @@ Results
 
 The retime cell is simulated as extracted from its layout (capacitance only) in every figure
 below, and every other block as a schematic with estimated wire loads. The figures come from the
-whole ``signoff run`` of both configurations at commit 0692fbb on 21 December 2026, at the corner
-named, except where a run is named. The logic rows come from ``signoff sim`` of the logic bench at
-commit 10d6b1f, whose fitted ramp gain followed that run. The model figures are estimates from the edge-by-edge and linear models, whose
-parameters come from block simulations made by the same bench at the same corner. A row marked
-pending is not met yet, and its reason stands in ``signoff/pending``.
+whole ``signoff run`` of the loop's configuration in the clean-clone CI run at commit 039e035 on
+22 December 2026, at the corner named, except where a run is named. In that run the loop bench's
+settling run at ss_hot stopped on a check of its own, which measured the predicted code's distance
+from the clk_b edges instead of the retiming flop's sampling points (design notes, Settling-run
+code checked against the clock edge). The ss_hot loop figures therefore come from ``signoff sim``
+of the mended loop bench at b250e84. The model figures are estimates from the edge-by-edge and
+linear models, whose parameters come from block simulations made by the same bench at the same
+corner. A row marked pending is not met yet, and its reason stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -241,24 +244,23 @@ pending is not met yet, and its reason stands in ``signoff/pending``.
    * - retime_margin
      - 0.25 DCO period or more, N = 8 to 16
      - tt, ss_hot, ff_cold
-     - 0.426 (tt, N = 13), 0.446 (ss_hot, N = 16), 0.459 (ff_cold, N = 15) at 50 time steps a
-       DCO cycle. At 30 steps (commit 0ecd3c8): 0.399, 0.438, 0.467. Schematic cell, 30 steps:
-       0.415 (tt), 0.437 (ss_hot)
-     - 0.176 period
+     - 0.425 (tt, N = 13), 0.425 (ss_hot, N = 16), 0.456 (ff_cold, N = 15) at 50 time steps a
+       DCO cycle. Before the DTC trees gained their PMOS devices (0692fbb): 0.426, 0.446, 0.459
+     - 0.175 period
      - retime bench with the calibration on transistors; schematic figures from ``signoff sim``
        with ``--schematic``
    * - retime_margin_mismatch
      - 0.25 DCO period or more, N = 8 to 16
      - tt, six mismatch samples
-     - 0.406 worst (sample 1); samples 1 to 6 gave 0.406, 0.423, 0.434, 0.430, 0.454, 0.455.
-       At 30 steps (commit 0ecd3c8): 0.401 worst
-     - 0.156 period
+     - 0.349 worst (sample 1); samples 1 to 6 gave 0.349, 0.384, 0.399, 0.359, 0.439, 0.418.
+       Before the DTC trees gained their PMOS devices (0692fbb): 0.406 worst
+     - 0.099 period
      - the same
    * - dtc_step
      - 94 ps or more
      - ff_cold
-     - 109.2 ps
-     - 15.2 ps
+     - 113.0 ps (109.2 ps before the PMOS devices)
+     - 19.0 ps
      - retime bench
    * - h1_offset
      - 20 ps or less
@@ -269,82 +271,81 @@ pending is not met yet, and its reason stands in ``signoff/pending``.
    * - relock
      - 5 us or less, every N step from 8 to 16
      - tt, ss_hot, ff_cold
-     - 4.36 us (tt), 4.36 us (ss_hot), 4.54 us (ff_cold)
-     - 0.46 us
+     - 4.42 us (tt), 4.28 us (ss_hot), 4.50 us (ff_cold)
+     - 0.50 us
      - model with the bit-exact logic, over 72 steps, start phases, a count error of one either
        way and a table made at another temperature and supply
    * - bandwidth_low, bandwidth_high
      - 1.2 to 3.5 MHz
      - tt, ss_hot, ff_cold
-     - 2.177 to 2.472 MHz (tt), 2.201 to 2.471 MHz (ss_hot), 2.158 to 2.492 MHz (ff_cold)
-     - 0.96 MHz low, 1.01 MHz high
+     - 2.253 to 2.551 MHz (tt), 2.200 to 2.477 MHz (ss_hot), 2.144 to 2.577 MHz (ff_cold)
+     - 0.94 MHz low, 0.92 MHz high
      - model, worst over cold starts at N = 8, 12 and 16, every target N, a count error of one
-       either way and band ends moved by -0.2%, 0 and +0.2%. The normalised loop gain spans
-       0.1605 to 0.1792 against its design value of about 0.156
+       either way and band ends moved by -0.2%, 0 and +0.2%
    * - peaking
      - 2 dB or less
      - tt, ss_hot, ff_cold
-     - 1.561 dB (tt), 1.595 dB (ss_hot), 1.546 dB (ff_cold)
+     - 1.543 dB (tt), 1.593 dB (ss_hot), 1.543 dB (ff_cold)
      - 0.41 dB
      - model, over the same sweep
    * - jitter (stretch 10 ps)
      - 15 ps rms or less, 10 kHz to 25 MHz at 800 MHz
      - ss_hot
-     - 7.54 ps rms (also meets the stretch row)
-     - 7.46 ps
+     - 7.535 ps rms (also meets the stretch row)
+     - 7.465 ps
      - model, estimated from simulated sensitivities and device noise
    * - lock_typical
      - locked
      - tt
-     - locked; the settling run held lock (worst phase 0.43 steps), and both ten-cycle runs held
+     - locked; the settling run held lock (worst phase 0.36 steps), and both ten-cycle runs held
        16 DCO cycles in every reference period, corrected in opposite directions with first word
-       changes of +2 and -2 LSB, equal to the bit-exact filter's, and ended at -0.26 and -0.17
+       changes of +2 and -2 LSB, equal to the bit-exact filter's, and ended at -0.12 and -0.15
        steps
      - 
      - loop bench, settling run and ten transistor cycles
    * - lock_corners
      - locked
      - tt, ss_hot, ff_cold
-     - locked at all three (first word changes +4 and -2 LSB at ss_hot, final phase 0.02 and
-       -0.10 steps; +2 and -2 LSB at ff_cold, final phase 0.36 and 0.08 steps); settling-run worst
-       phase 0.43 steps (tt), 0.47 (ss_hot), 0.53 (ff_cold)
+     - locked at all three (first word changes +4 and -2 LSB at ss_hot, final phase -0.02 and
+       -0.11 steps; +2 and -2 LSB at ff_cold, final phase 0.14 and 0.46 steps); settling-run worst
+       phase 0.36 steps (tt), -0.78 (ss_hot, b250e84), 0.61 (ff_cold)
      - 
      - the same
    * - ref_spur
      - -35 dBc or less
      - tt, ss_hot, ff_cold
-     - -60.48 dBc (tt), -61.24 dBc (ss_hot), -55.59 dBc (ff_cold); largest tone below 50 MHz -42.96
-       dBc (tt), -38.72 dBc (ss_hot) and -46.20 dBc (ff_cold) at 16.7 MHz
-     - 20.6 dB
+     - -63.62 dBc (tt), -61.82 dBc (ss_hot), -60.62 dBc (ff_cold); largest tone below 50 MHz -44.20
+       dBc (tt), -39.02 dBc (ss_hot) and -47.31 dBc (ff_cold) at 16.7 MHz
+     - 25.6 dB
      - the last six periods of both ten-cycle runs, worse run, on ``clk_out``
    * - power
      - 22 mW or less, helpers off
      - tt
-     - 7.66 mW (6.39 at ss_hot, 9.55 at ff_cold)
+     - 7.67 mW (6.39 at ss_hot, 9.56 at ff_cold), the logic's 6.5 mW not counted (Logic
+       implementation)
      - 14.3 mW
      - ten transistor cycles
    * - step_agreement
      - 20% or less
      - tt, ss_hot, ff_cold
-     - 7.00% (tt), 6.45% (ss_hot), 4.17% (ff_cold), the half difference of runs at +4 and -4
+     - 7.68% (tt), 6.48% (ss_hot), 5.74% (ff_cold), the half difference of runs at +4 and -4
        steps over readings 1 to 10, with trtol 7 in the ten-cycle runs. At default tolerances
-       (commit 29e0c37): 2.79%, 2.67%, 3.59%. Third attempt, with a single run compared from its
-       own first reading, 14.65%, 19.98%, 10.18%
-     - 13.0 points
+       (commit 29e0c37): 2.79%, 2.67%, 3.59%
+     - 12.3 points
      - two ten-cycle runs against the model started from the same settled states
    * - logic_bench, logic_cases, logic_reset
      - no failure, 6 cases or more, no unknown output
      - tt
-     - 0 failures in 23 cases, 0 unknown outputs (``signoff sim``, with the ramp's fitted local
-       gain; ``cold_start_8`` reads TDC_SCALE 614 against 625)
+     - 0 failures in 23 cases, 0 unknown outputs
      - 
      - cocotb logic bench on Icarus
    * - flow_setup, flow_hold, flow_route
      - no negative slack, no violation
      - the flow's own slow and fast corners
-     - pending, the flow script is not built yet
-     - 
-     - OpenROAD flow
+     - setup -1.091 ns at the slow corner (pending), hold +0.151 ns at the fast corner, 0
+       violations after routing
+     - hold 0.151 ns
+     - flow bench, routed logic (Logic implementation)
 
 The relock through the transistor helpers was run at tt by ``make loop-relock`` on a fresh clone of
 97c6226 (schematic blocks, extracted retime cell, behavioural DCO and divider fitted at 800 MHz).
@@ -408,31 +409,29 @@ still settling by about a TDC step, and no row holds them.
 
 .. image:: lock_transient.png
 
-.. list-table:: Jitter by source at 800 MHz, ss_hot, 10 kHz to 25 MHz (model estimate)
+.. list-table:: Jitter by source at 800 MHz, ss_hot, 10 kHz to 25 MHz (model estimate, sign-off run at 039e035)
    :header-rows: 1
 
    * - Source
      - ps rms
    * - DCO fine step
-     - 5.39
+     - 5.36
    * - TDC quantisation, from the measured code widths
-     - 4.93
+     - 4.95
    * - DCO thermal and flicker noise
-     - 1.66
+     - 1.65
    * - Reference at -140 dBc/Hz
      - 0.82
    * - Retiming flop and TDC thermal noise
      - 0.24
    * - Total
-     - 7.53
+     - 7.54
 
 The TDC's delay line is built from inverting stages, and at ss_hot a rising edge crosses a stage
 faster than a falling one. Successive codes are therefore alternately wide and narrow, 69, 29, 54,
 21, 55 and 24 ps for the first six and 13 to 81 ps over the line. The model takes the quantisation
-term from the measured widths of the codes around lock, and it is 4.93 ps against a budget of
-4 ps. A later ``signoff sim`` of the model bench at ss_hot (1.71 V, 125 C), with every parameter
-from that run's own block simulations, measured the same widths within 0.5 ps and gave 4.94 ps.
-Even codes of the same mean step would give 4.28 ps. The total still meets the jitter row and its
+term from the measured widths of the codes around lock, and it is 4.95 ps against a budget of
+4 ps. Even codes of the same mean step would give 4.28 ps. The total still meets the jitter row and its
 stretch row. A line with compensated or non-inverting stages would even out the codes.
 
 The DCO phase noise is estimated at -106.3 dBc/Hz at 1 MHz from 800 MHz at ss_hot (-107.6 dBc/Hz
@@ -447,7 +446,7 @@ Supply
 
 The DCO runs unregulated from ``vdda`` and moves about 1.0 GHz/V at 800 MHz (1017 MHz/V at tt,
 915 MHz/V at ss_hot, 1031 MHz/V at ff_cold). The loop holds lock through a ``vdda`` step of
-1.37 mV (ff_cold; 1.76 mV at tt, 2.54 mV at ss_hot), and the reference spur row holds with up to
+1.37 mV (ff_cold; 1.76 mV at tt, 2.73 mV at ss_hot), and the reference spur row holds with up to
 1.6 mV of 50 MHz ripple on ``vdda`` (1.64 mV at ff_cold, 1.66 mV at tt, 1.84 mV at ss_hot). These
 figures come from the model with the measured supply sensitivity. ``vdda`` must therefore come from
 a quiet, well-decoupled supply, and a regulated or starved ring is later work.
@@ -466,7 +465,7 @@ a quiet, well-decoupled supply, and a regulated or starved ring is later work.
    * - TDC step and offset
      - 31.7 ps, -0.1 ps (41.0 ps at ss_hot, 25.4 ps at ff_cold)
    * - DTC step, with the extracted retime cell
-     - 146.0 to 157.8 ps (187.2 to 200.9 ps at ss_hot, 109.2 to 126.9 ps at ff_cold)
+     - 148.9 to 168.5 ps (189.6 to 214.0 ps at ss_hot, 113.0 to 133.4 ps at ff_cold)
    * - Helper window and power-down shift, extracted retime cell
      - 408.5 ps, 0.02 ps at tt (436.4 ps at ss_hot, 328.7 ps at ff_cold)
    * - Divider output pulse and clock-to-output delay

@@ -29,9 +29,10 @@ in every case.
 
 The retime cell is drawn and extracted, and every figure below simulates its extracted netlist with
 every other block as a schematic with estimated wire loads. The rows come from the whole `signoff
-run` of both configurations at commit 0692fbb on 21 December 2026, and the logic row from `signoff
-sim` of the logic bench at commit 10d6b1f, whose fitted ramp gain followed that run. The datasheet gives each row with its run
-and margin. The loop rows come from the specification's two-run form at N = 16 (800 MHz): a
+run` of the loop's configuration in the clean-clone CI run at commit 039e035 on 22 December 2026,
+except the loop rows at ss_hot, which come from `signoff sim` of the loop bench at b250e84 after a
+check of its own was mended (datasheet, Results). The datasheet gives each row with its run and
+margin. The loop rows come from the specification's two-run form at N = 16 (800 MHz): a
 settling run with a behavioural DCO and divider and every other block on transistors, started from
 preset codes with a phase error, then ten reference cycles on transistors alone. The model figures
 are estimates from block simulations at the same corner.
@@ -41,37 +42,43 @@ are estimates from block simulations at the same corner.
 | Lowest DCO frequency, `dco_range_low` | 400 MHz or less | 354.1 MHz | ff, -40 C, 1.89 V | dco bench, 12 points |
 | Highest DCO frequency, `dco_range_high` | 800 MHz or more | 878.1 MHz | ss, 125 C, 1.71 V | dco bench, 12 points |
 | Band overlap, `dco_band_overlap` | 10% or more | 21.6% | ss, -40 C, 1.71 V | dco bench, 12 points |
-| Retiming margin, `retime_margin` | 0.25 DCO period or more | 0.426 | tt, N = 13 | retime bench, calibration on transistors, extracted cell |
-| Retiming margin under mismatch, `retime_margin_mismatch` | 0.25 DCO period or more | 0.406 | tt, six samples | retime bench, extracted cell |
-| Smallest DTC step, `dtc_step` | 94 ps or more | 109.2 ps | ff_cold | retime bench |
+| Retiming margin, `retime_margin` | 0.25 DCO period or more | 0.425 | tt, N = 13, and ss_hot, N = 16 | retime bench, calibration on transistors, extracted cell |
+| Retiming margin under mismatch, `retime_margin_mismatch` | 0.25 DCO period or more | 0.349 | tt, six samples | retime bench, extracted cell |
+| Smallest DTC step, `dtc_step` | 94 ps or more | 113.0 ps | ff_cold | retime bench |
 | H1 against the retiming flop, `h1_offset` | 20 ps or less | 0.07 ps | ss_hot | retime cell alone, extracted |
 | Retime cell area | reported | 593.6 um² | | layout, 46.5 um by 12.8 um |
-| Relock after any N step, `relock` | 5 us or less | 4.54 us | ff_cold | model |
-| Bandwidth, `bandwidth_low`, `bandwidth_high` | 1.2 to 3.5 MHz | 2.158 to 2.492 MHz | ff_cold | model, worst over cold-start N, target N, count errors and band ends |
-| Peaking, `peaking` | 2 dB or less | 1.595 dB | ss_hot | model |
-| Integrated jitter, `jitter` | 15 ps rms or less (10 stretch) | 7.54 ps | ss_hot | model, estimated from device noise |
+| Relock after any N step, `relock` | 5 us or less | 4.50 us | ff_cold | model |
+| Bandwidth, `bandwidth_low`, `bandwidth_high` | 1.2 to 3.5 MHz | 2.144 to 2.577 MHz | ff_cold | model, worst over cold-start N, target N, count errors and band ends |
+| Peaking, `peaking` | 2 dB or less | 1.593 dB | ss_hot | model |
+| Integrated jitter, `jitter` | 15 ps rms or less (10 stretch) | 7.535 ps | ss_hot | model, estimated from device noise |
 | Lock at tt, `lock_typical` | locked | locked | tt | loop bench: settling run, and two ten-cycle runs with the whole logic in manual mode at +4 and -4 steps |
 | Lock at every corner, `lock_corners` | locked | locked at all three | tt, ss_hot, ff_cold | the same |
-| Power, `power` | 22 mW or less | 7.66 mW | tt | ten transistor cycles |
-| Reference spur, `ref_spur` | -35 dBc or less | -55.59 dBc | ff_cold (-60.48 at tt, -61.24 at ss_hot) | last six periods of both ten-cycle runs, on `clk_out` |
-| Model agreement, `step_agreement` | 20% or less | 7.00% | tt (6.45% at ss_hot, 4.17% at ff_cold) | half difference of the +4 and -4 runs over readings 1 to 10, against the model from the same settled states |
-| Logic bench, `logic_bench`, `logic_cases`, `logic_reset` | no failure, 6 cases, no unknown output | 0 failures in 23 cases, 0 unknown | tt | cocotb on Icarus, run by `signoff sim` on the fitted ramp gain (design notes, TDC_SCALE from a fitted local gain) |
+| Power, `power` | 22 mW or less | 7.67 mW | tt | ten transistor cycles, the logic not counted |
+| Reference spur, `ref_spur` | -35 dBc or less | -60.62 dBc | ff_cold (-63.62 at tt, -61.82 at ss_hot) | last six periods of both ten-cycle runs, on `clk_out` |
+| Model agreement, `step_agreement` | 20% or less | 7.68% | tt (6.48% at ss_hot, 5.74% at ff_cold) | half difference of the +4 and -4 runs over readings 1 to 10, against the model from the same settled states |
+| Logic bench, `logic_bench`, `logic_cases`, `logic_reset` | no failure, 6 cases, no unknown output | 0 failures in 23 cases, 0 unknown | tt | cocotb on Icarus |
+| Setup slack of the routed logic, `flow_setup` | 0 ns or more | -1.091 ns, pending | slow corner | flow bench, stock OpenROAD flow, two attempts |
+| Hold slack of the routed logic, `flow_hold` | 0 ns or more | +0.151 ns | fast corner | flow bench |
+| Violations after routing, `flow_route` | none | 0 | | flow bench |
+| Routed logic | reported | 1,410 flops, 197,631 um², 6.53 mW with inputs held | tt | flow bench |
 
 The retime sweeps now take 50 time steps a DCO cycle instead of 30, which read the DTC delay long.
 A retime bench run at tt with the extracted cell gave a margin of 0.426 at N = 13 with 50 steps,
 against 0.399 with 30 (design notes, Sweep time step).
 
 The retime cell passes DRC in the kit's KLayout deck and in Magic's full rules and matches its
-schematic in LVS. The flow rows wait for the flow script and stand on the pending list with the
-other parts not built yet. `vdda` must hold steps below 1.37 mV and 50 MHz ripple below 1.6 mV,
+schematic in LVS. The setup row of the routed logic is missed by 1.09 ns on the sequencer's
+one-cycle multiply and add, and stands on the pending list with the supply-step rows of the next
+step. `vdda` must hold steps below 1.37 mV and 50 MHz ripple below 1.6 mV,
 because the ring is unregulated (datasheet, Supply).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The lock transient above comes from `make loop` run on a fresh clone of 97c6226: the whole
-transistor loop at tt with the schematic blocks and the extracted retime cell. It locked with a
-worst phase of -0.98 TDC steps over its last 25 cycles, 7.648 mW and a spur of -74.98 dBc, in 3461
-CPU seconds for the closed run. The DCO tuning curves come from `benches/dco_bench.py --plot`
+The lock transient above comes from the whole transistor loop at tt with the schematic blocks and
+the extracted retime cell, run by `make -j3 loop-corners` on a fresh clone of bbc3f4d. It locked
+with a worst phase of -0.98 TDC steps over its last 20 cycles, 7.648 mW and a spur of -74.98 dBc, in
+3653 CPU seconds for the closed run. ss_hot and ff_cold locked too (datasheet, Whole transistor
+loop). The DCO tuning curves come from `benches/dco_bench.py --plot`
 at tt with an earlier version of the DCO bench, and the phase noise by source from the model bench
 at ss_hot.
 
@@ -94,8 +101,8 @@ Two commands do all the set-up on a fresh machine. Each one makes a Python envir
 | `make loop` | Draws the retime cell, runs the whole closed transistor loop at the typical corner (about 45 CPU minutes) and copies its lock transient to `doc/lock_transient.png` |
 | `make test` | Runs pytest, the divider run with slips at tt, draws the retime cell, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs; 104 minutes on 8 cores at commit 0692fbb, with other work on the machine) |
 
-`make loop-corners` runs the whole transistor loop at tt, ss_hot and ff_cold and leaves each
-corner's output in `build/loop/`. `make loop-relock` runs the relock through the transistor helpers
+`make -j3 loop-corners` runs the whole transistor loop at tt, ss_hot and ff_cold side by side and
+leaves each corner's record in `build/loop/` (110 minutes of wall time on a fresh clone of bbc3f4d). `make loop-relock` runs the relock through the transistor helpers
 at tt (about two CPU hours, 7488 CPU seconds on a fresh clone of 97c6226): the logic locks at N = 16 from its written table, a DIVIDE write
 of 16 starts a relock, and the calibration reads `din` from the transistor retime cell. Its record
 goes to `build/loop/relock.txt`. Sign-off itself runs the loop in the specification's two-run form
