@@ -207,10 +207,14 @@ waiters take slots in the order they asked. The retime runs use a pool of ten at
 priority (nice 10), and the model, dco and divider runs a pool of eight at the loop's priority. The
 loop bench keeps its own limit of three simulations a corner. The retime runs therefore get their
 cores only once the loop runs end, and their time-out is 150 minutes, that of the model runs 90.
-At commit 0692fbb ``.ci/run`` on a clean clone took 104 minutes on 8 cores, which other work shared
-for most of the run: 5 for set-up, pytest and the divider run, 75 for the loop configuration's rows
-and 24 for its planted faults. The rows' runs took about 390 CPU minutes, of which the loop runs
-took 165 and the retime runs 160, so the 45-minute budget is not met.
+The flow bench raises its flow above the transistor runs (nice -5 where the privilege allows), so
+that its four threads keep about half the machine and it ends with the loop runs.
+
+At commit 039e035 ``.ci/run`` on a clean clone took 97 minutes on 8 cores: 4 for set-up, pytest
+and the divider run, 70 for the loop configuration's rows and 23 for its planted faults. The rows'
+runs took about 480 CPU minutes: retime 145, loop 145 (with the ss_hot run stopped early), flow 131,
+model 36 and dco 26. The 45-minute budget is therefore not met. The flow alone took about 55 minutes
+of wall time, and it was raised by hand 21 minutes into that run, before the bench did it itself.
 
 Planted faults
 --------------
@@ -229,16 +233,15 @@ first lines say that it is a deliberate test bug.
      - the calibration reads ``din`` at the end of the first of the two reference cycles that each
        code is held
      - ``logic_bench``
-     - 22 of 23 cases fail, ``signoff sim`` on a patched copy with the fitted ramp gain
+     - 22 of 23 cases fail, sign-off run at 039e035
    * - ``circuit_tdc_stage_length.patch``
      - one TDC delay-line device drawn at l = 1.5 um instead of 0.15 um
      - ``jitter`` (a model row)
-     - 19.79 ps at ss_hot against 15 ps, sign-off run at 0ecd3c8
+     - 19.52 ps at ss_hot against 15 ps, sign-off run at 039e035
    * - ``helper_h2_clock_edge.patch``
      - H2 clocked on the falling edge of the delayed ``divdel``
      - ``retime_margin``
-     - 0.061 (tt), 0.087 (ss_hot), 0.004 (ff_cold) against 0.25, ``signoff sim`` on a patched
-       copy with the retime bench of 107ee81
+     - 0.063 to 0.19 over the three corners against 0.25, sign-off run at 039e035
    * - ``layout_h1_clock_via.patch`` (retime cell configuration)
      - the via1 cuts on H1's clock track left out
      - LVS
