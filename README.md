@@ -99,7 +99,7 @@ Two commands do all the set-up on a fresh machine. Each one makes a Python envir
 | Command | What it does |
 |---|---|
 | `make loop` | Draws the retime cell, runs the whole closed transistor loop at the typical corner (about 45 CPU minutes) and copies its lock transient to `doc/lock_transient.png` |
-| `make test` | Runs pytest, the divider run with slips at tt, draws the retime cell, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs; 104 minutes on 8 cores at commit 0692fbb, with other work on the machine) |
+| `make test` | Runs pytest, the divider run with slips at tt, draws the retime cell, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs; 97 minutes on 8 cores at commit 039e035, with other work on the machine) |
 
 `make -j3 loop-corners` runs the whole transistor loop at tt, ss_hot and ff_cold side by side and
 leaves each corner's record in `build/loop/` (110 minutes of wall time on a fresh clone of bbc3f4d). `make loop-relock` runs the relock through the transistor helpers
