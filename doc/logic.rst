@@ -57,7 +57,9 @@ Loop filter
 
 The TDC code is sampled on the falling edge of ``ref_clk``, when both the reference and ``fb`` edges
 have arrived in lock, and the new fine word is written on the next rising edge. The loop latency is
-one reference cycle.
+one reference cycle. The ones of each half of the code are counted ahead of the falling-edge flops
+and the two counts are added after them, because the whole count fits neither the half cycle left
+after the code's input delay nor the one that follows.
 
 The phase error is the ones count of ``therm`` less 8, so a positive error means ``fb`` is late and
 the fine word must rise. A reading of 0 or 16 is saturated and enters both paths as ``sat_value``
@@ -193,9 +195,13 @@ TDC_SCALE 4.9% high.
 
 One engine computes them all with two multipliers and a 32-bit serial divider, one quotient bit a
 cycle, and every numerator and denominator stays below 2**32. The 16 by 12 bit multiplier serves
-the local width, the ramp's fit and the ramp's product, and its product may pass through an adder in
-the same cycle. The 16 by 16 bit multiplier forms the two wide denominators and only loads a
-register, which keeps its longer carry chain off the adders. The divider reads its denominator in
+the local width, the ramp's fit and the ramp's product, and the 16 by 16 bit multiplier forms the two
+wide denominators. Each product only loads a register, because a multiplier and an adder in series
+do not fit the 20 ns cycle at the slow corner. The rounding term of each division is held in a
+register of its own and added to the numerator as the divider starts. The engine takes ``f`` as it
+starts, forms ``kc * f`` in the next cycle and the fit's spans ``f - f_low`` and ``f_high - f`` as the
+fit starts, so that none of these needs a cycle of its own. The narrow multiplier's operands are
+selected by a one-hot copy of the engine's state, registered beside it. The divider reads its denominator in
 every step, so the engine holds it from the start of a division until the quotient is ready. The
 local width is found once a relock has settled
 band and N, and serves every later write of GAIN_P, GAIN_I or TDC_SCALE until the next relock. It
@@ -265,8 +271,9 @@ Synthesis
 Band search and the engine share their multipliers and working registers between steps that never
 overlap, so the cycle counts and every output are those of the model. The band search multiplier
 takes operands that were loaded in the step before, which keeps the table reads off its path. The
-counts below come from generic synthesis of ``rtl/*.sv`` with top ``metsync_logic`` (Yosys 0.69,
-``read_slang``, ``synth`` and ``stat``), per module before flattening and for the flattened top.
+counts below come from generic synthesis of ``rtl/*.sv`` (Yosys 0.69, ``read_slang``, ``synth`` and
+``stat``), each module as its own top with its divider counted apart, and the flattened
+``metsync_logic``.
 
 .. list-table::
    :header-rows: 1
@@ -275,32 +282,29 @@ counts below come from generic synthesis of ``rtl/*.sv`` with top ``metsync_logi
      - Cells
      - Flip-flops
    * - ``band_search``
-     - 11,436
+     - 11,351
      - 713
    * - ``sequencer``
-     - 6,955
-     - 326
+     - 6,671
+     - 391
    * - ``loop_filter``
-     - 5,849
-     - 40
+     - 5,840
+     - 43
    * - ``serial_divide``, in band search and in the sequencer
-     - 389 and 464
+     - 391 and 461
      - 47 and 55
    * - ``regs``
-     - 571
+     - 566
      - 107
    * - ``retime_cal``
-     - 414
+     - 406
      - 79
    * - ``lock_detect``
-     - 74
+     - 73
      - 14
-   * - ``metsync_logic``, its own logic
-     - 211
-     - 29
    * - ``metsync_logic``, flattened
-     - 25,962
-     - 1,410
+     - 25,689
+     - 1,478
 
 The loop filter forms the word for all 17 ones counts ahead of the falling-edge sample, because only
 half a cycle separates the sample from the word, and that sets its size.

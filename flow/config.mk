@@ -14,10 +14,12 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
+# Setup is repaired to 1 ns above zero, about what placement and routing move the slack by.
+export SETUP_SLACK_MARGIN = 1.0
 
 # floorplan and routing
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.45
+export PLACE_DENSITY = 0.40
 # The platform's own global routing script fixes the layer adjustment at 0.2,
 # so it is dropped for the flow's default script, which takes the variable.
 export FASTROUTE_TCL =

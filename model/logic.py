@@ -729,7 +729,10 @@ class Sequencer:
         self.g_product = 0
         self.g_factor = 0
         self.g_numerator = 0
+        self.g_rounding = 0
         self.g_denominator = 0
+        self.span_below = 0
+        self.span_above = 0
         self.scale_we = 0
         self.scale_value = 0
         self.gains_we = 0
@@ -980,11 +983,11 @@ class Sequencer:
     def engine(self, s):
         """Local width, then the ramp's width and the TDC scale from a ramp, then kp and ki.
 
-        Every product is registered before the next uses it, one multiply a cycle.
+        Every product is registered before a sum is formed from it, one multiply a cycle.
         """
         done = self.divider.done
         result = self.divider.result
-        self.divider.step(self.g_div_start, self.g_numerator, self.g_denominator)
+        self.divider.step(self.g_div_start, (self.g_numerator + self.g_rounding) & WORD_MASK, self.g_denominator)
         self.g_div_start = 0
         self.scale_we = 0
         self.gains_landing = self.gains_we
@@ -996,6 +999,7 @@ class Sequencer:
         if state == self.G_IDLE:
             if self.g_pending_local or self.g_pending_scale or self.g_pending_gains:
                 if self.g_pending_local:
+                    self.g_target = local_target(low, high, self.n_active)
                     self.g_state = self.G_LOCAL_A
                 elif self.g_pending_scale:
                     self.g_state = self.G_FIT_A
@@ -1008,7 +1012,7 @@ class Sequencer:
                 self.g_pending_scale = 0
                 self.g_pending_gains = 0
         elif state == self.G_LOCAL_A:
-            self.g_target = local_target(low, high, self.n_active)
+            self.g_product = kc * self.g_target
             self.g_state = self.G_LOCAL_B
         elif state == self.G_LOCAL_B:
             if high <= low:
@@ -1016,13 +1020,15 @@ class Sequencer:
                 self.g_second = 0
                 self.g_state = self.G_FIT_A if self.g_scale else self.G_GAIN_A
             else:
-                self.g_numerator = (kc * self.g_target << 6) + (high >> 1)
+                self.g_numerator = (self.g_product << 6) & WORD_MASK
+                self.g_rounding = high >> 1
                 self.g_denominator = high
                 self.g_div_start = 1
                 self.g_state = self.G_LOCAL_C
         elif state == self.G_LOCAL_C:
             if done:
-                self.g_numerator = result * self.g_target + (low << 3)
+                self.g_numerator = result * self.g_target
+                self.g_rounding = low << 3
                 self.g_denominator = low << 4
                 self.g_div_start = 1
                 self.g_state = self.G_LOCAL_WAIT
@@ -1032,6 +1038,8 @@ class Sequencer:
                 self.g_second = 0
                 self.g_state = self.G_FIT_A if self.g_scale else self.G_GAIN_A
         elif state == self.G_FIT_A:
+            self.span_below = (self.g_target - low) & 0xFFF
+            self.span_above = (high - self.g_target) & 0xFFF
             if not fit_usable_at(low, high, self.g_target, self.ramp_word):
                 self.ramp_width = self.local_width
                 self.g_state = self.G_SCALE_A
@@ -1047,7 +1055,8 @@ class Sequencer:
             self.g_numerator = self.ramp_word * self.g_target
             self.g_state = self.G_FIT_I
         elif state in (self.G_FIT_D, self.G_FIT_I):
-            self.g_numerator = ((self.g_numerator << FIT_SHIFT) + (self.g_denominator >> 1)) & WORD_MASK
+            self.g_numerator = (self.g_numerator << FIT_SHIFT) & WORD_MASK
+            self.g_rounding = self.g_denominator >> 1
             self.g_div_start = 1
             self.g_state = self.G_FIT_E if state == self.G_FIT_D else self.G_FIT_J
         elif state in (self.G_FIT_E, self.G_FIT_J):
@@ -1055,13 +1064,13 @@ class Sequencer:
                 self.g_state = self.G_FIT_F if state == self.G_FIT_E else self.G_FIT_K
         elif state == self.G_FIT_F:
             # the quotient stays in the divider until its next start
-            self.g_product = result * ((self.g_target - low) & 0xFFF)
+            self.g_product = result * self.span_below
             self.g_state = self.G_FIT_G
         elif state == self.G_FIT_G:
             self.g_denominator = (FTW_MAX - self.ramp_word) * high
             self.g_state = self.G_FIT_H
         elif state == self.G_FIT_K:
-            self.g_numerator = result * ((high - self.g_target) & 0xFFF)
+            self.g_numerator = result * self.span_above
             self.g_state = self.G_FIT_SUM
         elif state == self.G_FIT_SUM:
             total = (self.g_product + self.g_numerator + 256) & WORD_MASK
@@ -1076,7 +1085,8 @@ class Sequencer:
             self.g_product = self.g_factor * RAMP_SCALE
             self.g_state = self.G_SCALE_C
         elif state == self.G_SCALE_C:
-            self.g_numerator = self.g_product + (self.g_denominator >> 1)
+            self.g_numerator = self.g_product
+            self.g_rounding = self.g_denominator >> 1
             self.g_div_start = 1
             self.g_state = self.G_SCALE_WAIT
         elif state == self.G_SCALE_WAIT:
@@ -1091,7 +1101,8 @@ class Sequencer:
             self.g_factor = (s["gain_i"] if self.g_second else s["gain_p"]) * self.n_active
             self.g_state = self.G_GAIN_B
         elif state == self.G_GAIN_B:
-            self.g_numerator = self.g_factor * LOCAL_GAIN_SCALE + (self.g_denominator >> 1)
+            self.g_numerator = self.g_factor * LOCAL_GAIN_SCALE
+            self.g_rounding = self.g_denominator >> 1
             self.g_div_start = 1
             self.g_state = self.G_GAIN_WAIT
         elif done:

@@ -23,7 +23,10 @@ module loop_filter (
   localparam logic signed [WIDTH-1:0] INTEGRATOR_MAX = (WIDTH'(512) << FRACTION) - 1;
   localparam logic signed [WIDTH-1:0] HALF = WIDTH'(1) << (FRACTION - 1);
 
-  logic [4:0]              therm_ones;
+  logic [3:0]              count_low;
+  logic [3:0]              count_high;
+  logic [3:0]              ones_low;
+  logic [3:0]              ones_high;
   logic [4:0]              ones;
   logic [4:0]              boost_count;
   logic                    boost;
@@ -52,25 +55,30 @@ module loop_filter (
     else rounded_word = 9'(whole);
   endfunction
 
-  // The TDC code settles after the reference and fb edges, so it is read on
-  // the falling edge. Its ones are counted ahead of the flops, which leaves
-  // the half cycle that follows to the selects of the word and integrator.
+  // The TDC code settles after the reference and fb edges, so it is read on the
+  // falling edge. Each half of it is counted as a tree ahead of the flops and the two
+  // counts are added after them, because the whole count fits neither the input's
+  // half cycle nor the one that follows to the selects of the word and integrator.
   always_comb begin
-    logic [3:0] count_low;
-    logic [3:0] count_high;
-    count_low = '0;
-    count_high = '0;
-    for (int i = 0; i < 8; i++) begin
-      count_low = count_low + 4'(therm[i]);
-      count_high = count_high + 4'(therm[i+8]);
-    end
-    therm_ones = 5'(count_low) + 5'(count_high);
+    logic [1:0] pairs[8];
+    logic [2:0] quads[4];
+    for (int i = 0; i < 8; i++) pairs[i] = 2'(therm[2*i]) + 2'(therm[2*i+1]);
+    for (int i = 0; i < 4; i++) quads[i] = 3'(pairs[2*i]) + 3'(pairs[2*i+1]);
+    count_low = 4'(quads[0]) + 4'(quads[1]);
+    count_high = 4'(quads[2]) + 4'(quads[3]);
   end
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n) ones <= 5'd8;  // zero error
-    else ones <= therm_ones;
+    if (!rst_n) begin
+      ones_low <= 4'd4;  // zero error
+      ones_high <= 4'd4;
+    end else begin
+      ones_low <= count_low;
+      ones_high <= count_high;
+    end
   end
+
+  assign ones = 5'(ones_low) + 5'(ones_high);
 
   assign error = $signed({1'b0, ones}) - 6'sd8;
   assign saturated = (ones == 5'd0) || (ones == 5'd16);

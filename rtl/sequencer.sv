@@ -107,6 +107,7 @@ module sequencer (
   logic [31:0] g_product;
   logic [13:0] g_factor;
   logic [31:0] numerator;
+  logic [31:0] rounding;
   logic [31:0] denominator;
   logic [15:0] quotient;
   logic        div_done;
@@ -120,6 +121,8 @@ module sequencer (
   logic [15:0] ramp_product;
   logic [11:0] span_below;
   logic [11:0] span_above;
+  logic        wide_ramp;
+  logic [8:0]  operands;
   logic [8:0]  word_rest;
   logic        fit_usable;
 
@@ -130,6 +133,7 @@ module sequencer (
   logic [8:0]  word_down;
   logic [4:0]  in_flight;
   logic [10:0] target64;
+  logic [11:0] local_target;
 
   assign saturated = ones == 5'd0 || ones == 5'd16;
   assign scale_value = q_use;
@@ -139,44 +143,57 @@ module sequencer (
   assign word_down = ramp_word < 9'(RAMP_OFFSET) ? 9'd0 : ramp_word - 9'(RAMP_OFFSET);
   assign in_flight = 5'(walk_recent[0]) + 5'(walk_recent[1]) + 5'(walk_recent[2]) + 5'(walk_recent[3]);
   assign target64 = {n_active, 6'b0};
+  assign local_target = 16'(target64) < 16'(band_low) ? band_low
+                        : 16'(target64) > 16'(band_high) ? band_high : 12'(target64);
 
   // Lock is qualified in acquisition only with the new gains in use. They reach the
   // registers a cycle after gains_we and the filter a cycle after that.
   assign gains_busy = state == ACQUIRE && (g_state != G_IDLE || g_pending_gains || g_pending_scale
                                            || g_pending_local || gains_we || gains_landing);
 
-  // every numerator and denominator here stays below 2**32
+  // Every numerator and denominator here stays below 2**32. The rounding term is added as
+  // the divider starts, which keeps that adder off the multiplier that loads the numerator.
   serial_divide #(
       .WIDTH(32)
   ) divider (
       .ref_clk(ref_clk),
       .rst_n(rst_n),
       .start(g_div_start),
-      .numerator(numerator),
+      .numerator(numerator + rounding),
       .denominator(denominator),
       .quotient(quotient),
       .done(div_done)
   );
 
-  // Two multipliers for the engine, their operands picked by the engine's state. The
-  // narrow one may feed an adder in the same cycle, the wide one only a register. The
-  // fit's quotients are read from the divider, which holds them until its next start.
-  always_comb begin
-    case (g_state)
-      G_LOCAL_B: {multiplicand, multiplier} = {4'b0, kc, g_target};
-      G_LOCAL_C: {multiplicand, multiplier} = {quotient, g_target};
-      G_SCALE_A: {multiplicand, multiplier} = {8'b0, ramp_up, 4'b0, ramp_down};
-      G_FIT_B: {multiplicand, multiplier} = {7'b0, ramp_word, band_low};
-      G_FIT_C: {multiplicand, multiplier} = {7'b0, word_rest, g_target};
-      G_FIT_F: {multiplicand, multiplier} = {quotient, span_below};
-      G_FIT_G: {multiplicand, multiplier} = {7'b0, word_rest, band_high};
-      G_FIT_H: {multiplicand, multiplier} = {7'b0, ramp_word, g_target};
-      default: {multiplicand, multiplier} = {quotient, span_above};
+  // Two multipliers for the engine. Each product only loads a register, and any sum is formed
+  // from that register a cycle later. The narrow one's operands are picked by a one-hot copy of
+  // the engine's state, registered beside it to keep the decode off the product. The fit's
+  // quotients are read from the divider, which holds them until its next start.
+  function automatic logic [8:0] operands_for(logic [4:0] engine_state);
+    case (engine_state)
+      G_LOCAL_A: operands_for = 9'd1;
+      G_LOCAL_C: operands_for = 9'd2;
+      G_SCALE_A: operands_for = 9'd4;
+      G_FIT_B: operands_for = 9'd8;
+      G_FIT_C: operands_for = 9'd16;
+      G_FIT_F: operands_for = 9'd32;
+      G_FIT_G: operands_for = 9'd64;
+      G_FIT_H: operands_for = 9'd128;
+      default: operands_for = 9'd256;
     endcase
-  end
+  endfunction
+
+  assign {multiplicand, multiplier} = {28{operands[0]}} & {4'b0, kc, g_target}
+                                    | {28{operands[1]}} & {quotient, g_target}
+                                    | {28{operands[2]}} & {8'b0, ramp_up, 4'b0, ramp_down}
+                                    | {28{operands[3]}} & {7'b0, ramp_word, band_low}
+                                    | {28{operands[4]}} & {7'b0, word_rest, g_target}
+                                    | {28{operands[5]}} & {quotient, span_below}
+                                    | {28{operands[6]}} & {7'b0, word_rest, band_high}
+                                    | {28{operands[7]}} & {7'b0, ramp_word, g_target}
+                                    | {28{operands[8]}} & {quotient, span_above};
   assign product = 28'(multiplicand) * 28'(multiplier);
-  assign {wide_multiplicand, wide_multiplier} = g_state == G_SCALE_B ? {ramp_product, ramp_width}
-                                                                     : {local_width, q_use};
+  assign {wide_multiplicand, wide_multiplier} = wide_ramp ? {ramp_product, ramp_width} : {local_width, q_use};
   assign wide_product = 32'(wide_multiplicand) * 32'(wide_multiplier);
   assign ramp_product = g_product[15:0];
 
@@ -190,8 +207,6 @@ module sequencer (
   // The fit is used only with the locked word in the middle half of the fine range, where a
   // table count one off moves it by about 4% at most, and for a band narrower than an octave,
   // which keeps every product below 2**32.
-  assign span_below = g_target - band_low;
-  assign span_above = band_high - g_target;
   assign word_rest = 9'd511 - ramp_word;
   assign fit_usable = ramp_word >= 9'(FIT_WORD_LOW) && ramp_word <= 9'(FIT_WORD_HIGH)
                       && g_target > band_low && g_target < band_high
@@ -204,6 +219,7 @@ module sequencer (
   endfunction
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
+    logic [4:0] engine_next;
     if (!rst_n) begin
       state <= IDLE;
       timer <= '0;
@@ -242,6 +258,7 @@ module sequencer (
       locks <= '0;
       scale_failed <= 1'b0;
       g_state <= G_IDLE;
+      operands <= operands_for(G_IDLE);
       g_pending_gains <= 1'b0;
       g_pending_scale <= 1'b0;
       g_pending_local <= 1'b0;
@@ -254,7 +271,11 @@ module sequencer (
       g_product <= '0;
       g_factor <= '0;
       numerator <= '0;
+      rounding <= '0;
       denominator <= '0;
+      span_below <= '0;
+      span_above <= '0;
+      wide_ramp <= 1'b0;
       scale_we <= 1'b0;
       gains_we <= 1'b0;
       gains_landing <= 1'b0;
@@ -265,14 +286,18 @@ module sequencer (
       scale_we <= 1'b0;
       gains_we <= 1'b0;
       gains_landing <= gains_we;
+      wide_ramp <= 1'b0;
+      engine_next = g_state;
       case (g_state)
         // The local width is found once a relock has settled band and N, and serves the
         // ramp and every later write of the gains until the next relock.
         G_IDLE: begin
           if (g_pending_local || g_pending_scale || g_pending_gains) begin
-            if (g_pending_local) g_state <= G_LOCAL_A;
-            else if (g_pending_scale) g_state <= G_FIT_A;
-            else g_state <= G_GAIN_A;
+            if (g_pending_local) begin
+              g_target <= local_target;
+              engine_next = G_LOCAL_A;
+            end else if (g_pending_scale) engine_next = G_FIT_A;
+            else engine_next = G_GAIN_A;
             g_scale <= g_pending_scale;
             g_second <= 1'b0;
             q_use <= tdc_scale;
@@ -284,21 +309,20 @@ module sequencer (
 
         // local width, 4 kc f**2 / (low high) at the locked frequency f held inside the band
         G_LOCAL_A: begin
-          if (16'(target64) < 16'(band_low)) g_target <= band_low;
-          else if (16'(target64) > 16'(band_high)) g_target <= band_high;
-          else g_target <= 12'(target64);
-          g_state <= G_LOCAL_B;
+          g_product <= 32'(product);
+          engine_next = G_LOCAL_B;
         end
         G_LOCAL_B: begin
           if (band_high <= band_low) begin
             local_width <= {2'b0, kc, 2'b0};
             g_second <= 1'b0;
-            g_state <= g_scale ? G_FIT_A : G_GAIN_A;
+            engine_next = g_scale ? G_FIT_A : G_GAIN_A;
           end else begin
-            numerator <= (32'(product) << 6) + 32'(band_high >> 1);
+            numerator <= g_product << 6;
+            rounding <= 32'(band_high >> 1);
             denominator <= 32'(band_high);
             g_div_start <= 1'b1;
-            g_state <= G_LOCAL_C;
+            engine_next = G_LOCAL_C;
           end
         end
         // The first quotient, 64 kc f / high, stays below 2**16 because f is at most 1024
@@ -306,17 +330,18 @@ module sequencer (
         // of zero saturates the second divide instead.
         G_LOCAL_C: begin
           if (div_done) begin
-            numerator <= 32'(product) + 32'({band_low, 3'b0});
+            numerator <= 32'(product);
+            rounding <= 32'({band_low, 3'b0});
             denominator <= 32'({band_low, 4'b0});
             g_div_start <= 1'b1;
-            g_state <= G_LOCAL_WAIT;
+            engine_next = G_LOCAL_WAIT;
           end
         end
         G_LOCAL_WAIT: begin
           if (div_done) begin
             local_width <= quotient == 16'd0 ? 16'd1 : quotient;
             g_second <= 1'b0;
-            g_state <= g_scale ? G_FIT_A : G_GAIN_A;
+            engine_next = g_scale ? G_FIT_A : G_GAIN_A;
           end
         end
 
@@ -325,76 +350,82 @@ module sequencer (
         // 4 f (b (f - low) / (a low) + a (high - f) / (b high)), the slope at a of a period
         // quadratic in the word, or the rule where the fit is not usable.
         G_FIT_A: begin
+          span_below <= g_target - band_low;
+          span_above <= band_high - g_target;
           if (!fit_usable) begin
             numerator <= 32'(local_width);
-            g_state <= G_SCALE_A;
+            engine_next = G_SCALE_A;
           end else begin
-            g_state <= G_FIT_B;
+            engine_next = G_FIT_B;
           end
         end
         G_FIT_B: begin
           denominator <= 32'(product);
-          g_state <= G_FIT_C;
+          engine_next = G_FIT_C;
         end
         G_FIT_C: begin
           numerator <= 32'(product);
-          g_state <= G_FIT_D;
+          engine_next = G_FIT_D;
         end
         G_FIT_D: begin
-          numerator <= (numerator << FIT_SHIFT) + (denominator >> 1);
+          numerator <= numerator << FIT_SHIFT;
+          rounding <= denominator >> 1;
           g_div_start <= 1'b1;
-          g_state <= G_FIT_E;
+          engine_next = G_FIT_E;
         end
-        G_FIT_E: if (div_done) g_state <= G_FIT_F;
+        G_FIT_E: if (div_done) engine_next = G_FIT_F;
         G_FIT_F: begin
           g_product <= 32'(product);
-          g_state <= G_FIT_G;
+          engine_next = G_FIT_G;
         end
         G_FIT_G: begin
           denominator <= 32'(product);
-          g_state <= G_FIT_H;
+          engine_next = G_FIT_H;
         end
         G_FIT_H: begin
           numerator <= 32'(product);
-          g_state <= G_FIT_I;
+          engine_next = G_FIT_I;
         end
         G_FIT_I: begin
-          numerator <= (numerator << FIT_SHIFT) + (denominator >> 1);
+          numerator <= numerator << FIT_SHIFT;
+          rounding <= denominator >> 1;
           g_div_start <= 1'b1;
-          g_state <= G_FIT_J;
+          engine_next = G_FIT_J;
         end
-        G_FIT_J: if (div_done) g_state <= G_FIT_K;
+        G_FIT_J: if (div_done) engine_next = G_FIT_K;
         G_FIT_K: begin
           numerator <= 32'(product);
-          g_state <= G_FIT_SUM;
+          engine_next = G_FIT_SUM;
         end
         G_FIT_SUM: begin
           numerator <= 32'(16'((g_product + numerator + 32'd256) >> (FIT_SHIFT - 2)));
-          g_state <= G_SCALE_A;
+          engine_next = G_SCALE_A;
         end
 
         // TDC scale from the ramp
         G_SCALE_A: begin
           g_product <= 32'(product);
           g_factor <= factor;
-          g_state <= G_SCALE_B;
+          wide_ramp <= 1'b1;
+          engine_next = G_SCALE_B;
         end
         G_SCALE_B: begin
           denominator <= wide_product;
           g_product <= 32'(g_factor) * RAMP_SCALE;
-          g_state <= G_SCALE_C;
+          engine_next = G_SCALE_C;
         end
         G_SCALE_C: begin
-          numerator <= g_product + (denominator >> 1);
+          numerator <= g_product;
+          rounding <= denominator >> 1;
           g_div_start <= 1'b1;
-          g_state <= G_SCALE_WAIT;
+          engine_next = G_SCALE_WAIT;
         end
         G_SCALE_WAIT: begin
           if (div_done) begin
             q_use <= quotient == 16'd0 ? 16'd1 : quotient;
             scale_we <= 1'b1;
             g_second <= 1'b0;
-            g_state <= G_GAIN_A;
+            engine_next = G_GAIN_A;
           end
         end
 
@@ -402,28 +433,31 @@ module sequencer (
         G_GAIN_A: begin
           denominator <= wide_product;
           g_factor <= factor;
-          g_state <= G_GAIN_B;
+          engine_next = G_GAIN_B;
         end
         G_GAIN_B: begin
-          numerator <= 32'(g_factor) * GAIN_SCALE + (denominator >> 1);
+          numerator <= 32'(g_factor) * GAIN_SCALE;
+          rounding <= denominator >> 1;
           g_div_start <= 1'b1;
-          g_state <= G_GAIN_WAIT;
+          engine_next = G_GAIN_WAIT;
         end
         G_GAIN_WAIT: begin
           if (div_done) begin
             if (!g_second) begin
               g_product <= 32'(gain_limit(quotient));
               g_second <= 1'b1;
-              g_state <= G_GAIN_A;
+              engine_next = G_GAIN_A;
             end else begin
               ki_value <= gain_limit(quotient);
               gains_we <= 1'b1;
-              g_state <= G_IDLE;
+              engine_next = G_IDLE;
             end
           end
         end
-        default: g_state <= G_IDLE;
+        default: engine_next = G_IDLE;
       endcase
+      g_state <= engine_next;
+      operands <= operands_for(engine_next);
       if (gains_pulse && (state == ACQUIRE || state == TRACK)) g_pending_gains <= 1'b1;
 
       // sequence

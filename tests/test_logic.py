@@ -392,3 +392,22 @@ def test_engine_fits_the_ramp_width_as_the_rule_states(low, high, n, word):
             break
     assert sequencer.g_state == sequencer.G_SCALE_A
     assert sequencer.ramp_width == logic.ramp_width(low, high, n, word)
+
+
+@pytest.mark.parametrize("low, high, n", [(480, 640, 9), (700, 800, 12), (600, 700, 16), (500, 900, 8)])
+def test_engine_gives_the_relock_gains_in_79_cycles(low, high, n):
+    # the count is the one the relock budget holds, so a pipeline stage added to the engine fails here
+    sequencer = logic.Sequencer()
+    sequencer.n_active = n
+    sequencer.g_pending_local = 1
+    sequencer.g_pending_gains = 1
+    signals = dict(kc=high - low, band_low=low, band_high=high, gains_pulse=0, tdc_scale=625, gain_p=40,
+                   gain_i=24)
+    for cycles in range(1, 200):
+        sequencer.engine(signals)
+        if sequencer.gains_we:
+            break
+    assert cycles == 79
+    width = logic.local_width(low, high, n)
+    assert sequencer.local_width == width
+    assert (sequencer.kp_value, sequencer.ki_value) == logic.engine_gains(40, 24, width, 625, n)
