@@ -219,14 +219,34 @@ class Slots:
         self.free = count
         self.queue = []
         self.tickets = itertools.count()
+        self.awaited = 0
         self.condition = threading.Condition()
+
+    @contextmanager
+    def gathered(self, count):
+        """Hold back the next count runs until all of them are queued, so that they
+        start in order of rank and not in the order their threads came."""
+        with self.condition:
+            self.awaited = count
+        try:
+            yield
+        finally:
+            self.release()
+
+    def release(self):
+        with self.condition:
+            self.awaited = 0
+            self.condition.notify_all()
 
     @contextmanager
     def held(self, rank=0):
         entry = (rank, next(self.tickets))
         with self.condition:
             heapq.heappush(self.queue, entry)
-            while not self.free or self.queue[0] != entry:
+            if self.awaited:
+                self.awaited -= 1
+                self.condition.notify_all()
+            while self.awaited or not self.free or self.queue[0] != entry:
                 self.condition.wait()
             heapq.heappop(self.queue)
             self.free -= 1
@@ -613,11 +633,15 @@ UPDATE_PHASES = (0.82, 0.87, 0.92)
 READ_BEFORE_UPDATE = 0.3e-9
 SETTLED_AFTER_DIVDEL = 2e-9
 CLEAR_BEFORE_EDGE = 0.4e-9
-# the delay of one code differs by up to about 20 ps between moduli, and the sweeps'
-# steps come out 1 to 2 ps longer than the tap sweep's, which has the finer time step.
-# A crossing that the plan misses costs one more short sweep.
+# the delay of one code differs by up to about 20 ps between moduli. A sweep's steps
+# come out longer than the tap sweep's, which has a 20 ps time step, by about 0.05% for
+# each ps that the sweep's own step exceeds it (1.5% at n = 8), so the plans stretch the
+# tap delays by that much and allow 1.5 ps a code on top. A crossing that the plan
+# misses costs one more short sweep.
 PREDICTION_SPREAD = 15e-12
-PREDICTION_DRIFT = 2.5e-12
+PREDICTION_DRIFT = 1.5e-12
+TAP_SWEEP_STEP = 20e-12
+STRETCH_PER_STEP = 0.0005 / 1e-12
 # code 0 is read unless its delay, taken from the launch run, is this far clear
 FIRST_DELAY_GUARD = 30e-12
 SPARSE_SWEEPS = 4
@@ -880,6 +904,19 @@ def worst_choice(choices, readings, taps, setup, period):
         edge, _, sampling = edge_at(code, readings, taps)
         margins[code, failed] = sampling_margin(edge, sampling, setup, period)
     return least_margin(margins)
+
+
+def sweep_stretch(period):
+    """Fraction by which a sweep's delays above code 0 exceed the tap sweep's."""
+    if not period > 0 or not math.isfinite(period):
+        raise BenchError(f'bad period {period!r}')
+    return STRETCH_PER_STEP * max(period / STEPS_PER_PERIOD - TAP_SWEEP_STEP, 0.0)
+
+
+def sweep_steps(modulus, count):
+    """Largest time steps in a first sweep of count codes at modulus n, which sets its CPU."""
+    sweep = Sweep(modulus, [0] * count, UPDATE_PHASES[0])
+    return sweep.stop / (sweep.period / STEPS_PER_PERIOD)
 
 
 def predicted_delays(taps, measured):
@@ -1214,7 +1251,7 @@ class Bench:
         size codes are split into sweeps that run at once, each from its own reset."""
         if not codes:
             return {}
-        parts = sweep_parts(codes, size or PART_CODES[min(rank, 1)])
+        parts = sweep_parts(codes, size or PART_CODES[int(rank >= 1)])
         if len(parts) == 1:
             names = [name]
         else:
@@ -1238,8 +1275,9 @@ class Planner:
     """Codes to read at one modulus, from the tap delays, the delays measured so
     far and where din was last seen to fall, and the choice judged from them."""
 
-    def __init__(self, taps, measured, fall_offset, skew, first_delay, period, fall_spread=0.0):
-        self.taps, self.measured = taps, measured
+    def __init__(self, taps, measured, fall_offset, skew, first_delay, period, fall_spread=0.0, stretch=0.0):
+        self.taps = [taps[0] + (tap - taps[0]) * (1 + stretch) for tap in taps]
+        self.measured = measured
         self.period = period
         self.launch_to_sampling = period / 2 + skew
         self.fall = (self.launch_to_sampling - fall_offset) % period
@@ -1309,7 +1347,7 @@ class Planner:
         return (self.launch_to_sampling - fall + half) % self.period - half, spread
 
 
-def calibrate_at(modulus, phase, planner, bench, note, readings=None, rank=1, search=True):
+def calibrate_at(modulus, phase, planner, bench, note, readings=None, rank=1, search=True, attempt=None):
     """Readings and the calibration's choice at one modulus, going on from the
     readings of a first sweep where they are given.
 
@@ -1318,13 +1356,15 @@ def calibrate_at(modulus, phase, planner, bench, note, readings=None, rank=1, se
     and the calibration rule applied to all 32. Without search, no code is read
     around the expected falls when the readings hold no crossing, and every code is
     read at once. A reading is (din, delay, divdel edge, sampling edges, din level).
+    attempt numbers the next sweep, where sweeps were read before.
 
     Once din has been read between the rails, every code is read too, and the
     choice is returned for each way those reads may resolve, keyed as in
     resolved_choices.
     """
     readings = dict(readings or {})
-    attempt = 1 if readings else 0
+    if attempt is None:
+        attempt = 1 if readings else 0
     undecided = None
     try:
         while True:
@@ -1344,7 +1384,7 @@ def calibrate_at(modulus, phase, planner, bench, note, readings=None, rank=1, se
                 if not search and falling_interval(readings, planner.period) is None:
                     break
             codes = sorted(planner.codes(readings, undecided) - set(readings))
-            if not codes or attempt == SPARSE_SWEEPS:
+            if not codes or attempt >= SPARSE_SWEEPS:
                 break
             readings.update(bench.read(modulus, codes, phase, f'sweep_n{modulus}_{attempt}', rank))
             attempt += 1
@@ -1370,76 +1410,176 @@ def measure_launch(header, netlist, vdd, workdir):
     return parse_launch(run_ngspice(workdir, 'launch', launch_deck(header, netlist, vdd)))
 
 
+class Falls:
+    """Where din fell before the sampling edge at each modulus, shared by the
+    calibrations that run side by side.
+
+    A calibration whose first sweep read no crossing waits until every first sweep
+    is done, then takes the fall found at the nearest modulus, the lower one on a
+    tie. Where none was found, the lowest modulus without a fall reads every code
+    and the others wait for it, so the outcome never depends on which run ends first.
+    """
+
+    def __init__(self, moduli, sweeping):
+        self.moduli = sorted(moduli)
+        self.offsets = {}
+        self.active = set(sweeping)
+        self.fruitless = False
+        self.failed = False
+        self.condition = threading.Condition()
+
+    def found(self, modulus, offset, spread):
+        if not math.isfinite(offset) or not spread >= 0:
+            raise BenchError(f'n = {modulus}: bad fall offset {offset!r} or spread {spread!r}')
+        with self.condition:
+            self.offsets[modulus] = (offset, spread)
+            self.active.discard(modulus)
+            self.condition.notify_all()
+
+    def missed(self, modulus, every_code=False):
+        with self.condition:
+            self.active.discard(modulus)
+            self.fruitless = self.fruitless or every_code
+            self.condition.notify_all()
+
+    def fail(self):
+        with self.condition:
+            self.failed = True
+            self.condition.notify_all()
+
+    def nearest(self, modulus):
+        """(offset, spread) found at the nearest modulus, or None when this
+        calibration is to read every code."""
+        with self.condition:
+            while True:
+                if self.failed:
+                    raise BenchError('the calibration failed at another modulus')
+                if not self.active:
+                    if self.offsets:
+                        known = min(self.offsets, key=lambda other: (abs(other - modulus), other))
+                        return self.offsets[known]
+                    if self.fruitless:
+                        return None
+                    if modulus == min(other for other in self.moduli if other not in self.offsets):
+                        self.active.add(modulus)
+                        return None
+                self.condition.wait()
+
+
+def report_fall(falls, modulus, planner, readings, every_code=False):
+    """Report where din fell in the readings, or that it did not. Crossings that do
+    not repeat at the period are left unreported, and False returned, unless every
+    code was read."""
+    try:
+        interval = falling_interval(readings, planner.period)
+    except Irregular:
+        if not every_code:
+            return False
+        interval = None
+    if interval is None:
+        falls.missed(modulus, every_code)
+    else:
+        falls.found(modulus, *planner.fall_offset(readings))
+    return True
+
+
 def calibrate(header, netlist, vdd, workdir, taps, fall_offset, setup, note=lambda text: None, launch=None):
     """Margin at each N after calibration, the code chosen with its delay, and the
-    number of codes read.
+    number of codes read. fall_offset is None where the helper window gave no fall.
 
-    The first sweep at each N is planned from the readings before it and runs in
-    turn. Where it leaves the choice open, the sweeps that settle it go on beside
-    the next N, unless it read no crossing at all.
+    The first sweeps of every N are planned from the tap delays, the launch and the
+    window alone, and run side by side. Where one reads no crossing, the next sweep
+    at that N searches around the fall found at the nearest other N.
     """
     bench = Bench(header, netlist, vdd, workdir)
     launch, skew = launch or measure_launch(header, netlist, vdd, workdir)
     note(f'divdel at code 0 comes {launch * 1e9:.3f} ns after its clock edge, '
          f'the sampling edge {skew * 1e12:.1f} ps after half a period')
-    measured = {0: launch}
-    fall_spread = 0.0
-    notes = {modulus: [] for modulus in MODULI}
+    moduli = sorted(MODULI)
+    planned_fall = setup if fall_offset is None else fall_offset
+    plans = {}
+    for index, modulus in enumerate(moduli):
+        period = 1 / (modulus * REFERENCE_HZ)
+        planner = Planner(taps, {0: launch}, planned_fall, skew, launch, period, stretch=sweep_stretch(period))
+        plans[modulus] = (UPDATE_PHASES[index % len(UPDATE_PHASES)], planner, sorted(planner.codes({})))
+    # the longest first sweeps take the simulators first, so the last to end are short
+    longest = sorted(moduli, key=lambda modulus: (-sweep_steps(modulus, len(plans[modulus][2])), modulus))
+    ranks = {modulus: place / len(moduli) for place, modulus in enumerate(longest)}
+    # without a fall from the window, only the lowest N sweeps before one is found
+    sweeping = moduli if fall_offset is not None else moduli[:1]
+    falls = Falls(moduli, sweeping)
+    notes = {modulus: [] for modulus in moduli}
 
-    jobs = {}
-    with ThreadPoolExecutor(len(MODULI)) as pool:
-        searching = astray = False
-        for index, modulus in enumerate(sorted(MODULI)):
-            phase = UPDATE_PHASES[index % len(UPDATE_PHASES)]
-            period = 1 / (modulus * REFERENCE_HZ)
-            planner = Planner(taps, dict(measured), fall_offset, skew, launch, period, fall_spread)
-            plan = planner.codes({})
-            codes = planner.codes({}, search=True) if searching else plan
-            first = bench.read(modulus, sorted(codes), phase, f'sweep_n{modulus}_0',
-                               size=PART_CODES[1] if astray else None)
-            missed = lost(first, planner)
-            # a first sweep with no crossing that searched already, or had no fall seen
-            # before it to search from, is followed by every code at once
-            search = not (missed and (searching or index == 0))
-            job = pool.submit(calibrate_at, modulus, phase, planner, bench, notes[modulus].append, first,
-                              search=search)
-            jobs[modulus] = (phase, planner, job)
-            settled = first
-            if missed:
-                # the next N is planned from where din fell here, so this N is settled first
-                settled = job.result()[0]
-            measured.update({code: reading[1] for code, reading in settled.items()})
-            try:
-                fall_offset, fall_spread = planner.fall_offset(settled)
-            except Irregular:
-                pass
-            # din fell away from the plan here, so the next first sweep searches as well
-            searching = lost({code: first[code] for code in plan}, planner)
-            astray = astray or searching
+    def settle(modulus):
+        phase, planner, plan = plans[modulus]
+        period = planner.period
+        first = {}
+        if modulus in sweeping:
+            first = bench.read(modulus, plan, phase, f'sweep_n{modulus}_0', ranks[modulus])
+            if lost(first, planner):
+                notes[modulus].append(f'n = {modulus}: no crossing read yet')
+                falls.missed(modulus)
+            elif not report_fall(falls, modulus, planner, first):
+                readings, choices = calibrate_at(modulus, phase, planner, bench, notes[modulus].append, first)
+                report_fall(falls, modulus, planner, readings, every_code=True)
+                return phase, planner, readings, choices
+        if not first or lost(first, planner):
+            learned = falls.nearest(modulus)
+            if learned is None:
+                readings, choices = calibrate_at(modulus, phase, planner, bench, notes[modulus].append, first,
+                                                 search=False)
+                report_fall(falls, modulus, planner, readings, every_code=True)
+                return phase, planner, readings, choices
+            measured = {0: launch, **{code: reading[1] for code, reading in first.items()}}
+            planner = Planner(taps, measured, learned[0], skew, launch, period, learned[1], sweep_stretch(period))
+            if first:
+                # din fell away from the window's fall here, so the next sweep searches
+                # around the fall found at the nearest N, and every code follows if it misses
+                codes = sorted(planner.codes(first, search=True) - set(first))
+                first.update(bench.read(modulus, codes, phase, f'sweep_n{modulus}_1', size=PART_CODES[1]))
+                readings, choices = calibrate_at(modulus, phase, planner, bench, notes[modulus].append, first,
+                                                 search=False, attempt=2)
+                return phase, planner, readings, choices
+            first = bench.read(modulus, sorted(planner.codes({})), phase, f'sweep_n{modulus}_0')
+        readings, choices = calibrate_at(modulus, phase, planner, bench, notes[modulus].append, first)
+        return phase, planner, readings, choices
 
-        margins, chosen, read = {}, {}, 0
-        for modulus, (phase, planner, job) in jobs.items():
-            readings, choices = job.result()
-            for text in notes[modulus]:
-                note(text)
-            read += len(readings)
-            # the margin needs the divdel edge at the chosen code, which lies between the
-            # crossings read; the tap delays between them are scaled to the delays read there
-            margin, (code, failed) = worst_choice(choices, readings, taps, setup, planner.period)
-            _, delay, _ = edge_at(code, readings, taps)
-            margins[modulus] = margin
-            chosen[modulus] = (code, delay)
-            between = undecided_reads(readings)
-            if between:
-                levels = ', '.join(f'{known} ({level:.2f} V)' for known, level in sorted(between.items()))
-                ways = ', '.join(f'as {"".join(map(str, bits))} code {way}'
-                                 + (' after a failed calibration' if lapse else '')
-                                 for bits, (way, lapse) in choices.items())
-                note(f'n = {modulus}: din between the rails at codes {levels}; read {ways}')
-            din = ' '.join(f'{known}:{"?" if known in between else readings[known][0]}'
-                           for known in sorted(readings))
-            note(f'n = {modulus}: din {din}, code {code}{" after a failed calibration" if failed else ""}, '
-                 f'margin {margin:.3f} period, update at {phase:.2f} of the cycle')
+    def guarded(modulus):
+        try:
+            return settle(modulus)
+        except BaseException:
+            # the runs held back for the first sweeps and the calibrations waiting on
+            # a fall from this one are let go
+            SLOTS.release()
+            falls.fail()
+            raise
+
+    with ThreadPoolExecutor(len(moduli)) as pool, SLOTS.gathered(len(sweeping)):
+        jobs = {modulus: pool.submit(guarded, modulus) for modulus in moduli}
+        results = {modulus: job.result() for modulus, job in jobs.items()}
+
+    margins, chosen, read = {}, {}, 0
+    for modulus, (phase, planner, readings, choices) in results.items():
+        for text in notes[modulus]:
+            note(text)
+        read += len(readings)
+        # the margin needs the divdel edge at the chosen code, which lies between the
+        # crossings read; the tap delays between them are scaled to the delays read there
+        margin, (code, failed) = worst_choice(choices, readings, taps, setup, planner.period)
+        _, delay, _ = edge_at(code, readings, taps)
+        margins[modulus] = margin
+        chosen[modulus] = (code, delay)
+        between = undecided_reads(readings)
+        if between:
+            levels = ', '.join(f'{known} ({level:.2f} V)' for known, level in sorted(between.items()))
+            ways = ', '.join(f'as {"".join(map(str, bits))} code {way}'
+                             + (' after a failed calibration' if lapse else '')
+                             for bits, (way, lapse) in choices.items())
+            note(f'n = {modulus}: din between the rails at codes {levels}; read {ways}')
+        din = ' '.join(f'{known}:{"?" if known in between else readings[known][0]}'
+                       for known in sorted(readings))
+        note(f'n = {modulus}: din {din}, code {code}{" after a failed calibration" if failed else ""}, '
+             f'margin {margin:.3f} period, update at {phase:.2f} of the cycle')
     return margins, chosen, read
 
 
@@ -1471,8 +1611,9 @@ def figures():
     spent('dtc taps, helper window, setup and launch')
     if fall_offset is None:
         # broken helpers still get a calibration, planned from the sampling point
-        note(f'din reads {int(width > 0)} over the whole period; the sweeps expect its fall at the sampling point')
-        planned_fall = setup
+        note(f'din reads {int(width > 0)} over the whole period; the first sweep expects its fall at the '
+             'sampling point')
+        planned_fall = None
     else:
         note(f'the retiming flop samples divdel {setup * 1e12:.1f} ps before clk_b, din falls '
              f'{fall_offset:.1f} ps before it')

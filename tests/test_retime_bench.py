@@ -846,6 +846,45 @@ def test_slots_serve_the_lower_rank_first_in_either_order():
         assert order == [0, 1]
 
 
+def test_slots_start_gathered_runs_in_rank_order_in_either_order():
+    for ranks in ((0.5, 0.0, 0.25), (0.0, 0.25, 0.5)):
+        slots = bench.Slots(1)
+        order = []
+
+        def run(rank):
+            with slots.held(rank):
+                order.append(rank)
+
+        with slots.gathered(len(ranks)):
+            threads = [threading.Thread(target=run, args=(rank,)) for rank in ranks]
+            for thread in threads:
+                # nothing starts before the last of them is queued
+                assert order == []
+                thread.start()
+                time.sleep(0.05)
+            for thread in threads:
+                thread.join(timeout=5)
+        assert order == [0.0, 0.25, 0.5]
+
+
+def test_slots_release_gathered_runs_when_one_never_comes():
+    slots = bench.Slots(2)
+    order = []
+
+    def run():
+        with slots.held():
+            order.append('started')
+
+    with slots.gathered(3):
+        worker = threading.Thread(target=run)
+        worker.start()
+        worker.join(timeout=0.1)
+        assert worker.is_alive()
+        slots.release()
+        worker.join(timeout=5)
+    assert order == ['started']
+
+
 def test_sweep_parts_known_answer():
     assert bench.sweep_parts([4, 5, 12, 13]) == [[4, 5, 12, 13]]
     assert bench.sweep_parts(list(range(8))) == [list(range(8))]
@@ -859,10 +898,13 @@ class FakeLine:
     """din and delays of every code at each modulus, from a window that ends at a
     fixed time before the sampling edge, read as the sweeps would."""
 
-    def __init__(self, fall=1.62e-9, window=350e-12, broken=None, gap=None, levels=None, sampled=False):
+    def __init__(self, fall=1.62e-9, window=350e-12, broken=None, gap=None, levels=None, sampled=False,
+                 before_sampling=None, pause=0.0):
         self.fall, self.window, self.broken, self.gap = fall, window, broken, gap
         self.levels, self.sampled = levels or {}, sampled
+        self.before_sampling, self.pause = before_sampling, pause
         self.sweeps, self.sizes = [], []
+        self.running = self.most_running = 0
         self.lock = threading.Lock()
 
     def delays(self, modulus):
@@ -871,12 +913,19 @@ class FakeLine:
     def din(self, modulus):
         period = 1 / (modulus * bench.REFERENCE_HZ)
         window = self.window if self.gap is None else period - self.gap
-        return falling_din(self.delays(modulus), self.fall, period, window)
+        # with before_sampling, din falls that long before the sampling edge half a period after launch
+        fall = self.fall if self.before_sampling is None else period / 2 - self.before_sampling
+        return falling_din(self.delays(modulus), fall, period, window)
 
     def read(self, modulus, codes, phase, name, rank=0, size=None):
         with self.lock:
             self.sweeps.append((modulus, list(codes), name, rank))
             self.sizes.append(size)
+            self.running += 1
+            self.most_running = max(self.most_running, self.running)
+        time.sleep(self.pause)
+        with self.lock:
+            self.running -= 1
         if self.broken is not None and self.broken in codes:
             raise bench.BenchError('ngspice failed')
         delays, din = self.delays(modulus), self.din(modulus)
@@ -986,20 +1035,31 @@ def test_bench_read_joins_the_parts_of_a_long_plan(monkeypatch):
     assert circuit.read(12, [], 0.87, 'sweep_n12_1') == {}
 
 
-def test_calibrate_chooses_what_every_code_gives_at_each_modulus(monkeypatch):
-    line = FakeLine(fall=2.0e-9)
+def test_calibrate_plans_every_first_sweep_from_the_opening_runs(monkeypatch):
+    line = FakeLine(before_sampling=150e-12, pause=0.2)
     monkeypatch.setattr(bench, 'Bench', lambda *args: line)
     notes = []
-    launch = (line.delays(8)[0], 0.0)
-    margins, chosen, read = bench.calibrate('h', 'n', 1.8, Path('.'), line_delays(first=500.0, step=150.0),
-                                            150e-12, 60e-12, notes.append, launch)
+    taps = line_delays(first=500.0, step=150.0)
+    launch = line.delays(8)[0]
+    margins, chosen, read = bench.calibrate('h', 'n', 1.8, Path('.'), taps, 150e-12, 60e-12, notes.append,
+                                            (launch, 0.0))
     for modulus in bench.MODULI:
         assert chosen[modulus][0] == bench.calibration.calibrated_code(line.din(modulus))[0]
+        period = 1 / (modulus * bench.REFERENCE_HZ)
+        plan = bench.Planner(taps, {0: launch}, 150e-12, 0.0, launch, period,
+                             stretch=bench.sweep_stretch(period)).codes({})
+        assert [(codes, name) for number, codes, name, _ in line.sweeps if number == modulus] == \
+            [(sorted(plan), f'sweep_n{modulus}_0')]
     assert read == sum(len(codes) for _, codes, _, _ in line.sweeps)
-    # first sweeps run in turn, before anything else at their rank
-    firsts = [sweep for sweep in line.sweeps if sweep[2].endswith('_0')]
-    assert [modulus for modulus, *_ in firsts] == list(bench.MODULI)
-    assert all(rank == 0 for *_, rank in firsts)
+    # the longest first sweeps take the simulators first, and all go before any later sweep
+    ranks = {modulus: rank for modulus, _, _, rank in line.sweeps}
+    assert all(0 <= rank < 1 for rank in ranks.values())
+    by_rank = sorted(line.sweeps, key=lambda sweep: sweep[3])
+    steps = [bench.sweep_steps(modulus, len(codes)) for modulus, codes, _, _ in by_rank]
+    assert steps == sorted(steps, reverse=True)
+    assert ranks[16] < ranks[8]
+    # the first sweeps do not wait for each other
+    assert line.most_running == len(bench.MODULI)
     lines = [text for text in notes if text.startswith('n = ') and ': din ' in text]
     assert [int(text.split()[2].rstrip(':')) for text in lines] == list(bench.MODULI)
 
@@ -1014,29 +1074,200 @@ def test_calibrate_at_without_search_reads_the_rest_at_once():
     assert sorted(readings) == list(range(32))
 
 
-def test_calibrate_plans_from_where_din_fell_when_a_first_sweep_misses(monkeypatch):
-    line = FakeLine(fall=2.0e-9, gap=250e-12)
+def calibrate_on(monkeypatch, line, fall_offset, setup=60e-12):
     monkeypatch.setattr(bench, 'Bench', lambda *args: line)
     notes = []
-    # the window puts the fall half a period from where din falls at n = 8
-    margins, chosen, read = bench.calibrate('h', 'n', 1.8, Path('.'), line_delays(first=500.0, step=150.0),
-                                            0.5e-9, 60e-12, notes.append, (line.delays(8)[0], 0.0))
+    result = bench.calibrate('h', 'n', 1.8, Path('.'), line_delays(first=500.0, step=150.0), fall_offset, setup,
+                             notes.append, (line.delays(8)[0], 0.0))
+    names = {modulus: [name for number, _, name, _ in line.sweeps if number == modulus] for modulus in bench.MODULI}
+    return result, names, notes
+
+
+def test_calibrate_searches_around_a_fall_found_at_another_modulus(monkeypatch):
+    line = FakeLine(before_sampling=150e-12)
+    # the window puts the fall 600 ps from where din falls
+    (margins, chosen, read), names, notes = calibrate_on(monkeypatch, line, 750e-12)
     for modulus in bench.MODULI:
         assert chosen[modulus][0] == bench.calibration.calibrated_code(line.din(modulus))[0]
-    names = [name for _, _, name, _ in line.sweeps]
+    missed = [modulus for modulus in bench.MODULI if f'n = {modulus}: no crossing read yet' in notes]
+    assert len(missed) >= 6
+    # at most one reads every code, the others find the fall in one search
+    readers = [modulus for modulus in missed if f'sweep_n{modulus}_all' in names[modulus]]
+    assert len(readers) <= 1
+    for modulus in missed:
+        if modulus not in readers:
+            assert names[modulus][:2] == [f'sweep_n{modulus}_0', f'sweep_n{modulus}_1']
+            assert f'sweep_n{modulus}_all' not in names[modulus]
+    # a search is split finer, because the calibration waits on it
+    searches = [size for sweep, size in zip(line.sweeps, line.sizes) if sweep[2].endswith('_1')]
+    assert searches and set(searches) == {bench.PART_CODES[1]}
+
+
+def test_calibrate_without_a_window_fall_plans_from_the_lowest_modulus(monkeypatch):
+    line = FakeLine(before_sampling=600e-12)
+    (margins, chosen, read), names, notes = calibrate_on(monkeypatch, line, None)
+    for modulus in bench.MODULI:
+        assert chosen[modulus][0] == bench.calibration.calibrated_code(line.din(modulus))[0]
+    # the sweep at n = 8 expects the fall at the sampling point, misses and reads every code
     assert 'n = 8: no crossing read yet' in notes
-    assert [name for name in names if name.startswith('sweep_n8_')] == ['sweep_n8_0', 'sweep_n8_all']
-    # n = 9 waits for n = 8, then finds both crossings in its first sweep by searching around them
-    assert names.index('sweep_n9_0') > names.index('sweep_n8_all')
-    index = names.index('sweep_n9_0')
-    assert len(line.sweeps[index][1]) > 8
-    # a first sweep that searches is split finer than one that does not
-    assert line.sizes[index] == bench.PART_CODES[1] < bench.PART_CODES[0]
-    assert line.sizes[names.index('sweep_n8_0')] is None
-    # and so are the first sweeps after it
-    assert line.sizes[names.index('sweep_n16_0')] == bench.PART_CODES[1]
-    assert 'sweep_n9_1' not in names
-    assert not any(text.startswith('n = 9: ') and 'not read' in text for text in notes)
+    assert names[8] == ['sweep_n8_0', 'sweep_n8_all']
+    order = [name for _, _, name, _ in line.sweeps]
+    for modulus in bench.MODULI[1:]:
+        assert names[modulus][0] == f'sweep_n{modulus}_0'
+        assert order.index(f'sweep_n{modulus}_0') > order.index('sweep_n8_all')
+        assert f'sweep_n{modulus}_all' not in names[modulus]
+        assert f'n = {modulus}: no crossing read yet' not in notes
+
+
+def test_calibrate_reports_a_fall_after_irregular_first_readings(monkeypatch):
+    line = FakeLine(before_sampling=150e-12)
+    real = bench.falling_interval
+
+    # the first readings at n = 12 do not repeat at the period, so it reads every code
+    def falling_interval(readings, period):
+        if period == pytest.approx(1 / (12 * bench.REFERENCE_HZ)) and 0 < len(readings) < 32:
+            raise bench.Irregular('crossings do not repeat')
+        return real(readings, period)
+
+    monkeypatch.setattr(bench, 'falling_interval', falling_interval)
+    outcome = []
+    worker = threading.Thread(target=lambda: outcome.append(calibrate_on(monkeypatch, line, 750e-12)))
+    worker.start()
+    worker.join(timeout=20)
+    assert not worker.is_alive()
+    (margins, chosen, read), names, notes = outcome[0]
+    for modulus in bench.MODULI:
+        assert chosen[modulus][0] == bench.calibration.calibrated_code(line.din(modulus))[0]
+    assert names[12] == ['sweep_n12_0', 'sweep_n12_all']
+
+
+def test_calibrate_lets_waiting_moduli_go_when_one_fails(monkeypatch):
+    line = FakeLine(before_sampling=600e-12, broken=0)
+    outcome = []
+
+    def run():
+        try:
+            calibrate_on(monkeypatch, line, None)
+        except bench.BenchError as error:
+            outcome.append(error)
+
+    worker = threading.Thread(target=run)
+    worker.start()
+    worker.join(timeout=20)
+    assert not worker.is_alive()
+    assert len(outcome) == 1
+    assert {modulus for modulus, *_ in line.sweeps} == {8}
+
+
+def test_sweep_stretch_known_answer():
+    # a 50 ps step at n = 8 is 30 ps above the tap sweep's, a 25 ps step at n = 16 is 5 ps
+    assert bench.sweep_stretch(2.5e-9) == pytest.approx(0.015)
+    assert bench.sweep_stretch(1.25e-9) == pytest.approx(0.0025)
+    assert bench.sweep_stretch(0.5e-9) == 0.0
+    for period in (0.0, -1e-9, float('nan'), float('inf')):
+        with pytest.raises(bench.BenchError):
+            bench.sweep_stretch(period)
+
+
+def test_planner_stretches_the_tap_delays_above_code_0():
+    taps = line_delays(first=500.0, step=150.0)
+    planner = bench.Planner(taps, {0: 1e-9}, 150e-12, 0.0, 1e-9, 2.5e-9, stretch=0.02)
+    assert planner.taps[0] == 500.0
+    assert planner.taps[10] == pytest.approx(500.0 + 1500.0 * 1.02)
+    # a fall 2.55 ns past code 0 lies between codes 16 and 17 on the line, and between 16 and 17
+    # once stretched, but 2.4 ns lies between 15 and 16 only on the plain line
+    plain = bench.Planner(taps, {0: 1e-9}, 150e-12, 0.0, 1e-9, 2.5e-9)
+    assert bench.predicted_delays(planner.taps, {0: 1e-9})[16] == pytest.approx(1e-9 + 2.448e-9)
+    assert bench.predicted_delays(plain.taps, {0: 1e-9})[16] == pytest.approx(1e-9 + 2.4e-9)
+
+
+def test_sweep_steps_grow_with_codes_and_modulus():
+    # n = 8: 11 periods to the first launch, 0.82 of a cycle past it and 0.1 ns
+    assert bench.sweep_steps(8, 1) == pytest.approx((0.5e-9 + 11 * 2.5e-9 + 0.82 * 20e-9 + 0.1e-9) / 50e-12)
+    assert bench.sweep_steps(8, 2) - bench.sweep_steps(8, 1) == pytest.approx(20e-9 / 50e-12)
+    assert bench.sweep_steps(16, 2) - bench.sweep_steps(16, 1) == pytest.approx(20e-9 / 25e-12)
+    assert bench.sweep_steps(16, 4) > bench.sweep_steps(8, 4)
+    with pytest.raises(bench.BenchError):
+        bench.sweep_steps(8, 0)
+
+
+def test_falls_give_the_nearest_modulus_in_either_order():
+    for order in ((14, 10), (10, 14)):
+        falls = bench.Falls([8, 10, 12, 14, 16], [10, 12, 14])
+        offsets = {10: (100e-12, 10e-12), 14: (200e-12, 20e-12)}
+        for modulus in order:
+            falls.found(modulus, *offsets[modulus])
+        falls.missed(12)
+        assert falls.nearest(12) == offsets[10]
+        assert falls.nearest(13) == offsets[14]
+        assert falls.nearest(8) == offsets[10]
+        assert falls.nearest(16) == offsets[14]
+
+
+def waiting_for(falls, modulus, answers):
+    worker = threading.Thread(target=lambda: answers.append((modulus, falls.nearest(modulus))))
+    worker.start()
+    worker.join(timeout=0.2)
+    return worker
+
+
+def test_falls_wait_for_every_first_sweep():
+    falls = bench.Falls([8, 9, 10], [8, 9, 10])
+    answers = []
+    falls.missed(9)
+    worker = waiting_for(falls, 9, answers)
+    falls.found(8, 100e-12, 10e-12)
+    worker.join(timeout=0.2)
+    # n = 10 may still find a nearer fall
+    assert worker.is_alive()
+    falls.found(10, 200e-12, 20e-12)
+    worker.join(timeout=5)
+    assert answers == [(9, (100e-12, 10e-12))]
+
+
+def test_falls_choose_the_lowest_modulus_to_read_every_code():
+    falls = bench.Falls([8, 9, 10], [8, 9, 10])
+    answers = []
+    falls.missed(9)
+    falls.missed(10)
+    later = waiting_for(falls, 9, answers)
+    assert later.is_alive()
+    falls.missed(8)
+    # n = 9 waits for n = 8, which reads every code
+    later.join(timeout=0.2)
+    assert later.is_alive()
+    assert falls.nearest(8) is None
+    falls.found(8, 150e-12, 30e-12)
+    later.join(timeout=5)
+    assert answers == [(9, (150e-12, 30e-12))]
+    # once every code was read without a fall, every other calibration reads every code too
+    falls = bench.Falls([8, 9, 10], [8])
+    falls.missed(8)
+    assert falls.nearest(8) is None
+    falls.missed(8, every_code=True)
+    assert falls.nearest(9) is None and falls.nearest(10) is None
+
+
+def test_falls_reject_garbled_offsets_and_raise_after_a_failure():
+    falls = bench.Falls([8, 9], [8, 9])
+    for offset, spread in ((float('nan'), 0.0), (100e-12, -1e-12), (float('inf'), 0.0), (100e-12, float('nan'))):
+        with pytest.raises(bench.BenchError):
+            falls.found(8, offset, spread)
+    errors = []
+
+    def wait():
+        try:
+            falls.nearest(9)
+        except bench.BenchError as error:
+            errors.append(error)
+
+    worker = threading.Thread(target=wait)
+    worker.start()
+    worker.join(timeout=0.2)
+    assert worker.is_alive()
+    falls.fail()
+    worker.join(timeout=5)
+    assert not worker.is_alive() and len(errors) == 1
 
 
 def test_lost_readings_hold_no_crossing():
