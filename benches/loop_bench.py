@@ -69,11 +69,13 @@ PRE_REF_DELAY = 1e-9
 TMAX = 25e-12
 
 # The settling run starts from preset codes with a phase error of four TDC steps. At 2 to
-# 2.8 MHz of loop bandwidth that settles within five cycles, the lock flag takes 16 more and
-# lock is then held for 23, so 80 cycles leave room for a slow start.
+# 2.8 MHz of loop bandwidth that settles within five cycles and the lock flag takes 16 more.
+# The run ends 8 cycles after the flag rises, so the lock check's last LOCK_CYCLES periods
+# begin about four cycles after the phase came within two steps. 80 cycles leave room for a
+# slow start.
 SETTLE_PHASE_STEPS = 4
 SETTLE_LIMIT_CYCLES = 80
-SETTLE_HOLD_CYCLES = 23
+SETTLE_HOLD_CYCLES = 8
 # cold start from reset: the relock budget and 20 locked cycles
 COLD_START_CYCLES = 400
 LOCK_WATCH = 1e-6
@@ -556,7 +558,7 @@ def divider_path_delay(header, netlist, workdir, vdd):
         f"xbuffer drive 0 0 supply supply out {DIVIDER_BUFFER}",
         "xdtc out 0 0 0 0 0 early late supply 0 dtc",
         simulate.control_header(),
-        f"tran 1p {start + 2 * high:.4g}",
+        f"tran 1p {start + high / 2:.4g}",
         "wrdata path.txt v(out)",
         "quit",
         ".endc",
@@ -758,26 +760,15 @@ def sweep_thresholds(workdir):
 
 
 def divider_delays(header, netlist, workdir):
-    """Delay in seconds from a clock edge to the output edge, by modulus, from the divider bench deck."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    vdd = divider_bench.supply_voltage(header)
-    simulate.copy_kit_cells(divider_bench.KIT_CELLS, workdir)
-    plan = divider_bench.Plan()
-    plan.fast_section()
-    # the launch delays come from the fast section alone, so the deck ends there
-    plan.slip_stop = plan.t
-    simulate.run_ngspice(workdir, "divider", divider_bench.deck(Path(header).resolve(), Path(netlist).resolve(), vdd, plan))
-    waves = measure.read_waveforms(workdir / "divider.txt", ["v(clk)", "v(out)"])
-    clock = measure.edge_times(waves["time"], waves["v(clk)"], vdd / 2)
-    rising = measure.edge_times(waves["time"], waves["v(out)"], vdd / 2)
-    delays = {}
-    for modulus, _, release, stop, _ in plan.segments:
-        inside = divider_bench.inside(rising, release, stop)
-        if len(inside) < 2:
-            raise LoopError(f"divider bench: n = {modulus} gave {len(inside)} output edges")
-        delays[modulus] = float(np.mean(divider_bench.launch_delays(clock, inside)))
-    return delays
+    """Delay in seconds from a clock edge to the output edge at N of 8 to 16, from the first
+    output edge of each modulus in the divider deck, as the model bench reads it, in
+    workdir / "divider"."""
+    import model_bench
+    try:
+        return model_bench.divider_delays(Path(header).resolve(), Path(netlist).resolve(), Path(workdir),
+                                          divider_bench.supply_voltage(header))
+    except (model_bench.ModelBenchError, ValueError) as error:
+        raise LoopError(f"divider bench: {error}") from None
 
 
 # transistor runs with loop_ctrl
@@ -902,14 +893,14 @@ def dco_start(waves, vdd):
     return float(dco[dco > enabled][0])
 
 
-def ten_cycles(workdir, header, netlist, blocks, opened, initial, vdd, note, checked=None, options=STEP_OPTIONS):
+def ten_cycles(workdir, header, netlist, blocks, opened, initial, vdd, note, check=None, options=STEP_OPTIONS):
     """The two ten-cycle runs on transistors, from the block presets with fb PHASE_STEP_STEPS TDC
     steps late and as many early, run side by side.
 
     The open-loop run at the preset word corrects the fine word, gives the DTC code from the
     calibration rule on predicted readings and places the reference. Where code 0 reached the
-    retiming flop near its clock edge, the clk_b to fb delay comes from the future checked of
-    clock_check instead.
+    retiming flop near its clock edge, the clk_b to fb delay comes from the run that check makes
+    instead, which returns a record of clock_check.
     """
     band, word = blocks["band"], blocks["word"]
     step, offset = blocks["tdc_step"], blocks["tdc_offset"]
@@ -926,10 +917,13 @@ def ten_cycles(workdir, header, netlist, blocks, opened, initial, vdd, note, che
                                           FREQUENCY_DCO_CYCLES)
     code, din = predicted_code(waves, blocks, vdd, least=1)
     clock_delay = clear_clock_to_fb(waves, blocks, 0, vdd)
+    check_cpu = 0.0
     if clock_delay is None:
-        if checked is None:
+        if check is None:
             raise LoopError("code 0 reached the retiming flop near its clock edge and no other run was made")
-        other = checked.result()
+        other = check()
+        check_cpu = other["cpu"]
+        note(f"clk_b to fb check run at dtc code {other['code']}: CPU time {check_cpu:.0f} s")
         clock_delay = clear_clock_to_fb(other["waves"], blocks, other["code"], vdd)
         if clock_delay is None:
             raise LoopError(f"codes 0 and {other['code']} both reached the retiming flop near its clock edge")
@@ -969,7 +963,7 @@ def ten_cycles(workdir, header, netlist, blocks, opened, initial, vdd, note, che
     return {"passed": passed, "checks": checks, "runs": runs, "details": latest["details"], "power": latest["power"],
             "spur": measure.worst_spur(run["spur"] for run in runs.values()), "plant": plant, "kp": kp, "ki": ki,
             "word": corrected, "codes": (band, corrected, code),
-            "cpu": opened["cpu"] + sum(run["cpu"] for run in runs.values()), "waves": latest["waves"],
+            "cpu": opened["cpu"] + check_cpu + sum(run["cpu"] for run in runs.values()), "waves": latest["waves"],
             "start": latest["start"], "frequency": latest["frequency"], "clock_to_fb": latest["clock_to_fb"]}
 
 
@@ -1230,17 +1224,31 @@ def settling_run(workdir, header, netlist, blocks, divider, path, vdd, note, col
             note(f"settling run phase error not read: {error}")
     t0 = ref[-1] - (LOCK_CYCLES + 2) * T_REF
     held, details = measure.lock_check(ref, fb, dco, N, step, offset, t0, cycles=LOCK_CYCLES)
-    flag = np.interp([t0, ref[-1]], waves["time"], waves["v(locked)"] - waves["v(vss_chip)"]) > vdd / 2
+    rise = held_flag(waves, vdd, watch, ref[-1])
+    flag = "low at the end" if rise is None else f"held for {np.sum(ref > rise)} reference edges"
     end = ref[-1] + T_REF / 4
     codes = (word_at(waves, "band", 4, end, vdd), settled_word(waves, ref, vdd), word_at(waves, "code", 5, end, vdd))
     divided = after_reset(edges(waves, "v(div_out)", vdd))
     launch = divided - dco[np.searchsorted(dco, divided) - 1]
-    note(f"settling run: lock flag {flag.astype(int).tolist()}, band {codes[0]}, fine word {codes[1]}, "
+    note(f"settling run: lock flag {flag}, band {codes[0]}, fine word {codes[1]}, "
          f"dtc code {codes[2]}, divider delay {np.median(launch) * 1e12:.0f} ps "
          f"against {divider[N] * 1e12:.0f} ps from its bench, {len(ref)} reference cycles")
     details["cpu"] = cpu
     details["waves"] = workdir / "waves.txt"
-    return int(held and flag.all()), codes, details
+    return int(held and rise is not None), codes, details
+
+
+def held_flag(waves, vdd, after, end):
+    """Time of the last rise of the lock flag after `after`, where the flag then stays high
+    through `end`, or None."""
+    if "v(locked)" not in waves:
+        raise LoopError("the lock flag was not saved")
+    rises, falls = flag_edges(waves, "v(locked)", vdd, after)
+    rises = rises[rises < end]
+    if not len(rises) or np.any(falls > rises[-1]):
+        return None
+    level = np.interp(end, waves["time"], waves["v(locked)"] - waves["v(vss_chip)"])
+    return float(rises[-1]) if level > vdd / 2 else None
 
 
 def logic_model():
@@ -1474,7 +1482,7 @@ def relock_bench(workdir, header, netlist, vdd, note):
     def other_blocks():
         tdc = in_slot(measure_tdc_block, header, netlist, workdir / "tdc", note)
         dtc = in_slot(measure_dtc_delays, header, netlist, workdir / "dtc")
-        divider = in_slot(divider_delays, header, netlist, workdir / "divider")
+        divider = in_slot(divider_delays, header, netlist, workdir)
         path = in_slot(divider_path_delay, header, netlist, workdir / "relock" / "path", vdd)
         timing = in_slot(helper_timing, header, netlist, workdir / "timing")
         return {**tdc, "dtc_delays": dtc, "retime_timing": timing}, divider, path
@@ -1625,21 +1633,11 @@ def two_runs(workdir, header, netlist, vdd, note, cold_start=False):
     slots first, because together they take longest.
     """
     chain_started = threading.Event()
-    dtc = Future()
 
-    def dtc_then_check():
-        # The DTC sweep takes the slot that the snapshot leaves during the DCO runs, and the
-        # clock check follows in the same slot, so that it ends before the open-loop run does.
-        try:
-            initial, _ = start.result()
-            with SLOTS.hold():
-                dtc.set_result(measure_dtc_delays(header, netlist, workdir / "dtc"))
-                return clock_check(workdir / "ten" / "check", header, netlist, dco.result(), dtc.result(), initial,
-                                   vdd)
-        except BaseException as error:
-            if not dtc.done():
-                dtc.set_exception(error)
-            raise
+    def dtc_sweep():
+        # the DTC sweep takes the slot that the snapshot leaves during the DCO runs
+        start.result()
+        return in_slot(measure_dtc_delays, header, netlist, workdir / "dtc")
 
     def after_chain_start(function, *args):
         # A slot is granted to whichever run asks first once one is free, so the other blocks
@@ -1648,7 +1646,7 @@ def two_runs(workdir, header, netlist, vdd, note, cold_start=False):
         return in_slot(function, *args)
 
     def divider_bench():
-        delays = after_chain_start(divider_delays, header, netlist, workdir / "divider")
+        delays = after_chain_start(divider_delays, header, netlist, workdir)
         note(f"divider bench delay at N of {N}: {delays[N] * 1e12:.0f} ps")
         return delays
 
@@ -1672,8 +1670,14 @@ def two_runs(workdir, header, netlist, vdd, note, cold_start=False):
             with SLOTS.hold():
                 chain_started.set()
                 opened = open_at_presets(workdir / "ten" / "open", header, netlist, presets, initial, vdd)
+
+                # the check run is made only where code 0 reached the flop near its clock edge
+                def check():
+                    return clock_check(workdir / "ten" / "check", header, netlist, presets, dtc.result(), initial,
+                                       vdd)
+
                 return ten_cycles(workdir / "ten", header, netlist, blocks.result(), opened, initial, vdd, note,
-                                  checked)
+                                  check)
         finally:
             chain_started.set()
 
@@ -1698,18 +1702,12 @@ def two_runs(workdir, header, netlist, vdd, note, cold_start=False):
         divider = background(SETTLE, divider_bench)
         path = background(SETTLE, after_chain_start, divider_path_delay, header, netlist, workdir / "settle" / "path",
                           vdd)
+        dtc = background(CHAIN, dtc_sweep)
         blocks = background(CHAIN, blocks_of)
-        checked = background(CHAIN, dtc_then_check)
         ten = background(CHAIN, ten_chain)
         settled = background(SETTLE, settle)
         background(SETTLE, block_cpu)
         result = ten.result()
-        try:
-            check = checked.result()
-            note(f"clk_b to fb check run at dtc code {check['code']}: CPU time {check['cpu']:.0f} s")
-            result["cpu"] += check["cpu"]
-        except (LoopError, RuntimeError, ValueError) as error:
-            note(f"clk_b to fb check run failed: {error}")
         note(f"CPU time of the two ten-cycle runs with their open-loop runs {result['cpu']:.0f} s")
         holding, codes, _ = settled.result()
         divider, blocks = divider.result(), blocks.result()

@@ -111,10 +111,19 @@ Calibration bench under a broken helper
    With H2 clocked on the wrong edge, ``din`` falls far from where the helper deck places it, the
    first sweep at most moduli reads no crossing, and the bench fell back to one sweep of all 32
    codes. Each corner then took about 20 CPU minutes on one core, and those runs come last in
-   sign-off. The DTC, helper-window, setup and launch runs now go side by side, a sweep that misses
-   plans the next modulus from where ``din`` was seen to fall, and a long read is split into up to
-   three sweeps in code order, each with its own reset and the same instances. A corner under that
-   fault takes 6 to 9 minutes of wall time, and a clean corner reads the same codes as before.
+   sign-off. The DTC, helper-window, setup and launch runs now go side by side, and a long read is
+   split into up to three sweeps in code order, each with its own reset and the same instances.
+
+   The first sweep at each modulus was then planned from the readings at the modulus before it, so
+   the nine first sweeps ran in turn and a corner took 13 to 24 minutes of wall time however many
+   cores were free. The first sweeps are now planned from the opening runs alone and go side by
+   side, longest first. A first sweep that reads no crossing waits for the others and searches
+   around the fall found at the nearest modulus, and reads every code if that misses too. The
+   plans stretch the tap delays by the sweeps' coarser time step (about 0.05% for each picosecond
+   of step above 20 ps), fitted to the sweeps of the sign-off run at 039e035. Every chosen code
+   stayed the same at tt, ss_hot and ff_cold, and a corner took 6 to 8 minutes of wall time on a
+   loaded machine, 7 minutes at tt against 15 before. Under the H2 fault a corner took 6 to 7
+   minutes.
 
 Mid-rail read under a broken helper
    In the sign-off run at 29e0c37 the H2 clock-edge fault was not caught. At ss_hot the first
@@ -187,9 +196,11 @@ Settling run time
    The settling run first went through the whole cold start (table writes, band search,
    calibration, phase walk and lock) over 400 reference cycles, and took 43 CPU minutes at tt,
    31 at ss_hot and 52 at ff_cold. It now starts from the preset band, fine word and DTC code with a
-   phase error of four TDC steps, and ends 23 cycles after the lock flag rises. XSPICE's time-step
-   control was relaxed to ``xtrtol=2`` in this run. The settling run now takes 7 to 10 CPU minutes
-   and a whole loop run 22 to 28.
+   phase error of four TDC steps, and ended 23 cycles after the lock flag rises. XSPICE's time-step
+   control was relaxed to ``xtrtol=2`` in this run. The settling run then took 7 to 10 CPU minutes
+   at tt and 24 at ff_cold. Holds of 5 to 10 cycles after the flag, read from the stored tt and
+   ff_cold waveforms, gave the same settled codes and passed the lock check, so the run now ends
+   8 cycles after the flag, which took a third off its CPU time (572 s at tt).
 
 Loose tolerances in the ten-cycle run
    The ten-cycle run used ``reltol=5e-3`` with device bypass, because the operating point at

@@ -77,7 +77,7 @@ to them, and only the bands whose estimated range comes within 5% of 800 MHz are
 The bench fails if a measured end lies more than 5% from its estimate. Nine fine words are then run
 in the band whose range holds 800 MHz nearest its middle. The TDC bench gives the step and the
 offset, the retime bench the 32 DTC delays and the divider bench deck the delay from a clock edge to
-the divided edge at every modulus. The filter gains follow from these. The cold start and the whole
+the first divided edge at each modulus from 8 to 16. The filter gains follow from these. The cold start and the whole
 loop run every band at both ends. Runs that do not depend on each other go side by side, at most
 three at a time, and the chain that leads to the ten-cycle run is served first.
 
@@ -99,9 +99,9 @@ flop's setup time, the H1 offset and the ``din`` window that the retime bench's 
 measures at the corner, and places the reference so that the first ``fb`` edge lags by four TDC
 steps. The logic that acts in the run is the PI filter and the lock detector of
 the product (``settle_top`` in ``benches/loop_top.sv``), preset to the band, fine word and DTC code.
-The run ends 23 reference cycles after the lock flag rises, 44 to 45 cycles at every corner. It
-holds lock when the flag is set at both ends of the last 20 reference periods and each of them
-holds 16 DCO cycles with the phase error within two TDC steps. XSPICE's own time-step control is
+The run ends 8 reference cycles after the lock flag rises, 29 to 30 cycles at tt and ff_cold. It
+holds lock when the flag rises after the second reference cycle and stays set to the end, and each
+of the last 20 reference periods holds 16 DCO cycles with the phase error within two TDC steps. XSPICE's own time-step control is
 set to ``xtrtol=2`` in this run only, which gave the same settled word as the default at tt and
 saves about a third of the CPU time. ``METSYNC_LOOP=cold-start`` runs the whole logic from reset
 instead (table writes, band search, calibration on the transistor helpers, phase walk and lock).

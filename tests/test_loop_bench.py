@@ -282,6 +282,42 @@ def test_settled_word_without_its_pins_fails():
         loop_bench.settled_word(waves, ref, 1.8)
 
 
+def flag_waves(changes, vdd=1.8, end=1e-6):
+    """Waves of the lock flag, which starts at half the supply as the logic's outputs do, over a
+    0.1 V ground bounce."""
+    time = np.linspace(0, end, 100001)
+    level = np.full_like(time, vdd / 2)
+    level[time > 50e-9] = 0.0
+    for when, high in sorted(changes):
+        level[time >= when] = vdd * high
+    return {"time": time, "v(vss_chip)": np.full_like(time, 0.1), "v(locked)": level + 0.1}
+
+
+def test_held_flag_gives_the_rise_that_holds_to_the_end():
+    waves = flag_waves([(400e-9, 1)])
+    assert loop_bench.held_flag(waves, 1.8, 60e-9, 900e-9) == pytest.approx(400e-9, abs=20e-12)
+    waves = flag_waves([(300e-9, 1), (350e-9, 0), (620e-9, 1)])
+    assert loop_bench.held_flag(waves, 1.8, 60e-9, 900e-9) == pytest.approx(620e-9, abs=20e-12)
+
+
+@pytest.mark.parametrize("changes", [[], [(400e-9, 1), (850e-9, 0)], [(950e-9, 1)], [(400e-9, 1), (950e-9, 0)]])
+def test_held_flag_that_falls_or_never_rises_is_none(changes):
+    assert loop_bench.held_flag(flag_waves(changes), 1.8, 60e-9, 900e-9) is None
+
+
+def test_held_flag_ignores_the_level_before_the_watch():
+    # the flag starts at half the supply, which is no rise
+    assert loop_bench.held_flag(flag_waves([]), 1.8, 60e-9, 900e-9) is None
+    assert loop_bench.held_flag(flag_waves([(30e-9, 1)]), 1.8, 60e-9, 900e-9) is None
+
+
+def test_held_flag_without_its_wave_fails():
+    waves = flag_waves([(400e-9, 1)])
+    del waves["v(locked)"]
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.held_flag(waves, 1.8, 60e-9, 900e-9)
+
+
 def pulse_wave(time, rising, width=0.5e-9, vdd=1.8, edge=10e-12):
     wave = np.zeros_like(time)
     for start in rising:
@@ -498,6 +534,55 @@ def test_ten_cycles_place_both_runs_from_one_open_loop_run(monkeypatch, tmp_path
     assert (logic.ADDRESS["KP"], kp) in calls["late"][1] and (result["kp"], result["ki"]) == (kp, ki)
     assert result["passed"] == 1 and result["power"] == 10.0 and result["spur"] == (-45.0, 25e6, -40.0)
     assert result["cpu"] == 11.0 and set(result["runs"]) == {4, -4}
+
+
+@pytest.mark.parametrize("clear", [True, False])
+def test_ten_cycles_make_the_check_run_only_where_code_0_is_near(monkeypatch, tmp_path, clear):
+    time_points = np.arange(0, 60e-9, 5e-12)
+    waves = {"time": time_points, "v(vss_chip)": np.zeros_like(time_points),
+             "v(dco_out)": pulse_wave(time_points, 5e-9 + np.arange(44) * 1.25e-9, width=0.625e-9),
+             "v(dco_en)": pulse_wave(time_points, [4.8e-9], width=1e-6),
+             "v(ref)": pulse_wave(time_points, [41.05e-9], width=10e-9)}
+    monkeypatch.setattr(loop_bench, "predicted_code", lambda *args, **options: (10, [1, 0]))
+    delays = {0: 300e-12 if clear else None, 16: 310e-12}
+    monkeypatch.setattr(loop_bench, "clear_clock_to_fb", lambda waves, blocks, code, vdd: delays[code])
+    placed = []
+    monkeypatch.setattr(loop_bench, "first_fb_at_code", lambda *args: placed.append(args[-1]) or 48e-9)
+
+    def step_run(workdir, header, netlist, blocks, writes, codes, ref_first, vdd, note, options, initial):
+        from model import logic
+        kp, ki = (dict(writes)[logic.ADDRESS[name]] for name in ("KP", "KI"))
+        return dict(quantised_run(4 if workdir.name == "late" else -4, kp, ki), frequency=800e6, power=10.0,
+                    cpu=5.0, waves=workdir / "waves.txt", start=ref_first + 20e-9, clock_to_fb=300e-12,
+                    spur=(-50.0, 25e6, -40.0))
+
+    monkeypatch.setattr(loop_bench, "step_run", step_run)
+    checks = []
+
+    def check():
+        checks.append(1)
+        return {"code": 16, "waves": waves, "cpu": 4.0}
+
+    blocks = dict(blocks_for_test(), fine_mhz=[(0, 760.0), (256, 800.0), (511, 860.0)])
+    notes = []
+    result = loop_bench.ten_cycles(tmp_path, "h", "c", blocks, {"waves": waves, "ref_first": 41e-9, "cpu": 1.0},
+                                   "start.ic", 1.8, notes.append, check)
+    assert len(checks) == (0 if clear else 1)
+    assert placed == [300e-12 if clear else 310e-12]
+    assert result["cpu"] == (11.0 if clear else 15.0)
+    assert any(text.startswith("clk_b to fb check run at dtc code 16") for text in notes) != clear
+
+
+def test_ten_cycles_without_a_check_fail_where_code_0_is_near(monkeypatch, tmp_path):
+    time_points = np.arange(0, 60e-9, 5e-12)
+    waves = {"time": time_points, "v(vss_chip)": np.zeros_like(time_points),
+             "v(dco_out)": pulse_wave(time_points, 5e-9 + np.arange(44) * 1.25e-9, width=0.625e-9)}
+    monkeypatch.setattr(loop_bench, "predicted_code", lambda *args, **options: (10, [1, 0]))
+    monkeypatch.setattr(loop_bench, "clear_clock_to_fb", lambda *args: None)
+    blocks = dict(blocks_for_test(), fine_mhz=[(0, 760.0), (256, 800.0), (511, 860.0)])
+    with pytest.raises(loop_bench.LoopError, match="no other run"):
+        loop_bench.ten_cycles(tmp_path, "h", "c", blocks, {"waves": waves, "ref_first": 41e-9, "cpu": 1.0},
+                              "start.ic", 1.8, lambda text: None)
 
 
 def comparison_result(params, kp=267, ki=90, model_kp=None):
@@ -725,6 +810,35 @@ def test_divider_clock_delay_keeps_its_least_value():
 def test_divider_clock_delay_without_a_delay_fails(target, path):
     with pytest.raises(loop_bench.LoopError):
         loop_bench.divider_clock_delay(target, path)
+
+
+def test_divider_delays_come_from_the_model_bench_deck(monkeypatch, tmp_path):
+    import model_bench
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd = 1.71\n")
+    calls = []
+
+    def delays(head, netlist, folder, vdd):
+        calls.append((head, folder, vdd))
+        return {n: 100e-12 + n * 1e-12 for n in range(8, 17)}
+
+    monkeypatch.setattr(model_bench, "divider_delays", delays)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    found = loop_bench.divider_delays(header, tmp_path / "cells.spice", tmp_path)
+    assert found[16] == pytest.approx(116e-12) and calls == [(header.resolve(), tmp_path, 1.71)]
+
+
+def test_divider_delays_that_fail_raise_a_loop_error(monkeypatch, tmp_path):
+    import model_bench
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd = 1.8\n")
+
+    def fails(*args):
+        raise model_bench.ModelBenchError("N = 16: 0 output edges")
+
+    monkeypatch.setattr(model_bench, "divider_delays", fails)
+    with pytest.raises(loop_bench.LoopError, match="N = 16"):
+        loop_bench.divider_delays(header, tmp_path / "cells.spice", tmp_path)
 
 
 # diagnostics
