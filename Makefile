@@ -84,11 +84,10 @@ signoff: setup layout
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# The divider run takes two minutes on its own, but beside sign-off it waited more than its
-# 30 minutes for a simulator slot, so it runs beside pytest before sign-off starts.
+# pytest and the divider run with slips go beside sign-off, the divider in a simulator slot of
+# its own
 test: setup
-	$(MAKE) --no-print-directory -j2 pytest divider
-	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory -j3 pytest divider signoff
 
 clean:
 	rm -rf build

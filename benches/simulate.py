@@ -19,8 +19,10 @@ FAILURE = re.compile(r"error|timestep too small|simulation interrupted|aborted",
 # The retime runs are the most CPU and have the longest time-out, so they run at a lower priority
 # in a pool of their own. When they shared one pool and the model and dco runs also gave way, the
 # loop runs took every core, and a model run's band ends waited 42 minutes and timed out.
+# The divider run with slips runs beside sign-off in a slot of its own, because in the shared
+# pool it waited behind every bench run for more than its 30 minutes.
 SIMULATOR_SLOTS = 8
-POOLS = {"retime": ("retime", 10)}
+POOLS = {"retime": ("retime", 10), "divider": ("divider", 1)}
 GIVE_WAY = {"retime": 10}
 SLOT_FOLDER = Path(__file__).resolve().parents[1] / "build" / "simulators"
 SLOT_POLL_SECONDS = 0.5

@@ -136,7 +136,8 @@ def test_live_older_ticket_goes_first(tmp_path):
         assert simulate.first_in_queue(ticket, tmp_path)
 
 
-@pytest.mark.parametrize("bench, folder, count, niceness", [("retime", "retime", 10, 10), ("model", "", 8, 0)])
+@pytest.mark.parametrize("bench, folder, count, niceness", [("retime", "retime", 10, 10), ("divider", "divider", 1, 0),
+                                                                  ("model", "", 8, 0)])
 def test_bench_takes_its_pool_and_priority(monkeypatch, capsys, bench, folder, count, niceness):
     monkeypatch.setattr(simulate, "pool", ("", simulate.SIMULATOR_SLOTS))
     increments = []
