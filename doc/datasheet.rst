@@ -342,9 +342,9 @@ corner. A row marked pending is not met yet, and its reason stands in ``signoff/
    * - flow_setup, flow_hold, flow_route
      - no negative slack, no violation
      - the flow's own slow and fast corners
-     - setup -1.091 ns at the slow corner (pending), hold +0.151 ns at the fast corner, 0
+     - setup -0.285 ns at the slow corner (pending), hold +0.168 ns at the fast corner, 0
        violations after routing
-     - hold 0.151 ns
+     - hold 0.168 ns
      - flow bench, routed logic (Logic implementation)
 
 The relock through the transistor helpers was run at tt by ``make loop-relock`` on a fresh clone of
@@ -366,7 +366,10 @@ codes through 2 us at 800 MHz, by ``make -j3 loop-corners`` on a fresh clone of 
 corners ran side by side on a machine shared with other runs, and the target exited 0 after 110
 minutes of wall time. The worst phase is taken over the last 20 of 25 measured reference cycles,
 and the spur over the same 25 cycles on ``clk_out``. The DTC's mux trees gained their PMOS devices
-after this run (metsync design notes, DTC), and the sign-off run's two-run form covers them.
+after this run (metsync design notes, DTC). With them, ``make loop`` on a fresh clone of 0b0c8c0
+locked at tt with a worst phase of -0.55 steps, no wrong count, 7.651 mW, a reference spur of
+-66 dBc and the largest tone below 50 MHz at -37.72 dBc (6 MHz), after 3771 CPU seconds in the
+closed run and 4789 for the bench.
 
 .. list-table:: Whole transistor loop at every corner (transistors, ``make -j3 loop-corners``, bbc3f4d)
    :header-rows: 1
@@ -481,47 +484,75 @@ Logic implementation
 
 The logic is taken through the kit's stock OpenROAD flow on sky130hd by the flow bench, with the
 slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 5% derate on cells and wires, and
-``ref_clk`` at 50 MHz. The figures below come from the extracted layout of the routed logic in the
-clean-clone sign-off run at 039e035, with the flow's default speed-oriented mapping.
+``ref_clk`` at 50 MHz. The flow repairs setup to 1 ns above zero and places at 0.40 density. The
+figures below come from the routed logic in a flow bench run on the logic and flow configuration of
+ef67c9f, with the flow's default speed-oriented mapping.
 
-.. list-table:: Routed logic (sign-off run at 039e035)
+.. list-table:: Routed logic (flow bench run on ef67c9f)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Worst setup slack, slow corner
-     - -1.091 ns (pending), from ``sequencing.g_target`` through the sequencer's multiplier to
-       ``sequencing.numerator``. The fast corner has +4.364 ns
-   * - Worst hold slack, fast corner
-     - +0.151 ns (+0.268 ns at the slow corner)
+     - -0.285 ns (pending), from the band search's ``multiplier`` register through its 19 by 17
+       bit multiplier and rounding adder to ``target``. The fast corner has +4.715 ns
+   * - Worst hold slack
+     - +0.168 ns at the fast corner, +0.223 ns at the slow corner
    * - Violations after detailed routing
      - 0, and no antenna net left after repair
-   * - Cells after synthesis
-     - 19,219
    * - Flops
-     - 1,410
+     - 1,478
    * - Cell area, fill and tap cells left out
-     - 197,631 um² at 30% core utilisation
+     - 195,709 um² at 30% core utilisation
    * - Power at tt, inputs held and the clock running
-     - 6.53 mW
+     - 6.71 mW
    * - Flow time
-     - about 55 minutes of wall time beside the transistor runs and 7846 CPU seconds with four
-       threads, 26 minutes of it in detailed routing
+     - 63 minutes of wall time on a machine shared with other runs, and 10,738 CPU seconds with
+       four threads, 7,904 of them in detailed routing
 
-The setup miss lies on the gain engine's shared 16 by 12 bit multiplier, whose product is added and
-written to the divider's numerator in the same 20 ns cycle. A first flow run with area-oriented
-mapping, on the same logic at a6c6d50, gave -1.141 ns on the same path, +0.164 ns of hold and no
-routing violation. The engine runs once after each lock, so a second cycle for the add would cost
-one reference cycle there, and the bit-exact model would follow it.
+Three flow runs have missed setup at the slow corner:
+
+.. list-table:: Setup at the slow corner
+   :header-rows: 1
+
+   * - Run
+     - Logic
+     - Worst setup slack
+     - Worst path
+   * - flow bench, a6c6d50
+     - area-oriented mapping
+     - -1.141 ns
+     - gain engine, 16 by 12 bit product added into ``numerator`` in one cycle
+   * - sign-off run, 039e035
+     - speed-oriented mapping
+     - -1.091 ns
+     - the same
+   * - flow bench, ef67c9f
+     - every engine product loads a register, the TDC count is split at the falling edge, setup
+       repaired to 1 ns
+     - -0.285 ns
+     - band search, 19 by 17 bit product and rounding into ``target``
+
+The engine's paths now have about +0.2 ns in the placement estimate, and the miss has moved to the
+band search. Its product and rounding paths (``target``, ``scratch``) moved between +0.4 and -1.0 ns
+from one placement to the next. The stock synthesis maps both multipliers as arrays that take 13 to
+15 ns at the slow corner, and Booth mapping or a rounding term folded into the product sum timed
+worse in synthesis. The band search lies on the relock path, whose 5 us row leaves about 10% of
+margin, so a cycle of its own for each product was not added. A multiplier written as a carry-save
+tree in the RTL, or a cycle taken from elsewhere in the band search, is the remaining remedy. The
+gain engine's registers add no cycle, and the model follows them bit for bit.
 
 The power figure holds every input and toggles only the clock, as in lock, where the thermometer
-code moves a few bits a cycle. In the area-mapped run it split into 2.86 mW in the flops and 3.66 mW
+code moves a few bits a cycle. In the area-mapped run at a6c6d50 it split into 2.86 mW in the flops and 3.66 mW
 in the clock tree. It is more than six times the 1 mW that the architecture budgets
 for the logic (metsync architecture, Noise and power budget), because every flop is clocked every
 cycle. Clock gating of the band search and the gain engine, which idle in lock, is the remedy, and
 the power row, which holds the transistor blocks, does not count the logic.
 
-.. list-table:: Logic by module (synthesis with the hierarchy kept, typical Liberty)
+The area by module below comes from the sign-off run at 039e035, before the engine's registers,
+which added 68 flops to the sequencer and the loop filter.
+
+.. list-table:: Logic by module (synthesis with the hierarchy kept, typical Liberty, 039e035)
    :header-rows: 1
 
    * - Module

@@ -57,10 +57,10 @@ are estimates from block simulations at the same corner.
 | Reference spur, `ref_spur` | -35 dBc or less | -60.62 dBc | ff_cold (-63.62 at tt, -61.82 at ss_hot) | last six periods of both ten-cycle runs, on `clk_out` |
 | Model agreement, `step_agreement` | 20% or less | 7.68% | tt (6.48% at ss_hot, 5.74% at ff_cold) | half difference of the +4 and -4 runs over readings 1 to 10, against the model from the same settled states |
 | Logic bench, `logic_bench`, `logic_cases`, `logic_reset` | no failure, 6 cases, no unknown output | 0 failures in 23 cases, 0 unknown | tt | cocotb on Icarus |
-| Setup slack of the routed logic, `flow_setup` | 0 ns or more | -1.091 ns, pending | slow corner | flow bench, stock OpenROAD flow, two attempts |
-| Hold slack of the routed logic, `flow_hold` | 0 ns or more | +0.151 ns | fast corner | flow bench |
+| Setup slack of the routed logic, `flow_setup` | 0 ns or more | -0.285 ns, pending | slow corner | flow bench on ef67c9f, stock OpenROAD flow, third attempt |
+| Hold slack of the routed logic, `flow_hold` | 0 ns or more | +0.168 ns | fast corner | flow bench on ef67c9f |
 | Violations after routing, `flow_route` | none | 0 | | flow bench |
-| Routed logic | reported | 1,410 flops, 197,631 um², 6.53 mW with inputs held | tt | flow bench |
+| Routed logic | reported | 1,478 flops, 195,709 um², 6.71 mW with inputs held | tt | flow bench on ef67c9f |
 
 The retime sweeps now take 50 time steps a DCO cycle instead of 30, which read the DTC delay long.
 A retime bench run at tt with the extracted cell gave a margin of 0.426 at N = 13 with 50 steps,
@@ -99,7 +99,7 @@ Two commands do all the set-up on a fresh machine. Each one makes a Python envir
 | Command | What it does |
 |---|---|
 | `make loop` | Draws the retime cell, runs the whole closed transistor loop at the typical corner (about 45 CPU minutes) and copies its lock transient to `doc/lock_transient.png` |
-| `make test` | Runs pytest, the divider run with slips at tt, draws the retime cell, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` (this is what CI runs; 97 minutes on 8 cores at commit 039e035, with other work on the machine) |
+| `make test` | Draws the retime cell and runs `signoff run` on each configuration in `signoff/`, with pytest and the divider run with slips at tt beside it, then prints `signoff/pending` (this is what CI runs; 97 minutes on 8 cores at commit 039e035, with other work on the machine) |
 
 `make -j3 loop-corners` runs the whole transistor loop at tt, ss_hot and ff_cold side by side and
 leaves each corner's record in `build/loop/` (110 minutes of wall time on a fresh clone of bbc3f4d). `make loop-relock` runs the relock through the transistor helpers
