@@ -75,10 +75,10 @@ because the ring is unregulated (datasheet, Supply).
 ![Lock transient at tt](doc/lock_transient.png)
 
 The lock transient above comes from the whole transistor loop at tt with the schematic blocks and
-the extracted retime cell, run by `make -j3 loop-corners` on a fresh clone of bbc3f4d. It locked
-with a worst phase of -0.98 TDC steps over its last 20 cycles, 7.648 mW and a spur of -74.98 dBc, in
-3653 CPU seconds for the closed run. ss_hot and ff_cold locked too (datasheet, Whole transistor
-loop). The DCO tuning curves come from `benches/dco_bench.py --plot`
+the extracted retime cell, run by `make loop` on a fresh clone of 0b0c8c0. It locked with a worst
+phase of -0.55 TDC steps over its last 20 cycles, 7.651 mW and a spur of -66 dBc, in 3771 CPU
+seconds for the closed run. `make -j3 loop-corners` on bbc3f4d, before the DTC's PMOS devices,
+locked at tt, ss_hot and ff_cold (datasheet, Whole transistor loop). The DCO tuning curves come from `benches/dco_bench.py --plot`
 at tt with an earlier version of the DCO bench, and the phase noise by source from the model bench
 at ss_hot.
 
