@@ -499,13 +499,17 @@ def quantised_run(steps, kp, ki, plant=0.15, cycles=10):
     return {"details": details, "therm": therm, "ftw": ftw[:cycles + 1]}
 
 
+def placement_waves():
+    time_points = np.arange(0, 60e-9, 5e-12)
+    return {"time": time_points, "v(vss_chip)": np.zeros_like(time_points),
+            "v(dco_out)": pulse_wave(time_points, 5e-9 + np.arange(44) * 1.25e-9, width=0.625e-9),
+            "v(dco_en)": pulse_wave(time_points, [4.8e-9], width=1e-6),
+            "v(ref)": pulse_wave(time_points, [41.05e-9], width=10e-9)}
+
+
 def test_ten_cycles_place_both_runs_from_one_open_loop_run(monkeypatch, tmp_path):
     from model import logic
-    time_points = np.arange(0, 60e-9, 5e-12)
-    waves = {"time": time_points, "v(vss_chip)": np.zeros_like(time_points),
-             "v(dco_out)": pulse_wave(time_points, 5e-9 + np.arange(44) * 1.25e-9, width=0.625e-9),
-             "v(dco_en)": pulse_wave(time_points, [4.8e-9], width=1e-6),
-             "v(ref)": pulse_wave(time_points, [41.05e-9], width=10e-9)}
+    waves = placement_waves()
     monkeypatch.setattr(loop_bench, "predicted_code", lambda *args, **options: (10, [1, 0]))
     monkeypatch.setattr(loop_bench, "clear_clock_to_fb", lambda *args: 300e-12)
     monkeypatch.setattr(loop_bench, "first_fb_at_code", lambda *args: 48e-9)
@@ -538,11 +542,7 @@ def test_ten_cycles_place_both_runs_from_one_open_loop_run(monkeypatch, tmp_path
 
 @pytest.mark.parametrize("clear", [True, False])
 def test_ten_cycles_make_the_check_run_only_where_code_0_is_near(monkeypatch, tmp_path, clear):
-    time_points = np.arange(0, 60e-9, 5e-12)
-    waves = {"time": time_points, "v(vss_chip)": np.zeros_like(time_points),
-             "v(dco_out)": pulse_wave(time_points, 5e-9 + np.arange(44) * 1.25e-9, width=0.625e-9),
-             "v(dco_en)": pulse_wave(time_points, [4.8e-9], width=1e-6),
-             "v(ref)": pulse_wave(time_points, [41.05e-9], width=10e-9)}
+    waves = placement_waves()
     monkeypatch.setattr(loop_bench, "predicted_code", lambda *args, **options: (10, [1, 0]))
     delays = {0: 300e-12 if clear else None, 16: 310e-12}
     monkeypatch.setattr(loop_bench, "clear_clock_to_fb", lambda waves, blocks, code, vdd: delays[code])
