@@ -1025,12 +1025,13 @@ def test_slots_limit_the_runs_at_once_and_grant_by_priority():
     while len(order) < 2:
         time.sleep(0.01)
     later = [threading.Thread(target=run, args=(priority, name)) for priority, name in ((2, "low"), (0, "high"))]
-    for thread in later:
+    for count, thread in enumerate(later, 1):
         thread.start()
-        time.sleep(0.05)
+        while len(slots.queue) < count:
+            time.sleep(0.01)
     gate.set()
     for thread in first + later:
-        thread.join(5)
+        thread.join(60)
     assert most[0] == 2 and order[2:] in (["high", "low"], ["high"] + ["low"])
     assert order.index("high") < order.index("low")
 

@@ -809,6 +809,15 @@ def test_planner_searches_when_nothing_read_falls():
 
 # sweeps at once
 
+PATIENCE_SECONDS = 60
+
+def wait_until(condition, seconds=PATIENCE_SECONDS):
+    deadline = time.monotonic() + seconds
+    while not condition():
+        assert time.monotonic() < deadline, 'timed out'
+        time.sleep(0.01)
+
+
 def test_slots_hold_at_most_their_count():
     slots = bench.Slots(2)
     inside, most, lock = [0], [0], threading.Lock()
@@ -818,7 +827,7 @@ def test_slots_hold_at_most_their_count():
             with lock:
                 inside[0] += 1
                 most[0] = max(most[0], inside[0])
-            time.sleep(0.02)
+            time.sleep(0.2)
             with lock:
                 inside[0] -= 1
 
@@ -840,7 +849,7 @@ def test_slots_serve_the_lower_rank_first_in_either_order():
             threads = [threading.Thread(target=run, args=(rank,)) for rank in ranks]
             for thread in threads:
                 thread.start()
-                time.sleep(0.05)
+                wait_until(lambda: len(slots.queue) == threads.index(thread) + 1)
         for thread in threads:
             thread.join()
         assert order == [0, 1]
@@ -863,7 +872,7 @@ def test_slots_start_gathered_runs_in_rank_order_in_either_order():
                 thread.start()
                 time.sleep(0.05)
             for thread in threads:
-                thread.join(timeout=5)
+                thread.join(timeout=PATIENCE_SECONDS)
         assert order == [0.0, 0.25, 0.5]
 
 
@@ -881,7 +890,7 @@ def test_slots_release_gathered_runs_when_one_never_comes():
         worker.join(timeout=0.1)
         assert worker.is_alive()
         slots.release()
-        worker.join(timeout=5)
+        worker.join(timeout=PATIENCE_SECONDS)
     assert order == ['started']
 
 
@@ -899,13 +908,14 @@ class FakeLine:
     fixed time before the sampling edge, read as the sweeps would."""
 
     def __init__(self, fall=1.62e-9, window=350e-12, broken=None, gap=None, levels=None, sampled=False,
-                 before_sampling=None, pause=0.0):
+                 before_sampling=None, gather=0):
         self.fall, self.window, self.broken, self.gap = fall, window, broken, gap
         self.levels, self.sampled = levels or {}, sampled
-        self.before_sampling, self.pause = before_sampling, pause
+        self.before_sampling, self.gather = before_sampling, gather
         self.sweeps, self.sizes = [], []
         self.running = self.most_running = 0
-        self.lock = threading.Lock()
+        self.deadline = None
+        self.lock = threading.Condition()
 
     def delays(self, modulus):
         return [0.73e-9 + 2e-12 * (modulus - 8) + 150e-12 * code for code in range(32)]
@@ -923,8 +933,12 @@ class FakeLine:
             self.sizes.append(size)
             self.running += 1
             self.most_running = max(self.most_running, self.running)
-        time.sleep(self.pause)
-        with self.lock:
+            self.lock.notify_all()
+            # a read that gathers waits for that many side by side, which reads in turn never reach
+            if self.deadline is None:
+                self.deadline = time.monotonic() + PATIENCE_SECONDS
+            self.lock.wait_for(lambda: self.most_running >= self.gather,
+                               timeout=max(0.0, self.deadline - time.monotonic()))
             self.running -= 1
         if self.broken is not None and self.broken in codes:
             raise bench.BenchError('ngspice failed')
@@ -1036,7 +1050,7 @@ def test_bench_read_joins_the_parts_of_a_long_plan(monkeypatch):
 
 
 def test_calibrate_plans_every_first_sweep_from_the_opening_runs(monkeypatch):
-    line = FakeLine(before_sampling=150e-12, pause=0.2)
+    line = FakeLine(before_sampling=150e-12, gather=len(bench.MODULI))
     monkeypatch.setattr(bench, 'Bench', lambda *args: line)
     notes = []
     taps = line_delays(first=500.0, step=150.0)
@@ -1133,7 +1147,7 @@ def test_calibrate_reports_a_fall_after_irregular_first_readings(monkeypatch):
     outcome = []
     worker = threading.Thread(target=lambda: outcome.append(calibrate_on(monkeypatch, line, 750e-12)))
     worker.start()
-    worker.join(timeout=20)
+    worker.join(timeout=PATIENCE_SECONDS)
     assert not worker.is_alive()
     (margins, chosen, read), names, notes = outcome[0]
     for modulus in bench.MODULI:
@@ -1153,7 +1167,7 @@ def test_calibrate_lets_waiting_moduli_go_when_one_fails(monkeypatch):
 
     worker = threading.Thread(target=run)
     worker.start()
-    worker.join(timeout=20)
+    worker.join(timeout=PATIENCE_SECONDS)
     assert not worker.is_alive()
     assert len(outcome) == 1
     assert {modulus for modulus, *_ in line.sweeps} == {8}
@@ -1221,7 +1235,7 @@ def test_falls_wait_for_every_first_sweep():
     # n = 10 may still find a nearer fall
     assert worker.is_alive()
     falls.found(10, 200e-12, 20e-12)
-    worker.join(timeout=5)
+    worker.join(timeout=PATIENCE_SECONDS)
     assert answers == [(9, (100e-12, 10e-12))]
 
 
@@ -1238,7 +1252,7 @@ def test_falls_choose_the_lowest_modulus_to_read_every_code():
     assert later.is_alive()
     assert falls.nearest(8) is None
     falls.found(8, 150e-12, 30e-12)
-    later.join(timeout=5)
+    later.join(timeout=PATIENCE_SECONDS)
     assert answers == [(9, (150e-12, 30e-12))]
     # once every code was read without a fall, every other calibration reads every code too
     falls = bench.Falls([8, 9, 10], [8])
@@ -1266,7 +1280,7 @@ def test_falls_reject_garbled_offsets_and_raise_after_a_failure():
     worker.join(timeout=0.2)
     assert worker.is_alive()
     falls.fail()
-    worker.join(timeout=5)
+    worker.join(timeout=PATIENCE_SECONDS)
     assert not worker.is_alive() and len(errors) == 1
 
 
