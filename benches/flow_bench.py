@@ -241,6 +241,16 @@ def raise_priority():
         pass
 
 
+# A jobserver handed down from an outer make runs the flow's steps out of order, and the
+# floorplan's SDC then has no rule, so the flow's make starts without make's own variables.
+OUTER_MAKE = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEFILES", "MAKEOVERRIDES")
+
+
+def flow_environment(base=None):
+    return {name: value for name, value in (os.environ if base is None else base).items()
+            if name not in OUTER_MAKE}
+
+
 def run_tool(command, log_path, env=None, cwd=None, first=None):
     with open(log_path, "w") as log:
         result = subprocess.run(command, cwd=cwd, env=env, stdout=log, stderr=subprocess.STDOUT, preexec_fn=first)
@@ -264,7 +274,7 @@ def run(work, config=CONFIG):
     # make runs in the run folder, so that nothing lands in FLOW_HOME.
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={config}",
                f"WORK_HOME={work}", f"POST_FINAL_REPORT_TCL={hook}", str(logs / "6_report.log")]
-    run_tool(command, work / "flow.log", cwd=work, first=raise_priority)
+    run_tool(command, work / "flow.log", env=flow_environment(), cwd=work, first=raise_priority)
     return collect(work, flow_home, pdk_root, config)
 
 
@@ -301,7 +311,7 @@ def flow_variable(flow_home, config, name, work):
     """A variable as the flow's Makefile sets it for this design."""
     command = ["make", "-s", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={config}",
                f"WORK_HOME={work}", f"print-{name}"]
-    result = subprocess.run(command, cwd=work, capture_output=True, text=True)
+    result = subprocess.run(command, cwd=work, env=flow_environment(), capture_output=True, text=True)
     prefix = f"{name}: "
     lines = [line for line in result.stdout.splitlines() if line.startswith(prefix)]
     if result.returncode != 0 or len(lines) != 1:

@@ -259,6 +259,13 @@ def test_figures_are_printed_with_antenna_violations_in_the_route_count(monkeypa
                        "synth_area_search_divider_um2": "2500"}
 
 
+def test_flow_starts_without_an_outer_make():
+    outer = {"MAKEFLAGS": " -j3 --jobserver-auth=fifo:/tmp/x", "MFLAGS": "-j3", "MAKELEVEL": "2",
+             "FLOW_HOME": "flow", "PATH": "/bin"}
+    assert flow_bench.flow_environment(outer) == {"FLOW_HOME": "flow", "PATH": "/bin"}
+    assert outer["MAKELEVEL"] == "2"
+
+
 def test_constraints_keep_the_clock_and_derate():
     sdc = (ROOT / "flow" / "constraint.sdc").read_text()
     assert "set period 20.0" in sdc
